@@ -1,0 +1,7 @@
+# drainshift package index
+package ifneeded drainshift 0.1 [list apply {{dir} {
+    foreach file {record netlist cli} {
+        source [file join $dir $file.tcl]
+    }
+    package provide drainshift 0.1
+}} $dir]

@@ -1,0 +1,8 @@
+# Record header at every limit, with no devices
+cell shifter
+kit sky130
+vddl 0.45 0.6
+vddh 1.62 1.98
+load 20e-15
+vbb 0.4
+

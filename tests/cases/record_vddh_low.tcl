@@ -1,0 +1,8 @@
+# VDDH just below 1.62 V
+cell shifter
+kit sky130
+vddl 0.45 0.6
+vddh 1.619 1.98
+load 20e-15
+vbb 0.4
+

@@ -1,0 +1,8 @@
+# VDDL just above 0.6 V
+cell shifter
+kit sky130
+vddl 0.45 0.601
+vddh 1.62 1.98
+load 20e-15
+vbb 0.4
+

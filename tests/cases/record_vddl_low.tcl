@@ -1,0 +1,8 @@
+# VDDL just below 0.45 V
+cell shifter
+kit sky130
+vddl 0.449 0.6
+vddh 1.62 1.98
+load 20e-15
+vbb 0.4
+

@@ -1,0 +1,35 @@
+# Shared set-up for the test files
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set tests [file dirname [file normalize [info script]]]
+set root [file dirname $tests]
+set cases [file join $tests cases]
+lappend auto_path [file join $root lib]
+package require drainshift
+
+# Run the command line and return exit code and output
+proc drainshift {args} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root bin drainshift] {*}$args 2>@1} output options]
+    regsub {\nchild process exited abnormally$} $output {} output
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} {
+            set code 99
+        }
+        return [list $code $output]
+    }
+    return [list 0 $output]
+}
+
+# Make an empty scratch folder for one test
+proc scratch {name} {
+    global root
+    set folder [file join $root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
