@@ -29,4 +29,4 @@ device MO1 pfet_01v8 -w 1.0 -l 0.15 -fingers 2
 device MO2 nfet_01v8 -w 1.0 -l 0.15 -fingers 1
 
 # Body-bias resistor
-resistor RBB res_xhigh_po_0p35 -l 17.5 -segments 10
+resistor RBB res_xhigh_po_0p35 -l 17.5 -segments 8

@@ -58,7 +58,7 @@ test netlist-resistor-chain "RBB runs from VBB to the p-well through every segme
         }
     }
     list [lindex $ends 0] [lindex $ends end] [expr {[llength $ends] / 2}]
-} -result {VBB pwell 10}
+} -result {VBB pwell 8}
 
 test netlist-operating-point "the operating point carries the record's body bias" -body {
     ::drainshift::netlist::operating_point [::drainshift::record::read $default]

@@ -41,7 +41,7 @@ test record-default "the default target reads with all its devices" -body {
     set record [::drainshift::record::read [file join $root targets shifter.tcl]]
     list [lsort [dict keys [dict get $record devices]]] [dict get $record devices MN1 fingers] \
         [dict get $record resistors RBB segments]
-} -result {{MI1 MI2 MN1 MN2 MO1 MO2 MP1 MP2 MP3 MP4} 8 10}
+} -result {{MI1 MI2 MN1 MN2 MO1 MO2 MP1 MP2 MP3 MP4} 8 8}
 
 test record-no-commands "a record cannot run Tcl commands" -body {
     set path [file join [scratch commands] record.tcl]

@@ -1,0 +1,71 @@
+* energy: one input rise and fall from every supply, leakage included
+.include $ROOT/build/shifter/operating_point.spice
+
+* Cell and load
+Xdut A Y VDDL VDDH VBB VSS shifter
+Cload Y VSS {cload}
+
+* Supplies and body bias
+Vvddh VDDH 0 {vdd}
+Vvddl VDDL 0 {vddl}
+Vvbb VBB 0 {vbb}
+Vvss VSS 0 0
+
+* Input with a 200 ns period, rise at 0 and fall at 100 ns, 1 ns edges
+* The first period warms the cell up and the second is measured.
+Va A 0 PWL(0 0 1n {vddl} 100n {vddl} 101n 0 200n 0 201n {vddl} 300n {vddl} 301n 0)
+
+.control
+set num_threads=1
+save v(a) v(y) v(vddh) v(vddl) v(vbb) i(vvddh) i(vvddl) i(vvbb)
+
+* Simulate the warm-up and the measured period
+* A 1 ns step ceiling read the energy 1.7 % high at 85 C, and 0.2 ns comes
+* within 0.3 % of a 0.05 ns step.
+tran 0.1n 400n 0 0.2n
+write energy.raw v(a) v(y) v(vddh) v(vddl) v(vbb) i(vvddh) i(vvddl) i(vvbb)
+
+* Add up the power drawn from the three supplies
+let power = -(v(vddh)*i(vvddh) + v(vddl)*i(vvddl) + v(vbb)*i(vvbb))
+let vh = v(vddh)[0]
+let n = length(time)
+let last = time[n-1]
+let t0 = time[0,n-2]
+let t1 = time[1,n-1]
+
+* Integrate by the trapezoidal rule over the second period
+* Breakpoints land a rounding error off their times, hence the 1 ps margin.
+let window = (t0 ge 200n - 1p) * (t1 le 400n + 1p)
+let slices = (power[0,n-2] + power[1,n-1])/2 * (t1 - t0) * window
+let energy = mean(slices)*length(slices)
+let span = mean((t1 - t0)*window)*length(window)
+
+* Require the output on the right rail at the end of each half
+let faults = 0
+compose ends values 300n 400n
+compose wants values 1 0
+let k = 0
+while k lt 2
+  let tend = ends[k] - 1n
+  let idx = mean(time le tend)*length(time) - 1
+  let yend = v(y)[idx]
+  if abs(yend - wants[k]*vh) gt 0.1*vh
+    echo "energy: output at $&yend V before $&tend s"
+    let faults = faults + 1
+  end
+  let k = k + 1
+end
+
+* Print the figure only from a whole and correct run
+if abs(span - 200n) gt 1p
+  echo "energy: the window covers $&span s, not 200 ns; no figure"
+else
+  if faults gt 0
+    echo "energy: the cell did not switch; no figure"
+  else
+    let pair_fj = energy*1e15
+    echo "pair_fj = $&pair_fj"
+  end
+end
+.endc
+.end

@@ -1,0 +1,102 @@
+* static: held-input VDDH and body-bias currents
+.include $ROOT/build/shifter/operating_point.spice
+
+* Cell and load
+Xdut A Y VDDL VDDH VBB VSS shifter
+Cload Y VSS {cload}
+
+* Supplies and body bias
+Vvddh VDDH 0 {vdd}
+Vvddl VDDL 0 {vddl}
+Vvbb VBB 0 {vbb}
+Vvss VSS 0 0
+
+* Input held high from 100 ns and low from 1100 ns, 1 ns edges
+Va A 0 PWL(0 0 100n 0 101n {vddl} 1100n {vddl} 1101n 0)
+
+* Tighten the tolerance on node voltages
+* At the default 1e-3 the p-well settles some 50 uV off its DC value, which at
+* 0 C is a tenth of the body current.
+.options reltol=1e-5
+
+.control
+set num_threads=1
+save v(a) v(y) v(vddh) i(vvddh) i(vvbb) i(vvddl)
+
+* Simulate both held states
+tran 0.1n 2100n 0 2n
+write static.raw v(a) v(y) i(vvddh) i(vvbb) i(vvddl)
+
+* Set up the segments for charge sums
+* Point currents ring from step to step under the trapezoidal rule, so each
+* current is taken as charge over a window, which that rule keeps exact.
+let vh = v(vddh)[0]
+let n = length(time)
+let last = time[n-1]
+let t0 = time[0,n-2]
+let t1 = time[1,n-1]
+let dt = t1 - t0
+let iddh = -(i(vvddh)[0,n-2] + i(vvddh)[1,n-1])/2
+let ibb = -(i(vvbb)[0,n-2] + i(vvbb)[1,n-1])/2
+
+* Average over the last 200 ns of each state and the 200 ns before
+compose ends values 1100n 2100n
+compose wants values 1 0
+let faults = 0
+let k = 0
+while k lt 2
+  let tend = ends[k]
+  let late = (t0 ge tend - 200n) * (t1 le tend)
+  let early = (t0 ge tend - 400n) * (t1 le tend - 200n)
+  let hlate = mean(iddh*dt*late)/mean(dt*late)
+  let hearly = mean(iddh*dt*early)/mean(dt*early)
+  let blate = mean(ibb*dt*late)/mean(dt*late)
+  let bearly = mean(ibb*dt*early)/mean(dt*early)
+
+  * Require settled currents
+  if abs(hlate - hearly) gt 0.05*abs(hlate) + 10p
+    echo "static: VDDH current still moving before $&tend s ($&hearly A, then $&hlate A)"
+    let faults = faults + 1
+  end
+  if abs(blate - bearly) gt 0.05*abs(blate) + 10p
+    echo "static: VBB current still moving before $&tend s ($&bearly A, then $&blate A)"
+    let faults = faults + 1
+  end
+
+  * Require the output on the right rail
+  let idx = mean(time le tend)*length(time) - 1
+  let yend = v(y)[idx]
+  if abs(yend - wants[k]*vh) gt 0.1*vh
+    echo "static: output at $&yend V before $&tend s"
+    let faults = faults + 1
+  end
+
+  if k eq 0
+    let iddh_high = abs(hlate)
+    let ibb_high = abs(blate)
+  else
+    let iddh_low = abs(hlate)
+    let ibb_low = abs(blate)
+  end
+  let k = k + 1
+end
+
+* Print the figures only from a whole and correct run
+if last lt 2100n - 1p
+  echo "static: the transient stopped at $&last s; no figures"
+else
+  if faults gt 0
+    echo "static: $&faults checks failed; no figures"
+  else
+    let iddh_low_na = iddh_low*1e9
+    let iddh_high_na = iddh_high*1e9
+    let ibb_low_na = ibb_low*1e9
+    let ibb_high_na = ibb_high*1e9
+    echo "iddh_low_na = $&iddh_low_na"
+    echo "iddh_high_na = $&iddh_high_na"
+    echo "ibb_low_na = $&ibb_low_na"
+    echo "ibb_high_na = $&ibb_high_na"
+  end
+end
+.endc
+.end

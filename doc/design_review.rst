@@ -1,0 +1,99 @@
+Design review of the level-shifter plan
+=======================================
+
+This table follows the findings of the plan's design review and of a second reading of the plan. For each finding it gives the failing case, its severity, the change that answers it, and the test or run that covers it. Where the covering part belongs to a later step of the work, the table says so, and the part stays listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - finding and failing case
+     - severity
+     - answer
+     - covered by
+   * - DR1
+     - Comparing the pull-down with the limiter's saturated current predicts failure at W = 14 um at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V, where a DC half-latch still flips. The real failure lies near 3 um, so the planted fault would not be caught and the pull-down would be four times too wide.
+     - high
+     - The conversion criterion compares the pull-down current with the load stack's current at VDDH - \|Vtp\|, and the flip time with half a bit.
+     - Not built yet. The sizer step brings a test against a DC half-latch sweep and the convert bench, and the fault ``pulldown_predicted_fail``.
+   * - DR2
+     - The energy budget had no leakage term. At tt 85 C the cell leaks 60 to 170 nW, so a 1 us window would exceed 400 fJ.
+     - high
+     - The energy bench integrates one 200 ns period after a warm-up period, and RBB is about 1 Mohm per bit.
+     - The energy bench (``benches/energy.sp``) and the hand calculation of its leakage share at tt 85 C in the benches' guide.
+   * - DR3
+     - gm/ID = alpha/Veff with a fixed threshold gives a negative Veff at fs, 0 C, VDDL 0.45 V, so the k sigma margin would add current.
+     - high
+     - alpha and VT are fitted freely near the operating point, and the current factor is checked against the table.
+     - Not built yet. The characterisation step brings the test.
+   * - DR4
+     - The planned leaf cells could not build the input inverter's PMOS, the output NMOS, the limiter or the resistor, and netgen merges parallel devices only.
+     - medium
+     - A leaf for each device kind, a long-channel limiter leaf, a resistor segment leaf, and a netlist with one instance per drawn finger and segment.
+     - The test ``netlist-counts`` (kinds and counts against the record) and signoff lvs on the one-bit cell.
+   * - DR5
+     - Below about 0.3 V of body bias no width meets conversion and delay at fs, 0 C, so the sizer's search would not end.
+     - medium
+     - The sizer checks the width-independent ratio first and exits non-zero with the bias and corner named.
+     - Not built yet. The sizer step brings tests at VBB 0 V and 0.4 V. The record reader already refuses a bias outside 0 to 0.4 V (``record-refuses-*``).
+   * - DR6
+     - A Verilog supply check on VDDL or VBB reads as X in the sign-off's logic check, and an input driven to VDDH would not match Liberty characterised at VDDL swing.
+     - medium
+     - Planned as a model that checks VDDH and VSS only. The second reading below shows that this hides a stuck output, so the Verilog view will check VDDL too.
+     - Not built yet. See case SR2.
+   * - DR7
+     - Fitting a pair's sigma(dVth) as the device coefficient makes A sqrt(2) too large and widens the pull-down by 27 %.
+     - medium
+     - A = sigma(dVth) sqrt(WL) / sqrt(2), compared with the kit's parameter within 15 %.
+     - Not built yet. The characterisation step brings a test in which the pair value fails.
+   * - DR8
+     - The tile's mismatch row makes 640 pull-down draws. k = 3.0 passes them all with 42 % odds only.
+     - medium
+     - k = 3.6, set for the tile.
+     - Not built yet. The sizer step reports k and the margin, and the tile's mismatch row checks it.
+   * - DR9
+     - Some 760 ngspice runs at 2 s of model loading each would take 25 CPU-minutes before any transient.
+     - medium
+     - One deck per table and Monte Carlo size, 200 ns bits, and a timed CI run.
+     - The timed ``.ci/run`` on a clean clone, recorded with the step that builds the one-bit cell.
+   * - DR10
+     - The tap-ring rule passed when it found no forward-biased NMOS.
+     - low
+     - The rule fails, with the count, when it finds none or cannot load the cell.
+     - Not built yet. The tap-ring step brings tests with a missing layout, an empty layout and a finger outside the deep n-well.
+   * - DR11
+     - The 0.40 V stretch row needs W of at least 22 um at fs, 0 C, VDDH 1.98 V, which breaks the 5 nA static row.
+     - low
+     - The pull-down is not widened for a stretch row, which stays printed with its best figure.
+     - The ``vddl_min`` stretch row, printed by every sign-off run.
+   * - DR12
+     - With the plain long-channel limiter, no pull-down width and limiter length both converts at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V and meets 40 ns at sf, 0 C, VDDL 0.5 V, VDDH 1.62 V.
+     - high
+     - A limiter study that records each attempt.
+     - Not built yet. The limiter study brings the attempts table and the conversion and delay rows.
+
+Second reading
+--------------
+
+These cases came from a second reading of the plan and the specification. Each was tried with the shortest simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - case
+     - what the run showed
+     - answer
+   * - SR2
+     - The planned Verilog model ignores VDDL. With VDDH on and the core switched off, the cross-coupled pair holds its last state while the model reports Y = 0, so a chip's power-down simulation passes while the I/O signal stays high.
+     - Holds. The deck ``tests/cases/core_power_down.sp`` raises A, then takes VDDL and A to 0 V at tt 27 C on the schematic. Y reads 1.80 V before and 1.80 V 1.9 us after the core goes off.
+     - The Verilog view drives Y to X when VDDL is off, and the project's own test checks it with VDDL on and off. The sign-off's logic check reads a bias port as high only above VDDH/2, so that check will carry a pending row whose reason starts with 'tool:'. The view is not built yet and its row in ``signoff/pending`` holds this rule.
+   * - SR3
+     - An output that switches, falls back and switches again passes a convert bench that looks only at the end of each bit and a delay bench that takes the first crossing.
+     - Holds for the plan's bench table as written.
+     - The delay bench measures to the last 50 % crossing in the bit, and the convert bench counts an error for every bit whose output crosses VDDH/2 more often than its input edge calls for. The count is also printed as ``convert.extra_crossings`` and held at zero by a row of the project's own configuration.

@@ -1,0 +1,148 @@
+# Leaf cells of the one-bit shifter
+#
+# Run from the repository's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/leaf/draw.tcl
+# Every leaf is painted here from the kit's rules and saved as layout/leaf/NAME.mag.
+# Coordinates are in um. The layout/README.md table lists what each leaf extracts to.
+
+snap internal
+set folder [file join [pwd] layout leaf]
+
+# Paint one rectangle, in um
+proc rect {layer x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+# Start an empty cell
+proc start {name} {
+    load $name -silent
+    select top cell
+    erase *
+    box 0 0 0 0
+}
+
+# Save a cell into the leaf folder
+proc finish {name} {
+    global folder
+    select clear
+    save [file join $folder $name]
+    puts "drew $name"
+}
+
+# Draw one transistor finger
+#
+# The diffusion starts at the origin. The source contact column is on the
+# left and the drain column on the right, each 0.055 um from its edge, so a
+# finger mirrored about either column overlaps its neighbour exactly there.
+# The source has its mcon and metal1 pad low and the drain high, which lets
+# two metal1 straps run along a row of fingers. The gate leaves at the top
+# through a poly pad as wide as the finger pitch, so neighbouring pads merge.
+proc finger {name gate diffusion contact w l well {margin 0.18}} {
+    start $name
+    set xd [expr {0.56 + $l}]
+    set gate_left 0.28
+    set gate_right [expr {0.28 + $l}]
+    set centre [expr {0.28 + $l / 2.0}]
+
+    # Diffusion and gate
+    rect $diffusion 0 0 $xd $w
+    rect $gate $gate_left 0 $gate_right $w
+    rect poly $gate_left -0.13 $gate_right 0
+    rect poly $gate_left $w $gate_right [expr {$w + 0.155}]
+
+    # Gate pad and its contact
+    rect poly [expr {$centre - 0.215}] [expr {$w + 0.155}] [expr {$centre + 0.215}] [expr {$w + 0.485}]
+    rect locali [expr {$centre - 0.215}] [expr {$w + 0.235}] [expr {$centre + 0.215}] [expr {$w + 0.405}]
+    rect pc [expr {$centre - 0.085}] [expr {$w + 0.235}] [expr {$centre + 0.085}] [expr {$w + 0.405}]
+
+    # Source and drain columns
+    foreach left [list 0.055 [expr {$xd - 0.225}]] {
+        set right [expr {$left + 0.17}]
+        rect locali $left -0.02 $right [expr {$w + 0.02}]
+        rect $contact $left 0.06 $right [expr {$w - 0.06}]
+    }
+
+    # Source pad low, drain pad high
+    rect mcon 0.055 0.105 0.225 0.275
+    rect metal1 0.025 0 0.255 0.38
+    rect mcon [expr {$xd - 0.225}] [expr {$w - 0.275}] [expr {$xd - 0.055}] [expr {$w - 0.105}]
+    rect metal1 [expr {$xd - 0.255}] [expr {$w - 0.38}] [expr {$xd - 0.025}] $w
+
+    # Well around a p-channel finger
+    if {$well ne ""} {
+        rect $well [expr {-$margin}] [expr {-$margin}] [expr {$xd + $margin}] [expr {$w + $margin}]
+    }
+    finish $name
+}
+
+# Draw one tap unit, 0.48 um square, fully covered by li1 and metal1
+#
+# Units abut on every side, so rows, columns and rings of them stay legal.
+proc tap {name diffusion contact well} {
+    start $name
+    rect $diffusion 0 0 0.48 0.48
+    rect locali 0 0 0.48 0.48
+    rect metal1 0 0 0.48 0.48
+    rect $contact 0.155 0.155 0.325 0.325
+    rect mcon 0.155 0.155 0.325 0.325
+    if {$well ne ""} {
+        rect $well -0.18 -0.18 0.66 0.66
+    }
+    finish $name
+}
+
+# Draw a piece of the deep n-well edge
+#
+# The deep n-well edge lies on y = 0 with the inside upwards. The n-well
+# covers 0.4 um outside and 1.03 um inside the edge, and an n-tap unit sits
+# on the edge. A side piece is one tap unit long; a corner piece covers the
+# corner square out to 1.03 um in both directions.
+proc ring_piece {name corner} {
+    start $name
+    if {$corner} {
+        rect nwell -0.4 -0.4 1.03 1.03
+        rect dnwell 0 0 1.03 1.03
+    } else {
+        rect nwell -0.18 -0.4 0.66 1.03
+        rect dnwell 0 0 0.48 1.03
+    }
+    rect nsd 0 0 0.48 0.48
+    rect locali 0 0 0.48 0.48
+    rect metal1 0 0 0.48 0.48
+    rect nsc 0.155 0.155 0.325 0.325
+    rect mcon 0.155 0.155 0.325 0.325
+    finish $name
+}
+
+# Draw one xhigh_po segment, 0.35 um wide, running up from the origin
+#
+# Each end is a 2.16 um poly-resistor contact head (licon.1c with li.5).
+# Magic reports l as the uhrpoly body between the heads plus 0.16 um, so a
+# body of 17.34 um extracts as l = 17.5, the length the record carries.
+proc segment {name length} {
+    start $name
+    set top [expr {2.16 + $length}]
+    rect xpc 0 0 0.35 2.16
+    rect uhrpoly 0 2.16 0.35 $top
+    rect xpc 0 $top 0.35 [expr {$top + 2.16}]
+    finish $name
+}
+
+# Transistor fingers
+finger nfet_lvt_finger nfetlvt ndiff ndc 1.0 0.15 ""
+finger nfet_finger nfet ndiff ndc 1.0 0.15 ""
+finger pfet_finger pfet pdiff pdc 1.0 0.15 nwell
+finger pfet_lvt_finger pfetlvt pdiff pdc 1.0 0.35 nwell 0.56
+finger limiter pfet pdiff pdc 0.42 16.0 nwell 0.21
+
+# Taps and the deep n-well edge
+tap ptap_strip psd psc ""
+tap ntap_strip nsd nsc nwell
+ring_piece dnwell_ring_side 0
+ring_piece dnwell_ring_corner 1
+
+# Body-bias resistor segment
+segment rbb_segment 17.34
+
+quit -noprompt

@@ -1,0 +1,28 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797877096
+<< checkpaint >>
+rect -1296 -1296 1392 1392
+<< nwell >>
+rect -36 -36 132 132
+<< nsubdiff >>
+rect 0 65 96 96
+rect 0 31 31 65
+rect 65 31 96 65
+rect 0 0 96 31
+<< nsubdiffcont >>
+rect 31 31 65 65
+<< locali >>
+rect 0 65 96 96
+rect 0 31 31 65
+rect 65 31 96 65
+rect 0 0 96 31
+<< viali >>
+rect 31 31 65 65
+<< metal1 >>
+rect 0 65 96 96
+rect 0 31 31 65
+rect 65 31 96 65
+rect 0 0 96 31
+<< end >>

@@ -1,0 +1,11 @@
+magic
+tech sky130A
+timestamp 1797877096
+<< checkpaint >>
+rect -630 -630 665 2796
+<< xpolycontact >>
+rect 0 1950 35 2166
+rect 0 0 35 216
+<< xpolyres >>
+rect 0 216 35 1950
+<< end >>

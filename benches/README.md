@@ -1,0 +1,101 @@
+# Benches of the one-bit shifter
+
+These five ngspice decks measure the one-bit cell `shifter` for the sign-off. Signoff runs each deck at every corner, point and mismatch sample that a row of the specification asks for, and judges the figures that the deck prints as `name = value`.
+
+Every deck instantiates the cell as `Xdut A Y VDDL VDDH VBB VSS shifter` with a load of `{cload}` on Y. VDDH comes from `{vdd}`, VDDL from `{vddl}`, and VBB from the parameter `vbb` of the generated operating-point file, which the deck includes as `$ROOT/build/shifter/operating_point.spice`. Signoff resolves `$ROOT` to the project's root and copies the file into the deck that it runs, so the benches follow the sizing run's body bias. The decks set no models, temperature, seed or library of their own, because signoff supplies them for each corner and sample. Each deck runs ngspice on one thread.
+
+## Running a bench
+
+You run a bench through signoff, from the project's root.
+
+```
+signoff sim signoff/shifter.toml convert --schematic --corner tt --samples 0 -j 3
+```
+
+Without `--at`, the bench runs at every point of the rows that use it. To pick one point, give each name its own `--at`, as in `--at temp=27 --at vdd=1.8 --at vddl=0.5`, because commas inside one `--at` make a sweep. `--samples 0` leaves the mismatch rows out, and `--samples N` needs N of at least 2. Each run leaves its deck and its log in its own folder under `build/signoff/`. The convert, delay, static and energy runs also leave there a raw file of the waveforms that they measured.
+
+## Figures
+
+| bench | figure | unit | what it measures |
+| --- | --- | --- | --- |
+| convert | `errors` | count | wrong output levels and restless bits in an eight-bit pattern |
+| convert | `extra_crossings` | count | the restless bits alone |
+| convert | `slowest_edge_ns` | ns | the longest time from an input edge to the last output crossing in its bit |
+| delay | `tplh_ns`, `tphl_ns` | ns | input 50 % of VDDL to output 50 % of VDDH, rising and falling |
+| static | `iddh_low_na`, `iddh_high_na` | nA | VDDH current with the input held low and held high |
+| static | `ibb_low_na`, `ibb_high_na` | nA | VBB pin current with the input held low and held high |
+| energy | `pair_fj` | fJ | energy from VDDH, VDDL and VBB over one input rise and fall |
+| vmin | `vddl_min_v` | V | the lowest VDDL at which the convert pattern passes |
+
+Currents are magnitudes. No row judges `extra_crossings` or `slowest_edge_ns`. Signoff needs an analog figure beside a count to see that mismatch acts on a sample, and `slowest_edge_ns` serves for that.
+
+## How the decks measure
+
+Every input edge takes 1 ns and every bit lasts 200 ns. A deck finds a crossing wherever two neighbouring time points lie on either side of half a rail, and a crossing belongs to the bit in which its later point falls. A level is read 1 ns before the next bit starts, by linear interpolation, and counts as right when it lies within 10 % of VDDH of its rail.
+
+**convert** drives the pattern 0 1 0 0 1 1 0 1 from the operating point, so it has rising and falling edges and a held pair of each value. Each bit adds one error when its output level is wrong, and one more when the output crosses VDDH/2 more often than the input calls for. An input edge calls for one crossing, and a held bit for none. An output that switches, falls back and switches again therefore counts even though its final level is right. The step is held to 1 ns at most, so that a glitch of a few nanoseconds cannot fall between two points.
+
+**delay** drives 0 1 0 1 0, with rises at 200 and 600 ns and falls at 400 and 800 ns. Each edge is timed from the input's 50 % crossing to the output's last 50 % crossing within that bit, so an output that switches, falls back and switches again reports its true delay. The deck prints the slower rise and the slower fall.
+
+**static** holds the input high from 100 ns to 1100 ns and low from there to 2100 ns. Under the trapezoidal rule a supply current rings from one time point to the next, so each current is taken as the charge over the last 200 ns of a state divided by that time. The deck tightens `reltol` to 1e-5, because at the default the p-well settles some 50 uV off its DC value, which at 0 C is a tenth of the body current.
+
+**energy** sums the power drawn from VDDH, VDDL and VBB and integrates it by the trapezoidal rule. The first 200 ns period warms the cell up and the second is measured, with the input rising at 200 ns and falling at 300 ns. The energy of the source that drives A is not counted.
+
+**vmin** repeats the convert pattern and its count in one deck. It first tries VDDL = 0.6 V, then halves the interval from 0.2 V to 0.6 V seven times with `alterparam` and `reset`, which gives a step of about 3 mV. It prints the lowest VDDL that passed. The search assumes that a cell which passes at one VDDL passes at every higher one.
+
+## When a figure is missing
+
+A deck prints its figures only from a whole and correct run. Otherwise it prints a line that starts with the bench's name and says why, and signoff reports the row as not measured, which fails it. A missing output edge never reads as a small delay, a small energy or zero errors.
+
+| bench | prints nothing when |
+| --- | --- |
+| all | the transient stops before its end |
+| convert, delay, vmin | the input does not cross and settle as written |
+| convert (`slowest_edge_ns` only) | an input edge has no output crossing in its bit |
+| delay | an edge has no output crossing in its bit, or the output ends the bit off its rail |
+| static | the output is off its rail, or a current moved by more than 5 % plus 10 pA between the last two 200 ns windows of its state |
+| energy | the output is off its rail at the end of either half of the measured period, or the window is not 200 ns |
+| vmin | the pattern fails at 0.6 V |
+
+## Step size
+
+The delay bench holds the step to 0.5 ns and the energy bench to 0.2 ns. At ss, 0 C and VDDH 1.62 V, a 1 ns limit read the slow fall 0.2 % short of a 0.05 ns limit. At tt and 85 C, it read the energy 1.7 % high, while 0.2 ns came within 0.3 %.
+
+## Leakage share of the energy
+
+The energy row holds at tt and 85 C, where the cell leaks most (design review of the level-shifter plan, DR2). You can estimate the leakage inside `pair_fj` by hand from the static currents at the same point, as VDDH x IDDH + VBB x IBB + VDDL x IDDL in each held state, over 100 ns of each state.
+
+| input | IDDH (nA) | IBB (nA) | IDDL (nA) | power (nW) |
+| --- | --- | --- | --- | --- |
+| low | 22.035 | 61.789 | 0.113 | 1.8 x 22.035 + 0.4 x 61.789 + 0.5 x 0.113 = 64.44 |
+| high | 9.249 | 62.691 | 21.879 | 1.8 x 9.249 + 0.4 x 62.691 + 0.5 x 21.879 = 52.66 |
+
+The leakage over the 200 ns period is 100 ns x (64.44 + 52.66) nW = 11.71 fJ. The same decks run with the input held low and held high, integrated over the measured period and averaged, give 11.71 fJ. That is 1.6 % of the 720.0 fJ that the energy bench measures at this point, so the rest is switching energy. The VBB share of the measured period is 5.18 fJ, against 0.4 V x 62.24 nA x 200 ns = 4.98 fJ from the static currents.
+
+IDDH and IBB are the static bench's figures from the command below. IDDL is not a figure of the static bench, so it comes from an operating point of the same netlist at the same point, which also gives the other two currents to four digits.
+
+```
+signoff sim signoff/shifter.toml static --schematic --corner tt --samples 0 -j 1 --at temp=85
+signoff sim signoff/shifter.toml energy --schematic --corner tt --samples 0 -j 3
+```
+
+## Figures at tt and 27 C
+
+These figures were measured on the schematic at the plan's probe sizes, with RBB drawn as eight segments. Rows may still fail there.
+
+```
+signoff sim signoff/shifter.toml convert delay static energy vmin --schematic --corner tt --samples 0 -j 3 --at temp=27 --at vdd=1.8 --at vddl=0.5
+```
+
+| figure | value |
+| --- | --- |
+| `convert.errors` | 0 |
+| `convert.slowest_edge_ns` | 8.32 |
+| `delay.tplh_ns` | 2.71 |
+| `delay.tphl_ns` | 8.34 |
+| `static.iddh_low_na` | 1.397 |
+| `static.iddh_high_na` | 0.757 |
+| `static.ibb_low_na` | 4.224 |
+| `static.ibb_high_na` | 4.373 |
+| `energy.pair_fj` | 443.6 |
+| `vmin.vddl_min_v` | 0.344 |
