@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797877096
+timestamp 1797878662
 << checkpaint >>
 rect -1340 -1340 1466 1466
 << dnwell >>

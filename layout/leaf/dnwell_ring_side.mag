@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797877096
+timestamp 1797878661
 << checkpaint >>
 rect -1296 -1340 1392 1466
 << dnwell >>

@@ -1,16 +1,21 @@
 # Leaf cells of the one-bit shifter
 #
-# Run from the repository's root:
+# Run it in Magic's batch mode:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/leaf/draw.tcl
 # Every leaf is painted here from the kit's rules and saved as layout/leaf/NAME.mag.
-# Coordinates are in um. The layout/README.md table lists what each leaf extracts to.
+# Coordinates are in um. The layout guide's table of leaf cells lists what each
+# leaf extracts to.
 
 snap internal
-set folder [file join [pwd] layout leaf]
+set folder [file dirname [file normalize [info script]]]
 
-# Paint one rectangle, in um
+# Paint one rectangle given in um, on the 5 nm grid
 proc rect {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    set grid {}
+    foreach value [list $x0 $y0 $x1 $y1] {
+        lappend grid [expr {int(round($value * 200.0))}]
+    }
+    box values {*}$grid
     paint $layer
 }
 
@@ -19,7 +24,7 @@ proc start {name} {
     load $name -silent
     select top cell
     erase *
-    box 0 0 0 0
+    box values 0 0 0 0
 }
 
 # Save a cell into the leaf folder
@@ -38,23 +43,28 @@ proc finish {name} {
 # The source has its mcon and metal1 pad low and the drain high, which lets
 # two metal1 straps run along a row of fingers. The gate leaves at the top
 # through a poly pad as wide as the finger pitch, so neighbouring pads merge.
+# The gate contact stands 0.19 um off n-diffusion and 0.235 um off
+# p-diffusion (licon.14, licon.9 with psdm.5a).
 proc finger {name gate diffusion contact w l well {margin 0.18}} {
     start $name
     set xd [expr {0.56 + $l}]
     set gate_left 0.28
     set gate_right [expr {0.28 + $l}]
     set centre [expr {0.28 + $l / 2.0}]
+    set gap [expr {$diffusion eq "ndiff" ? 0.19 : 0.235}]
 
     # Diffusion and gate
     rect $diffusion 0 0 $xd $w
     rect $gate $gate_left 0 $gate_right $w
     rect poly $gate_left -0.13 $gate_right 0
-    rect poly $gate_left $w $gate_right [expr {$w + 0.155}]
+    rect poly $gate_left $w $gate_right [expr {$w + $gap - 0.08}]
 
     # Gate pad and its contact
-    rect poly [expr {$centre - 0.215}] [expr {$w + 0.155}] [expr {$centre + 0.215}] [expr {$w + 0.485}]
-    rect locali [expr {$centre - 0.215}] [expr {$w + 0.235}] [expr {$centre + 0.215}] [expr {$w + 0.405}]
-    rect pc [expr {$centre - 0.085}] [expr {$w + 0.235}] [expr {$centre + 0.085}] [expr {$w + 0.405}]
+    set bottom [expr {$w + $gap}]
+    set top [expr {$bottom + 0.17}]
+    rect poly [expr {$centre - 0.215}] [expr {$bottom - 0.08}] [expr {$centre + 0.215}] [expr {$top + 0.08}]
+    rect locali [expr {$centre - 0.215}] $bottom [expr {$centre + 0.215}] $top
+    rect pc [expr {$centre - 0.085}] $bottom [expr {$centre + 0.085}] $top
 
     # Source and drain columns
     foreach left [list 0.055 [expr {$xd - 0.225}]] {

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797877096
+timestamp 1797878661
 << checkpaint >>
 rect 353 1386 2959 1441
 rect -1302 -1302 4614 1386

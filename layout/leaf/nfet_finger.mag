@@ -1,9 +1,9 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797877096
+timestamp 1797878661
 << checkpaint >>
-rect -1232 1464 1374 1557
+rect -1232 1464 1374 1548
 rect -1249 1460 1391 1464
 rect -1260 -1260 1402 1460
 rect -1249 -1264 1391 -1260
@@ -23,17 +23,17 @@ rect 86 0 142 12
 rect 11 12 45 188
 rect 97 12 131 188
 << poly >>
-rect 28 281 114 297
-rect 28 247 54 281
-rect 88 247 114 281
-rect 28 231 114 247
-rect 56 200 86 231
+rect 28 272 114 288
+rect 28 238 54 272
+rect 88 238 114 272
+rect 28 222 114 238
+rect 56 200 86 222
 rect 56 -26 86 0
 << polycont >>
-rect 54 247 88 281
+rect 54 238 88 272
 << locali >>
-rect 28 247 54 281
-rect 88 247 114 281
+rect 28 238 54 272
+rect 88 238 114 272
 rect 11 188 45 204
 rect 11 -4 45 12
 rect 97 188 131 204

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797877096
+timestamp 1797878662
 << checkpaint >>
 rect -630 -630 665 2796
 << xpolycontact >>

@@ -1,6 +1,7 @@
 # Command-line front end
 
 namespace eval ::drainshift::cli {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable usage {usage: drainshift COMMAND [options]
 
 Commands:
@@ -68,14 +69,32 @@ proc ::drainshift::cli::main {arguments} {
             lassign [Options $arguments {-out}] positional options
             set record [Record $positional]
             set folder [Folder $record $options]
-            set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+            variable root
             set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+            set layout [file join $folder [dict get $record cell].mag]
             set ::env(DRAINSHIFT_RECORD) [file normalize [dict get $record source]]
             set ::env(DRAINSHIFT_OUT) [file normalize $folder]
             file mkdir $folder
-            exec magic -dnull -noconsole -rcfile $rc [file join $root layout tile.tcl] \
-                < /dev/null >@ stdout 2>@ stderr
-            puts "wrote [file join $folder [dict get $record cell].mag]"
+            file delete $layout
+
+            # Run Magic with its chatter in a log
+            set log [file join $folder tile.log]
+            set failed [catch {
+                exec magic -dnull -noconsole -rcfile $rc [file join $root layout tile.tcl] \
+                    < /dev/null > $log 2>@1
+            }]
+
+            # Magic exits 0 even when it cannot read the script, so check the file too
+            if {$failed || ![file exists $layout]} {
+                set channel [open $log r]
+                set lines [lsearch -all -inline [split [::read $channel] \n] tile:*]
+                close $channel
+                if {![llength $lines]} {
+                    set lines [list "the tiler wrote no $layout"]
+                }
+                error "[join $lines \n] (Magic's output is in $log)"
+            }
+            puts "wrote $layout"
         }
         record {
             lassign [Options $arguments {}] positional options

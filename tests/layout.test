@@ -1,0 +1,23 @@
+# Layout tiler tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test layout-default "the default record tiles into a layout" -body {
+    set folder [scratch layout-default]
+    lassign [drainshift layout [file join $root targets shifter.tcl] -out $folder] code output
+    list $code [file exists [file join $folder shifter.mag]]
+} -result {0 1}
+
+test layout-leaf-mismatch "a finger wider than its leaf is refused and nothing is written" -body {
+    set folder [scratch layout-mismatch]
+    lassign [drainshift layout [file join $cases record_leaf_mismatch.tcl] -out $folder] code output
+    list $code [regexp {MN1} $output] [glob -nocomplain -directory $folder *.mag]
+} -result {1 1 {}}
+
+test layout-bad-record "a bad record never reaches Magic" -body {
+    set folder [scratch layout-bad]
+    lassign [drainshift layout [file join $cases record_vddh_high.tcl] -out $folder] code output
+    list $code $output [glob -nocomplain -directory $folder *]
+} -result {1 {drainshift: vddh range 1.62 to 1.981 V lies outside the specification's 1.62 to 1.98 V} {}}
+
+cleanupTests
