@@ -5,15 +5,20 @@
 Xdut A Y VDDL VDDH VBB VSS shifter
 Cload Y VSS {cload}
 
-* Supplies and body bias
-Vvddh VDDH 0 {vdd}
-Vvddl VDDL 0 {vddl}
-Vvbb VBB 0 {vbb}
+* Supplies and body bias, ramped from 0 V over the first 10 ns
+* The transient then starts from an all-zero operating point. A DC solve at
+* full supply can overflow inside the kit's xhigh_po resistor model on some
+* mismatch samples, and ngspice logs that as an error.
+Vvddh VDDH 0 PWL(0 0 10n {vdd})
+Vvddl VDDL 0 PWL(0 0 10n {vddl})
+Vvbb VBB 0 PWL(0 0 10n {vbb})
 Vvss VSS 0 0
 
 * Input pattern 0 1 0 0 1 1 0 1, 200 ns per bit, 1 ns edges
-Va A 0 PWL(0 0 200n 0 201n {vddl} 400n {vddl} 401n 0 800n 0 801n {vddl}
-+ 1200n {vddl} 1201n 0 1400n 0 1401n {vddl})
+* The input stays low for a 200 ns start-up, while the supplies ramp and the
+* latch and the p-well settle, and the first bit starts at 200 ns.
+Va A 0 PWL(0 0 400n 0 401n {vddl} 600n {vddl} 601n 0 1000n 0 1001n {vddl}
++ 1400n {vddl} 1401n 0 1600n 0 1601n {vddl})
 
 .control
 set num_threads=1
@@ -22,17 +27,20 @@ save v(a) v(y) v(vddh) v(vddl)
 * Simulate the pattern
 * The 1 ns step ceiling keeps a glitch of a few nanoseconds from falling
 * between two points.
-tran 0.1n 1600n 0 1n
+tran 0.1n 1800n 0 1n
 write convert.raw v(a) v(y)
 
 * Set up the pattern and its thresholds
 compose pattern values 0 1 0 0 1 1 0 1
 let bits = length(pattern)
+let tstart = 200n
 let tbit = 200n
-let vh = v(vddh)[0]
-let vl = v(vddl)[0]
 let n = length(time)
 let last = time[n-1]
+
+* Read the rails after the ramp
+let vh = v(vddh)[n-1]
+let vl = v(vddl)[n-1]
 
 * Mark every crossing of half of each rail
 let yhigh = v(y) gt vh/2
@@ -56,12 +64,12 @@ while k lt bits
 
   * Count crossings inside the bit
   * A sum made as mean times length is not a whole number, so it is rounded.
-  let inbit = (tcross gt k*tbit) * (tcross le (k+1)*tbit)
+  let inbit = (tcross gt tstart + k*tbit) * (tcross le tstart + (k+1)*tbit)
   let ycount = floor(mean(ycross*inbit)*length(inbit) + 0.5)
   let acount = floor(mean(across*inbit)*length(inbit) + 0.5)
 
   * Read both levels 1 ns before the next edge
-  let tend = (k+1)*tbit - 1n
+  let tend = tstart + (k+1)*tbit - 1n
   let idx = mean(time le tend)*length(time) - 1
   let frac = (tend - time[idx])/(time[idx+1] - time[idx])
   let yend = v(y)[idx] + (v(y)[idx+1] - v(y)[idx])*frac
@@ -105,7 +113,7 @@ while k lt bits
 end
 
 * Print the figures only from a whole and correct run
-if last lt 1600n - 1p
+if last lt 1800n - 1p
   echo "convert: the transient stopped at $&last s; no figures"
 else
   if badinput gt 0

@@ -5,15 +5,20 @@
 Xdut A Y VDDL VDDH VBB VSS shifter
 Cload Y VSS {cload}
 
-* Supplies and body bias
-Vvddh VDDH 0 {vdd}
-Vvddl VDDL 0 {vddl}
-Vvbb VBB 0 {vbb}
+* Supplies and body bias, ramped from 0 V over the first 10 ns
+* The transient then starts from an all-zero operating point. A DC solve at
+* full supply can overflow inside the kit's xhigh_po resistor model on some
+* mismatch samples, and ngspice logs that as an error.
+Vvddh VDDH 0 PWL(0 0 10n {vdd})
+Vvddl VDDL 0 PWL(0 0 10n {vddl})
+Vvbb VBB 0 PWL(0 0 10n {vbb})
 Vvss VSS 0 0
 
-* Input 0 1 0 1 0, 200 ns per bit, 1 ns edges
-Va A 0 PWL(0 0 200n 0 201n {vddl} 400n {vddl} 401n 0 600n 0 601n {vddl}
-+ 800n {vddl} 801n 0)
+* Input low for a 400 ns start-up, then 1 0 1 0, 200 ns per bit, 1 ns edges
+* The supplies ramp and the latch and the p-well settle in the start-up, so
+* the first rise starts from the same state as a DC operating point would.
+Va A 0 PWL(0 0 400n 0 401n {vddl} 600n {vddl} 601n 0 800n 0 801n {vddl}
++ 1000n {vddl} 1001n 0)
 
 .control
 set num_threads=1
@@ -21,19 +26,21 @@ save v(a) v(y) v(vddh) v(vddl)
 
 * Simulate two rises and two falls
 * A 1 ns step ceiling read the slowest fall 0.2 % short of a 0.05 ns one.
-tran 0.1n 1000n 0 0.5n
+tran 0.1n 1200n 0 0.5n
 write delay.raw v(a) v(y)
 
 * Set up the edges and thresholds
-compose starts values 200n 400n 600n 800n
+compose starts values 400n 600n 800n 1000n
 compose rising values 1 0 1 0
 let tbit = 200n
-let vh = v(vddh)[0]
-let vl = v(vddl)[0]
 let n = length(time)
 let last = time[n-1]
 let t1 = time[1,n-1]
 let step = vector(n-1)
+
+* Read the rails after the ramp
+let vh = v(vddh)[n-1]
+let vl = v(vddl)[n-1]
 
 * Mark every crossing of half of each rail
 let yhigh = v(y) gt vh/2
@@ -94,7 +101,7 @@ while k lt length(starts)
 end
 
 * Print the figures only from a whole and correct run
-if last lt 1000n - 1p
+if last lt 1200n - 1p
   echo "delay: the transient stopped at $&last s; no figures"
 else
   if faults gt 0

@@ -5,15 +5,20 @@
 Xdut A Y VDDL VDDH VBB VSS shifter
 Cload Y VSS {cload}
 
-* Supplies and body bias
-Vvddh VDDH 0 {vdd}
-Vvddl VDDL 0 {vddl}
-Vvbb VBB 0 {vbb}
+* Supplies and body bias, ramped from 0 V over the first 10 ns
+* The transient then starts from an all-zero operating point. A DC solve at
+* full supply can overflow inside the kit's xhigh_po resistor model on some
+* mismatch samples, and ngspice logs that as an error.
+Vvddh VDDH 0 PWL(0 0 10n {vdd})
+Vvddl VDDL 0 PWL(0 0 10n {vddl})
+Vvbb VBB 0 PWL(0 0 10n {vbb})
 Vvss VSS 0 0
 
-* Input with a 200 ns period, rise at 0 and fall at 100 ns, 1 ns edges
-* The first period warms the cell up and the second is measured.
-Va A 0 PWL(0 0 1n {vddl} 100n {vddl} 101n 0 200n 0 201n {vddl} 300n {vddl} 301n 0)
+* Input with a 200 ns period, rise at 200 ns and fall at 300 ns, 1 ns edges
+* The input stays low for a 200 ns start-up, while the supplies ramp. The
+* first period then warms the cell up and the second is measured.
+Va A 0 PWL(0 0 200n 0 201n {vddl} 300n {vddl} 301n 0 400n 0 401n {vddl}
++ 500n {vddl} 501n 0)
 
 .control
 set num_threads=1
@@ -22,27 +27,27 @@ save v(a) v(y) v(vddh) v(vddl) v(vbb) i(vvddh) i(vvddl) i(vvbb)
 * Simulate the warm-up and the measured period
 * A 1 ns step ceiling read the energy 1.7 % high at 85 C, and 0.2 ns comes
 * within 0.3 % of a 0.05 ns step.
-tran 0.1n 400n 0 0.2n
+tran 0.1n 600n 0 0.2n
 write energy.raw v(a) v(y) v(vddh) v(vddl) v(vbb) i(vvddh) i(vvddl) i(vvbb)
 
 * Add up the power drawn from the three supplies
 let power = -(v(vddh)*i(vvddh) + v(vddl)*i(vvddl) + v(vbb)*i(vvbb))
-let vh = v(vddh)[0]
 let n = length(time)
 let last = time[n-1]
+let vh = v(vddh)[n-1]
 let t0 = time[0,n-2]
 let t1 = time[1,n-1]
 
 * Integrate by the trapezoidal rule over the second period
 * Breakpoints land a rounding error off their times, hence the 1 ps margin.
-let window = (t0 ge 200n - 1p) * (t1 le 400n + 1p)
+let window = (t0 ge 400n - 1p) * (t1 le 600n + 1p)
 let slices = (power[0,n-2] + power[1,n-1])/2 * (t1 - t0) * window
 let energy = mean(slices)*length(slices)
 let span = mean((t1 - t0)*window)*length(window)
 
 * Require the output on the right rail at the end of each half
 let faults = 0
-compose ends values 300n 400n
+compose ends values 500n 600n
 compose wants values 1 0
 let k = 0
 while k lt 2

@@ -5,14 +5,18 @@
 Xdut A Y VDDL VDDH VBB VSS shifter
 Cload Y VSS {cload}
 
-* Supplies and body bias
-Vvddh VDDH 0 {vdd}
-Vvddl VDDL 0 {vddl}
-Vvbb VBB 0 {vbb}
+* Supplies and body bias, ramped from 0 V over the first 10 ns
+* The transient then starts from an all-zero operating point. A DC solve at
+* full supply can overflow inside the kit's xhigh_po resistor model on some
+* mismatch samples, and ngspice logs that as an error.
+Vvddh VDDH 0 PWL(0 0 10n {vdd})
+Vvddl VDDL 0 PWL(0 0 10n {vddl})
+Vvbb VBB 0 PWL(0 0 10n {vbb})
 Vvss VSS 0 0
 
-* Input held high from 100 ns and low from 1100 ns, 1 ns edges
-Va A 0 PWL(0 0 100n 0 101n {vddl} 1100n {vddl} 1101n 0)
+* Input held high from 200 ns and low from 1200 ns, 1 ns edges
+* The first 200 ns are the start-up, in which the supplies ramp.
+Va A 0 PWL(0 0 200n 0 201n {vddl} 1200n {vddl} 1201n 0)
 
 * Tighten the tolerance on node voltages
 * At the default 1e-3 the p-well settles some 50 uV off its DC value, which at
@@ -24,15 +28,15 @@ set num_threads=1
 save v(a) v(y) v(vddh) i(vvddh) i(vvbb) i(vvddl)
 
 * Simulate both held states
-tran 0.1n 2100n 0 2n
+tran 0.1n 2200n 0 2n
 write static.raw v(a) v(y) i(vvddh) i(vvbb) i(vvddl)
 
 * Set up the segments for charge sums
 * Point currents ring from step to step under the trapezoidal rule, so each
 * current is taken as charge over a window, which that rule keeps exact.
-let vh = v(vddh)[0]
 let n = length(time)
 let last = time[n-1]
+let vh = v(vddh)[n-1]
 let t0 = time[0,n-2]
 let t1 = time[1,n-1]
 let dt = t1 - t0
@@ -40,7 +44,7 @@ let iddh = -(i(vvddh)[0,n-2] + i(vvddh)[1,n-1])/2
 let ibb = -(i(vvbb)[0,n-2] + i(vvbb)[1,n-1])/2
 
 * Average over the last 200 ns of each state and the 200 ns before
-compose ends values 1100n 2100n
+compose ends values 1200n 2200n
 compose wants values 1 0
 let faults = 0
 let k = 0
@@ -82,7 +86,7 @@ while k lt 2
 end
 
 * Print the figures only from a whole and correct run
-if last lt 2100n - 1p
+if last lt 2200n - 1p
   echo "static: the transient stopped at $&last s; no figures"
 else
   if faults gt 0

@@ -2,7 +2,7 @@
 
 These five ngspice decks measure the one-bit cell `shifter` for the sign-off. Signoff runs each deck at every corner, point and mismatch sample that a row of the specification asks for, and judges the figures that the deck prints as `name = value`.
 
-Every deck instantiates the cell as `Xdut A Y VDDL VDDH VBB VSS shifter` with a load of `{cload}` on Y. VDDH comes from `{vdd}`, VDDL from `{vddl}`, and VBB from the parameter `vbb` of the generated operating-point file, which the deck includes as `$ROOT/build/shifter/operating_point.spice`. Signoff resolves `$ROOT` to the project's root and copies the file into the deck that it runs, so the benches follow the sizing run's body bias. The decks set no models, temperature, seed or library of their own, because signoff supplies them for each corner and sample. Each deck runs ngspice on one thread.
+Every deck instantiates the cell as `Xdut A Y VDDL VDDH VBB VSS shifter` with a load of `{cload}` on Y. VDDH rises to `{vdd}`, VDDL to `{vddl}`, and VBB to the parameter `vbb` of the generated operating-point file, which the deck includes as `$ROOT/build/shifter/operating_point.spice`. Signoff resolves `$ROOT` to the project's root and copies the file into the deck that it runs, so the benches follow the sizing run's body bias. The decks set no models, temperature, seed or library of their own, because signoff supplies them for each corner and sample. Each deck runs ngspice on one thread.
 
 ## Running a bench
 
@@ -31,17 +31,21 @@ Currents are magnitudes. No row judges `extra_crossings` or `slowest_edge_ns`. S
 
 ## How the decks measure
 
+Every deck starts with all supplies at 0 V. VDDH, VDDL and VBB rise together to their values over the first 10 ns, while the input stays low. A DC operating point at full supply can overflow inside the kit's xhigh_po resistor model on some mismatch samples, and ngspice then logs an error, which voids the run. From all zeros the transient starts cleanly.
+
+The input stays low for a start-up of 200 ns (400 ns in the delay bench), in which the latch and the p-well settle, and no figure is taken from it. The start-up is not quiet. The output may rise with VDDH before the latch settles, and in a mismatch run at fs and 0 C the nodes between the limiters and the cross-coupled loads swung to about -6.7 V in the model during the ramp. In the same run the p-well was 1.5 mV from its DC value at 200 ns and 15 uV from it at 400 ns. Every rail and threshold that a deck uses is read from the supplies at the end of the run, never at time 0.
+
 Every input edge takes 1 ns and every bit lasts 200 ns. A deck finds a crossing wherever two neighbouring time points lie on either side of half a rail, and a crossing belongs to the bit in which its later point falls. A level is read 1 ns before the next bit starts, by linear interpolation, and counts as right when it lies within 10 % of VDDH of its rail.
 
-**convert** drives the pattern 0 1 0 0 1 1 0 1 from the operating point, so it has rising and falling edges and a held pair of each value. Each bit adds one error when its output level is wrong, and one more when the output crosses VDDH/2 more often than the input calls for. An input edge calls for one crossing, and a held bit for none. An output that switches, falls back and switches again therefore counts even though its final level is right. The step is held to 1 ns at most, so that a glitch of a few nanoseconds cannot fall between two points.
+**convert** drives the pattern 0 1 0 0 1 1 0 1 from 200 ns to 1800 ns, after the start-up, so it has rising and falling edges and a held pair of each value. Each bit adds one error when its output level is wrong, and one more when the output crosses VDDH/2 more often than the input calls for. An input edge calls for one crossing, and a held bit for none. An output that switches, falls back and switches again therefore counts even though its final level is right. The step is held to 1 ns at most, so that a glitch of a few nanoseconds cannot fall between two points.
 
-**delay** drives 0 1 0 1 0, with rises at 200 and 600 ns and falls at 400 and 800 ns. Each edge is timed from the input's 50 % crossing to the output's last 50 % crossing within that bit, so an output that switches, falls back and switches again reports its true delay. The deck prints the slower rise and the slower fall.
+**delay** holds the input low through a start-up of 400 ns and then drives 1 0 1 0, with rises at 400 and 800 ns and falls at 600 and 1000 ns. With a start-up of 200 ns, the first rise at tt and 27 C came 0.4 % faster than from a DC operating point, because the p-well had not settled. With 400 ns it agrees within 0.01 %. Each edge is timed from the input's 50 % crossing to the output's last 50 % crossing within that bit, so an output that switches, falls back and switches again reports its true delay. The deck prints the slower rise and the slower fall.
 
-**static** holds the input high from 100 ns to 1100 ns and low from there to 2100 ns. Under the trapezoidal rule a supply current rings from one time point to the next, so each current is taken as the charge over the last 200 ns of a state divided by that time. The deck tightens `reltol` to 1e-5, because at the default the p-well settles some 50 uV off its DC value, which at 0 C is a tenth of the body current.
+**static** holds the input high from 200 ns to 1200 ns and low from there to 2200 ns. Under the trapezoidal rule a supply current rings from one time point to the next, so each current is taken as the charge over the last 200 ns of a state divided by that time. The deck tightens `reltol` to 1e-5, because at the default the p-well settles some 50 uV off its DC value, which at 0 C is a tenth of the body current.
 
-**energy** sums the power drawn from VDDH, VDDL and VBB and integrates it by the trapezoidal rule. The first 200 ns period warms the cell up and the second is measured, with the input rising at 200 ns and falling at 300 ns. The energy of the source that drives A is not counted.
+**energy** sums the power drawn from VDDH, VDDL and VBB and integrates it by the trapezoidal rule. After the start-up, the 200 ns period from 200 ns warms the cell up and the period from 400 ns to 600 ns is measured, with the input rising at 400 ns and falling at 500 ns. The charge that the ramp draws therefore stays out of the figure. The energy of the source that drives A is not counted.
 
-**vmin** repeats the convert pattern and its count in one deck. It first tries VDDL = 0.6 V, then halves the interval from 0.2 V to 0.6 V seven times with `alterparam` and `reset`, which gives a step of about 3 mV. It prints the lowest VDDL that passed. The search assumes that a cell which passes at one VDDL passes at every higher one.
+**vmin** repeats the convert pattern, with its start-up, and its count in one deck. It first tries VDDL = 0.6 V, then halves the interval from 0.2 V to 0.6 V seven times with `alterparam` and `reset`, which gives a step of about 3 mV. It prints the lowest VDDL that passed. The search assumes that a cell which passes at one VDDL passes at every higher one.
 
 ## When a figure is missing
 
