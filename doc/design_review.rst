@@ -59,7 +59,7 @@ First review
      - Some 760 ngspice runs at 2 s of model loading each would take 25 CPU-minutes before any transient.
      - medium
      - One deck per table and Monte Carlo size, 200 ns bits, and a timed CI run.
-     - The timed ``.ci/run`` on a clean clone, recorded with the step that builds the one-bit cell.
+     - A whole ``.ci/run`` on a clean clone of the first one-bit cell, in which signoff started 324 ngspice runs, took 71 s on 8 cores and 3 min 55 s when held to 2 cores with ``taskset``. The tile, Liberty and faults are not in that count yet.
    * - DR10
      - The tap-ring rule passed when it found no forward-biased NMOS.
      - low
