@@ -260,32 +260,20 @@ proc ::tile::build {record_path out} {
     if {![file exists $record_path]} {
         error "record $record_path does not exist"
     }
-    set reader [file join $root lib drainshift record.tcl]
-    if {![file readable $reader]} {
-        error "record reader $reader is missing"
+    foreach part {record netlist} {
+        set reader [file join $root lib drainshift $part.tcl]
+        if {![file readable $reader]} {
+            error "package file $reader is missing"
+        }
+        source $reader
     }
-    source $reader
     set record [::drainshift::record::read $record_path]
+    ::drainshift::netlist::match $record
     set cell [dict get $record cell]
 
     # Check every device against its leaf
     set devices [dict get $record devices]
-    set drawn {MI1 MI2 MN1 MN2 MP1 MP2 MP3 MP4 MO1 MO2}
-    foreach name [dict keys $devices] {
-        if {$name ni $drawn} {
-            error "record has device $name, which the layout does not draw"
-        }
-    }
-    foreach name [dict keys [dict get $record resistors]] {
-        if {$name ne "RBB"} {
-            error "record has resistor $name, which the layout does not draw"
-        }
-    }
-    foreach name $drawn {
-        if {![dict exists $devices $name]} {
-            error "record lacks device $name"
-        }
-        set device [dict get $devices $name]
+    dict for {name device} $devices {
         set kind [dict get $device kind]
         if {![dict exists $leaf_of $kind]} {
             error "device $name has kind $kind, which has no leaf"
@@ -299,9 +287,6 @@ proc ::tile::build {record_path out} {
         set leaf_name($name) $leaf
         set w($name) [dict get $device w]
         set l($name) [dict get $device l]
-    }
-    if {![dict exists $record resistors RBB]} {
-        error "record lacks resistor RBB"
     }
     set resistor [dict get $record resistors RBB]
     set segment [check_size "resistor RBB" rbb_segment "" [dict get $resistor l]]
