@@ -10,9 +10,20 @@ test layout-default "the default record tiles into a layout" -body {
 
 test layout-leaf-mismatch "a finger wider than its leaf is refused and nothing is written" -body {
     set folder [scratch layout-mismatch]
-    lassign [drainshift layout [file join $cases record_leaf_mismatch.tcl] -out $folder] code output
-    list $code [regexp {MN1} $output] [glob -nocomplain -directory $folder *.mag]
-} -result {1 1 {}}
+
+    # Widen the default target's pull-down fingers past their leaf
+    set channel [open [file join $root targets shifter.tcl] r]
+    set text [read $channel]
+    close $channel
+    set count [regsub -line {^(device MN1 nfet_01v8_lvt -w) 1.0 } $text {\1 2.0 } text]
+    set record [file join $folder record.tcl]
+    set channel [open $record w]
+    puts -nonewline $channel $text
+    close $channel
+
+    lassign [drainshift layout $record -out $folder] code output
+    list $count $code [regexp {MN1 has w = 2.0 um} $output] [glob -nocomplain -directory $folder *.mag]
+} -result {1 1 1 {}}
 
 test layout-bad-record "a bad record never reaches Magic" -body {
     set folder [scratch layout-bad]
