@@ -91,7 +91,7 @@ These cases came from a second reading of the plan and the specification. Each w
      - answer
    * - SR2
      - The planned Verilog model ignores VDDL. With VDDH on and the core switched off, the cross-coupled pair holds its last state while the model reports Y = 0, so a chip's power-down simulation passes while the I/O signal stays high.
-     - Holds. The deck ``tests/cases/core_power_down.sp`` raises A, then takes VDDL and A to 0 V at tt 27 C on the schematic. Y reads 1.80 V before and 1.80 V 1.9 us after the core goes off.
+     - Holds. The deck ``tests/cases/core_power_down.sp`` raises A, then takes VDDL and A to 0 V at tt 27 C on the schematic. Y reads 1.80 V before and 1.80 V 1.9 us after the core goes off. ``make test`` runs the deck in ``tests/power_down.test`` and fails when Y drops below 90 % of VDDH.
      - The Verilog view drives Y to X when VDDL is off, and the project's own test checks it with VDDL on and off. The sign-off's logic check reads a bias port as high only above VDDH/2, so that check will carry a pending row whose reason starts with 'tool:'. The view is not built yet and its row in ``signoff/pending`` holds this rule.
    * - SR3
      - An output that switches, falls back and switches again passes a convert bench that looks only at the end of each bit and a delay bench that takes the first crossing.

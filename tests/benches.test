@@ -1,0 +1,251 @@
+# Bench measurement tests on ideal stand-in cells
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Stand-in parameters, changed per case
+# The late delays and the switch time let the second edge of a kind differ
+# from the first. Every bench has its first edges before 700 ns.
+set defaults {
+    vdd 1.8 vddl 0.5 cload 20f
+    rise_delay 10n fall_delay 10n late_rise_delay 10n late_fall_delay 10n
+    delay_switch 700n offset 0 offset_start 0 offset_width 1n
+    vddl_threshold 0 abort_time 1
+    supply_high_resistance 1e9 supply_low_resistance 1e9
+    body_high_resistance 1e9 body_low_resistance 1e9
+    charge_capacitance 100f supply_resistance 1e15 core_resistance 1e15
+    body_resistance 1e15
+}
+
+# Write the operating point once, as the netlist writer makes it
+set benchroot [scratch bench_root]
+file mkdir [file join $benchroot build shifter]
+lassign [drainshift netlist [file join $root targets shifter.tcl] -out [file join $benchroot build shifter]] code output
+if {$code != 0} {
+    puts "bench tests: the netlist writer failed: $output"
+}
+
+# Run one bench on one stand-in and return its output
+# The copy keeps the deck's title line first, adds the parameters and the
+# stand-in, and resolves $ROOT to a folder that holds the operating point.
+proc bench {case deck standin args} {
+    global root cases defaults benchroot
+    set parameters [dict merge $defaults $args]
+    set folder [scratch bench_$case]
+
+    set channel [open [file join $root benches $deck.sp] r]
+    set text [read $channel]
+    close $channel
+    set text [string map [list {$ROOT} $benchroot] $text]
+    set title [lindex [split $text \n] 0]
+    set body [join [lrange [split $text \n] 1 end] \n]
+
+    set header {}
+    dict for {name value} $parameters {
+        lappend header ".param $name = $value"
+    }
+    lappend header ".include [file join $cases standin_follower.sp]"
+    lappend header ".include [file join $cases standin_$standin.sp]"
+
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $title
+    puts $channel [join $header \n]
+    puts $channel $body
+    close $channel
+
+    puts "  $case: ngspice on benches/$deck.sp with standin_$standin.sp"
+    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp" 2>@1} output]
+
+    # Report what the deck printed
+    foreach line [split $output \n] {
+        if {[regexp {^\s*[a-z_]+ = \S+\s*$} $line] || [regexp {^(delay|convert|static|energy|vmin): } $line]} {
+            puts "    [string trim $line]"
+        }
+    }
+    return $output
+}
+
+# Read the figures that a bench printed
+# A line that looks like a figure but does not hold a number is an error.
+proc figures {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([a-z_]+) = (\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "unreadable figure: $line"
+            }
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# Compare a figure with its expected value
+proc near {found name expected tolerance} {
+    if {![dict exists $found $name]} {
+        return "$name missing"
+    }
+    set value [dict get $found $name]
+    if {abs($value - $expected) > $tolerance * abs($expected)} {
+        return "$name = $value, expected $expected"
+    }
+    return ok
+}
+
+# Report which of the names a bench printed
+proc printed {found names} {
+    set present {}
+    foreach name $names {
+        if {[dict exists $found $name]} {
+            lappend present $name
+        }
+    }
+    return $present
+}
+
+# delay
+test bench-delay-set "the delay bench returns the stand-in's rise and fall delays within 1 %" -body {
+    set found [figures [bench delay_set delay delay rise_delay 12n fall_delay 27n late_rise_delay 12n late_fall_delay 27n]]
+    list [near $found tplh_ns 12 0.01] [near $found tphl_ns 27 0.01]
+} -result {ok ok}
+
+test bench-delay-falls-slower "falls slower than rises give each edge its own delay" -body {
+    set found [figures [bench delay_swap delay delay rise_delay 27n fall_delay 12n late_rise_delay 27n late_fall_delay 12n]]
+    list [near $found tplh_ns 27 0.01] [near $found tphl_ns 12 0.01]
+} -result {ok ok}
+
+test bench-delay-rise-later-slower "the slower second rise is printed" -body {
+    set found [figures [bench delay_rise_late delay delay rise_delay 10n late_rise_delay 30n]]
+    list [near $found tplh_ns 30 0.01] [near $found tphl_ns 10 0.01]
+} -result {ok ok}
+
+test bench-delay-rise-earlier-slower "the slower first rise is printed" -body {
+    set found [figures [bench delay_rise_early delay delay rise_delay 30n late_rise_delay 10n]]
+    list [near $found tplh_ns 30 0.01] [near $found tphl_ns 10 0.01]
+} -result {ok ok}
+
+test bench-delay-fall-later-slower "the slower second fall is printed" -body {
+    set found [figures [bench delay_fall_late delay delay fall_delay 10n late_fall_delay 30n]]
+    list [near $found tplh_ns 10 0.01] [near $found tphl_ns 30 0.01]
+} -result {ok ok}
+
+test bench-delay-fall-earlier-slower "the slower first fall is printed" -body {
+    set found [figures [bench delay_fall_early delay delay fall_delay 30n late_fall_delay 10n]]
+    list [near $found tplh_ns 10 0.01] [near $found tphl_ns 30 0.01]
+} -result {ok ok}
+
+# The output rises at 410.5 ns, dips below VDDH/2 from 415.5 ns and comes
+# back at 421.5 ns, so the first rise is timed from 400.5 ns to 421.5 ns.
+test bench-delay-last-crossing "an edge that switches, falls back and switches again is timed to its last crossing" -body {
+    set found [figures [bench delay_glitch delay delay offset 0.8 offset_start 415n offset_width 5n]]
+    list [near $found tplh_ns 21 0.01] [near $found tphl_ns 10 0.01]
+} -result {ok ok}
+
+# With a 250 ns rise delay and a 10 ns fall delay the two copies are never
+# high together, so the output never rises.
+test bench-delay-no-crossing "an edge with no output crossing prints no figure" -body {
+    set output [bench delay_none delay delay rise_delay 250n late_rise_delay 250n]
+    list [printed [figures $output] {tplh_ns tphl_ns}] [regexp {no output crossing} $output]
+} -result {{} 1}
+
+test bench-delay-stuck "an output that never converts prints no figure" -body {
+    printed [figures [bench delay_stuck delay delay vddl_threshold 0.7]] {tplh_ns tphl_ns}
+} -result {}
+
+# convert
+test bench-convert-clean "a clean follower converts with no error and its slower edge" -body {
+    set found [figures [bench convert_clean convert delay rise_delay 12n fall_delay 27n late_rise_delay 12n late_fall_delay 27n]]
+    list [dict get $found errors] [dict get $found extra_crossings] [near $found slowest_edge_ns 27 0.01]
+} -result {0 0 ok}
+
+# Bit 5 (1200 to 1400 ns) is high. The offset covers its end.
+test bench-convert-high-past "a high level just past 10 % of VDDH off its rail counts one error" -body {
+    set found [figures [bench convert_high_past convert delay offset 0.105 offset_start 1250n offset_width 148n]]
+    list [dict get $found errors] [dict get $found extra_crossings]
+} -result {1 0}
+
+test bench-convert-high-inside "a high level just inside 10 % of VDDH counts none" -body {
+    set found [figures [bench convert_high_inside convert delay offset 0.095 offset_start 1250n offset_width 148n]]
+    list [dict get $found errors] [dict get $found extra_crossings]
+} -result {0 0}
+
+# Bit 3 (800 to 1000 ns) is low. A negative offset lifts the output.
+test bench-convert-low-past "a low level just past 10 % of VDDH off its rail counts one error" -body {
+    set found [figures [bench convert_low_past convert delay offset -0.105 offset_start 850n offset_width 148n]]
+    list [dict get $found errors] [dict get $found extra_crossings]
+} -result {1 0}
+
+test bench-convert-low-inside "a low level just inside 10 % of VDDH counts none" -body {
+    set found [figures [bench convert_low_inside convert delay offset -0.095 offset_start 850n offset_width 148n]]
+    list [dict get $found errors] [dict get $found extra_crossings]
+} -result {0 0}
+
+test bench-convert-glitch "a glitch inside a held bit counts as an extra crossing" -body {
+    set found [figures [bench convert_glitch convert delay offset 0.8 offset_start 1300n offset_width 5n]]
+    list [dict get $found errors] [dict get $found extra_crossings]
+} -result {1 1}
+
+test bench-convert-early-stop "a transient that stops early prints no figure" -body {
+    set output [bench convert_abort convert abort abort_time 1000n]
+    list [printed [figures $output] {errors extra_crossings slowest_edge_ns}] [regexp {transient stopped} $output]
+} -result {{} 1}
+
+# static
+# 1.8 V over 1 Gohm is 1.8 nA, and 0.4 V over 2 Gohm is 0.2 nA.
+test bench-static-high-larger "held currents come back within 1 % when the high state leaks more" -body {
+    set found [figures [bench static_high static leakage supply_high_resistance 1e9 supply_low_resistance 3e9 body_high_resistance 2e9 body_low_resistance 4e9]]
+    list [near $found iddh_high_na 1.8 0.01] [near $found iddh_low_na 0.6 0.01] [near $found ibb_high_na 0.2 0.01] [near $found ibb_low_na 0.1 0.01]
+} -result {ok ok ok ok}
+
+test bench-static-low-larger "held currents come back within 1 % when the low state leaks more" -body {
+    set found [figures [bench static_low static leakage supply_high_resistance 3e9 supply_low_resistance 1e9 body_high_resistance 4e9 body_low_resistance 2e9]]
+    list [near $found iddh_high_na 0.6 0.01] [near $found iddh_low_na 1.8 0.01] [near $found ibb_high_na 0.1 0.01] [near $found ibb_low_na 0.2 0.01]
+} -result {ok ok ok ok}
+
+test bench-static-off-rail "an output off its rail prints nothing" -body {
+    set output [bench static_off_rail static leakage offset 0.2 offset_start 1000n offset_width 205n]
+    list [printed [figures $output] {iddh_low_na iddh_high_na ibb_low_na ibb_high_na}] [regexp {output at} $output]
+} -result {{} 1}
+
+# energy
+# 100 fF at 1.8 V is 324 fJ a pair. Over 200 ns, 1.8 V on 10 Mohm adds
+# 64.8 fJ, 0.5 V on 1 Mohm adds 50 fJ and 0.4 V on 1 Mohm adds 32 fJ.
+test bench-energy-capacitor "a capacitor charged from VDDH gives C x VDDH^2 within 2 %" -body {
+    near [figures [bench energy_capacitor energy charge]] pair_fj 324 0.02
+} -result ok
+
+test bench-energy-supply-resistor "a resistor on VDDH adds its V^2/R x 200 ns" -body {
+    near [figures [bench energy_supply energy charge supply_resistance 10e6]] pair_fj 388.8 0.02
+} -result ok
+
+test bench-energy-core-resistor "a resistor on VDDL adds its V^2/R x 200 ns" -body {
+    near [figures [bench energy_core energy charge core_resistance 1e6]] pair_fj 374 0.02
+} -result ok
+
+test bench-energy-body-resistor "a resistor on VBB adds its V^2/R x 200 ns" -body {
+    near [figures [bench energy_body energy charge body_resistance 1e6]] pair_fj 356 0.02
+} -result ok
+
+test bench-energy-short-window "a window that is not 200 ns prints nothing" -body {
+    set output [bench energy_abort energy abort abort_time 550n]
+    list [printed [figures $output] pair_fj] [regexp {not 200 ns} $output]
+} -result {{} 1}
+
+# vmin
+# Seven halvings of 0.2 to 0.6 V leave a step of 3.125 mV.
+test bench-vmin-threshold "a stand-in that converts above a set VDDL returns it within one search step" -body {
+    set found [figures [bench vmin_threshold vmin delay vddl_threshold 0.4123]]
+    set value [dict get $found vddl_min_v]
+    expr {$value >= 0.4123 && $value - 0.4123 <= 0.003125 ? "ok" : "vddl_min_v = $value"}
+} -result ok
+
+test bench-vmin-top-fails "a stand-in that fails at 0.6 V prints nothing" -body {
+    set output [bench vmin_top vmin delay vddl_threshold 0.65]
+    list [printed [figures $output] vddl_min_v] [regexp {fails at the top} $output]
+} -result {{} 1}
+
+# figure reader
+test bench-figures-garbled "a garbled figure line is an error" -body {
+    figures "errors = 0\nextra_crossings = nan(x)\n"
+} -returnCodes error -result {unreadable figure: extra_crossings = nan(x)}
+
+cleanupTests

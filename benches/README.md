@@ -61,6 +61,19 @@ A deck prints its figures only from a whole and correct run. Otherwise it prints
 | energy | the output is off its rail at the end of either half of the measured period, or the window is not 200 ns |
 | vmin | the pattern fails at 0.6 V |
 
+## Tests of the decks
+
+`make test` runs each deck on ideal stand-in cells, whose behaviour is known by construction, and compares what the deck prints with that behaviour. The stand-ins are subcircuits named `shifter` in `tests/cases/standin_*.sp`, made of ideal transmission lines, behavioural sources, switches, resistors and a capacitor. They need no kit models and never enter a signed-off netlist. `tests/benches.test` writes a copy of each deck with its parameters, the stand-in and `$ROOT` resolved to a scratch folder that holds the operating point, and runs ngspice there on one thread.
+
+| stand-in | behaviour | decks it tests |
+| --- | --- | --- |
+| `standin_delay.sp` | Y follows A with set rise and fall delays, a second pair of delays from 700 ns, an offset pulse off the output, and no conversion below a set VDDL | delay, convert, vmin |
+| `standin_leakage.sp` | the follower, with VDDH and VBB leaking through set resistors that differ between the two input states | static |
+| `standin_charge.sp` | the follower, with a capacitor charged from VDDH while A is high and resistors on VDDH, VDDL and VBB | energy |
+| `standin_abort.sp` | the follower, with an element that stops the transient at a set time | convert, energy |
+
+The cases check that set delays come back within 1 %, that the slower of two edges of a kind is printed in either order, that a level just past 10 % of VDDH off its rail counts and one just inside does not, that a glitch counts as an extra crossing, that held currents come back within 1 %, that a capacitor and each supply's resistor come back within 2 % of their energy, and that the VDDL search lands within one step of a set threshold. Each way to a missing figure in the table above has its own case.
+
 ## Step size
 
 The delay bench holds the step to 0.5 ns and the energy bench to 0.2 ns. At ss, 0 C and VDDH 1.62 V, a 1 ns limit read the slow fall 0.2 % short of a 0.05 ns limit. At tt and 85 C, it read the energy 1.7 % high, while 0.2 ns came within 0.3 %.
