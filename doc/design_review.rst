@@ -29,7 +29,7 @@ First review
      - gm/ID = alpha/Veff with a fixed threshold gives a negative Veff at fs, 0 C, VDDL 0.45 V, so the k sigma margin would add current.
      - high
      - alpha and VT are fitted freely near the operating point, and the current factor is checked against the table.
-     - Not built yet. The characterisation step brings the test.
+     - The test ``model-dr3-drive`` on the fs, 0 C table at VGS 0.45 V and VBS 0.4 V. The free fit gives Veff = 1.67 V and gm/ID within 0.5 % of the table's slope, where the constant-current threshold gives Veff = -0.17 V. The current factor at k = 3.6 lies within 0.2 % of the table's. ``doc/characterisation.md`` gives the figures.
    * - DR4
      - The planned leaf cells could not build the input inverter's PMOS, the output NMOS, the limiter or the resistor, and netgen merges parallel devices only.
      - medium
@@ -49,7 +49,7 @@ First review
      - Fitting a pair's sigma(dVth) as the device coefficient makes A sqrt(2) too large and widens the pull-down by 27 %.
      - medium
      - A = sigma(dVth) sqrt(WL) / sqrt(2), compared with the kit's parameter within 15 %.
-     - Not built yet. The characterisation step brings a test in which the pair value fails.
+     - The test ``model-dr7-pair-value`` on the Monte Carlo pairs of ``drainshift pelgrom``. The device values, 5.26 mV um for ``nfet_01v8_lvt`` and 5.68 mV um for ``pfet_01v8``, lie within 4 % of the kit's, and the pair values, 7.44 and 8.04 mV um, fail the 15 % comparison.
    * - DR8
      - The tile's mismatch row makes 640 pull-down draws. k = 3.0 passes them all with 42 % odds only.
      - medium

@@ -8,6 +8,15 @@ Commands:
   netlist RECORD [-out FOLDER]   write the schematic and operating point (default build/CELL)
   layout RECORD [-out FOLDER]    tile the layout in Magic (default build/CELL)
   record RECORD                  read and check a sizing record, and print it
+  characterise RECORD [-out FOLDER] [-jobs N]
+                                 sweep the ID tables of the record's fingers (default build/characterise)
+  vth RECORD [-tables FOLDER]    print the forward-bias threshold shift at every corner
+  pelgrom [-out FOLDER] [-jobs N]
+                                 run the Monte Carlo pairs and fit A per device (default build/characterise/pelgrom)
+  drive RECORD [-tables FOLDER] [-pelgrom FOLDER]
+                                 fit the pull-down's drive at the sizing point
+  report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]
+                                 write the characterisation report (default doc/characterisation.md)
   help                           print this text}
 }
 
@@ -47,6 +56,14 @@ proc ::drainshift::cli::Folder {record options} {
         return [dict get $options -out]
     }
     return [file join build [dict get $record cell]]
+}
+
+# Return an option's value or its default
+proc ::drainshift::cli::Option {options name default} {
+    if {[dict exists $options $name]} {
+        return [dict get $options $name]
+    }
+    return $default
 }
 
 # Run one command and return its exit code
@@ -102,6 +119,84 @@ proc ::drainshift::cli::main {arguments} {
             dict for {key value} $record {
                 puts [list $key $value]
             }
+        }
+        characterise {
+            lassign [Options $arguments {-out -jobs}] positional options
+            set record [Record $positional]
+            set out [Option $options -out [file join build characterise]]
+            set tables [::drainshift::characterise::tables $record $out [Option $options -jobs 2]]
+            puts "wrote [llength $tables] tables under [file join $out tables]"
+        }
+        vth {
+            lassign [Options $arguments {-tables}] positional options
+            set record [Record $positional]
+            set tables [Option $options -tables [file join build characterise tables]]
+            set vds $::drainshift::characterise::threshold_vds
+            set count 0
+            foreach finger [::drainshift::characterise::fingers $record] {
+                if {[lindex $finger 0] ni $::drainshift::characterise::biased} {
+                    continue
+                }
+                incr count
+                lassign $finger kind w l
+                puts "threshold of $kind, w $w um, l $l um, at 100 nA x W/L and VDS $vds V"
+                puts [format "%-8s %6s %10s %s" section temp vth0_mv                     [join [lmap step [lrange $::drainshift::characterise::body_steps 1 end] {format "%9s" dvth_$step}]]]
+                set shifts [::drainshift::report::shifts $tables $finger]
+                dict for {corner row} $shifts {
+                    lassign $corner section temperature
+                    puts [format "%-8s %6s %10.1f %s" $section $temperature [expr {[lindex $row 0] * 1e3}]                         [join [lmap value [lrange $row 1 end] {format "%9.1f" [expr {$value * 1e3}]}]]]
+                }
+
+                # Name the corners with the least and the greatest shift at full bias
+                set full {}
+                dict for {corner row} $shifts {
+                    dict set full $corner [lindex $row end]
+                }
+                lassign [::drainshift::model::extremes $full] least greatest
+                puts [format "largest shift at [lindex $::drainshift::characterise::body_steps end] V: %s (%.1f mV); smallest: %s (%.1f mV)"                     $least [expr {[dict get $full $least] * 1e3}] $greatest [expr {[dict get $full $greatest] * 1e3}]]
+
+                set check [::drainshift::report::second_method $tables $finger]
+                puts [format "second method at %s %s C, VBS %s V: %.1f mV by extrapolation at maximum gm against %.1f mV, ratio %.2f"                     [dict get $check section] [dict get $check temperature] [dict get $check vbs]                     [expr {[dict get $check check] * 1e3}] [expr {[dict get $check shift] * 1e3}] [dict get $check ratio]]
+            }
+            if {!$count} {
+                error "the record has no forward-biased finger"
+            }
+        }
+        pelgrom {
+            lassign [Options $arguments {-out -jobs}] positional options
+            if {[llength $positional]} {
+                error "pelgrom takes no record"
+            }
+            set out [Option $options -out [file join build characterise pelgrom]]
+            ::drainshift::characterise::pairs $out [Option $options -jobs 2]
+            dict for {kind fit} [::drainshift::report::pelgrom $out] {
+                foreach row [dict get $fit rows] estimate [dict get $fit estimates] {
+                    lassign $row w l pairs sigma
+                    puts [format "%s w %s l %s: %d pairs, sigma(dVth) %.2f mV, A %.3f mV um"                         $kind $w $l $pairs [expr {$sigma * 1e3}] [expr {$estimate * 1e3}]]
+                }
+                puts [format "%s: A = %.3f mV um, residual %.1f %%, kit %.3f mV um (%+.1f %%)" $kind                     [expr {[dict get $fit coefficient] * 1e3}] [expr {[dict get $fit residual] * 100}]                     [expr {[dict get $fit kit] * 1e3}] [expr {[dict get $fit error] * 100}]]
+            }
+        }
+        drive {
+            lassign [Options $arguments {-tables -pelgrom}] positional options
+            set record [Record $positional]
+            set tables [Option $options -tables [file join build characterise tables]]
+            set fits [::drainshift::report::pelgrom [Option $options -pelgrom [file join build characterise pelgrom]]]
+            set drive [::drainshift::report::drive $record $tables $fits]
+            set fit [dict get $drive fit]
+            puts [format "drive of %s at %s %s C, VGS %s V, VBS %s V, VDS %s V" [join [dict get $drive finger]]                 [dict get $drive section] [dict get $drive temperature] [dict get $drive vgs] [dict get $drive vbs] [dict get $drive vds]]
+            puts [format "fit: ID = %.4g (VGS - %.4f)^%.3f, RMS error of ln ID %.4f"                 [dict get $fit k] [dict get $fit vt] [dict get $fit alpha] [dict get $fit rms]]
+            puts [format "gm/ID: fit %.2f /V, table %.2f /V (%+.1f %%); Veff %.1f mV, with a fixed threshold %.1f mV"                 [dict get $drive fit_gm] [dict get $drive table_gm] [expr {[dict get $drive gm_error] * 100}]                 [expr {[dict get $drive veff] * 1e3}] [expr {[dict get $drive fixed_veff] * 1e3}]]
+            puts [format "k sigma factor at k %s, sigma %.2f mV: fit %.4f, table %.4f (%+.1f %%)"                 [dict get $drive k] [expr {[dict get $drive sigma] * 1e3}] [dict get $drive fit_factor]                 [dict get $drive table_factor] [expr {[dict get $drive factor_error] * 100}]]
+        }
+        report {
+            lassign [Options $arguments {-tables -pelgrom -out}] positional options
+            set record [Record $positional]
+            set path [::drainshift::report::write $record \
+                [Option $options -tables [file join build characterise tables]] \
+                [Option $options -pelgrom [file join build characterise pelgrom]] \
+                [Option $options -out [file join doc characterisation.md]]]
+            puts "wrote $path"
         }
         default {
             error "unknown command $command (try drainshift help)"

@@ -1,0 +1,404 @@
+# Sizing model: thresholds, Pelgrom fit and drive fit from the ID tables
+
+namespace eval ::drainshift::model {
+    # Header keys that every table and sample file must carry
+    variable table_keys {device w l section temperature columns}
+    variable sample_keys {device w l section temperature seed pairs columns}
+
+    # Agreement bands
+    # The kit's mismatch coefficient against the fit, and the two threshold
+    # methods against each other, tight enough to catch a factor of 2 or a
+    # wrong sign.
+    variable kit_band 0.15
+    variable method_band {0.7 1.4}
+    variable slope_band 0.10
+    variable factor_band 0.05
+
+    # Power-law fit: threshold search below the window, in 1 mV steps
+    # In weak inversion the best VT lies far below the physical threshold,
+    # 1.2 V below ground at fs, 0 C, VBS 0.4 V, so the search runs 3 V deep.
+    variable fit_depth 3.0
+    variable fit_step 0.001
+
+    # Sigma multiple for the pull-down, set for the eight-bit tile's 640 draws (DR8)
+    variable k 3.6
+}
+
+# Read a file's "# key value" header and its data lines
+proc ::drainshift::model::Read {path keys} {
+    if {![file exists $path]} {
+        error "$path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header {}
+    set data {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match #* $line]} {
+            if {[regexp {^#\s+(\w+)\s+(.*)$} $line -> key value] && $key in $keys} {
+                dict set header $key [string trim $value]
+            }
+            continue
+        }
+        lappend data [list $number $line]
+    }
+    foreach key $keys {
+        if {![dict exists $header $key]} {
+            error "$path has no '$key' in its header"
+        }
+    }
+    if {![llength $data]} {
+        error "$path holds no data"
+    }
+    return [list $header $data]
+}
+
+# Read an ID table into its header and curves keyed by "vds vbs"
+proc ::drainshift::model::table {path} {
+    variable table_keys
+    lassign [Read $path $table_keys] header data
+    if {[dict get $header columns] ne "vgs vds vbs id"} {
+        error "$path has columns '[dict get $header columns]', not 'vgs vds vbs id'"
+    }
+    set curves {}
+    foreach item $data {
+        lassign $item number line
+        if {[llength $line] != 4} {
+            error "$path, line $number: '$line' is not four numbers"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "$path, line $number: '$value' is not a number"
+            }
+        }
+        lassign $line vgs vds vbs id
+        dict lappend curves [Key $vds $vbs] $vgs $id
+    }
+    dict set header curves $curves
+    return $header
+}
+
+proc ::drainshift::model::Key {vds vbs} {
+    return [format "%.4f %.4f" $vds $vbs]
+}
+
+# Return the ID(VGS) curve of a table at one VDS and VBS on its grid
+proc ::drainshift::model::curve {table vds vbs} {
+    set key [Key $vds $vbs]
+    if {![dict exists $table curves $key]} {
+        error "the table of [dict get $table device] at [dict get $table section] [dict get $table temperature] C has no curve at VDS $vds V, VBS $vbs V"
+    }
+    set curve [dict get $table curves $key]
+    if {[llength $curve] < 6} {
+        error "the curve at VDS $vds V, VBS $vbs V has fewer than three points"
+    }
+    return $curve
+}
+
+# Return the VGS at which a curve reaches a current, by log interpolation
+# The current must be crossed inside the sweep, and it fails otherwise.
+proc ::drainshift::model::crossing {curve current} {
+    if {$current <= 0} {
+        error "the current must be positive, not $current"
+    }
+    set first [lindex $curve 1]
+    if {$first >= $current} {
+        error "the current at the sweep's lowest VGS, [lindex $curve 0] V, is already [format %.4g $first] A, above [format %.4g $current] A"
+    }
+    foreach {vgs id} $curve {
+        if {[info exists previous] && $id >= $current} {
+            lassign $previous v0 i0
+            if {$i0 <= 0 || $id <= 0} {
+                error "the curve holds a current of zero or below near VGS $vgs V"
+            }
+            return [expr {$v0 + (log($current) - log($i0)) / (log($id) - log($i0)) * ($vgs - $v0)}]
+        }
+        set previous [list $vgs $id]
+    }
+    error "the current never reaches [format %.4g $current] A up to VGS [lindex $curve end-1] V"
+}
+
+# Return the current of a curve at a VGS, interpolated in log ID
+proc ::drainshift::model::current {curve vgs} {
+    set low [lindex $curve 0]
+    set high [lindex $curve end-1]
+    if {$vgs < $low || $vgs > $high} {
+        error "VGS $vgs V lies outside the sweep, $low to $high V"
+    }
+    foreach {v1 i1} $curve {
+        if {[info exists previous] && $v1 >= $vgs} {
+            lassign $previous v0 i0
+            if {$i0 <= 0 || $i1 <= 0} {
+                error "the curve holds a current of zero or below near VGS $vgs V"
+            }
+            set fraction [expr {($vgs - $v0) / ($v1 - $v0)}]
+            return [expr {exp(log($i0) + $fraction * (log($i1) - log($i0)))}]
+        }
+        set previous [list $v1 $i1]
+    }
+    return [lindex $curve end]
+}
+
+# Return the threshold of a table by constant current 100 nA x W/L
+proc ::drainshift::model::threshold {table vds vbs} {
+    set current [expr {$::drainshift::characterise::threshold_current * [dict get $table w] / [dict get $table l]}]
+    return [crossing [curve $table $vds $vbs] $current]
+}
+
+# Return the threshold by extrapolation at maximum gm, for the check
+# In the linear region VT = VGS - ID/gm - VDS/2 at the point of maximum gm.
+proc ::drainshift::model::extrapolated {curve vds} {
+    set count [expr {[llength $curve] / 2}]
+    if {$count < 3} {
+        error "the curve has fewer than three points"
+    }
+    set best -1
+    for {set point 1} {$point < $count - 1} {incr point} {
+        set v0 [lindex $curve [expr {2 * $point - 2}]]
+        set i0 [lindex $curve [expr {2 * $point - 1}]]
+        set v2 [lindex $curve [expr {2 * $point + 2}]]
+        set i2 [lindex $curve [expr {2 * $point + 3}]]
+        set gm [expr {($i2 - $i0) / ($v2 - $v0)}]
+        if {$gm > $best} {
+            set best $gm
+            set at $point
+        }
+    }
+    if {$best <= 0} {
+        error "the curve has no rising slope"
+    }
+    if {$at == 1 || $at == $count - 2} {
+        error "the maximum gm lies at the edge of the sweep"
+    }
+    set vgs [lindex $curve [expr {2 * $at}]]
+    set id [lindex $curve [expr {2 * $at + 1}]]
+    return [expr {$vgs - $id / $best - $vds / 2.0}]
+}
+
+# Compare two threshold shifts; return the ratio, or fail outside the band
+proc ::drainshift::model::agree {shift check} {
+    variable method_band
+    lassign $method_band low high
+    if {$check == 0} {
+        error "the second method gives no shift"
+    }
+    set ratio [expr {double($shift) / $check}]
+    if {$ratio < $low || $ratio > $high} {
+        error [format "the shift %.1f mV and the second method's %.1f mV differ by a ratio of %.3f, outside %s to %s" \
+            [expr {$shift * 1e3}] [expr {$check * 1e3}] $ratio $low $high]
+    }
+    return $ratio
+}
+
+# Pick the corner with the least and the greatest value
+# values is a dictionary of corner to number; ties keep the first.
+proc ::drainshift::model::extremes {values} {
+    if {![dict size $values]} {
+        error "no values to pick from"
+    }
+    dict for {corner value} $values {
+        if {![string is double -strict $value]} {
+            error "the value at $corner, '$value', is not a number"
+        }
+        if {![info exists least] || $value < [dict get $values $least]} {
+            set least $corner
+        }
+        if {![info exists greatest] || $value > [dict get $values $greatest]} {
+            set greatest $corner
+        }
+    }
+    return [list $least $greatest]
+}
+
+# Read a Monte Carlo sample file into its header and thresholds
+proc ::drainshift::model::samples {path} {
+    variable sample_keys
+    lassign [Read $path $sample_keys] header data
+    set values {}
+    foreach item $data {
+        lassign $item number line
+        if {[llength $line] != 1 || ![string is double -strict $line]} {
+            error "$path, line $number: '$line' is not one number"
+        }
+        lappend values $line
+    }
+    set pairs [dict get $header pairs]
+    if {[llength $values] != 2 * $pairs} {
+        error "$path holds [llength $values] thresholds, not 2 x $pairs"
+    }
+    dict set header values $values
+    return $header
+}
+
+# Return the standard deviation of the pair differences
+proc ::drainshift::model::pair_sigma {values} {
+    set differences {}
+    foreach {first second} $values {
+        lappend differences [expr {$first - $second}]
+    }
+    set count [llength $differences]
+    if {$count < 2} {
+        error "at least two pairs are needed, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$differences] / double($count)}]
+    set sum 0.0
+    foreach value $differences {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# Fit a device's Pelgrom coefficient to pair sigmas at several sizes
+# sizes is a list of {w l sigma} with sigma the pair difference's. Each
+# device's sigma is the pair's over sqrt(2). The fit minimises the sum of
+# squared relative errors of A/sqrt(WL) against each size's sigma, and the
+# residual is the RMS of those relative errors.
+proc ::drainshift::model::pelgrom {sizes} {
+    if {[llength $sizes] < 3} {
+        error "the fit needs three or more sizes, not [llength $sizes]"
+    }
+    set estimates {}
+    foreach size $sizes {
+        lassign $size w l sigma
+        if {$w <= 0 || $l <= 0 || $sigma <= 0} {
+            error "size '$size' needs a positive width, length and sigma"
+        }
+        lappend estimates [expr {$sigma * sqrt($w * $l) / sqrt(2.0)}]
+    }
+
+    # Solve the least-squares fit, A = sum(1/e) / sum(1/e^2) over the estimates e
+    set inverse 0.0
+    set square 0.0
+    foreach estimate $estimates {
+        set inverse [expr {$inverse + 1.0 / $estimate}]
+        set square [expr {$square + 1.0 / $estimate ** 2}]
+    }
+    set coefficient [expr {$inverse / $square}]
+    set sum 0.0
+    foreach estimate $estimates {
+        set sum [expr {$sum + (($estimate - $coefficient) / $estimate) ** 2}]
+    }
+    set residual [expr {sqrt($sum / [llength $estimates])}]
+    return [list $coefficient $residual $estimates]
+}
+
+# Compare a fitted coefficient with the kit's, within the band
+proc ::drainshift::model::against_kit {fitted kit} {
+    variable kit_band
+    set error [expr {($fitted - $kit) / $kit}]
+    if {abs($error) > $kit_band} {
+        error [format "the fitted A of %.3f mV um is %+.1f %% from the kit's %.3f mV um, outside %.0f %%" \
+            [expr {$fitted * 1e3}] [expr {$error * 100}] [expr {$kit * 1e3}] [expr {$kit_band * 100}]]
+    }
+    return $error
+}
+
+# Fit ID = K (VGS - VT)^alpha to a curve inside a VGS window
+# VT is searched in fixed steps below the window's lowest VGS, and for each
+# VT the fit of ln ID against ln(VGS - VT) is linear. The VT with the least
+# squared error wins. A best VT at either end of the search fails.
+proc ::drainshift::model::power_fit {curve low high} {
+    variable fit_depth
+    variable fit_step
+    set points {}
+    foreach {vgs id} $curve {
+        if {$vgs >= $low - 1e-9 && $vgs <= $high + 1e-9} {
+            if {$id <= 0} {
+                error "the curve holds a current of zero or below at VGS $vgs V"
+            }
+            lappend points $vgs [expr {log($id)}]
+        }
+    }
+    set count [expr {[llength $points] / 2}]
+    if {$count < 4} {
+        error "the window $low to $high V holds $count points, fewer than 4"
+    }
+    set lowest [lindex $points 0]
+    set steps [expr {int(round($fit_depth / $fit_step))}]
+    for {set step 1} {$step <= $steps} {incr step} {
+        set vt [expr {$lowest - $step * $fit_step}]
+        set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+        foreach {vgs y} $points {
+            set x [expr {log($vgs - $vt)}]
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+            set sxx [expr {$sxx + $x * $x}]
+            set sxy [expr {$sxy + $x * $y}]
+        }
+        set alpha [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+        set intercept [expr {($sy - $alpha * $sx) / $count}]
+        set error 0.0
+        foreach {vgs y} $points {
+            set error [expr {$error + ($y - $intercept - $alpha * log($vgs - $vt)) ** 2}]
+        }
+        if {![info exists best] || $error < [lindex $best 0]} {
+            set best [list $error $vt $alpha $intercept $step]
+        }
+    }
+    lassign $best error vt alpha intercept step
+    if {$step == 1 || $step == $steps} {
+        error [format "the best VT, %.3f V, lies at the end of the search" $vt]
+    }
+    return [dict create vt $vt alpha $alpha k [expr {exp($intercept)}] \
+        rms [expr {sqrt($error / $count)}] points $count]
+}
+
+# Return gm/ID of the fit at a VGS, alpha / (VGS - VT)
+proc ::drainshift::model::fit_gm_id {fit vgs} {
+    set veff [expr {$vgs - [dict get $fit vt]}]
+    if {$veff <= 0} {
+        error "the fit gives no positive Veff at VGS $vgs V"
+    }
+    return [expr {[dict get $fit alpha] / $veff}]
+}
+
+# Return the curve's own gm/ID at a VGS, d ln ID / d VGS over one grid step
+proc ::drainshift::model::table_gm_id {curve vgs step} {
+    set above [current $curve [expr {$vgs + $step}]]
+    set below [current $curve [expr {$vgs - $step}]]
+    return [expr {(log($above) - log($below)) / (2.0 * $step)}]
+}
+
+# Return the fit's current factor for a threshold shift of k sigma
+proc ::drainshift::model::fit_factor {fit vgs shift} {
+    set veff [expr {$vgs - [dict get $fit vt]}]
+    if {$veff <= $shift} {
+        error "the shift of [format %.4f $shift] V exceeds Veff, [format %.4f $veff] V"
+    }
+    return [expr {(($veff - $shift) / $veff) ** [dict get $fit alpha]}]
+}
+
+# Return the table's current factor for the same shift
+proc ::drainshift::model::table_factor {curve vgs shift} {
+    return [expr {[current $curve [expr {$vgs - $shift}]] / [current $curve $vgs]}]
+}
+
+# Compare two values within a relative band and return the relative error
+proc ::drainshift::model::within {value reference band what} {
+    set error [expr {($value - $reference) / double($reference)}]
+    if {abs($error) > $band} {
+        error [format "%s: %.4g against %.4g from the table, %+.1f %%, outside %.0f %%" \
+            $what $value $reference [expr {$error * 100}] [expr {$band * 100}]]
+    }
+    return $error
+}
+
+# Read the kit's per-device threshold mismatch for a kind, in V um
+# The kit draws delvto with sigma sw_mm_vth0 / sqrt(l w mult), l and w in um.
+proc ::drainshift::model::kit_coefficient {kind} {
+    set path [file join [file dirname [::drainshift::characterise::library]] continuous models_global.spice]
+    if {![file exists $path]} {
+        error "the kit's global model parameters $path do not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set name sw_mm_vth0_sky130_fd_pr__$kind
+    if {![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "the kit gives no $name in $path"
+    }
+    return [list $value $name $path]
+}

@@ -24,9 +24,11 @@ You need a Linux machine with `tclsh` 8.6, `make`, Magic 8.3, ngspice, netgen an
 On a fresh machine, two commands build and test the default cell.
 
 ```
-make          # sizing record to netlist and layout, under build/shifter
+make          # sizing record to netlist and layout under build/shifter, device tables under build/characterise
 make test     # unit tests, ending in "N passed, N failed"
 ```
+
+`make` also writes `doc/characterisation.md` again from the device tables. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
 
 `make signoff` then runs `signoff run signoff/shifter.toml` on the built cell. `.ci/run` does all of this from a clean tree, installs what it uses, and prints the open items.
 
@@ -54,19 +56,24 @@ drainshift refuses a record with an unknown word or option, a value outside thes
 | `drainshift netlist RECORD [-out FOLDER]` | writes `CELL.spice` and `operating_point.spice` (the body bias that the benches include) |
 | `drainshift layout RECORD [-out FOLDER]` | runs the Magic tiler and writes `CELL.mag` |
 | `drainshift record RECORD` | reads and checks a record, and prints it |
+| `drainshift characterise RECORD [-out FOLDER] [-jobs N]` | sweeps the ID tables of every unit finger of the record at every corner (default `build/characterise`) |
+| `drainshift vth RECORD [-tables FOLDER]` | prints the threshold shift under forward body bias at every corner |
+| `drainshift pelgrom [-out FOLDER] [-jobs N]` | runs the Monte Carlo pairs and fits the Pelgrom coefficient of each device kind |
+| `drainshift drive RECORD [-tables FOLDER] [-pelgrom FOLDER]` | fits the pull-down's drive at the sizing point and checks it against the table |
+| `drainshift report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]` | writes `doc/characterisation.md` |
 
-Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`.
+Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
 
 ## Repository
 
 | path | contents |
 | --- | --- |
 | `bin/drainshift` | the command |
-| `lib/drainshift/` | the Tcl package: record reader, netlist writer and command line |
+| `lib/drainshift/` | the Tcl package: record reader, netlist writer, characterisation, sizing model and command line |
 | `targets/` | sizing records |
 | `layout/leaf/` | hand-drawn leaf cells |
 | `layout/` | the Magic Tcl tiler |
 | `benches/` | the ngspice benches that the sign-off runs |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `doc/` | the design-review table and other documents |
+| `doc/` | the design-review table, the characterisation report and other documents |
