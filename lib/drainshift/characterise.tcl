@@ -35,6 +35,25 @@ proc ::drainshift::characterise::library {} {
     return $path
 }
 
+# Make an empty run folder that holds one deck
+proc ::drainshift::characterise::Deck {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $text
+    close $channel
+    return $folder
+}
+
+# Write a file through a temporary name, so a failure leaves nothing
+proc ::drainshift::characterise::Publish {path lines} {
+    set channel [open $path.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.part $path
+    return $path
+}
+
 # Return the distinct unit fingers of a record: kind, w and l
 proc ::drainshift::characterise::fingers {record} {
     set found {}
@@ -177,12 +196,7 @@ proc ::drainshift::characterise::Tables {folder fingers section temperature out}
                     $step [lindex $row [expr {$index + 1}]]]
             }
         }
-        set path [file join $out [name $finger].table]
-        set channel [open $path.part w]
-        puts $channel [join $lines \n]
-        close $channel
-        file rename -force $path.part $path
-        lappend written $path
+        lappend written [Publish [file join $out [name $finger].table] $lines]
     }
     return $written
 }
@@ -192,19 +206,13 @@ proc ::drainshift::characterise::tables {record out jobs} {
     variable sections
     variable temperatures
     set fingers [fingers $record]
-    set library [library]
 
     # Write one deck per corner
     set folders {}
     foreach section $sections {
         foreach temperature $temperatures {
-            set folder [file join $out runs ${section}_$temperature]
-            file delete -force $folder
-            file mkdir $folder
-            set channel [open [file join $folder run.sp] w]
-            puts $channel [table_deck $fingers $section $temperature]
-            close $channel
-            lappend folders $folder
+            lappend folders [Deck [file join $out runs ${section}_$temperature] \
+                [table_deck $fingers $section $temperature]]
         }
     }
     puts "characterise: [llength $fingers] fingers at [llength $folders] corners, [llength $folders] ngspice runs on $jobs jobs"
@@ -280,15 +288,11 @@ proc ::drainshift::characterise::pairs {out jobs} {
     foreach kind $pelgrom_kinds {
         foreach size $pelgrom_sizes {
             lassign $size w l
-            set folder [file join $out runs [name [list $kind $w $l]]]
-            file delete -force $folder
-            file mkdir $folder
+            set folder [Deck [file join $out runs [name [list $kind $w $l]]] \
+                [pelgrom_deck $kind $w $l $pelgrom_pairs $seed]]
             dict set seeds $folder $seed
-            set channel [open [file join $folder run.sp] w]
-            puts $channel [pelgrom_deck $kind $w $l $pelgrom_pairs $seed]
-            incr seed
-            close $channel
             lappend folders $folder
+            incr seed
         }
     }
     puts "pelgrom: [llength $folders] sizes of $pelgrom_pairs pairs, [llength $folders] ngspice runs on $jobs jobs"
@@ -322,12 +326,7 @@ proc ::drainshift::characterise::pairs {out jobs} {
         foreach value [lrange [lindex $rows 0] 1 end] {
             lappend lines [format %.7e [expr {abs($value)}]]
         }
-        set path [file join $out $name.samples]
-        set channel [open $path.part w]
-        puts $channel [join $lines \n]
-        close $channel
-        file rename -force $path.part $path
-        lappend written $path
+        lappend written [Publish [file join $out $name.samples] $lines]
     }
     return $written
 }
