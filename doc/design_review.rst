@@ -19,7 +19,7 @@ First review
      - Comparing the pull-down with the limiter's saturated current predicts failure at W = 14 um at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V, where a DC half-latch still flips. The real failure lies near 3 um, so the planted fault would not be caught and the pull-down would be four times too wide.
      - high
      - The conversion criterion compares the pull-down current with the load stack's current at VDDH - \|Vtp\|, and the flip time with half a bit.
-     - Not built yet. The sizer step brings a test against a DC half-latch sweep and the convert bench, and the fault ``pulldown_predicted_fail``.
+     - Partly built. ``drainshift size`` applies the criterion from the device tables, without the flip time yet. The test ``sizer-dr1-half-latch`` finds that 16 DC half-latches at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V reach the trip point at 11.01 fingers, where the criterion needs 11.01. The test ``sizer-dr1-convert-bench`` is a listed miss. The convert bench converts at the criterion's failure width of 11 fingers, because the opposite load conducts below its threshold and flips the latch within the bit. The fault ``pulldown_predicted_fail`` waits for the flip-time part of the criterion.
    * - DR2
      - The energy budget had no leakage term. At tt 85 C the cell leaks 60 to 170 nW, so a 1 us window would exceed 400 fJ.
      - high

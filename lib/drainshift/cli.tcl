@@ -17,6 +17,8 @@ Commands:
                                  fit the pull-down's drive at the sizing point
   report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]
                                  write the characterisation report (default doc/characterisation.md)
+  size RECORD [-tables FOLDER] [-pelgrom FOLDER]
+                                 size the pull-down by the conversion criterion at every section
   help                           print this text}
 }
 
@@ -188,6 +190,28 @@ proc ::drainshift::cli::main {arguments} {
             puts [format "fit: ID = %.4g (VGS - %.4f)^%.3f, RMS error of ln ID %.4f"                 [dict get $fit k] [dict get $fit vt] [dict get $fit alpha] [dict get $fit rms]]
             puts [format "gm/ID: fit %.2f /V, table %.2f /V (%+.1f %%); Veff %.1f mV, with a fixed threshold %.1f mV"                 [dict get $drive fit_gm] [dict get $drive table_gm] [expr {[dict get $drive gm_error] * 100}]                 [expr {[dict get $drive veff] * 1e3}] [expr {[dict get $drive fixed_veff] * 1e3}]]
             puts [format "k sigma factor at k %s, sigma %.2f mV: fit %.4f, table %.4f (%+.1f %%)"                 [dict get $drive k] [expr {[dict get $drive sigma] * 1e3}] [dict get $drive fit_factor]                 [dict get $drive table_factor] [expr {[dict get $drive factor_error] * 100}]]
+        }
+        size {
+            lassign [Options $arguments {-tables -pelgrom}] positional options
+            set record [Record $positional]
+            set tables [Option $options -tables [file join build characterise tables]]
+            set fits [::drainshift::report::pelgrom [Option $options -pelgrom [file join build characterise pelgrom]]]
+            set sizing [::drainshift::sizer::pulldown $record $tables $fits]
+            set devices [dict get $record devices]
+            puts [format "conversion at %s C, VDDL %s V, VDDH %s V, VBB %s V, k = %s" [dict get $sizing temperature] \
+                [dict get $sizing vddl] [dict get $sizing vddh] [dict get $record vbb] [dict get $sizing k]]
+            puts [format "%-8s %8s %8s %10s %10s %8s %8s" section vtp_v trip_v stack_na finger_na k_0 k]
+            dict for {section analysis} [dict get $sizing analyses] {
+                puts [format "%-8s %8.3f %8.3f %10.2f %10.2f %8d %8d" $section [dict get $analysis threshold] \
+                    [dict get $analysis trip] [expr {[dict get $analysis fight] * 1e9}] \
+                    [expr {[dict get $analysis unit] * 1e9}] [::drainshift::sizer::fingers $analysis 0] \
+                    [dict get $sizing needs $section]]
+            }
+            puts [format "pull-down: %d fingers of %s x %s um, set by %s; the record draws %d" \
+                [dict get $sizing fingers] [dict get $devices MN1 w] [dict get $devices MN1 l] \
+                [dict get $sizing worst] [dict get $devices MN1 fingers]]
+            puts [format "predicted failure without margin at ss: %d fingers" [dict get $sizing failing]]
+            puts "not built yet: the flip time, the limiter, the output stage, energy, the delay check and the record"
         }
         report {
             lassign [Options $arguments {-tables -pelgrom -out}] positional options

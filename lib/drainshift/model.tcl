@@ -122,6 +122,8 @@ proc ::drainshift::model::crossing {curve current} {
 }
 
 # Return the current of a curve at a VGS, interpolated in log ID
+# Where either neighbour is zero or below, as on the VDS 0 curve, the
+# interpolation is linear.
 proc ::drainshift::model::current {curve vgs} {
     set low [lindex $curve 0]
     set high [lindex $curve end-1]
@@ -131,10 +133,10 @@ proc ::drainshift::model::current {curve vgs} {
     foreach {v1 i1} $curve {
         if {[info exists previous] && $v1 >= $vgs} {
             lassign $previous v0 i0
-            if {$i0 <= 0 || $i1 <= 0} {
-                error "the curve holds a current of zero or below near VGS $vgs V"
-            }
             set fraction [expr {($vgs - $v0) / ($v1 - $v0)}]
+            if {$i0 <= 0 || $i1 <= 0} {
+                return [expr {$i0 + $fraction * ($i1 - $i0)}]
+            }
             return [expr {exp(log($i0) + $fraction * (log($i1) - log($i0)))}]
         }
         set previous [list $v1 $i1]
@@ -401,4 +403,19 @@ proc ::drainshift::model::kit_coefficient {kind} {
         error "the kit gives no $name in $path"
     }
     return [list $value $name $path]
+}
+
+# Return a table's current at any VGS and VDS on one VBS of its grid
+# The current is interpolated in log ID along VGS on the two neighbouring
+# VDS curves, and linearly between them.
+proc ::drainshift::model::table_current {table vgs vds vbs} {
+    set step [expr {[lindex $::drainshift::characterise::vds_sweep 2]}]
+    set low [expr {floor($vds / $step + 1e-9) * $step}]
+    set high [expr {$low + $step}]
+    set below [current [curve $table $low $vbs] $vgs]
+    if {abs($vds - $low) < 1e-9} {
+        return $below
+    }
+    set above [current [curve $table $high $vbs] $vgs]
+    return [expr {$below + ($above - $below) * ($vds - $low) / $step}]
 }
