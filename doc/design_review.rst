@@ -39,7 +39,7 @@ First review
      - Below about 0.3 V of body bias no width meets conversion and delay at fs, 0 C, so the sizer's search would not end.
      - medium
      - The sizer checks the width-independent ratio first and exits non-zero with the bias and corner named.
-     - Not built yet. The sizer step brings tests at VBB 0 V and 0.4 V. The record reader already refuses a bias outside 0 to 0.4 V (``record-refuses-*``).
+     - ``drainshift size`` checks the ratio first at every section, 0 C, VDDL 0.45 V and VDDH 1.98 V, against the 40 ns delay limit, with each finger's drain capacitance from the device tables. The test ``sizer-dr5-no-bias`` shows that VBB 0 V fails with the bias and the corner named (ratio 0.30 at fs). ``sizer-dr5-full-bias`` shows that 0.4 V passes (ratio 2.40 at fs). Of the table's bias steps, 0.3 and 0.4 V pass. The record reader already refuses a bias outside 0 to 0.4 V (``record-refuses-*``).
    * - DR6
      - A Verilog supply check on VDDL or VBB reads as X in the sign-off's logic check, and an input driven to VDDH would not match Liberty characterised at VDDL swing.
      - medium

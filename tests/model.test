@@ -100,6 +100,20 @@ test model-log-missing "a run without a log fails" -body {
     ::drainshift::runs::log [scratch model-no-log]
 } -returnCodes error -match glob -result {no ngspice log in *}
 
+test model-capacitance-short "a capacitance line with a missing value fails" -body {
+    set folder [scratch model-capacitance]
+    file copy [file join $cases capacitance_short.log] [file join $folder run.log]
+    ::drainshift::characterise::Capacitances $folder 2
+} -returnCodes error -match glob -result {*'drain_capacitance 0.1 7.1E-16' does not hold 2 capacitances}
+
+test model-capacitance-absent "a run that printed no capacitance at a bias step fails" -body {
+    set folder [scratch model-capacitance-absent]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "drain_capacitance 0 7.0E-16"
+    close $channel
+    ::drainshift::characterise::Capacitances $folder 1
+} -returnCodes error -match glob -result {*has no drain capacitance at VBS 0.1 V}
+
 # Corner picks
 test model-extremes-rising "the least and greatest are found with values rising" -body {
     ::drainshift::model::extremes {{tt 0} -0.0703 {ss 0} -0.0762 {ff 85} -0.0594}

@@ -138,6 +138,73 @@ test sizer-dr1-convert-bench "the convert bench fails at the criterion's failure
     expr {$errors > 0}
 } -result 1
 
+# DR5: the width-independent drive ratio
+test sizer-dr5-no-bias "at VBB 0 V the sizer exits non-zero and names the bias and the corner (DR5)" -body {
+    set folder [scratch sizer-vbb0]
+    set channel [open $default r]
+    set text [read $channel]
+    close $channel
+    regsub -line {^vbb 0.4$} $text {vbb 0} text
+    set path [file join $folder record.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [drainshift size $path] code output
+    puts "  [lindex [split $output \n] end]"
+    list $code [regexp {at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V, VBB 0.0 V, below} $output]
+} -result {1 1}
+
+test sizer-dr5-full-bias "at VBB 0.4 V the drive ratio passes (DR5)" -body {
+    set limit [::drainshift::sizer::delay_limit [file join $root signoff shifter.limits.toml]]
+    lassign [::drainshift::sizer::feasibility $record $tables $limit] ratio worst
+    puts [format "  drive ratio %.2f at %s" $ratio $worst]
+    expr {$ratio > 1}
+} -result 1
+
+test sizer-ratio-bound "a drive ratio just below 1 fails and one just above passes" -body {
+    list [catch {::drainshift::sizer::ratio 0.999e-9 1e-9 here}] [catch {::drainshift::sizer::ratio 1.001e-9 1e-9 here}]
+} -result {1 0}
+
+test sizer-delay-limit "the delay limit comes from the specification's limits file" -body {
+    expr {[::drainshift::sizer::delay_limit [file join $root signoff shifter.limits.toml]] * 1e9}
+} -result 40.0
+
+test sizer-delay-limit-garbled "a limits file whose delay row has no max fails" -body {
+    ::drainshift::sizer::delay_limit [file join $cases limits_no_max.toml]
+} -returnCodes error -match glob -result {the row delay_fall in * has no readable max}
+
+test sizer-delay-limit-missing "a missing limits file fails" -body {
+    ::drainshift::sizer::delay_limit [file join $cases none.toml]
+} -returnCodes error -match glob -result {the limits file * does not exist}
+
+# Second simulation of the drain capacitance
+# A 0.2 V ramp over 10 ns on the drain of an off finger draws C x 2e7 V/s.
+test sizer-capacitance-second-simulation "the table's drain capacitance agrees with a drain ramp within 15 %" -body {
+    set folder [scratch sizer-capacitance]
+    set deck [list "* drain ramp at fs 0 C" \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs" ".temp 0" \
+        "Vg g 0 0" "Vb b 0 0.4" "Vd d 0 PWL(0 0.9 20n 0.9 30n 1.1 40n 1.1)" \
+        "X1 d g 0 b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        ".control" "set num_threads=1" "tran 0.01n 40n 0 0.05n" \
+        "meas tran ramp avg i(vd) from=24n to=26n" "meas tran still avg i(vd) from=14n to=16n" ".endc" ".end"]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+    puts "  drain ramp: ngspice transient at fs, 0 C, VBS 0.4 V"
+    catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp" 2>@1} output
+    regexp -line {^ramp\s+=\s+(\S+)} $output -> ramp
+    regexp -line {^still\s+=\s+(\S+)} $output -> still
+    set measured [expr {abs($ramp - $still) / 2e7}]
+    set table [::drainshift::model::table [file join $tables fs_0 nfet_01v8_lvt_w1_l0.15.table]]
+    set listed [::drainshift::model::drain_capacitance $table 0.4]
+    puts [format "  drain capacitance: %.3f fF by the ramp, %.3f fF in the table" [expr {$measured * 1e15}] [expr {$listed * 1e15}]]
+    expr {abs($listed / $measured - 1) < 0.15}
+} -result 1
+
+test sizer-capacitance-missing "a table without drain capacitance fails where the sizer needs it" -body {
+    ::drainshift::model::drain_capacitance {device nfet_01v8_lvt} 0.4
+} -returnCodes error -result {the table of nfet_01v8_lvt holds no drain capacitance}
+
 test sizer-size-command "drainshift size names the weak section and the fault width" -body {
     lassign [drainshift size $default] code output
     list $code [regexp {pull-down: \d+ fingers of 1.0 x 0.15 um, set by fs} $output] \

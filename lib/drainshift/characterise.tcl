@@ -8,6 +8,7 @@ namespace eval ::drainshift::characterise {
     variable vgs_sweep {0 2.0 0.01}
     variable vds_sweep {0 2.0 0.05}
     variable body_steps {0 0.1 0.2 0.3 0.4}
+    variable capacitance_vds 1.0
 
     # Kinds whose body is forward-biased in the cell
     variable biased {nfet_01v8_lvt}
@@ -87,6 +88,7 @@ proc ::drainshift::characterise::Geometry {w} {
 # at ground and see the mirrored gate and drain, so every table holds
 # magnitudes. Forward-biased kinds take their body from b.
 proc ::drainshift::characterise::table_deck {fingers section temperature} {
+    variable capacitance_vds
     variable vgs_sweep
     variable vds_sweep
     variable body_steps
@@ -104,6 +106,7 @@ proc ::drainshift::characterise::table_deck {fingers section temperature} {
         "Ed dp 0 d 0 -1" \
         ""]
     set vectors {v(d)}
+    set capacitances {}
     set index 0
     foreach finger $fingers {
         lassign $finger kind w l
@@ -118,6 +121,8 @@ proc ::drainshift::characterise::table_deck {fingers section temperature} {
                 "X$index drain$index gp 0 0 sky130_fd_pr__$kind w=$w l=$l $geometry"
         }
         lappend vectors "i(vm$index)"
+        set device "@m.x$index.msky130_fd_pr__$kind"
+        lappend capacitances "$device\[capbd\] + $device\[cgdo\]"
     }
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "option numdgt=7" ""
@@ -127,8 +132,49 @@ proc ::drainshift::characterise::table_deck {fingers section temperature} {
             "dc vg [join $vgs_sweep] vd [join $vds_sweep]" \
             "wrdata sweep_$step.txt [join $vectors]" ""
     }
+    # Drain capacitance: junction and gate overlap, gate off, drain 1 V
+    lappend lines "* Read each finger's drain capacitance with the gate off and 1 V on the drain" \
+        "alter vg dc = 0" "alter vd dc = $capacitance_vds"
+    foreach step $body_steps {
+        lappend lines "alter vb dc = $step" "op"
+        set names {}
+        set index 0
+        foreach expression $capacitances {
+            incr index
+            lappend lines "let capacitance$index = $expression"
+            lappend names "\$&capacitance$index"
+        }
+        lappend lines "echo \"drain_capacitance $step [join $names]\""
+    }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# Read the drain capacitances that a corner's run printed, per finger
+proc ::drainshift::characterise::Capacitances {folder count} {
+    variable body_steps
+    set text [::drainshift::runs::log $folder]
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^drain_capacitance (\S+) (.*)$} $line -> step values]} {
+            continue
+        }
+        if {[llength $values] != $count} {
+            error "[file join $folder run.log]: '$line' does not hold $count capacitances"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "[file join $folder run.log]: '$line' holds '$value', not a capacitance"
+            }
+        }
+        dict set found $step $values
+    }
+    foreach step $body_steps {
+        if {![dict exists $found $step]} {
+            error "[file join $folder run.log] has no drain capacitance at VBS $step V"
+        }
+    }
+    return $found
 }
 
 # Read one wrdata file into rows of numbers, checking its columns
@@ -162,6 +208,7 @@ proc ::drainshift::characterise::Rows {path columns} {
 
 # Write every finger's table from one corner's sweeps
 proc ::drainshift::characterise::Tables {folder fingers section temperature out} {
+    variable capacitance_vds
     variable body_steps
     variable biased
     set columns [list v-sweep v(d)]
@@ -169,7 +216,8 @@ proc ::drainshift::characterise::Tables {folder fingers section temperature out}
         lappend columns i(vm$index)
     }
 
-    # Read each body step's sweep once
+    # Read each body step's sweep and the drain capacitances once
+    set capacitances [Capacitances $folder [llength $fingers]]
     set sweeps {}
     foreach step $body_steps {
         dict set sweeps $step [Rows [file join $folder sweep_$step.txt] $columns]
@@ -189,7 +237,9 @@ proc ::drainshift::characterise::Tables {folder fingers section temperature out}
             "# section $section" \
             "# temperature $temperature" \
             "# columns vgs vds vbs id" \
-            "# For a PMOS every value is a magnitude: VSG, VSD, VBS and the source-to-drain current."]
+            "# drain_capacitance [join [lmap step $steps {list $step [lindex [dict get $capacitances $step] [expr {$index - 1}]]}]]" \
+            "# For a PMOS every value is a magnitude: VSG, VSD, VBS and the source-to-drain current." \
+            "# The capacitance line gives VBS and the drain's junction and overlap capacitance in F, at VDS $capacitance_vds V with the gate off."]
         foreach step $steps {
             foreach row [dict get $sweeps $step] {
                 lappend lines [format "%.4g %.4g %s %.7e" [lindex $row 0] [expr {abs([lindex $row 1])}] \

@@ -196,8 +196,13 @@ proc ::drainshift::cli::main {arguments} {
             set record [Record $positional]
             set tables [Option $options -tables [file join build characterise tables]]
             set fits [::drainshift::report::pelgrom [Option $options -pelgrom [file join build characterise pelgrom]]]
-            set sizing [::drainshift::sizer::pulldown $record $tables $fits]
+            variable root
+            set limit [::drainshift::sizer::delay_limit [file join $root signoff shifter.limits.toml]]
+            set sizing [::drainshift::sizer::pulldown $record $tables $fits $limit]
             set devices [dict get $record devices]
+            lassign [dict get $sizing feasibility] ratio worst drive need
+            puts [format "drive ratio %.2f at %s: %.1f nA/um against %.1f nA/um for %.0f ns" $ratio $worst \
+                [expr {$drive * 1e9}] [expr {$need * 1e9}] [expr {$limit * 1e9}]]
             puts [format "conversion at %s C, VDDL %s V, VDDH %s V, VBB %s V, k = %s" [dict get $sizing temperature] \
                 [dict get $sizing vddl] [dict get $sizing vddh] [dict get $record vbb] [dict get $sizing k]]
             puts [format "%-8s %8s %8s %10s %10s %8s %8s" section vtp_v trip_v stack_na finger_na k_0 k]
@@ -211,6 +216,16 @@ proc ::drainshift::cli::main {arguments} {
                 [dict get $sizing fingers] [dict get $devices MN1 w] [dict get $devices MN1 l] \
                 [dict get $sizing worst] [dict get $devices MN1 fingers]]
             puts [format "predicted failure without margin at ss: %d fingers" [dict get $sizing failing]]
+
+            # Try each body step of the tables for the accepted VBB range
+            set accepted {}
+            foreach step $::drainshift::characterise::body_steps {
+                dict set record vbb $step
+                if {![catch {::drainshift::sizer::feasibility $record $tables $limit}]} {
+                    lappend accepted $step
+                }
+            }
+            puts "VBB accepted by the drive ratio, of the steps [join $::drainshift::characterise::body_steps {, }] V: [expr {[llength $accepted] ? [join $accepted {, }] : {none}}]"
             puts "not built yet: the flip time, the limiter, the output stage, energy, the delay check and the record"
         }
         report {

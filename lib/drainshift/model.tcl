@@ -3,6 +3,7 @@
 namespace eval ::drainshift::model {
     # Header keys that every table and sample file must carry
     variable table_keys {device w l section temperature columns}
+    variable optional_keys {drain_capacitance}
     variable sample_keys {device w l section temperature seed pairs columns}
 
     # Agreement bands
@@ -26,6 +27,7 @@ namespace eval ::drainshift::model {
 
 # Read a file's "# key value" header and its data lines
 proc ::drainshift::model::Read {path keys} {
+    variable optional_keys
     if {![file exists $path]} {
         error "$path does not exist"
     }
@@ -38,7 +40,7 @@ proc ::drainshift::model::Read {path keys} {
     foreach line $lines {
         incr number
         if {[string match #* $line]} {
-            if {[regexp {^#\s+(\w+)\s+(.*)$} $line -> key value] && $key in $keys} {
+            if {[regexp {^#\s+(\w+)\s+(.*)$} $line -> key value] && ($key in $keys || $key in $optional_keys)} {
                 dict set header $key [string trim $value]
             }
             continue
@@ -418,4 +420,20 @@ proc ::drainshift::model::table_current {table vgs vds vbs} {
     }
     set above [current [curve $table $high $vbs] $vgs]
     return [expr {$below + ($above - $below) * ($vds - $low) / $step}]
+}
+
+# Return a table's drain capacitance at a VBS, in F
+proc ::drainshift::model::drain_capacitance {table vbs} {
+    if {![dict exists $table drain_capacitance]} {
+        error "the table of [dict get $table device] holds no drain capacitance"
+    }
+    foreach {step value} [dict get $table drain_capacitance] {
+        if {abs($step - $vbs) < 1e-9} {
+            if {![string is double -strict $value]} {
+                error "the drain capacitance at VBS $vbs V, '$value', is not a number"
+            }
+            return $value
+        }
+    }
+    error "the table of [dict get $table device] holds no drain capacitance at VBS $vbs V"
 }

@@ -6,10 +6,14 @@ namespace eval ::drainshift::sizer {
 
     # Halvings of the series node's voltage in the load stack
     variable halvings 50
+
+    # Tables already read, by path
+    variable cache {}
 }
 
 # Read the tables of a record's fingers at one corner, keyed by device name
 proc ::drainshift::sizer::tables {record folder section temperature} {
+    variable cache
     set result {}
     dict for {name device} [dict get $record devices] {
         set finger [list [dict get $device kind] \
@@ -19,7 +23,7 @@ proc ::drainshift::sizer::tables {record folder section temperature} {
         if {![file exists $path]} {
             error "no table $path; run drainshift characterise first"
         }
-        if {![dict exists $result $path]} {
+        if {![dict exists $cache $path]} {
             dict set cache $path [::drainshift::model::table $path]
         }
         dict set result $name [dict get $cache $path]
@@ -110,10 +114,72 @@ proc ::drainshift::sizer::fingers {analysis k {limit ""}} {
         $limit $section $temperature $vddl $vddh $vbb $k]
 }
 
+# Read the smaller delay limit of the specification's limits file, in s
+proc ::drainshift::sizer::delay_limit {path} {
+    if {![file exists $path]} {
+        error "the limits file $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set limits {}
+    foreach block [lrange [split [string map [list {[[spec]]} \x00] $text] \x00] 1 end] {
+        if {[regexp {name\s*=\s*"(delay_rise|delay_fall)"} $block -> name]} {
+            if {![regexp -line {^max\s*=\s*(\S+)} $block -> value] || ![string is double -strict $value]} {
+                error "the row $name in $path has no readable max"
+            }
+            lappend limits [expr {$value * 1e-9}]
+        }
+    }
+    if {[llength $limits] != 2} {
+        error "$path holds [llength $limits] of the rows delay_rise and delay_fall, not both"
+    }
+    return [tcl::mathfunc::min {*}$limits]
+}
+
+# Fail when a drive falls short of what its own capacitance needs
+proc ::drainshift::sizer::ratio {drive need where} {
+    set ratio [expr {$drive / $need}]
+    if {$ratio < 1} {
+        error [format "the pull-down drives %.1f nA/um %s, below the %.1f nA/um that its own drain capacitance needs for the delay limit (ratio %.3f), so no width converts and meets it" \
+            [expr {$drive * 1e9}] $where [expr {$need * 1e9}] $ratio]
+    }
+    return $ratio
+}
+
+# Check the width-independent drive ratio at every section (design review, DR5)
+# Drive and drain capacitance both grow with width, so a pull-down whose
+# own capacitance outruns its drive cannot be mended by widening it.
+proc ::drainshift::sizer::feasibility {record folder limit} {
+    set temperature 0
+    lassign [dict get $record vddl] vddl
+    set vddh [lindex [dict get $record vddh] 1]
+    set vbb [dict get $record vbb]
+    set w [dict get $record devices MN1 w]
+    set ratios {}
+    foreach section $::drainshift::characterise::sections {
+        set table [dict get [tables $record $folder $section $temperature] MN1]
+        set drive [expr {[::drainshift::model::table_current $table $vddl [expr {$vddh / 2.0}] $vbb] / $w}]
+        set need [expr {[::drainshift::model::drain_capacitance $table $vbb] / $w * $vddh / (2.0 * $limit)}]
+        dict set ratios $section [list $drive $need]
+    }
+
+    # Judge the section with the least ratio
+    set values {}
+    dict for {section pair} $ratios {
+        dict set values $section [expr {[lindex $pair 0] / [lindex $pair 1]}]
+    }
+    lassign [::drainshift::model::extremes $values] worst
+    lassign [dict get $ratios $worst] drive need
+    set where "at $worst, $temperature C, VDDL $vddl V, VDDH $vddh V, VBB $vbb V"
+    return [list [ratio $drive $need $where] $worst $drive $need]
+}
+
 # Size the pull-down at every section and pick the widest need
 # Returns the analyses, the fingers needed with margin in each section,
 # the section that needs most, and the failure width without margin at ss.
-proc ::drainshift::sizer::pulldown {record folder fits} {
+proc ::drainshift::sizer::pulldown {record folder fits limit} {
+    set feasibility [feasibility $record $folder $limit]
     set temperature 0
     lassign [dict get $record vddl] vddl
     set vddh [lindex [dict get $record vddh] 1]
@@ -129,6 +195,6 @@ proc ::drainshift::sizer::pulldown {record folder fits} {
 
     # The planted fault's width: the widest that fails without margin at ss
     set failing [expr {[fingers [dict get $analyses ss] 0] - 1}]
-    return [dict create analyses $analyses needs $needs worst $worst k $k \
+    return [dict create feasibility $feasibility analyses $analyses needs $needs worst $worst k $k \
         fingers [dict get $needs $worst] failing $failing temperature $temperature vddl $vddl vddh $vddh]
 }

@@ -1,0 +1,9 @@
+# Limits file whose delay_fall row has no max
+[[spec]]
+name = "delay_rise"
+figure = "delay.tplh_ns"
+max = 40
+
+[[spec]]
+name = "delay_fall"
+figure = "delay.tphl_ns"

@@ -61,7 +61,7 @@ drainshift refuses a record with an unknown word or option, a value outside thes
 | `drainshift pelgrom [-out FOLDER] [-jobs N]` | runs the Monte Carlo pairs and fits the Pelgrom coefficient of each device kind |
 | `drainshift drive RECORD [-tables FOLDER] [-pelgrom FOLDER]` | fits the pull-down's drive at the sizing point and checks it against the table |
 | `drainshift report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]` | writes `doc/characterisation.md` |
-| `drainshift size RECORD [-tables FOLDER] [-pelgrom FOLDER]` | prints the pull-down that the conversion criterion asks for at every section, and the width at which it predicts failure without margin |
+| `drainshift size RECORD [-tables FOLDER] [-pelgrom FOLDER]` | checks the pull-down's drive ratio against the delay limit, prints the pull-down that the conversion criterion asks for at every section and the width at which it predicts failure without margin, and lists the VBB steps that the ratio accepts |
 
 Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
 
