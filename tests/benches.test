@@ -53,7 +53,7 @@ proc bench {case deck standin args} {
     close $channel
 
     puts "  $case: ngspice on benches/$deck.sp with standin_$standin.sp"
-    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp" 2>@1} output]
+    set output [spice $folder]
 
     # Report what the deck printed
     foreach line [split $output \n] {

@@ -25,6 +25,18 @@ proc drainshift {args} {
     return [list 0 $output]
 }
 
+# Run ngspice on a deck in a folder and return its output
+# A deck given as a list of lines is first written there as run.sp.
+proc spice {folder {deck ""} {name run.sp}} {
+    if {$deck ne ""} {
+        set channel [open [file join $folder $name] w]
+        puts $channel [join $deck \n]
+        close $channel
+    }
+    catch {exec sh -c "cd '$folder' && exec ngspice -b '$name'" 2>@1} output
+    return $output
+}
+
 # Make an empty scratch folder for one test
 proc scratch {name} {
     global root

@@ -269,11 +269,8 @@ test model-table-second-simulation "two table points agree with an independent o
         "Vnb nb 0 0.4" \
         "Xn nd ng 0 nb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
         ".control" "set num_threads=1" "op" "print i(vpd) i(vnd)" ".endc" ".end"]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
     puts "  second simulation: ngspice operating point at tt 27 C"
-    catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp" 2>@1} output
+    set output [spice $folder $deck]
     # Take magnitudes, since the two sources see the currents in opposite senses
     regexp -line {^i\(vpd\)\s+=\s+(\S+)} $output -> pmos
     regexp -line {^i\(vnd\)\s+=\s+(\S+)} $output -> nmos

@@ -7,7 +7,7 @@ set folder [scratch power_down]
 lassign [drainshift netlist [file join $root targets shifter.tcl] -out $folder] code output
 puts "  power_down: netlist written (exit $code)"
 puts "  power_down: ngspice on tests/cases/core_power_down.sp at tt 27 C"
-catch {exec sh -c "cd '$folder' && exec ngspice -b '[file join $cases core_power_down.sp]'" 2>@1} result
+set result [spice $folder "" [file join $cases core_power_down.sp]]
 
 # Read both output levels
 set levels {}

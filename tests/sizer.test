@@ -11,13 +11,17 @@ set fits [::drainshift::report::pelgrom [file join $root build characterise pelg
 puts "  conversion analysis at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V"
 set analysis [::drainshift::sizer::conversion $record $tables $fits ss 0 0.45 1.98]
 
-# Write a copy of the default record with another pull-down finger count
-proc record_with {folder count} {
+# Write a copy of the default record with some lines changed
+# The copy fails unless the pattern changes exactly the lines expected.
+proc record_copy {folder pattern replacement expected} {
     global default
     set channel [open $default r]
     set text [read $channel]
     close $channel
-    regsub -all -line {^(device MN[12] nfet_01v8_lvt -w 1.0 -l 0.15 -fingers) 8$} $text "\\1 $count" text
+    set count [regsub -all -line $pattern $text $replacement text]
+    if {$count != $expected} {
+        error "the pattern changed $count lines of the default record, not $expected"
+    }
     set path [file join $folder record.tcl]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -77,11 +81,8 @@ test sizer-dr1-half-latch "the criterion's failure width matches a DC half-latch
         lappend deck "print v(left$count)"
     }
     lappend deck ".endc" ".end"
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
     puts "  half-latch: one operating point of 16 half-latches, 1 to 16 fingers"
-    catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp" 2>@1} output
+    set output [spice $folder $deck]
     set levels {}
     for {set count 1} {$count <= 16} {incr count} {
         if {[regexp -line "^v\\(left$count\\) = (\\S+)" $output -> value]} {
@@ -115,7 +116,7 @@ test sizer-dr1-half-latch "the criterion's failure width matches a DC half-latch
 test sizer-dr1-convert-bench "the convert bench fails at the criterion's failure width at ss, 0 C (DR1)" -body {
     set folder [scratch sizer-convert]
     set failing [expr {[::drainshift::sizer::fingers $analysis 0] - 1}]
-    set path [record_with $folder $failing]
+    set path [record_copy $folder {^(device MN[12] nfet_01v8_lvt -w 1.0 -l 0.15 -fingers) 8$} "\\1 $failing" 2]
     file mkdir [file join $folder build shifter]
     lassign [drainshift netlist $path -out [file join $folder build shifter]] code output
     set channel [open [file join $root benches convert.sp] r]
@@ -126,11 +127,8 @@ test sizer-dr1-convert-bench "the convert bench fails at the criterion's failure
         ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" ".temp 0" \
         ".param vdd = 1.98 vddl = 0.45 cload = 20f" \
         ".include [file join $folder build shifter shifter.spice]" {*}[lrange $lines 1 end]]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
     puts "  convert bench at ss, 0 C, 1.98 V, 0.45 V with $failing pull-down fingers"
-    catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp" 2>@1} output
+    set output [spice $folder $deck]
     if {![regexp -line {^errors = (\S+)} $output -> errors]} {
         error "the convert bench printed no errors figure"
     }
@@ -141,14 +139,7 @@ test sizer-dr1-convert-bench "the convert bench fails at the criterion's failure
 # DR5: the width-independent drive ratio
 test sizer-dr5-no-bias "at VBB 0 V the sizer exits non-zero and names the bias and the corner (DR5)" -body {
     set folder [scratch sizer-vbb0]
-    set channel [open $default r]
-    set text [read $channel]
-    close $channel
-    regsub -line {^vbb 0.4$} $text {vbb 0} text
-    set path [file join $folder record.tcl]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    set path [record_copy $folder {^vbb 0.4$} {vbb 0} 1]
     lassign [drainshift size $path] code output
     puts "  [lindex [split $output \n] end]"
     list $code [regexp {at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V, VBB 0.0 V, below} $output]
@@ -187,11 +178,8 @@ test sizer-capacitance-second-simulation "the table's drain capacitance agrees w
         "X1 d g 0 b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
         ".control" "set num_threads=1" "tran 0.01n 40n 0 0.05n" \
         "meas tran ramp avg i(vd) from=24n to=26n" "meas tran still avg i(vd) from=14n to=16n" ".endc" ".end"]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
     puts "  drain ramp: ngspice transient at fs, 0 C, VBS 0.4 V"
-    catch {exec sh -c "cd '$folder' && exec ngspice -b run.sp" 2>@1} output
+    set output [spice $folder $deck]
     regexp -line {^ramp\s+=\s+(\S+)} $output -> ramp
     regexp -line {^still\s+=\s+(\S+)} $output -> still
     set measured [expr {abs($ramp - $still) / 2e7}]

@@ -75,6 +75,11 @@ proc ::drainshift::characterise::name {finger} {
     return ${kind}_w${w}_l${l}
 }
 
+# Return the path of a finger's table at one corner
+proc ::drainshift::characterise::table_path {folder section temperature finger} {
+    return [file join $folder ${section}_$temperature [name $finger].table]
+}
+
 # Give a finger's drain and source geometry, as the netlist writer does
 proc ::drainshift::characterise::Geometry {w} {
     set diffusion $::drainshift::netlist::diffusion

@@ -12,12 +12,12 @@ namespace eval ::drainshift::report {
     variable drive_point {section fs temperature 0 vgs 0.45 vbs 0.4 vds 1.4 window 0.1}
 }
 
-# Return the table files of one finger name, keyed by corner
-proc ::drainshift::report::Corners {tables name} {
+# Return the table files of one finger, keyed by corner
+proc ::drainshift::report::Corners {tables finger} {
     set found {}
     foreach section $::drainshift::characterise::sections {
         foreach temperature $::drainshift::characterise::temperatures {
-            set path [file join $tables ${section}_$temperature $name.table]
+            set path [::drainshift::characterise::table_path $tables $section $temperature $finger]
             if {![file exists $path]} {
                 error "no table $path; run drainshift characterise first"
             }
@@ -32,7 +32,7 @@ proc ::drainshift::report::Corners {tables name} {
 proc ::drainshift::report::shifts {tables finger} {
     set vds $::drainshift::characterise::threshold_vds
     set result {}
-    dict for {corner path} [Corners $tables [::drainshift::characterise::name $finger]] {
+    dict for {corner path} [Corners $tables $finger] {
         set table [::drainshift::model::table $path]
         set base [::drainshift::model::threshold $table $vds 0]
         set row [list $base]
@@ -50,7 +50,7 @@ proc ::drainshift::report::second_method {tables finger} {
     variable check_temperature
     variable check_vbs
     set vds $::drainshift::characterise::threshold_vds
-    set path [file join $tables ${check_section}_$check_temperature [::drainshift::characterise::name $finger].table]
+    set path [::drainshift::characterise::table_path $tables $check_section $check_temperature $finger]
     set table [::drainshift::model::table $path]
     set shift [expr {[::drainshift::model::threshold $table $vds $check_vbs] - [::drainshift::model::threshold $table $vds 0]}]
     set base [::drainshift::model::extrapolated [::drainshift::model::curve $table $vds 0] $vds]
@@ -96,7 +96,7 @@ proc ::drainshift::report::drive {record tables fits} {
     set w [::drainshift::netlist::Size [dict get $device w]]
     set l [::drainshift::netlist::Size [dict get $device l]]
     set finger [list $kind $w $l]
-    set path [file join $tables ${section}_$temperature [::drainshift::characterise::name $finger].table]
+    set path [::drainshift::characterise::table_path $tables $section $temperature $finger]
     set table [::drainshift::model::table $path]
     set curve [::drainshift::model::curve $table $vds $vbs]
 

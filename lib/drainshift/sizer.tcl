@@ -19,7 +19,7 @@ proc ::drainshift::sizer::tables {record folder section temperature} {
         set finger [list [dict get $device kind] \
             [::drainshift::netlist::Size [dict get $device w]] \
             [::drainshift::netlist::Size [dict get $device l]]]
-        set path [file join $folder ${section}_$temperature [::drainshift::characterise::name $finger].table]
+        set path [::drainshift::characterise::table_path $folder $section $temperature $finger]
         if {![file exists $path]} {
             error "no table $path; run drainshift characterise first"
         }
