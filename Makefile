@@ -1,46 +1,60 @@
-# drainshift: build and test the default cell
+# drainshift: size, build and test the default cell
 
 TCLSH ?= tclsh
 TARGET ?= targets/shifter.tcl
 CELL ?= shifter
 BUILD = build/$(CELL)
+RECORD = $(BUILD)/record.tcl
 LEAVES = $(wildcard layout/leaf/*.mag)
 PACKAGE = $(wildcard lib/drainshift/*.tcl) bin/drainshift
+CHARACTERISER = $(addprefix lib/drainshift/,characterise.tcl runs.tcl record.tcl netlist.tcl)
 CHARACTERISE = build/characterise
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all netlist layout characterisation test signoff clean
+.PHONY: all netlist layout characterisation sizing test signoff clean
 
-all: netlist layout characterisation
+all: characterisation sizing netlist layout
 
 netlist: $(BUILD)/$(CELL).spice
 
 layout: $(BUILD)/$(CELL).mag
 
-$(BUILD)/$(CELL).spice: $(TARGET) $(PACKAGE)
-	$(TCLSH) bin/drainshift netlist $(TARGET)
-
-$(BUILD)/$(CELL).mag: $(TARGET) $(PACKAGE) layout/tile.tcl $(LEAVES)
-	$(TCLSH) bin/drainshift layout $(TARGET)
-
-characterisation: doc/characterisation.md
-
 # Sweep the ID tables and the Monte Carlo pairs, then write the report
-$(CHARACTERISE)/tables.done: $(TARGET) $(PACKAGE)
+$(CHARACTERISE)/tables.done: $(TARGET) $(CHARACTERISER)
 	$(TCLSH) bin/drainshift characterise $(TARGET) -jobs $(JOBS)
 	touch $@
 
-$(CHARACTERISE)/pelgrom.done: $(PACKAGE)
+$(CHARACTERISE)/pelgrom.done: $(CHARACTERISER)
 	$(TCLSH) bin/drainshift pelgrom -jobs $(JOBS)
 	touch $@
 
-doc/characterisation.md: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
+characterisation: doc/characterisation.md
+
+doc/characterisation.md: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(PACKAGE)
 	$(TCLSH) bin/drainshift vth $(TARGET)
 	$(TCLSH) bin/drainshift drive $(TARGET)
 	$(TCLSH) bin/drainshift report $(TARGET)
 
-# The model tests read the tables and samples
-test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
+# Size the cell from its targets, then check the delays by simulation
+sizing: doc/sizing.md doc/delay_check.md
+
+$(RECORD): $(TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
+	$(TCLSH) bin/drainshift size $(TARGET) -out $(RECORD) -report doc/sizing.md -jobs $(JOBS)
+
+doc/sizing.md: $(RECORD)
+
+doc/delay_check.md: $(RECORD) benches/delay.sp benches/energy.sp
+	$(TCLSH) bin/drainshift check $(RECORD) -report doc/delay_check.md -jobs $(JOBS)
+
+# Draw and list the sized cell
+$(BUILD)/$(CELL).spice: $(RECORD) $(PACKAGE)
+	$(TCLSH) bin/drainshift netlist $(RECORD)
+
+$(BUILD)/$(CELL).mag: $(RECORD) $(PACKAGE) layout/tile.tcl $(LEAVES)
+	$(TCLSH) bin/drainshift layout $(RECORD)
+
+# The model and sizer tests read the tables, the samples and the record
+test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD)
 	$(TCLSH) tests/all.tcl
 
 signoff: all

@@ -19,12 +19,12 @@ First review
      - Comparing the pull-down with the limiter's saturated current predicts failure at W = 14 um at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V, where a DC half-latch still flips. The real failure lies near 3 um, so the planted fault would not be caught and the pull-down would be four times too wide.
      - high
      - The conversion criterion compares the pull-down current with the load stack's current at VDDH - \|Vtp\|, and the flip time with half a bit.
-     - Partly built. ``drainshift size`` applies the criterion from the device tables, without the flip time yet. The test ``sizer-dr1-half-latch`` finds that 16 DC half-latches at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V reach the trip point at 11.01 fingers, where the criterion needs 11.01. The test ``sizer-dr1-convert-bench`` is a listed miss. The convert bench converts at the criterion's failure width of 11 fingers, because the opposite load conducts below its threshold and flips the latch within the bit. The fault ``pulldown_predicted_fail`` waits for the flip-time part of the criterion.
+     - ``drainshift size`` applies the criterion from the device tables. The trip level is the highest level of the pulled-down node at which the opposite load, gated by it, swings the opposite node through half of VDDH within half a bit by the node equation. The test ``sizer-dr1-half-latch`` finds that 16 DC half-latches at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V reach the trip level of 1.310 V at 8.80 fingers, where the criterion needs 8.80. Without margin the criterion predicts failure at ss up to 8 fingers. The convert bench converts at 9 fingers (``sizer-dr1-convert-passes``) and also at 8, so ``sizer-dr1-convert-fails`` is a listed miss and the criterion is one finger wide of the bench at ss. The fault ``pulldown_predicted_fail`` plants the 8-finger pull-down through the sizer, and stays on the pending list while the conversion row is open.
    * - DR2
      - The energy budget had no leakage term. At tt 85 C the cell leaks 60 to 170 nW, so a 1 us window would exceed 400 fJ.
      - high
      - The energy bench integrates one 200 ns period after a warm-up period, and RBB is about 1 Mohm per bit.
-     - The energy bench (``benches/energy.sp``) and the hand calculation of its leakage share at tt 85 C in the benches' guide.
+     - The energy bench (``benches/energy.sp``) and the hand calculation of its leakage share at tt 85 C in the benches' guide. ``drainshift size`` sizes RBB at tt 85 C from an ngspice run of the p-well through 1 to 16 segments, and takes the fewest segments that hold the body-bias leakage over one window within 2.5 % of the energy limit. ``drainshift check`` sets the energy bench at tt 0, 27 and 85 C beside the sizer's prediction in ``doc/delay_check.md``. The prediction is about half of the bench at every temperature, so ``sizer-dr2-energy`` is a listed miss. The test ``sizer-body-static-bench`` finds the p-well run's body current at tt 27 C equal to the static bench's on the same netlist.
    * - DR3
      - gm/ID = alpha/Veff with a fixed threshold gives a negative Veff at fs, 0 C, VDDL 0.45 V, so the k sigma margin would add current.
      - high
@@ -39,7 +39,7 @@ First review
      - Below about 0.3 V of body bias no width meets conversion and delay at fs, 0 C, so the sizer's search would not end.
      - medium
      - The sizer checks the width-independent ratio first and exits non-zero with the bias and corner named.
-     - ``drainshift size`` checks the ratio first at every section, 0 C, VDDL 0.45 V and VDDH 1.98 V, against the 40 ns delay limit, with each finger's drain capacitance from the device tables. The test ``sizer-dr5-no-bias`` shows that VBB 0 V fails with the bias and the corner named (ratio 0.30 at fs). ``sizer-dr5-full-bias`` shows that 0.4 V passes (ratio 2.40 at fs). Of the table's bias steps, 0.3 and 0.4 V pass. The record reader already refuses a bias outside 0 to 0.4 V (``record-refuses-*``).
+     - ``drainshift size`` checks the ratio first at every section, 0 C, VDDL 0.45 V and VDDH 1.98 V, against the 40 ns delay limit, with each finger's drain capacitance from the device tables. The test ``sizer-dr5-no-bias`` shows that VBB 0 V fails with the bias and the corner named (ratio 0.30 at fs) and writes no record. ``sizer-dr5-full-bias`` shows that 0.4 V passes (ratio 2.40 at fs). Of the table's bias steps, the sizer accepts 0.3 and 0.4 V for the default targets and states them in ``doc/sizing.md``. The record reader already refuses a bias outside 0 to 0.4 V (``record-refuses-*``).
    * - DR6
      - A Verilog supply check on VDDL or VBB reads as X in the sign-off's logic check, and an input driven to VDDH would not match Liberty characterised at VDDL swing.
      - medium
@@ -54,7 +54,7 @@ First review
      - The tile's mismatch row makes 640 pull-down draws. k = 3.0 passes them all with 42 % odds only.
      - medium
      - k = 3.6, set for the tile.
-     - Not built yet. The sizer step reports k and the margin, and the tile's mismatch row checks it.
+     - ``doc/sizing.md`` states k = 3.6, the pull-down's threshold sigma and the mismatch that k allows (``sizer-dr8-report``). The one-bit mismatch row passed in all 160 runs on the sized cell after extraction. The tile's mismatch row is not built yet.
    * - DR9
      - Some 760 ngspice runs at 2 s of model loading each would take 25 CPU-minutes before any transient.
      - medium
@@ -74,7 +74,7 @@ First review
      - With the plain long-channel limiter, no pull-down width and limiter length both converts at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V and meets 40 ns at sf, 0 C, VDDL 0.5 V, VDDH 1.62 V.
      - high
      - A limiter study that records each attempt.
-     - Not built yet. The limiter study brings the attempts table and the conversion and delay rows.
+     - ``drainshift size --grid`` writes ``doc/limiter_grid.md``, 25 points of 8 to 16 pull-down fingers and limiter lengths of 8 to 16 um on the schematic, with the other devices as the sizer sets them. With the input inverter sized for its load, 2 points both convert and fall within 40 ns, 14 and 16 fingers at L = 16 um. The limiter study, which brings the attempts table, is not built yet.
 
 Second reading
 --------------

@@ -1,7 +1,9 @@
-# One-bit shifter at the plan's probe sizes
+# One-bit shifter target
 #
-# This is the first cut that the sizing model replaces. Widths and
-# lengths are per finger in um, and each finger is drawn from its leaf.
+# Widths and lengths are per finger in um, and each finger is drawn from
+# its leaf. drainshift size sets the finger counts of MN1 and MN2, MP3 and
+# MP4, MI1, MO1 and MO2 and the segments of RBB, so the counts here are
+# the plan's probe sizes, from which it starts.
 
 cell shifter
 kit sky130

@@ -96,6 +96,14 @@ test model-log-error "an error in an ngspice log fails the run" -body {
     ::drainshift::runs::log $folder
 } -returnCodes error -match glob -result {ngspice reported 'Error: unknown subckt:*}
 
+test model-log-figure "a bench's count of errors is a figure, not an ngspice error" -body {
+    set folder [scratch model-log-figure]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "errors = 4\nextra_crossings = 0"
+    close $channel
+    string length [::drainshift::runs::log $folder]
+} -result 31
+
 test model-log-missing "a run without a log fails" -body {
     ::drainshift::runs::log [scratch model-no-log]
 } -returnCodes error -match glob -result {no ngspice log in *}
@@ -112,7 +120,7 @@ test model-capacitance-absent "a run that printed no capacitance at a bias step 
     puts $channel "drain_capacitance 0 7.0E-16"
     close $channel
     ::drainshift::characterise::Capacitances $folder 1
-} -returnCodes error -match glob -result {*has no drain capacitance at VBS 0.1 V}
+} -returnCodes error -match glob -result {*has no drain_capacitance line at VBS 0.1 V}
 
 # Corner picks
 test model-extremes-rising "the least and greatest are found with values rising" -body {

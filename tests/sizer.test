@@ -1,26 +1,33 @@
-# Sizer tests: load stack, conversion criterion and pull-down search
+# Sizer tests: load stack, conversion criterion, sizing and the delay check
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set default [file join $root targets shifter.tcl]
+set sized [file join $root build shifter record.tcl]
 set tables [file join $root build characterise tables]
-set record [::drainshift::record::read $default]
+set limits [file join $root signoff shifter.limits.toml]
+set record [::drainshift::record::read $sized]
 set fits [::drainshift::report::pelgrom [file join $root build characterise pelgrom]]
+set bit [::drainshift::sizer::bit [file join $root benches convert.sp]]
 
-# Analyse the weak corner of DR1 once
+# Analyse the weak corner of DR1 once, on the sized record
 puts "  conversion analysis at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V"
-set analysis [::drainshift::sizer::conversion $record $tables $fits ss 0 0.45 1.98]
+set analysis [::drainshift::sizer::conversion $record $tables $fits ss 0 0.45 1.98 $bit]
+set failing [expr {[::drainshift::sizer::fingers $analysis 0] - 1}]
 
-# Write a copy of the default record with some lines changed
+# Write a copy of a record with some lines changed
 # The copy fails unless the pattern changes exactly the lines expected.
-proc record_copy {folder pattern replacement expected} {
+proc record_copy {folder pattern replacement expected {source ""}} {
     global default
-    set channel [open $default r]
+    if {$source eq ""} {
+        set source $default
+    }
+    set channel [open $source r]
     set text [read $channel]
     close $channel
     set count [regsub -all -line $pattern $text $replacement text]
     if {$count != $expected} {
-        error "the pattern changed $count lines of the default record, not $expected"
+        error "the pattern changed $count lines of [file tail $source], not $expected"
     }
     set path [file join $folder record.tcl]
     set channel [open $path w]
@@ -59,7 +66,7 @@ test sizer-missing-tables "the sizer fails without the corner's tables" -body {
 
 # DR1: the criterion against a DC half-latch
 # The half-latch holds the opposite node at 0 V, so the pull-down fights the
-# limiter and the load. The width at which the node reaches the trip point,
+# limiter and the load. The width at which the node reaches the trip level,
 # interpolated between whole fingers, must match the criterion's width.
 test sizer-dr1-half-latch "the criterion's failure width matches a DC half-latch at ss, 0 C (DR1)" -body {
     set folder [scratch sizer-half-latch]
@@ -93,8 +100,8 @@ test sizer-dr1-half-latch "the criterion's failure width matches a DC half-latch
         error "read [llength $levels] node levels, not 16"
     }
 
-    # Interpolate the finger count at the trip point
-    set trip [dict get $analysis trip]
+    # Interpolate the finger count at the trip level of the first passing width
+    lassign [::drainshift::sizer::judge $analysis [expr {$failing + 1}] 0] pass trip current fight
     set found ""
     for {set count 1} {$count < 16} {incr count} {
         set above [lindex $levels [expr {$count - 1}]]
@@ -104,46 +111,47 @@ test sizer-dr1-half-latch "the criterion's failure width matches a DC half-latch
             break
         }
     }
-    set predicted [expr {[dict get $analysis fight] / [dict get $analysis unit]}]
-    puts [format "  half-latch reaches the trip point %.3f V at %s fingers; the criterion needs %.2f" $trip $found $predicted]
+    set predicted [expr {$fight / [::drainshift::sizer::drive $analysis 1 0 $trip]}]
+    puts [format "  half-latch reaches the trip level %.3f V at %s fingers; the criterion needs %.2f" $trip $found $predicted]
     expr {$found ne "" && abs($found - $predicted) < 0.5}
 } -result 1
 
-# DR1: the criterion's failure width against the convert bench
-# This case is a listed miss: the bench converts at the criterion's failure
-# width, because the opposite load conducts below its threshold and flips
-# the latch within the bit (see tests/misses.txt).
-test sizer-dr1-convert-bench "the convert bench fails at the criterion's failure width at ss, 0 C (DR1)" -body {
-    set folder [scratch sizer-convert]
-    set failing [expr {[::drainshift::sizer::fingers $analysis 0] - 1}]
-    set path [record_copy $folder {^(device MN[12] nfet_01v8_lvt -w 1.0 -l 0.15 -fingers) 8$} "\\1 $failing" 2]
-    file mkdir [file join $folder build shifter]
-    lassign [drainshift netlist $path -out [file join $folder build shifter]] code output
-    set channel [open [file join $root benches convert.sp] r]
-    set bench [read $channel]
-    close $channel
-    set lines [split [string map [list {$ROOT} $folder] $bench] \n]
-    set deck [list [lindex $lines 0] \
-        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" ".temp 0" \
-        ".param vdd = 1.98 vddl = 0.45 cload = 20f" \
-        ".include [file join $folder build shifter shifter.spice]" {*}[lrange $lines 1 end]]
-    puts "  convert bench at ss, 0 C, 1.98 V, 0.45 V with $failing pull-down fingers"
-    set output [spice $folder $deck]
+# Run the convert bench at ss, 0 C, 1.98 V, 0.45 V with some pull-down fingers
+proc convert_errors {name count} {
+    global sized
+    set folder [file normalize [scratch $name]]
+    set path [record_copy $folder {^(device MN[12] nfet_01v8_lvt -w 1 -l 0.15 -fingers) \d+$} "\\1 $count" 2 $sized]
+    ::drainshift::netlist::write [::drainshift::record::read $path] [file join $folder build shifter]
+    set deck [::drainshift::check::bench convert $folder ss 0 {vdd 1.98 vddl 0.45 cload 20e-15}]
+    puts "  convert bench at ss, 0 C, 1.98 V, 0.45 V with $count pull-down fingers"
+    set output [spice $folder [split $deck \n]]
     if {![regexp -line {^errors = (\S+)} $output -> errors]} {
         error "the convert bench printed no errors figure"
     }
     puts "  convert bench: errors = $errors"
-    expr {$errors > 0}
+    return $errors
+}
+
+# DR1: the criterion's widths against the convert bench
+# The failing case is a listed miss while the bench still converts at the
+# criterion's failure width (see tests/misses.txt).
+test sizer-dr1-convert-fails "the convert bench fails at the criterion's failure width at ss, 0 C (DR1)" -body {
+    expr {[convert_errors sizer-convert-fails $failing] > 0}
 } -result 1
 
+test sizer-dr1-convert-passes "the convert bench converts one finger wider, where the criterion passes (DR1)" -body {
+    convert_errors sizer-convert-passes [expr {$failing + 1}]
+} -result 0
+
 # DR5: the width-independent drive ratio
-test sizer-dr5-no-bias "at VBB 0 V the sizer exits non-zero and names the bias and the corner (DR5)" -body {
+test sizer-dr5-no-bias "at VBB 0 V the sizer exits non-zero, names the bias and the corner, and writes no record (DR5)" -body {
     set folder [scratch sizer-vbb0]
     set path [record_copy $folder {^vbb 0.4$} {vbb 0} 1]
-    lassign [drainshift size $path] code output
+    set out [file join $folder sized.tcl]
+    lassign [drainshift size $path -out $out] code output
     puts "  [lindex [split $output \n] end]"
-    list $code [regexp {at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V, VBB 0.0 V, below} $output]
-} -result {1 1}
+    list $code [regexp {at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V, VBB 0.0 V, below} $output] [file exists $out]
+} -result {1 1 0}
 
 test sizer-dr5-full-bias "at VBB 0.4 V the drive ratio passes (DR5)" -body {
     set limit [::drainshift::sizer::delay_limit [file join $root signoff shifter.limits.toml]]
@@ -193,10 +201,163 @@ test sizer-capacitance-missing "a table without drain capacitance fails where th
     ::drainshift::model::drain_capacitance {device nfet_01v8_lvt} 0.4
 } -returnCodes error -result {the table of nfet_01v8_lvt holds no drain capacitance}
 
-test sizer-size-command "drainshift size names the weak section and the fault width" -body {
-    lassign [drainshift size $default] code output
-    list $code [regexp {pull-down: \d+ fingers of 1.0 x 0.15 um, set by fs} $output] \
-        [regexp {predicted failure without margin at ss: \d+ fingers} $output]
-} -result {0 1 1}
+test sizer-size-command "drainshift size writes a record that reads back with the sized widths" -body {
+    set folder [scratch sizer-size]
+    set out [file join $folder record.tcl]
+    lassign [drainshift size $default -out $out -jobs 2] code output
+    set written [::drainshift::record::read $out]
+    list $code [regexp {The pull-down takes \d+ fingers, set by fs} $output] \
+        [regexp {predicts failure at ss up to \d+ fingers} $output] \
+        [expr {[dict get $written devices] eq [dict get $record devices]}] \
+        [expr {[dict get $written resistors] eq [dict get $record resistors]}]
+} -result {0 1 1 1 1}
+
+test sizer-record-text "a sized record's text reads back as the same record" -body {
+    set folder [scratch sizer-text]
+    set path [file join $folder record.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [::drainshift::sizer::text $record $default]
+    close $channel
+    set again [::drainshift::record::read $path]
+    expr {[dict remove $again source] eq [dict remove $record source]}
+} -result 1
+
+# DR8: the margin in the sizing report
+test sizer-dr8-report "the sizing report states k and the mismatch it allows (DR8)" -body {
+    set channel [open [file join $root doc sizing.md] r]
+    set text [read $channel]
+    close $channel
+    regexp {so k = 3.6 allows [0-9.]+ mV of mismatch} $text
+} -result 1
+
+# Convert bench bit length
+test sizer-bit "the bit length comes from the convert bench" -body {
+    expr {round($bit * 1e12)}
+} -result 200000
+
+test sizer-bit-garbled "a convert bench without its bit length fails" -body {
+    set folder [scratch sizer-bit]
+    set path [file join $folder convert.sp]
+    set channel [open $path w]
+    puts $channel "* convert\nlet tbit = two hundred"
+    close $channel
+    ::drainshift::sizer::bit $path
+} -returnCodes error -match glob -result {* sets no bit length (let tbit = ...n)}
+
+# Specification's corners and rows
+test sizer-corners "the corners come from the limits file with their temperatures" -body {
+    ::drainshift::sizer::corners $limits
+} -result {{tt tt 27} {ss ss 0} {ff ff 85} {sf sf 0} {fs fs 0}}
+
+test sizer-corners-garbled "a corner without its temperature fails" -body {
+    set folder [scratch sizer-corners]
+    set path [file join $folder limits.toml]
+    set channel [open $path w]
+    puts $channel "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\n"
+    close $channel
+    ::drainshift::sizer::corners $path
+} -returnCodes error -match glob -result {a corner of * lacks its name, process or temp}
+
+test sizer-delay-row-supply "a delay row without a single VDDL fails" -body {
+    ::drainshift::sizer::delay_row [file join $cases limits_no_vddl.toml]
+} -returnCodes error -match glob -result {the row delay_rise in * holds no single vddl}
+
+test sizer-delay-row "the delay rows give 40 ns at VDDL 0.5 V" -body {
+    lassign [::drainshift::sizer::delay_row $limits] limit vddl
+    list [expr {$limit * 1e9}] $vddl
+} -result {40.0 0.5}
+
+test sizer-energy-limit "the energy limit comes from the limits file" -body {
+    expr {round([::drainshift::sizer::energy_limit $limits] * 1e15)}
+} -result 400
+
+# Body-bias resistor choice
+test sizer-resistor-budget "RBB takes the fewest segments within the leakage share, in either order of currents" -body {
+    set budget [expr {$::drainshift::sizer::body_share * 400e-15}]
+    set current [expr {$budget / (0.4 * 200e-9)}]
+    set over [expr {$current * 1.01}]
+    set under [expr {$current * 0.99}]
+    list [lindex [::drainshift::sizer::resistor [dict create 1 [list 0.3 $over] 2 [list 0.3 $under] 3 [list 0.3 [expr {$under / 2}]]] 0.4 200e-9 400e-15] 0] \
+        [lindex [::drainshift::sizer::resistor [dict create 1 [list 0.3 $under] 2 [list 0.3 $over]] 0.4 200e-9 400e-15] 0]
+} -result {2 1}
+
+test sizer-resistor-none "RBB fails when no segment count holds the leakage" -body {
+    ::drainshift::sizer::resistor [dict create 1 {0.3 1e-6} 2 {0.3 1e-6}] 0.4 200e-9 400e-15
+} -returnCodes error -match glob -result {no RBB of up to 2 segments holds *}
+
+test sizer-body-levels-short "a p-well run that lacks a segment count fails" -body {
+    set folder [scratch sizer-body]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "body 1 0.39 -1e-9"
+    close $channel
+    ::drainshift::sizer::body_levels $folder
+} -returnCodes error -match glob -result {* gives no p-well level for 2 segments}
+
+# Second simulation of the p-well current
+# The static bench reads the body-bias pin's current of the sized cell at
+# tt 27 C with the input held low; the p-well run gives the same state.
+test sizer-body-static-bench "the p-well run's current at tt 27 C agrees with the static bench within 25 %" -body {
+    set folder [file normalize [scratch sizer-body-static]]
+    ::drainshift::netlist::write $record [file join $folder build shifter]
+    set deck [::drainshift::check::bench static $folder tt 27 {vdd 1.8 vddl 0.5 cload 20e-15}]
+    puts "  static bench at tt 27 C on the sized netlist"
+    set output [spice $folder [split $deck \n]]
+    if {![regexp -line {^ibb_low_na = (\S+)} $output -> bench]} {
+        error "the static bench printed no ibb_low_na"
+    }
+    set runs [::drainshift::check::body $record [file join $folder body] 2]
+    lassign [dict get $runs 27 [dict get $record resistors RBB segments]] level current
+    set listed [expr {abs($current) * 1e9}]
+    puts [format "  body current: %.2f nA by the static bench, %.2f nA by the p-well run" $bench $listed]
+    expr {abs($listed / $bench - 1) < 0.25}
+} -result 1
+
+# Delay-check band
+test sizer-band-wide "a ratio just inside each end of the wide band passes and just past fails" -body {
+    lassign $::drainshift::sizer::delay_band low high
+    lmap ratio [list [expr {$low * 0.99}] [expr {$low * 1.01}] [expr {$high * 0.99}] [expr {$high * 1.01}]] {
+        catch {::drainshift::check::band $ratio tt 27 1.8 here}
+    }
+} -result {1 0 0 1}
+
+test sizer-band-narrow "at the sizing corner the narrow band holds, and a factor of 2 fails" -body {
+    lassign $::drainshift::sizer::sizing_band low high
+    lassign $::drainshift::sizer::sizing_point section temperature vddh
+    lmap ratio [list [expr {$low * 0.99}] [expr {$high * 0.99}] [expr {$high * 1.01}] 2.0 0.5] {
+        catch {::drainshift::check::band $ratio $section $temperature $vddh here}
+    }
+} -result {1 0 1 1 1}
+
+test sizer-band-garbled "a ratio that is not a number fails" -body {
+    ::drainshift::check::band nan tt 27 1.8 here
+} -returnCodes error -match glob -result {here: simulated over predicted delay nan lies outside *}
+
+# Delay prediction against a hand calculation
+# With the stack's and the tables' currents given, one stage is V x C / (2 x I).
+test sizer-swing-hand "one stage's delay is V x C / (2 x I), and no current gives no delay" -body {
+    list [expr {round([::drainshift::sizer::swing 1.8 20e-15 1e-6] * 1e12)}] [::drainshift::sizer::swing 1.8 20e-15 0]
+} -result {18000 Inf}
+
+test sizer-delay-edges "the falling input's path is the slower at the weak-PMOS corner, as the benches find" -body {
+    set delays [::drainshift::sizer::delays [::drainshift::sizer::context $record $tables ss 0 0.5 1.62]]
+    expr {[dict get $delays tphl] > [dict get $delays tplh]}
+} -result 1
+
+# DR2: energy from the bench beside the prediction
+# A listed miss while the prediction falls more than a factor of 2 short.
+test sizer-dr2-energy "the energy prediction lies within a factor of 2 of the bench at tt 0, 27 and 85 C (DR2)" -body {
+    set channel [open [file join $root doc delay_check.md] r]
+    set text [read $channel]
+    close $channel
+    set ratios {}
+    foreach temperature {0 27 85} {
+        if {![regexp -line "^\\| $temperature \\|.* \\| (\\S+) \\|\$" $text -> ratio]} {
+            error "the delay check report has no energy row at $temperature C"
+        }
+        puts "  energy at tt $temperature C: bench over prediction $ratio"
+        lappend ratios $ratio
+    }
+    expr {[tcl::mathfunc::max {*}$ratios] <= 2.0 && [tcl::mathfunc::min {*}$ratios] >= 0.5}
+} -result 1
 
 cleanupTests

@@ -10,6 +10,9 @@ namespace eval ::drainshift::characterise {
     variable body_steps {0 0.1 0.2 0.3 0.4}
     variable capacitance_vds 1.0
 
+    # Limiter lengths in um that the sizer's grid reads, at the limiter's width
+    variable limiter_lengths {8 10 12 14 16}
+
     # Kinds whose body is forward-biased in the cell
     variable biased {nfet_01v8_lvt}
 
@@ -69,6 +72,15 @@ proc ::drainshift::characterise::fingers {record} {
     return [lsort $found]
 }
 
+# Return the limiter fingers of the sizer's grid
+proc ::drainshift::characterise::limiters {record} {
+    variable limiter_lengths
+    set limiter [dict get $record devices MP3]
+    return [lmap length $limiter_lengths {
+        list [dict get $limiter kind] [::drainshift::netlist::Size [dict get $limiter w]] [::drainshift::netlist::Size $length]
+    }]
+}
+
 # Name a finger's table file
 proc ::drainshift::characterise::name {finger} {
     lassign $finger kind w l
@@ -112,6 +124,7 @@ proc ::drainshift::characterise::table_deck {fingers section temperature} {
         ""]
     set vectors {v(d)}
     set capacitances {}
+    set gates {}
     set index 0
     foreach finger $fingers {
         lassign $finger kind w l
@@ -128,6 +141,7 @@ proc ::drainshift::characterise::table_deck {fingers section temperature} {
         lappend vectors "i(vm$index)"
         set device "@m.x$index.msky130_fd_pr__$kind"
         lappend capacitances "$device\[capbd\] + $device\[cgdo\]"
+        lappend gates "$device\[cgg\]"
     }
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "option numdgt=7" ""
@@ -138,30 +152,38 @@ proc ::drainshift::characterise::table_deck {fingers section temperature} {
             "wrdata sweep_$step.txt [join $vectors]" ""
     }
     # Drain capacitance: junction and gate overlap, gate off, drain 1 V
-    lappend lines "* Read each finger's drain capacitance with the gate off and 1 V on the drain" \
-        "alter vg dc = 0" "alter vd dc = $capacitance_vds"
+    # Gate capacitance: read with the gate off and at 1 V
+    lappend lines "* Read each finger's drain capacitance with the gate off and 1 V on the drain," \
+        "* and its gate capacitance with the gate off and at 1 V" \
+        "alter vd dc = $capacitance_vds"
     foreach step $body_steps {
-        lappend lines "alter vb dc = $step" "op"
-        set names {}
-        set index 0
-        foreach expression $capacitances {
-            incr index
-            lappend lines "let capacitance$index = $expression"
-            lappend names "\$&capacitance$index"
+        lappend lines "alter vb dc = $step"
+        foreach {gate line} [list 0 drain_capacitance 0 gate_off $capacitance_vds gate_on] {
+            set expressions [expr {$line eq "drain_capacitance" ? $capacitances : $gates}]
+            if {$line ne "gate_off"} {
+                lappend lines "alter vg dc = $gate" "op"
+            }
+            set names {}
+            set index 0
+            foreach expression $expressions {
+                incr index
+                lappend lines "let $line$index = $expression"
+                lappend names "\$&$line$index"
+            }
+            lappend lines "echo \"$line $step [join $names]\""
         }
-        lappend lines "echo \"drain_capacitance $step [join $names]\""
     }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
 }
 
 # Read the drain capacitances that a corner's run printed, per finger
-proc ::drainshift::characterise::Capacitances {folder count} {
+proc ::drainshift::characterise::Capacitances {folder count {key drain_capacitance}} {
     variable body_steps
     set text [::drainshift::runs::log $folder]
     set found {}
     foreach line [split $text \n] {
-        if {![regexp {^drain_capacitance (\S+) (.*)$} $line -> step values]} {
+        if {![regexp "^$key (\\S+) (.*)\$" $line -> step values]} {
             continue
         }
         if {[llength $values] != $count} {
@@ -176,7 +198,7 @@ proc ::drainshift::characterise::Capacitances {folder count} {
     }
     foreach step $body_steps {
         if {![dict exists $found $step]} {
-            error "[file join $folder run.log] has no drain capacitance at VBS $step V"
+            error "[file join $folder run.log] has no $key line at VBS $step V"
         }
     }
     return $found
@@ -223,6 +245,8 @@ proc ::drainshift::characterise::Tables {folder fingers section temperature out}
 
     # Read each body step's sweep and the drain capacitances once
     set capacitances [Capacitances $folder [llength $fingers]]
+    set offs [Capacitances $folder [llength $fingers] gate_off]
+    set ons [Capacitances $folder [llength $fingers] gate_on]
     set sweeps {}
     foreach step $body_steps {
         dict set sweeps $step [Rows [file join $folder sweep_$step.txt] $columns]
@@ -234,6 +258,9 @@ proc ::drainshift::characterise::Tables {folder fingers section temperature out}
         incr index
         lassign $finger kind w l
         set steps [expr {$kind in $biased ? $body_steps : [lrange $body_steps 0 0]}]
+        set position [expr {$index - 1}]
+        set drains [lmap step $steps {list $step [lindex [dict get $capacitances $step] $position]}]
+        set gates [lmap step $steps {list $step [format %.6g [expr {([lindex [dict get $offs $step] $position] + [lindex [dict get $ons $step] $position]) / 2.0}]]}]
         set lines [list \
             "# drainshift ID table, written by drainshift characterise" \
             "# device $kind" \
@@ -242,9 +269,11 @@ proc ::drainshift::characterise::Tables {folder fingers section temperature out}
             "# section $section" \
             "# temperature $temperature" \
             "# columns vgs vds vbs id" \
-            "# drain_capacitance [join [lmap step $steps {list $step [lindex [dict get $capacitances $step] [expr {$index - 1}]]}]]" \
+            "# drain_capacitance [join $drains]" \
+            "# gate_capacitance [join $gates]" \
             "# For a PMOS every value is a magnitude: VSG, VSD, VBS and the source-to-drain current." \
-            "# The capacitance line gives VBS and the drain's junction and overlap capacitance in F, at VDS $capacitance_vds V with the gate off."]
+            "# The capacitance lines give VBS and a capacitance in F at VDS $capacitance_vds V: the drain's junction and overlap with the gate off," \
+            "# and the gate's own, the mean of the gate off and at $capacitance_vds V."]
         foreach step $steps {
             foreach row [dict get $sweeps $step] {
                 lappend lines [format "%.4g %.4g %s %.7e" [lindex $row 0] [expr {abs([lindex $row 1])}] \
@@ -256,11 +285,11 @@ proc ::drainshift::characterise::Tables {folder fingers section temperature out}
     return $written
 }
 
-# Sweep every finger of a record at every corner and write the tables
+# Sweep every finger of a record and the grid's limiters at every corner
 proc ::drainshift::characterise::tables {record out jobs} {
     variable sections
     variable temperatures
-    set fingers [fingers $record]
+    set fingers [lsort -unique [concat [fingers $record] [limiters $record]]]
 
     # Write one deck per corner
     set folders {}

@@ -17,8 +17,11 @@ Commands:
                                  fit the pull-down's drive at the sizing point
   report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]
                                  write the characterisation report (default doc/characterisation.md)
-  size RECORD [-tables FOLDER] [-pelgrom FOLDER]
-                                 size the pull-down by the conversion criterion at every section
+  size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N] [--grid]
+                                 size the cell and write its record (default build/CELL/record.tcl);
+                                 --grid prints the plain limiter's grid instead
+  check RECORD [-tables FOLDER] [-report FILE] [-jobs N]
+                                 simulate the sized cell's delays and energy beside the predictions
   help                           print this text}
 }
 
@@ -192,41 +195,69 @@ proc ::drainshift::cli::main {arguments} {
             puts [format "k sigma factor at k %s, sigma %.2f mV: fit %.4f, table %.4f (%+.1f %%)"                 [dict get $drive k] [expr {[dict get $drive sigma] * 1e3}] [dict get $drive fit_factor]                 [dict get $drive table_factor] [expr {[dict get $drive factor_error] * 100}]]
         }
         size {
-            lassign [Options $arguments {-tables -pelgrom}] positional options
+            set grid [expr {"--grid" in $arguments}]
+            set arguments [lsearch -all -inline -not -exact $arguments --grid]
+            lassign [Options $arguments {-tables -pelgrom -out -report -jobs}] positional options
+            set target [lindex $positional 0]
             set record [Record $positional]
             set tables [Option $options -tables [file join build characterise tables]]
             set fits [::drainshift::report::pelgrom [Option $options -pelgrom [file join build characterise pelgrom]]]
+            set jobs [Option $options -jobs 2]
+            set folder [file join build [dict get $record cell] size]
             variable root
-            set limit [::drainshift::sizer::delay_limit [file join $root signoff shifter.limits.toml]]
-            set sizing [::drainshift::sizer::pulldown $record $tables $fits $limit]
-            set devices [dict get $record devices]
-            lassign [dict get $sizing feasibility] ratio worst drive need
-            puts [format "drive ratio %.2f at %s: %.1f nA/um against %.1f nA/um for %.0f ns" $ratio $worst \
-                [expr {$drive * 1e9}] [expr {$need * 1e9}] [expr {$limit * 1e9}]]
-            puts [format "conversion at %s C, VDDL %s V, VDDH %s V, VBB %s V, k = %s" [dict get $sizing temperature] \
-                [dict get $sizing vddl] [dict get $sizing vddh] [dict get $record vbb] [dict get $sizing k]]
-            puts [format "%-8s %8s %8s %10s %10s %8s %8s" section vtp_v trip_v stack_na finger_na k_0 k]
-            dict for {section analysis} [dict get $sizing analyses] {
-                puts [format "%-8s %8.3f %8.3f %10.2f %10.2f %8d %8d" $section [dict get $analysis threshold] \
-                    [dict get $analysis trip] [expr {[dict get $analysis fight] * 1e9}] \
-                    [expr {[dict get $analysis unit] * 1e9}] [::drainshift::sizer::fingers $analysis 0] \
-                    [dict get $sizing needs $section]]
+            set limits [file join $root signoff shifter.limits.toml]
+            set bench [file join $root benches convert.sp]
+            if {$grid} {
+                set lines [::drainshift::grid::lines $target \
+                    [::drainshift::grid::run $record $tables $fits $limits $bench [file join $folder grid] $jobs]]
+                puts [join $lines \n]
+                if {[dict exists $options -report]} {
+                    puts "wrote [::drainshift::characterise::Publish [dict get $options -report] $lines]"
+                }
+                return 0
             }
-            puts [format "pull-down: %d fingers of %s x %s um, set by %s; the record draws %d" \
-                [dict get $sizing fingers] [dict get $devices MN1 w] [dict get $devices MN1 l] \
-                [dict get $sizing worst] [dict get $devices MN1 fingers]]
-            puts [format "predicted failure without margin at ss: %d fingers" [dict get $sizing failing]]
 
-            # Try each body step of the tables for the accepted VBB range
-            set accepted {}
-            foreach step $::drainshift::characterise::body_steps {
-                dict set record vbb $step
-                if {![catch {::drainshift::sizer::feasibility $record $tables $limit}]} {
-                    lappend accepted $step
+            # Size the cell, then RBB from the p-well runs at its widths
+            set sizing [::drainshift::sizer::size $record $tables $fits $limits $bench]
+            set levels [::drainshift::check::body [dict get $sizing record] [file join $folder body] $jobs]
+            set sizing [::drainshift::sizer::body_resistor $sizing [dict get $levels 85] $limits]
+            set sized [dict get $sizing record]
+            set accepted [::drainshift::check::accepted $sized $tables $fits [dict get $sizing limit] [dict get $sizing bit]]
+            set lines [::drainshift::check::sizing_lines $target $sizing $accepted $levels]
+            puts [join $lines \n]
+
+            # Write the record, and the report when asked
+            set out [Option $options -out [file join build [dict get $record cell] record.tcl]]
+            file mkdir [file dirname $out]
+            ::drainshift::characterise::Publish $out [list [string trimright [::drainshift::sizer::text $sized $target]]]
+            puts "wrote $out"
+            if {[dict exists $options -report]} {
+                puts "wrote [::drainshift::characterise::Publish [dict get $options -report] $lines]"
+            }
+        }
+        check {
+            lassign [Options $arguments {-tables -report -jobs}] positional options
+            set record [Record $positional]
+            set tables [Option $options -tables [file join build characterise tables]]
+            variable root
+            set folder [file join build [dict get $record cell] check]
+            set rows [::drainshift::check::run $record $tables [file join $root signoff shifter.limits.toml] \
+                $folder [Option $options -jobs 2]]
+            set lines [::drainshift::check::check_lines $record $rows]
+            puts [join $lines \n]
+            if {[dict exists $options -report]} {
+                puts "wrote [::drainshift::characterise::Publish [dict get $options -report] $lines]"
+            }
+
+            # Fail on the first delay ratio outside the band
+            foreach row $rows {
+                if {[dict get $row kind] eq "delay"} {
+                    dict with row {
+                        ::drainshift::check::band $ratio $section $temperature $vddh \
+                            "$edge at $section, $temperature C, VDDH $vddh V"
+                    }
                 }
             }
-            puts "VBB accepted by the drive ratio, of the steps [join $::drainshift::characterise::body_steps {, }] V: [expr {[llength $accepted] ? [join $accepted {, }] : {none}}]"
-            puts "not built yet: the flip time, the limiter, the output stage, energy, the delay check and the record"
         }
         report {
             lassign [Options $arguments {-tables -pelgrom -out}] positional options

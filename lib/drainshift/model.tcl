@@ -3,7 +3,7 @@
 namespace eval ::drainshift::model {
     # Header keys that every table and sample file must carry
     variable table_keys {device w l section temperature columns}
-    variable optional_keys {drain_capacitance}
+    variable optional_keys {drain_capacitance gate_capacitance}
     variable sample_keys {device w l section temperature seed pairs columns}
 
     # Agreement bands
@@ -422,18 +422,29 @@ proc ::drainshift::model::table_current {table vgs vds vbs} {
     return [expr {$below + ($above - $below) * ($vds - $low) / $step}]
 }
 
-# Return a table's drain capacitance at a VBS, in F
-proc ::drainshift::model::drain_capacitance {table vbs} {
-    if {![dict exists $table drain_capacitance]} {
-        error "the table of [dict get $table device] holds no drain capacitance"
+# Return a table's drain or gate capacitance at a VBS, in F
+proc ::drainshift::model::capacitance {table key vbs} {
+    set name [string map {_ " "} $key]
+    if {![dict exists $table $key]} {
+        error "the table of [dict get $table device] holds no $name"
     }
-    foreach {step value} [dict get $table drain_capacitance] {
+    foreach {step value} [dict get $table $key] {
         if {abs($step - $vbs) < 1e-9} {
             if {![string is double -strict $value]} {
-                error "the drain capacitance at VBS $vbs V, '$value', is not a number"
+                error "the $name at VBS $vbs V, '$value', is not a number"
             }
             return $value
         }
     }
-    error "the table of [dict get $table device] holds no drain capacitance at VBS $vbs V"
+    error "the table of [dict get $table device] holds no $name at VBS $vbs V"
+}
+
+# Return a table's drain capacitance at a VBS, in F
+proc ::drainshift::model::drain_capacitance {table vbs} {
+    return [capacitance $table drain_capacitance $vbs]
+}
+
+# Return a table's gate capacitance at a VBS, in F
+proc ::drainshift::model::gate_capacitance {table vbs} {
+    return [capacitance $table gate_capacitance $vbs]
 }

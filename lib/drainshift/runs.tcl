@@ -75,6 +75,10 @@ proc ::drainshift::runs::log {folder} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
+        # Skip a bench's figure line, such as a count of conversion errors
+        if {[regexp {^\w+ = \S+\s*$} $line]} {
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
             error "ngspice reported '[string trim $line]' in $path"
         }

@@ -1,43 +1,75 @@
-# Sizer: the conversion criterion and the pull-down width
+# Sizer: conversion, delay, limiter, output stage, body-bias resistor and energy
 
 namespace eval ::drainshift::sizer {
     # Widest pull-down that the search tries, in fingers
     variable search_limit 64
 
-    # Halvings of the series node's voltage in the load stack
-    variable halvings 50
+    # Halvings of every bisection
+    variable halvings 32
 
     # Tables already read, by path
     variable cache {}
+
+    # Limiter options: parallel fingers of the drawn limiter, weakest first
+    variable limiter_limit 4
+
+    # Share of the delay limit that the input and output inverters may each take
+    variable output_share 0.1
+
+    # Input edge of the benches, 0 to VDDL, in s
+    variable input_edge 1e-9
+
+    # Most output fingers that the search tries
+    variable output_limit 8
+
+    # RBB: most segments tried, and the share of the energy limit that the
+    # body-bias leakage over one window may take at tt 85 C
+    variable segment_limit 16
+    variable body_share 0.025
+
+    # Delay check: simulated over predicted delay must lie in the wide band
+    # at every corner, and in the narrow band at the sizing corner, where a
+    # factor of 2 or a swapped edge would show
+    variable delay_band {0.4 2.0}
+    variable sizing_band {0.75 1.33}
+    variable sizing_point {fs 0 1.98}
+
+    # Pull-down fingers of the plain limiter's grid, whose lengths are the
+    # characterisation's limiter lengths
+    variable grid_fingers {8 10 12 14 16}
+}
+
+# Return one finger's table at one corner
+proc ::drainshift::sizer::finger_table {folder section temperature kind w l} {
+    variable cache
+    set finger [list $kind [::drainshift::netlist::Size $w] [::drainshift::netlist::Size $l]]
+    set path [::drainshift::characterise::table_path $folder $section $temperature $finger]
+    if {![file exists $path]} {
+        error "no table $path; run drainshift characterise first"
+    }
+    if {![dict exists $cache $path]} {
+        dict set cache $path [::drainshift::model::table $path]
+    }
+    return [dict get $cache $path]
 }
 
 # Read the tables of a record's fingers at one corner, keyed by device name
 proc ::drainshift::sizer::tables {record folder section temperature} {
-    variable cache
     set result {}
     dict for {name device} [dict get $record devices] {
-        set finger [list [dict get $device kind] \
-            [::drainshift::netlist::Size [dict get $device w]] \
-            [::drainshift::netlist::Size [dict get $device l]]]
-        set path [::drainshift::characterise::table_path $folder $section $temperature $finger]
-        if {![file exists $path]} {
-            error "no table $path; run drainshift characterise first"
-        }
-        if {![dict exists $cache $path]} {
-            dict set cache $path [::drainshift::model::table $path]
-        }
-        dict set result $name [dict get $cache $path]
+        dict set result $name [finger_table $folder $section $temperature \
+            [dict get $device kind] [dict get $device w] [dict get $device l]]
     }
     return $result
 }
 
 # Return the load stack's current with the limited node at a voltage
-# The limiter (gate at VSS, source on VDDH) and the load (gate at the low
-# node, 0 V, source on the series node) carry one current. The series node
+# The limiter (gate at VSS, source on VDDH) and the load (gate at a given
+# voltage, source on the series node) carry one current. The series node
 # is found by halving, since the limiter's current rises and the load's
 # falls as it moves down from VDDH. Body effect in the load is left out,
 # which overstates its current and errs towards a wider pull-down.
-proc ::drainshift::sizer::stack {limiter limiter_fingers load load_fingers vddh node} {
+proc ::drainshift::sizer::stack {limiter limiter_fingers load load_fingers vddh node {gate 0}} {
     variable halvings
     if {$node >= $vddh || $node < 0} {
         error "the limited node must lie between 0 V and VDDH, not $node V"
@@ -47,7 +79,8 @@ proc ::drainshift::sizer::stack {limiter limiter_fingers load load_fingers vddh 
     for {set step 0} {$step < $halvings} {incr step} {
         set drop [expr {($low + $high) / 2.0}]
         set through_limiter [expr {$limiter_fingers * [::drainshift::model::table_current $limiter $vddh $drop 0]}]
-        set through_load [expr {$load_fingers * [::drainshift::model::table_current $load [expr {$vddh - $drop}] [expr {$vddh - $drop - $node}] 0]}]
+        set vsg [expr {max(0.0, $vddh - $drop - $gate)}]
+        set through_load [expr {$load_fingers * [::drainshift::model::table_current $load $vsg [expr {$vddh - $drop - $node}] 0]}]
         if {$through_limiter > $through_load} {
             set high $drop
         } else {
@@ -57,84 +90,260 @@ proc ::drainshift::sizer::stack {limiter limiter_fingers load load_fingers vddh 
     return [list [expr {($through_limiter + $through_load) / 2.0}] $drop]
 }
 
-# Analyse conversion at one corner for the record's devices
-# The latch trips once the pulled-down node falls one load threshold below
-# VDDH, where the opposite load starts to conduct (design review, DR1).
-proc ::drainshift::sizer::conversion {record folder fits section temperature vddl vddh} {
+# Read the bit length of the convert bench, in s
+proc ::drainshift::sizer::bit {path} {
+    if {![file exists $path]} {
+        error "the convert bench $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^let tbit = (\d+(?:\.\d+)?)n\s*$} $text -> value]} {
+        error "$path sets no bit length (let tbit = ...n)"
+    }
+    return [expr {$value * 1e-9}]
+}
+
+# Gather one corner's tables, finger counts and capacitances
+proc ::drainshift::sizer::context {record folder section temperature vddl vddh} {
     set tables [tables $record $folder $section $temperature]
     set vbs [dict get $record vbb]
+    set fingers {}
+    set drain {}
+    set gate {}
+    dict for {name device} [dict get $record devices] {
+        dict set fingers $name [dict get $device fingers]
+        set body [expr {[dict get $device kind] in $::drainshift::characterise::biased ? $vbs : 0}]
+        set table [dict get $tables $name]
+        dict set drain $name [::drainshift::model::drain_capacitance $table $body]
+        dict set gate $name [::drainshift::model::gate_capacitance $table $body]
+    }
+    return [dict create section $section temperature $temperature vddl $vddl vddh $vddh vbb $vbs \
+        tables $tables fingers $fingers drain $drain gate $gate cload [dict get $record load]]
+}
+
+# Return a node's capacitance from the drains and gates on it
+# Wiring is left out, so extracted delays come out longer than predicted.
+proc ::drainshift::sizer::node {context node} {
+    set drains {
+        left {MN1 MP1} right {MN2 MP2} abar {MI1 MI2} y {MO1 MO2}
+    }
+    set gates {
+        left {MP2 MO1 MO2} right {MP1} abar {MN2} y {}
+    }
+    dict with context {}
+    set total [expr {$node eq "y" ? $cload : 0.0}]
+    foreach name [dict get $drains $node] {
+        set total [expr {$total + [dict get $fingers $name] * [dict get $drain $name]}]
+    }
+    foreach name [dict get $gates $node] {
+        set total [expr {$total + [dict get $fingers $name] * [dict get $gate $name]}]
+    }
+    return $total
+}
+
+# Return the current of a device's fingers from its table
+proc ::drainshift::sizer::through {context name vgs vds {vbs 0}} {
+    set table [dict get $context tables $name]
+    return [expr {[dict get $context fingers $name] * [::drainshift::model::table_current $table $vgs $vds $vbs]}]
+}
+
+# Return a side's load stack current: left is MP3 and MP1, right MP4 and MP2
+proc ::drainshift::sizer::side {context side node gate} {
+    lassign [dict get {left {MP3 MP1} right {MP4 MP2}} $side] limiter load
+    set tables [dict get $context tables]
+    set fingers [dict get $context fingers]
+    lassign [stack [dict get $tables $limiter] [dict get $fingers $limiter] \
+        [dict get $tables $load] [dict get $fingers $load] [dict get $context vddh] $node $gate] current
+    return $current
+}
+
+# Return the time for a node to swing half its rail: td = V x C / (2 x ID)
+proc ::drainshift::sizer::swing {rail capacitance current} {
+    if {$current <= 0} {
+        return Inf
+    }
+    return [expr {$rail * $capacitance / (2.0 * $current)}]
+}
+
+# Analyse conversion at one corner for the record's devices
+# The latch trips once the pulled-down node falls far enough that the
+# opposite load, gated by that node, pulls the opposite node through half
+# of VDDH within half a bit (design review, DR1). The constant-current
+# threshold of the load gives the first estimate of that level.
+proc ::drainshift::sizer::conversion {record folder fits section temperature vddl vddh bit} {
+    set context [context $record $folder $section $temperature $vddl $vddh]
+    set tables [dict get $context tables]
     set vds $::drainshift::characterise::threshold_vds
+    set threshold [::drainshift::model::threshold [dict get $tables MP1] $vds 0]
 
-    # Find the trip point from the load's threshold
-    set load [dict get $tables MP1]
-    set threshold [::drainshift::model::threshold $load $vds 0]
-    set trip [expr {$vddh - $threshold}]
-
-    # Find the load stack's current there
-    set devices [dict get $record devices]
-    lassign [stack [dict get $tables MP3] [dict get $devices MP3 fingers] \
-        $load [dict get $devices MP1 fingers] $vddh $trip] fight drop
-
-    # Fit the pull-down's drive near VDDL on the grid VDS below the trip
+    # Fit the pull-down's drive near VDDL on the grid VDS nearest VDDH/2
     set pulldown [dict get $tables MN1]
     set step [lindex $::drainshift::characterise::vds_sweep 2]
-    set grid [expr {floor($trip / $step + 1e-9) * $step}]
-    set curve [::drainshift::model::curve $pulldown $grid $vbs]
+    set grid [expr {round($vddh / 2.0 / $step) * $step}]
+    set curve [::drainshift::model::curve $pulldown $grid [dict get $context vbb]]
     set window [dict get $::drainshift::report::drive_point window]
     set fit [::drainshift::model::power_fit $curve [expr {$vddl - $window}] [expr {$vddl + $window}]]
-    set unit [::drainshift::model::table_current $pulldown $vddl $trip $vbs]
 
-    return [dict create section $section temperature $temperature vddl $vddl vddh $vddh vbb $vbs \
-        threshold $threshold trip $trip fight $fight drop $drop unit $unit fit $fit \
-        w [dict get $devices MN1 w] l [dict get $devices MN1 l] \
-        coefficient [dict get $fits [dict get $devices MN1 kind] coefficient]]
+    set device [dict get $record devices MN1]
+    return [dict merge $context [dict create threshold $threshold fit $fit bit $bit \
+        w [dict get $device w] l [dict get $device l] \
+        coefficient [dict get $fits [dict get $device kind] coefficient]]]
 }
 
-# Return the pull-down current of a number of fingers, k sigma down
-proc ::drainshift::sizer::drive {analysis fingers k} {
+# Return a number of pull-down fingers' current at a node voltage, k sigma down
+proc ::drainshift::sizer::drive {analysis count k node} {
     dict with analysis {}
-    set sigma [expr {$coefficient / sqrt($fingers * $w * $l)}]
+    set sigma [expr {$coefficient / sqrt($count * $w * $l)}]
     set factor [expr {$k > 0 ? [::drainshift::model::fit_factor $fit $vddl [expr {$k * $sigma}]] : 1.0}]
-    return [expr {$fingers * $unit * $factor}]
+    set unit [::drainshift::model::table_current [dict get $tables MN1] $vddl $node $vbb]
+    return [expr {$count * $unit * $factor}]
 }
 
-# Return the fewest fingers whose current, k sigma down, beats the load stack
+# Return the opposite node's flip time with the pulled-down node at a level
+proc ::drainshift::sizer::flip {analysis count level} {
+    dict set analysis fingers MN2 $count
+    set vddh [dict get $analysis vddh]
+    set current [side $analysis right [expr {$vddh / 2.0}] $level]
+    return [swing $vddh [node $analysis right] $current]
+}
+
+# Return the highest level of the pulled-down node that flips the latch in time
+proc ::drainshift::sizer::trip {analysis count} {
+    variable halvings
+    dict with analysis {}
+    set half [expr {$bit / 2.0}]
+    if {[flip $analysis $count 0] > $half} {
+        error [format "the opposite load cannot flip its node within half a bit at %s, %s C, VDDH %s V, even with its gate at 0 V" \
+            $section $temperature $vddh]
+    }
+    set low 0.0
+    set high [expr {$vddh - 0.001}]
+    for {set step 0} {$step < $halvings} {incr step} {
+        set level [expr {($low + $high) / 2.0}]
+        if {[flip $analysis $count $level] <= $half} {
+            set low $level
+        } else {
+            set high $level
+        }
+    }
+    return $low
+}
+
+# Judge a pull-down of some fingers: returns pass, trip level, drive and fight
+proc ::drainshift::sizer::judge {analysis count k} {
+    set level [trip $analysis $count]
+    set fight [side $analysis left $level 0]
+    set current [drive $analysis $count $k $level]
+    return [list [expr {$current >= $fight}] $level $current $fight]
+}
+
+# Return the fewest fingers whose current, k sigma down, flips the latch in time
+# More fingers only help, so the count is found by halving between one
+# finger and the search's limit, once the limit is known to pass.
 proc ::drainshift::sizer::fingers {analysis k {limit ""}} {
     variable search_limit
     if {$limit eq ""} {
         set limit $search_limit
     }
-    for {set count 1} {$count <= $limit} {incr count} {
-        if {[drive $analysis $count $k] >= [dict get $analysis fight]} {
-            return $count
+    if {![lindex [judge $analysis $limit $k] 0]} {
+        dict with analysis {}
+        error [format "no pull-down of up to %d fingers converts at %s, %s C, VDDL %s V, VDDH %s V, VBB %s V with k = %s" \
+            $limit $section $temperature $vddl $vddh $vbb $k]
+    }
+    set failing 0
+    set passing $limit
+    while {$passing - $failing > 1} {
+        set count [expr {($failing + $passing) / 2}]
+        if {[lindex [judge $analysis $count $k] 0]} {
+            set passing $count
+        } else {
+            set failing $count
         }
     }
-    dict with analysis {}
-    error [format "no pull-down of up to %d fingers converts at %s, %s C, VDDL %s V, VDDH %s V, VBB %s V with k = %s" \
-        $limit $section $temperature $vddl $vddh $vbb $k]
+    return $passing
 }
 
-# Read the smaller delay limit of the specification's limits file, in s
+# Read the specification's delay rows: the smaller limit in s and their VDDL
 proc ::drainshift::sizer::delay_limit {path} {
+    lassign [delay_row $path] limit
+    return $limit
+}
+
+proc ::drainshift::sizer::delay_row {path} {
+    set text [Limits $path]
+    set limits {}
+    set supplies {}
+    foreach block [Blocks $text spec] {
+        if {[regexp {name\s*=\s*"(delay_rise|delay_fall)"} $block -> name]} {
+            if {![regexp -line {^max\s*=\s*(\S+)} $block -> value] || ![string is double -strict $value]} {
+                error "the row $name in $path has no readable max"
+            }
+            lappend limits [expr {$value * 1e-9}]
+            if {![regexp {vddl\s*=\s*([0-9.]+)\s*\}} $block -> vddl]} {
+                error "the row $name in $path holds no single vddl"
+            }
+            lappend supplies $vddl
+        }
+    }
+    if {[llength $limits] != 2} {
+        error "$path holds [llength $limits] of the rows delay_rise and delay_fall, not both"
+    }
+    if {[lindex $supplies 0] != [lindex $supplies 1]} {
+        error "the delay rows of $path are held at different VDDL"
+    }
+    return [list [tcl::mathfunc::min {*}$limits] [lindex $supplies 0]]
+}
+
+# Read the energy row's limit, in J
+proc ::drainshift::sizer::energy_limit {path} {
+    foreach block [Blocks [Limits $path] spec] {
+        if {[regexp {name\s*=\s*"energy"} $block]} {
+            if {![regexp -line {^max\s*=\s*(\S+)} $block -> value] || ![string is double -strict $value]} {
+                error "the row energy in $path has no readable max"
+            }
+            return [expr {$value * 1e-15}]
+        }
+    }
+    error "$path holds no energy row"
+}
+
+# Read the specification's corners: name, section and temperature
+proc ::drainshift::sizer::corners {path} {
+    set corners {}
+    foreach block [Blocks [Limits $path] corner] {
+        if {![regexp {name\s*=\s*"(\w+)"} $block -> name] ||
+            ![regexp {process\s*=\s*"(\w+)"} $block -> section] ||
+            ![regexp -line {^temp\s*=\s*(-?\d+)} $block -> temperature]} {
+            error "a corner of $path lacks its name, process or temp"
+        }
+        lappend corners [list $name $section $temperature]
+    }
+    if {![llength $corners]} {
+        error "$path holds no corner"
+    }
+    return $corners
+}
+
+proc ::drainshift::sizer::Limits {path} {
     if {![file exists $path]} {
         error "the limits file $path does not exist"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set limits {}
-    foreach block [lrange [split [string map [list {[[spec]]} \x00] $text] \x00] 1 end] {
-        if {[regexp {name\s*=\s*"(delay_rise|delay_fall)"} $block -> name]} {
-            if {![regexp -line {^max\s*=\s*(\S+)} $block -> value] || ![string is double -strict $value]} {
-                error "the row $name in $path has no readable max"
-            }
-            lappend limits [expr {$value * 1e-9}]
+    return $text
+}
+
+# Split a limits file into its [[kind]] blocks
+proc ::drainshift::sizer::Blocks {text kind} {
+    set blocks {}
+    foreach block [lrange [split [string map [list {[[} \x00 {]]} \x01] $text] \x00] 1 end] {
+        if {[string match "$kind\x01*" $block]} {
+            lappend blocks [string range $block [string length $kind]+1 end]
         }
     }
-    if {[llength $limits] != 2} {
-        error "$path holds [llength $limits] of the rows delay_rise and delay_fall, not both"
-    }
-    return [tcl::mathfunc::min {*}$limits]
+    return $blocks
 }
 
 # Fail when a drive falls short of what its own capacitance needs
@@ -178,7 +387,7 @@ proc ::drainshift::sizer::feasibility {record folder limit} {
 # Size the pull-down at every section and pick the widest need
 # Returns the analyses, the fingers needed with margin in each section,
 # the section that needs most, and the failure width without margin at ss.
-proc ::drainshift::sizer::pulldown {record folder fits limit} {
+proc ::drainshift::sizer::pulldown {record folder fits limit bit} {
     set feasibility [feasibility $record $folder $limit]
     set temperature 0
     lassign [dict get $record vddl] vddl
@@ -187,7 +396,7 @@ proc ::drainshift::sizer::pulldown {record folder fits limit} {
     set analyses {}
     set needs {}
     foreach section $::drainshift::characterise::sections {
-        set analysis [conversion $record $folder $fits $section $temperature $vddl $vddh]
+        set analysis [conversion $record $folder $fits $section $temperature $vddl $vddh $bit]
         dict set analyses $section $analysis
         dict set needs $section [fingers $analysis $k]
     }
@@ -197,4 +406,273 @@ proc ::drainshift::sizer::pulldown {record folder fits limit} {
     set failing [expr {[fingers [dict get $analyses ss] 0] - 1}]
     return [dict create feasibility $feasibility analyses $analyses needs $needs worst $worst k $k \
         fingers [dict get $needs $worst] failing $failing temperature $temperature vddl $vddl vddh $vddh]
+}
+
+# Predict both edges' delays at one corner from the node equation
+# A rise of the input pulls left down against its load stack, and the
+# output rises. A fall lifts abar, pulls right down against its stack,
+# lets left rise through its limiter, and the output falls.
+proc ::drainshift::sizer::delays {context} {
+    variable input_edge
+    dict with context {}
+    set mid [expr {$vddh / 2.0}]
+
+    # Time the rising input's path from the end of the input's edge
+    set pull [expr {[through $context MN1 $vddl $mid $vbb] - [side $context left $mid 0]}]
+    set left_fall [expr {$input_edge / 2.0 + [swing $vddh [node $context left] $pull]}]
+    set y_rise [swing $vddh [node $context y] [through $context MO1 $vddh $mid]]
+
+    # Time the falling input's path
+    set abar_rise [expr {$input_edge / 2.0 + [swing $vddl [node $context abar] [through $context MI1 $vddl [expr {$vddl / 2.0}]]]}]
+    set pull [expr {[through $context MN2 $vddl $mid $vbb] - [side $context right $mid 0]}]
+    set right_fall [swing $vddh [node $context right] $pull]
+    set left_rise [swing $vddh [node $context left] [side $context left $mid 0]]
+    set y_fall [swing $vddh [node $context y] [through $context MO2 $vddh $mid]]
+
+    return [dict create \
+        tplh [expr {$left_fall + $y_rise}] tphl [expr {$abar_rise + $right_fall + $left_rise + $y_fall}] \
+        left_fall $left_fall y_rise $y_rise abar_rise $abar_rise right_fall $right_fall \
+        left_rise $left_rise y_fall $y_fall]
+}
+
+# Return the points at which the delay rows are predicted
+# The delay rows hold every section over 0 to 85 C and the VDDH range.
+proc ::drainshift::sizer::delay_points {record vddl} {
+    set points {}
+    foreach section $::drainshift::characterise::sections {
+        foreach temperature {0 85} {
+            foreach vddh [dict get $record vddh] {
+                lappend points [list $section $temperature $vddl $vddh]
+            }
+        }
+    }
+    return $points
+}
+
+# Predict the worst delay of each edge over the delay rows' points
+proc ::drainshift::sizer::worst_delays {record folder vddl} {
+    set rises {}
+    set falls {}
+    foreach point [delay_points $record $vddl] {
+        set delays [delays [context $record $folder {*}$point]]
+        dict set rises $point [dict get $delays tplh]
+        dict set falls $point [dict get $delays tphl]
+    }
+    lassign [::drainshift::model::extremes $rises] least rise_point
+    lassign [::drainshift::model::extremes $falls] least fall_point
+    return [dict create tplh [dict get $rises $rise_point] tplh_at $rise_point \
+        tphl [dict get $falls $fall_point] tphl_at $fall_point]
+}
+
+# Set a device's finger count in a record, or both of a pair
+proc ::drainshift::sizer::set_fingers {record names count} {
+    foreach name $names {
+        dict set record devices $name fingers $count
+    }
+    return $record
+}
+
+# Size the input and output inverters
+# Each takes the fewest fingers whose edge stays within a share of the
+# delay limit at every delay point: the input PMOS lifting abar onto the
+# pull-down gates, and the output pair driving the load.
+proc ::drainshift::sizer::output {record folder limit vddl} {
+    variable output_share
+    variable output_limit
+    variable input_edge
+    set budget [expr {$output_share * $limit}]
+    foreach {name edge} {MI1 abar_rise MO1 y_rise MO2 y_fall} {
+        set chosen ""
+        for {set count 1} {$count <= $output_limit} {incr count} {
+            set record [set_fingers $record $name $count]
+            set slowest 0
+            foreach point [delay_points $record $vddl] {
+                set slowest [expr {max($slowest, [dict get [delays [context $record $folder {*}$point]] $edge])}]
+            }
+            if {$slowest <= $budget + ($edge eq "abar_rise" ? $input_edge / 2.0 : 0)} {
+                set chosen $count
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            error [format "no %s of up to %d fingers makes its edge within %.1f ns" $name $output_limit [expr {$budget * 1e9}]]
+        }
+    }
+    return $record
+}
+
+# Return the deck that finds the p-well's level through RBB chains
+# Each copy holds the record's p-well devices in the state with the input
+# low, fed from VBB through its own chain of 1 to the limit of segments.
+proc ::drainshift::sizer::body_deck {record temperature} {
+    variable segment_limit
+    set resistor [dict get $record resistors RBB]
+    set lines [list "* p-well through RBB at tt, $temperature C" \
+        ".lib [::drainshift::characterise::library] tt" ".temp $temperature" \
+        "Vvbb vbb 0 [dict get $record vbb]" "Vvddh vddh 0 [lindex [dict get $record vddh] 0]" \
+        "Vvddl vddl 0 [lindex [dict get $record vddl] 1]" ""]
+    set terminals {MN1 {vddh 0 0} MN2 {0 vddl 0} MI2 {vddl 0 0}}
+    set saves {}
+    for {set count 1} {$count <= $segment_limit} {incr count} {
+        set previous vbb
+        lappend lines "Vsense$count vbb chain${count}_0 0"
+        set previous chain${count}_0
+        for {set segment 1} {$segment <= $count} {incr segment} {
+            lappend lines [format "Xr%d_%d %s chain%d_%d 0 sky130_fd_pr__%s l=%s" $count $segment $previous \
+                $count $segment [dict get $resistor kind] [::drainshift::netlist::Size [dict get $resistor l]]]
+            set previous chain${count}_$segment
+        }
+        dict for {name pins} $terminals {
+            set device [dict get $record devices $name]
+            set w [dict get $device w]
+            for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
+                lappend lines [format "X%s_%d_%d %s %s sky130_fd_pr__%s w=%s l=%s %s" $name $count $finger \
+                    [join $pins] $previous [dict get $device kind] [::drainshift::netlist::Size $w] \
+                    [::drainshift::netlist::Size [dict get $device l]] [::drainshift::characterise::Geometry $w]]
+            }
+        }
+        lappend saves "echo \"body $count \$&v($previous) \$&i(vsense$count)\""
+    }
+    lappend lines "" ".control" "set num_threads=1" "op" {*}$saves ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Read the p-well levels and currents that a body run printed
+proc ::drainshift::sizer::body_levels {folder} {
+    variable segment_limit
+    set text [::drainshift::runs::log $folder]
+    set levels {}
+    foreach line [split $text \n] {
+        if {[regexp {^body (\d+) (\S+) (\S+)$} $line -> count level current]} {
+            if {![string is double -strict $level] || ![string is double -strict $current]} {
+                error "[file join $folder run.log]: '$line' does not hold two numbers"
+            }
+            dict set levels $count [list $level $current]
+        }
+    }
+    for {set count 1} {$count <= $segment_limit} {incr count} {
+        if {![dict exists $levels $count]} {
+            error "[file join $folder run.log] gives no p-well level for $count segments"
+        }
+    }
+    return $levels
+}
+
+# Choose RBB at tt 85 C: the fewest segments whose body-bias leakage over
+# one window stays within its share of the energy limit (DR2)
+proc ::drainshift::sizer::resistor {levels vbb window energy_limit} {
+    variable body_share
+    set budget [expr {$body_share * $energy_limit}]
+    dict for {count pair} $levels {
+        lassign $pair level current
+        set energy [expr {$vbb * abs($current) * $window}]
+        if {$energy <= $budget} {
+            return [list $count $level [expr {abs($current)}] $energy]
+        }
+    }
+    error [format "no RBB of up to %d segments holds the body-bias leakage at tt 85 C within %.1f fJ" \
+        [dict size $levels] [expr {$budget * 1e15}]]
+}
+
+# Predict the energy of one input rise and fall at a corner (DR2)
+# Each node's charge is drawn once from its rail. The pull-down fights its
+# stack for its fall time, and the output inverter conducts from rail to
+# rail while left crosses between the output devices' thresholds. Leakage
+# of the held states and of the p-well runs over the window.
+proc ::drainshift::sizer::energy {context window body_current} {
+    dict with context {}
+    set mid [expr {$vddh / 2.0}]
+    set delays [delays $context]
+
+    # Charge each node from its rail
+    set charge [expr {$vddh * $vddh * ([node $context left] + [node $context right] + [node $context y]) \
+        + $vddl * $vddl * [node $context abar]}]
+
+    # Add the fight of each pull-down with its stack
+    set fight [expr {$vddh * [side $context left $mid 0] * ([dict get $delays left_fall] + [dict get $delays right_fall])}]
+
+    # Add the output inverter's crowbar while left rises
+    set low [::drainshift::model::threshold [dict get $tables MO2] $::drainshift::characterise::threshold_vds 0]
+    set high [expr {$vddh - [::drainshift::model::threshold [dict get $tables MO1] $::drainshift::characterise::threshold_vds 0]}]
+    set slope [expr {[side $context left $mid 0] / [node $context left]}]
+    set crossing [expr {max(0.0, $high - $low) / $slope}]
+    set peak [expr {min([through $context MO1 $mid $mid], [through $context MO2 $mid $mid])}]
+    set crowbar [expr {$vddh * $peak / 2.0 * $crossing}]
+
+    # Add the held states' leakage over the window
+    set off_high [expr {[through $context MN2 0 $vddh $vbb] + [through $context MO2 0 $vddh]}]
+    set off_low [expr {[through $context MN1 0 $vddh $vbb] + [through $context MO1 0 $vddh]}]
+    set leakage [expr {($vddh * ($off_high + $off_low) / 2.0 + $vbb * $body_current) * $window}]
+
+    return [dict create total [expr {$charge + $fight + $crowbar + $leakage}] \
+        charge $charge fight $fight crowbar $crowbar leakage $leakage]
+}
+
+# Size the whole cell from a target record
+# The pull-down is sized for conversion with each limiter option, weakest
+# first, and the first option whose predicted delays meet the limit is
+# taken. When none does, the weakest stays and the shortfall is reported.
+proc ::drainshift::sizer::size {record folder fits limits bench} {
+    variable limiter_limit
+    set bit [bit $bench]
+    lassign [delay_row $limits] limit delay_vddl
+
+    set options {}
+    set chosen ""
+    for {set count 1} {$count <= $limiter_limit} {incr count} {
+        set trial [set_fingers $record {MP3 MP4} $count]
+
+        # Stop at the first limiter that no pull-down of the search can fight
+        if {[catch {pulldown $trial $folder $fits $limit $bit} sizing]} {
+            if {$count == 1} {
+                error $sizing
+            }
+            dict set options $count [dict create failure $sizing]
+            break
+        }
+        set trial [set_fingers $trial {MN1 MN2} [dict get $sizing fingers]]
+        set trial [output $trial $folder $limit $delay_vddl]
+        set worst [worst_delays $trial $folder $delay_vddl]
+        set slowest [expr {max([dict get $worst tplh], [dict get $worst tphl])}]
+        dict set options $count [dict create sizing $sizing record $trial worst $worst slowest $slowest]
+        if {$slowest <= $limit} {
+            set chosen $count
+            break
+        }
+    }
+    set met [expr {$chosen ne ""}]
+    if {!$met} {
+        set chosen 1
+    }
+    set option [dict get $options $chosen]
+    return [dict create record [dict get $option record] options $options chosen $chosen met $met \
+        limit $limit delay_vddl $delay_vddl bit $bit rbb {}]
+}
+
+# Set RBB in a sizing from the p-well levels at tt 85 C
+proc ::drainshift::sizer::body_resistor {sizing levels limits} {
+    set record [dict get $sizing record]
+    set rbb [resistor $levels [dict get $record vbb] [dict get $sizing bit] [energy_limit $limits]]
+    dict set sizing record resistors RBB segments [lindex $rbb 0]
+    dict set sizing rbb $rbb
+    return $sizing
+}
+
+# Return a record's text, as the netlist writer and the tiler read it
+proc ::drainshift::sizer::text {record target} {
+    set lines [list "# [dict get $record cell]: sized record" \
+        "# Written by drainshift size from the target [file tail $target]. Do not edit." "" \
+        "cell [dict get $record cell]" "kit [dict get $record kit]" \
+        "vddl [join [dict get $record vddl]]" "vddh [join [dict get $record vddh]]" \
+        "load [dict get $record load]" "vbb [dict get $record vbb]" ""]
+    dict for {name device} [dict get $record devices] {
+        lappend lines [format "device %s %s -w %s -l %s -fingers %d" $name [dict get $device kind] \
+            [::drainshift::netlist::Size [dict get $device w]] [::drainshift::netlist::Size [dict get $device l]] \
+            [dict get $device fingers]]
+    }
+    dict for {name resistor} [dict get $record resistors] {
+        lappend lines [format "resistor %s %s -l %s -segments %d" $name [dict get $resistor kind] \
+            [::drainshift::netlist::Size [dict get $resistor l]] [dict get $resistor segments]]
+    }
+    return [join $lines \n]\n
 }

@@ -3,7 +3,9 @@
 name = "delay_rise"
 figure = "delay.tplh_ns"
 max = 40
+at = {temp = [0, 85], vddl = 0.5}
 
 [[spec]]
 name = "delay_fall"
 figure = "delay.tphl_ns"
+at = {temp = [0, 85], vddl = 0.5}

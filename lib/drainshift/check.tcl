@@ -1,0 +1,276 @@
+# Sizing runs: p-well levels, the delay check and the reports
+
+namespace eval ::drainshift::check {
+    # Temperatures of the energy row
+    variable energy_temperatures {0 27 85}
+}
+
+# Run the p-well decks at tt and return each temperature's levels
+proc ::drainshift::check::body {record folder jobs} {
+    variable energy_temperatures
+    set folders {}
+    foreach temperature $energy_temperatures {
+        lappend folders [::drainshift::characterise::Deck [file join $folder body_$temperature] \
+            [::drainshift::sizer::body_deck $record $temperature]]
+    }
+    ::drainshift::runs::parallel $folders $jobs body
+    set levels {}
+    foreach temperature $energy_temperatures run $folders {
+        dict set levels $temperature [::drainshift::sizer::body_levels $run]
+    }
+    return $levels
+}
+
+# Return a bench deck for one corner, reading the netlist from a folder
+# The bench names its operating point under $ROOT/build/shifter, so the
+# folder holds the netlist at that path.
+proc ::drainshift::check::bench {name folder section temperature parameters} {
+    variable ::drainshift::cli::root
+    set path [file join $root benches $name.sp]
+    if {![file exists $path]} {
+        error "the bench $path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [string map [list {$ROOT} $folder] [read $channel]] \n]
+    close $channel
+    set values [join [lmap {key value} $parameters {string cat "$key = $value"}]]
+    return [join [list [lindex $lines 0] \
+        ".lib [::drainshift::characterise::library] $section" ".temp $temperature" \
+        ".param $values" ".include [file join $folder build shifter shifter.spice]" \
+        {*}[lrange $lines 1 end]] \n]
+}
+
+# Read the figures that a bench printed, failing on any that is missing
+proc ::drainshift::check::figures {folder names} {
+    set text [::drainshift::runs::log $folder]
+    set found {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+            error "[file join $folder run.log] gives no figure $name"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Judge a delay ratio against its band
+proc ::drainshift::check::band {ratio section temperature vddh what} {
+    set band $::drainshift::sizer::delay_band
+    if {[list $section $temperature $vddh] eq $::drainshift::sizer::sizing_point} {
+        set band $::drainshift::sizer::sizing_band
+    }
+    lassign $band low high
+    if {![string is double -strict $ratio] || !($ratio >= $low && $ratio <= $high)} {
+        error [format "%s: simulated over predicted delay %s lies outside the band %s to %s" $what $ratio $low $high]
+    }
+    return $ratio
+}
+
+# Simulate the record's delays and energy and set them beside the predictions
+# The delay bench runs at each corner of the specification with both ends
+# of VDDH at the delay rows' VDDL. The energy bench runs at tt over the
+# energy row's temperatures, with the p-well current from the body runs.
+proc ::drainshift::check::run {record tables limits folder jobs} {
+    variable energy_temperatures
+    lassign [::drainshift::sizer::delay_row $limits] limit vddl
+    set load [dict get $record load]
+    set bit [::drainshift::sizer::bit [file join $::drainshift::cli::root benches convert.sp]]
+
+    # Write the netlist where the benches look for it
+    set folder [file normalize $folder]
+    file delete -force $folder
+    ::drainshift::netlist::write $record [file join $folder build shifter]
+
+    # Write one delay deck per corner and supply, and one energy deck per temperature
+    set runs {}
+    foreach corner [::drainshift::sizer::corners $limits] {
+        lassign $corner name section temperature
+        foreach vddh [dict get $record vddh] {
+            set run [file join $folder delay_${name}_$vddh]
+            ::drainshift::characterise::Deck $run [bench delay $folder $section $temperature \
+                [list vdd $vddh vddl $vddl cload $load]]
+            lappend runs [list delay $run $section $temperature $vddh]
+        }
+    }
+    foreach temperature $energy_temperatures {
+        set run [file join $folder energy_$temperature]
+        ::drainshift::characterise::Deck $run [bench energy $folder tt $temperature \
+            [list vdd 1.8 vddl $vddl cload $load]]
+        lappend runs [list energy $run tt $temperature 1.8]
+    }
+    set levels [body $record [file join $folder body] $jobs]
+    ::drainshift::runs::parallel [lmap item $runs {lindex $item 1}] $jobs check
+
+    # Set each simulated figure beside its prediction
+    set segments [dict get $record resistors RBB segments]
+    set rows {}
+    foreach item $runs {
+        lassign $item kind run section temperature vddh
+        set context [::drainshift::sizer::context $record $tables $section $temperature $vddl $vddh]
+        if {$kind eq "delay"} {
+            set simulated [figures $run {tplh_ns tphl_ns}]
+            set predicted [::drainshift::sizer::delays $context]
+            foreach {edge figure} {tplh tplh_ns tphl tphl_ns} {
+                set model [expr {[dict get $predicted $edge] * 1e9}]
+                set measured [dict get $simulated $figure]
+                lappend rows [dict create kind delay section $section temperature $temperature vddh $vddh \
+                    edge $edge predicted $model simulated $measured ratio [expr {$measured / $model}]]
+            }
+        } else {
+            lassign [dict get $levels $temperature $segments] level current
+            set predicted [::drainshift::sizer::energy $context $bit [expr {abs($current)}]]
+            set measured [dict get [figures $run pair_fj] pair_fj]
+            set model [expr {[dict get $predicted total] * 1e15}]
+            lappend rows [dict create kind energy section tt temperature $temperature vddh 1.8 \
+                predicted $model simulated $measured ratio [expr {$measured / $model}] parts $predicted]
+        }
+    }
+    return $rows
+}
+
+# Return the accepted body-bias steps for a sized record
+# A step is accepted when the drive ratio passes and the pull-down search
+# brackets a width at every section.
+proc ::drainshift::check::accepted {record tables fits limit bit} {
+    set accepted {}
+    foreach step $::drainshift::characterise::body_steps {
+        dict set record vbb $step
+        if {![catch {::drainshift::sizer::pulldown $record $tables $fits $limit $bit}]} {
+            lappend accepted $step
+        }
+    }
+    return $accepted
+}
+
+# Format seconds as ns
+proc ::drainshift::check::Ns {value} {
+    return [expr {$value eq "Inf" ? "none" : [format %.1f [expr {$value * 1e9}]]}]
+}
+
+# Return the sizing report's lines
+proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
+    set record [dict get $sizing record]
+    set option [dict get $sizing options [dict get $sizing chosen]]
+    set pulldown [dict get $option sizing]
+    set limit [dict get $sizing limit]
+    set lines {}
+    lassign [dict get $pulldown feasibility] ratio worst drive need
+    lappend lines "# Sizing of the [dict get $record cell] cell" "" \
+        "Written by drainshift size from the target [file tail $target]. Do not edit; run make to renew it." \
+        "The figures come from the ID tables, the Pelgrom fit and the p-well runs of the same make." "" \
+        "## Drive ratio" "" \
+        [format "The pull-down drives %.1f nA/um at %s, 0 C, VDDL %s V, VDDH %s V and VBB %s V, against the %.1f nA/um that its own drain capacitance needs for %.0f ns. The ratio is %.2f, and a ratio below 1 stops the sizer (DR5)." \
+            [expr {$drive * 1e9}] $worst [dict get $pulldown vddl] [dict get $pulldown vddh] [dict get $record vbb] \
+            [expr {$need * 1e9}] [expr {$limit * 1e9}] $ratio] "" \
+        "Of the body-bias steps [join $::drainshift::characterise::body_steps {, }] V, the sizer accepts [join $accepted {, }] V for these targets." ""
+
+    # Conversion at every section
+    lappend lines "## Conversion" "" \
+        [format "The pull-down is sized at 0 C, VDDL %s V and VDDH %s V with k = %s. The trip level is the highest level of the pulled-down node at which the opposite load flips its node through half of VDDH within half a %.0f ns bit. The threshold level is VDDH less the load's constant-current threshold." \
+            [dict get $pulldown vddl] [dict get $pulldown vddh] [dict get $pulldown k] [expr {[dict get $sizing bit] * 1e9}]] "" \
+        "| section | threshold level (V) | trip level (V) | stack at trip (nA) | fingers, k = 0 | fingers, k = [dict get $pulldown k] |" \
+        "| --- | --- | --- | --- | --- | --- |"
+    dict for {section analysis} [dict get $pulldown analyses] {
+        set needed [dict get $pulldown needs $section]
+        lassign [::drainshift::sizer::judge $analysis $needed [dict get $pulldown k]] pass level current fight
+        lappend lines [format "| %s | %.3f | %.3f | %.1f | %d | %d |" $section \
+            [expr {[dict get $analysis vddh] - [dict get $analysis threshold]}] $level [expr {$fight * 1e9}] \
+            [::drainshift::sizer::fingers $analysis 0] $needed]
+    }
+    set analysis [dict get $pulldown analyses [dict get $pulldown worst]]
+    set count [dict get $pulldown fingers]
+    set area [expr {$count * [dict get $analysis w] * [dict get $analysis l]}]
+    set sigma [expr {[dict get $analysis coefficient] / sqrt($area)}]
+    lassign [::drainshift::sizer::judge $analysis $count 0] pass level current fight
+    lappend lines "" \
+        [format "The pull-down takes %d fingers, set by %s. Its threshold sigma is %.2f mV at %s um2, so k = %s allows %.1f mV of mismatch (DR8). Without that margin its current at the trip level is %.2f times the stack's." \
+            $count [dict get $pulldown worst] [expr {$sigma * 1e3}] [::drainshift::netlist::Size $area] \
+            [dict get $pulldown k] [expr {[dict get $pulldown k] * $sigma * 1e3}] [expr {$current / $fight}]] \
+        [format "Without the margin the criterion predicts failure at ss up to %d fingers, which is the width of the planted fault pulldown_predicted_fail." [dict get $pulldown failing]] ""
+
+    # Limiter options
+    lappend lines "## Limiter" "" \
+        [format "Each option puts more drawn limiter fingers in parallel, and the pull-down is sized again for it. The delays are predicted at every section, 0 and 85 C, both ends of VDDH and VDDL %s V." [dict get $sizing delay_vddl]] "" \
+        "| limiter fingers | pull-down fingers | rise (ns) | at | fall (ns) | at |" "| --- | --- | --- | --- | --- | --- |"
+    dict for {count option} [dict get $sizing options] {
+        if {[dict exists $option failure]} {
+            lappend lines "| $count | none | | | | |"
+            continue
+        }
+        set worst [dict get $option worst]
+        lappend lines [format "| %d | %d | %s | %s | %s | %s |" $count [dict get $option sizing fingers] \
+            [Ns [dict get $worst tplh]] [join [dict get $worst tplh_at]] [Ns [dict get $worst tphl]] [join [dict get $worst tphl_at]]]
+    }
+    dict for {count option} [dict get $sizing options] {
+        if {[dict exists $option failure]} {
+            lappend lines "" "With $count limiter fingers the search fails: [dict get $option failure]."
+        }
+    }
+    if {[dict get $sizing met]} {
+        lappend lines "" [format "The record takes %d limiter fingers, the weakest option that meets %.0f ns." [dict get $sizing chosen] [expr {$limit * 1e9}]]
+    } else {
+        set best [tcl::mathfunc::min {*}[lmap {count option} [dict get $sizing options] {
+            expr {[dict exists $option slowest] ? [dict get $option slowest] : "Inf"}
+        }]]
+        lappend lines "" [format "No option meets %.0f ns. The best predicts %.1f ns, %.1f ns over the limit, so the record keeps the weakest limiter." \
+            [expr {$limit * 1e9}] [expr {$best * 1e9}] [expr {($best - $limit) * 1e9}]]
+    }
+    lappend lines "" [format "The output inverter takes %d PMOS and %d NMOS fingers, the fewest whose edge into %s fF stays within %.0f %% of the delay limit." \
+        [dict get $record devices MO1 fingers] [dict get $record devices MO2 fingers] \
+        [::drainshift::netlist::Size [expr {[dict get $record load] * 1e15}]] [expr {$::drainshift::sizer::output_share * 100}]] ""
+
+    # Body-bias resistor
+    lassign [dict get $sizing rbb] segments level current energy
+    lappend lines "## Body-bias resistor" "" \
+        [format "RBB is sized at tt 85 C. It takes the fewest segments that hold the body-bias leakage over one window within %.1f %% of the energy limit. With %d segments the p-well sits at %.3f V and draws %.1f nA, %.2f fJ per window (DR2)." \
+            [expr {$::drainshift::sizer::body_share * 100}] $segments $level [expr {$current * 1e9}] [expr {$energy * 1e15}]] "" \
+        "| temperature (C) | p-well (V) | body current (nA) |" "| --- | --- | --- |"
+    dict for {temperature runs} $levels {
+        lassign [dict get $runs $segments] level current
+        lappend lines [format "| %s | %.4f | %.2f |" $temperature $level [expr {abs($current) * 1e9}]]
+    }
+
+    # Sizes
+    lappend lines "" "## Sizes" "" "| device | kind | W (um) | L (um) | fingers |" "| --- | --- | --- | --- | --- |"
+    dict for {name device} [dict get $record devices] {
+        lappend lines [format "| %s | %s | %s | %s | %d |" $name [dict get $device kind] \
+            [::drainshift::netlist::Size [dict get $device w]] [::drainshift::netlist::Size [dict get $device l]] [dict get $device fingers]]
+    }
+    lappend lines [format "| RBB | %s | 0.35 | %s | %d segments |" [dict get $record resistors RBB kind] \
+        [::drainshift::netlist::Size [dict get $record resistors RBB l]] [dict get $record resistors RBB segments]]
+    return $lines
+}
+
+# Return the delay check report's lines
+proc ::drainshift::check::check_lines {record rows} {
+    lassign $::drainshift::sizer::delay_band low high
+    set lines [list "# Delay check of the [dict get $record cell] cell" "" \
+        "Written by drainshift check from the sized record. Do not edit; run make to renew it." \
+        "The predictions use td = VDDH x C / (2 x ID) on each node of the path, with C from the device tables and no wiring. The simulations run the schematic netlist in the project's benches." \
+        "" "## Delay" "" \
+        [format "A ratio is the simulated delay over the predicted one. The check fails when a ratio leaves %s to %s, or at %s, %s C and VDDH %s V, where the sizer sets the pull-down, when it leaves %s to %s." \
+            $low $high {*}$::drainshift::sizer::sizing_point {*}$::drainshift::sizer::sizing_band] "" \
+        "| section | temperature (C) | VDDH (V) | edge | predicted (ns) | simulated (ns) | ratio |" \
+        "| --- | --- | --- | --- | --- | --- | --- |"]
+    foreach row $rows {
+        if {[dict get $row kind] eq "delay"} {
+            lappend lines [format "| %s | %s | %s | %s | %.2f | %.2f | %.3f |" [dict get $row section] \
+                [dict get $row temperature] [dict get $row vddh] [dict get $row edge] [dict get $row predicted] \
+                [dict get $row simulated] [dict get $row ratio]]
+        }
+    }
+    lappend lines "" "## Energy" "" \
+        "The prediction adds each node's charge from its rail, the pull-downs' fight with their stacks, the output inverter's crowbar while left rises, and the leakage of the held states and the p-well over one window. The energy bench simulates one input rise and fall at tt, VDDH 1.8 V." "" \
+        "| temperature (C) | charge (fJ) | fight (fJ) | crowbar (fJ) | leakage (fJ) | predicted (fJ) | simulated (fJ) | ratio |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- |"
+    foreach row $rows {
+        if {[dict get $row kind] eq "energy"} {
+            set parts [dict get $row parts]
+            lappend lines [format "| %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.3f |" [dict get $row temperature] \
+                [expr {[dict get $parts charge] * 1e15}] [expr {[dict get $parts fight] * 1e15}] \
+                [expr {[dict get $parts crowbar] * 1e15}] [expr {[dict get $parts leakage] * 1e15}] \
+                [dict get $row predicted] [dict get $row simulated] [dict get $row ratio]]
+        }
+    }
+    return $lines
+}

@@ -24,17 +24,17 @@ You need a Linux machine with `tclsh` 8.6, `make`, Magic 8.3, ngspice, netgen an
 On a fresh machine, two commands build and test the default cell.
 
 ```
-make          # sizing record to netlist and layout under build/shifter, device tables under build/characterise
+make          # device tables, sizing, netlist and layout under build/shifter and build/characterise
 make test     # unit tests, ending in "N passed, N failed"
 ```
 
-`make` also writes `doc/characterisation.md` again from the device tables. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
+`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, and lists and draws the cell from that record. It also writes `doc/characterisation.md`, `doc/sizing.md` and `doc/delay_check.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
 
 `make signoff` then runs `signoff run signoff/shifter.toml` on the built cell. `.ci/run` does all of this from a clean tree, installs what it uses, and prints the open items.
 
 ## Sizing records
 
-A target is one plain Tcl file under `targets/`. The default target is `targets/shifter.tcl`.
+A target is one plain Tcl file under `targets/`. The default target is `targets/shifter.tcl`. It gives the supplies, the load, the body bias and every device's finger size, and `drainshift size` sets the finger counts of the pull-downs, the limiters and the two inverters and the segments of RBB. The sized record that it writes uses the same words.
 
 | word | values | meaning |
 | --- | --- | --- |
@@ -49,6 +49,18 @@ A target is one plain Tcl file under `targets/`. The default target is `targets/
 
 drainshift refuses a record with an unknown word or option, a value outside these ranges, or a device that the cell does not use. It then exits non-zero and writes nothing.
 
+## Sizing
+
+`drainshift size` works from the device tables and the Pelgrom fit of `drainshift characterise` and `drainshift pelgrom`, in this order.
+
+1. It checks that the pull-down's drive per micron beats what its own drain capacitance needs for the delay limit at every section, 0 C, VDDL low and VDDH high.
+2. It sizes the pull-down for conversion at every section at the same point. The pull-down's current, k sigma down, must beat the load stack's current with the pulled-down node at the trip level. The trip level is the highest level at which the opposite load flips its node within half a bit. The widest need sets the pull-down, and k is 3.6, set for the eight-bit tile.
+3. It gives the input and output inverters the fewest fingers that keep their edges within a tenth of the delay limit.
+4. It predicts both edges at every delay point with td = VDDH x C / (2 x ID) on each node, and puts more limiter fingers in parallel until the delays meet the limit. When no option does, it keeps the weakest and reports the shortfall.
+5. It sizes RBB at tt 85 C from an ngspice run of the p-well.
+
+`drainshift check` then simulates the sized netlist in the delay and energy benches and prints each ratio of simulated to predicted delay. The bands that it holds are in `doc/delay_check.md`. `make` fails when a ratio leaves its band.
+
 ## Commands
 
 | command | what it does |
@@ -61,9 +73,11 @@ drainshift refuses a record with an unknown word or option, a value outside thes
 | `drainshift pelgrom [-out FOLDER] [-jobs N]` | runs the Monte Carlo pairs and fits the Pelgrom coefficient of each device kind |
 | `drainshift drive RECORD [-tables FOLDER] [-pelgrom FOLDER]` | fits the pull-down's drive at the sizing point and checks it against the table |
 | `drainshift report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]` | writes `doc/characterisation.md` |
-| `drainshift size RECORD [-tables FOLDER] [-pelgrom FOLDER]` | checks the pull-down's drive ratio against the delay limit, prints the pull-down that the conversion criterion asks for at every section and the width at which it predicts failure without margin, and lists the VBB steps that the ratio accepts |
+| `drainshift size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N]` | sizes the cell from its target, prints the sizing report and writes the sized record (default `build/CELL/record.tcl`) |
+| `drainshift size TARGET --grid [-report FILE] [-jobs N]` | predicts and simulates conversion and falling delay over the plain limiter's grid |
+| `drainshift check RECORD [-tables FOLDER] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner and its energy at tt, sets them beside the predictions, and fails when a delay ratio leaves its band |
 
-Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
+Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
 
 ## Repository
 
@@ -77,4 +91,4 @@ Run the command as `tclsh bin/drainshift`. The default output folder is `build/C
 | `benches/` | the ngspice benches that the sign-off runs |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `doc/` | the design-review table, the characterisation report and other documents |
+| `doc/` | the design-review table, the characterisation, sizing and delay-check reports, and the limiter grid |
