@@ -92,12 +92,7 @@ proc ::drainshift::sizer::stack {limiter limiter_fingers load load_fingers vddh 
 
 # Read the bit length of the convert bench, in s
 proc ::drainshift::sizer::bit {path} {
-    if {![file exists $path]} {
-        error "the convert bench $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [Text $path "convert bench"]
     if {![regexp -line {^let tbit = (\d+(?:\.\d+)?)n\s*$} $text -> value]} {
         error "$path sets no bit length (let tbit = ...n)"
     }
@@ -326,8 +321,13 @@ proc ::drainshift::sizer::corners {path} {
 }
 
 proc ::drainshift::sizer::Limits {path} {
+    return [Text $path "limits file"]
+}
+
+# Read a whole file, naming what it is when it is missing
+proc ::drainshift::sizer::Text {path what} {
     if {![file exists $path]} {
-        error "the limits file $path does not exist"
+        error "the $what $path does not exist"
     }
     set channel [open $path r]
     set text [read $channel]
