@@ -207,7 +207,7 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
         }
     }
     if {[dict get $sizing met]} {
-        lappend lines "" [format "The record takes %d limiter fingers, the weakest option that meets %.0f ns." [dict get $sizing chosen] [expr {$limit * 1e9}]]
+        lappend lines "" [format "The record takes the option of %d, the weakest that meets %.0f ns." [dict get $sizing chosen] [expr {$limit * 1e9}]]
     } else {
         set best [tcl::mathfunc::min {*}[lmap {count option} [dict get $sizing options] {
             expr {[dict exists $option slowest] ? [dict get $option slowest] : "Inf"}
@@ -215,9 +215,9 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
         lappend lines "" [format "No option meets %.0f ns. The best predicts %.1f ns, %.1f ns over the limit, so the record keeps the weakest limiter." \
             [expr {$limit * 1e9}] [expr {$best * 1e9}] [expr {($best - $limit) * 1e9}]]
     }
-    lappend lines "" [format "The output inverter takes %d PMOS and %d NMOS fingers, the fewest whose edge into %s fF stays within %.0f %% of the delay limit." \
-        [dict get $record devices MO1 fingers] [dict get $record devices MO2 fingers] \
-        [::drainshift::netlist::Size [expr {[dict get $record load] * 1e15}]] [expr {$::drainshift::sizer::output_share * 100}]] ""
+    lappend lines "" [format "The input inverter's PMOS takes %d fingers, and the output inverter %d PMOS and %d NMOS fingers. Each is the fewest whose edge stays within %.0f %% of the delay limit, the output's into %s fF." \
+        [dict get $record devices MI1 fingers] [dict get $record devices MO1 fingers] [dict get $record devices MO2 fingers] \
+        [expr {$::drainshift::sizer::output_share * 100}] [::drainshift::netlist::Size [expr {[dict get $record load] * 1e15}]]] ""
 
     # Body-bias resistor
     lassign [dict get $sizing rbb] segments level current energy

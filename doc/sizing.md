@@ -32,9 +32,9 @@ Each option puts more drawn limiter fingers in parallel, and the pull-down is si
 | --- | --- | --- | --- | --- | --- |
 | 1 | 17 | 12.4 | fs 0 0.5 1.98 | 38.0 | ss 0 0.5 1.62 |
 
-The record takes 1 limiter fingers, the weakest option that meets 40 ns.
+The record takes the option of 1, the weakest that meets 40 ns.
 
-The output inverter takes 1 PMOS and 1 NMOS fingers, the fewest whose edge into 20 fF stays within 10 % of the delay limit.
+The input inverter's PMOS takes 4 fingers, and the output inverter 1 PMOS and 1 NMOS fingers. Each is the fewest whose edge stays within 10 % of the delay limit, the output's into 20 fF.
 
 ## Body-bias resistor
 
