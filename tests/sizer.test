@@ -154,7 +154,7 @@ test sizer-dr5-no-bias "at VBB 0 V the sizer exits non-zero, names the bias and 
 } -result {1 1 0}
 
 test sizer-dr5-full-bias "at VBB 0.4 V the drive ratio passes (DR5)" -body {
-    set limit [::drainshift::sizer::delay_limit [file join $root signoff shifter.limits.toml]]
+    lassign [::drainshift::sizer::delay_row $limits] limit
     lassign [::drainshift::sizer::feasibility $record $tables $limit] ratio worst
     puts [format "  drive ratio %.2f at %s" $ratio $worst]
     expr {$ratio > 1}
@@ -165,15 +165,15 @@ test sizer-ratio-bound "a drive ratio just below 1 fails and one just above pass
 } -result {1 0}
 
 test sizer-delay-limit "the delay limit comes from the specification's limits file" -body {
-    expr {[::drainshift::sizer::delay_limit [file join $root signoff shifter.limits.toml]] * 1e9}
+    expr {[lindex [::drainshift::sizer::delay_row $limits] 0] * 1e9}
 } -result 40.0
 
 test sizer-delay-limit-garbled "a limits file whose delay row has no max fails" -body {
-    ::drainshift::sizer::delay_limit [file join $cases limits_no_max.toml]
+    ::drainshift::sizer::delay_row [file join $cases limits_no_max.toml]
 } -returnCodes error -match glob -result {the row delay_fall in * has no readable max}
 
 test sizer-delay-limit-missing "a missing limits file fails" -body {
-    ::drainshift::sizer::delay_limit [file join $cases none.toml]
+    ::drainshift::sizer::delay_row [file join $cases none.toml]
 } -returnCodes error -match glob -result {the limits file * does not exist}
 
 # Second simulation of the drain capacitance
@@ -247,7 +247,7 @@ test sizer-bit-garbled "a convert bench without its bit length fails" -body {
 # Specification's corners and rows
 test sizer-corners "the corners come from the limits file with their temperatures" -body {
     ::drainshift::sizer::corners $limits
-} -result {{tt tt 27} {ss ss 0} {ff ff 85} {sf sf 0} {fs fs 0}}
+} -result {{tt tt 27 1.8} {ss ss 0 1.8} {ff ff 85 1.8} {sf sf 0 1.8} {fs fs 0 1.8}}
 
 test sizer-corners-garbled "a corner without its temperature fails" -body {
     set folder [scratch sizer-corners]
@@ -256,7 +256,7 @@ test sizer-corners-garbled "a corner without its temperature fails" -body {
     puts $channel "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\n"
     close $channel
     ::drainshift::sizer::corners $path
-} -returnCodes error -match glob -result {a corner of * lacks its name, process or temp}
+} -returnCodes error -match glob -result {a corner of * lacks its name, process, temp or vdd}
 
 test sizer-delay-row-supply "a delay row without a single VDDL fails" -body {
     ::drainshift::sizer::delay_row [file join $cases limits_no_vddl.toml]

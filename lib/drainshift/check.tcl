@@ -83,7 +83,8 @@ proc ::drainshift::check::run {record tables limits folder jobs} {
 
     # Write one delay deck per corner and supply, and one energy deck per temperature
     set runs {}
-    foreach corner [::drainshift::sizer::corners $limits] {
+    set corners [::drainshift::sizer::corners $limits]
+    foreach corner $corners {
         lassign $corner name section temperature
         foreach vddh [dict get $record vddh] {
             set run [file join $folder delay_${name}_$vddh]
@@ -92,11 +93,12 @@ proc ::drainshift::check::run {record tables limits folder jobs} {
             lappend runs [list delay $run $section $temperature $vddh]
         }
     }
+    set typical [lindex [lsearch -index 0 -inline $corners tt] 3]
     foreach temperature $energy_temperatures {
         set run [file join $folder energy_$temperature]
         ::drainshift::characterise::Deck $run [bench energy $folder tt $temperature \
-            [list vdd 1.8 vddl $vddl cload $load]]
-        lappend runs [list energy $run tt $temperature 1.8]
+            [list vdd $typical vddl $vddl cload $load]]
+        lappend runs [list energy $run tt $temperature $typical]
     }
     set levels [body $record [file join $folder body] $jobs]
     ::drainshift::runs::parallel [lmap item $runs {lindex $item 1}] $jobs check
@@ -121,7 +123,7 @@ proc ::drainshift::check::run {record tables limits folder jobs} {
             set predicted [::drainshift::sizer::energy $context $bit [expr {abs($current)}]]
             set measured [dict get [figures $run pair_fj] pair_fj]
             set model [expr {[dict get $predicted total] * 1e15}]
-            lappend rows [dict create kind energy section tt temperature $temperature vddh 1.8 \
+            lappend rows [dict create kind energy section tt temperature $temperature vddh $vddh \
                 predicted $model simulated $measured ratio [expr {$measured / $model}] parts $predicted]
         }
     }

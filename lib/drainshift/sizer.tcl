@@ -260,11 +260,6 @@ proc ::drainshift::sizer::fingers {analysis k {limit ""}} {
 }
 
 # Read the specification's delay rows: the smaller limit in s and their VDDL
-proc ::drainshift::sizer::delay_limit {path} {
-    lassign [delay_row $path] limit
-    return $limit
-}
-
 proc ::drainshift::sizer::delay_row {path} {
     set text [Limits $path]
     set limits {}
@@ -303,16 +298,17 @@ proc ::drainshift::sizer::energy_limit {path} {
     error "$path holds no energy row"
 }
 
-# Read the specification's corners: name, section and temperature
+# Read the specification's corners: name, section, temperature and VDDH
 proc ::drainshift::sizer::corners {path} {
     set corners {}
     foreach block [Blocks [Limits $path] corner] {
         if {![regexp {name\s*=\s*"(\w+)"} $block -> name] ||
             ![regexp {process\s*=\s*"(\w+)"} $block -> section] ||
-            ![regexp -line {^temp\s*=\s*(-?\d+)} $block -> temperature]} {
-            error "a corner of $path lacks its name, process or temp"
+            ![regexp -line {^temp\s*=\s*(-?\d+)} $block -> temperature] ||
+            ![regexp -line {^vdd\s*=\s*([0-9.]+)} $block -> vdd]} {
+            error "a corner of $path lacks its name, process, temp or vdd"
         }
-        lappend corners [list $name $section $temperature]
+        lappend corners [list $name $section $temperature $vdd]
     }
     if {![llength $corners]} {
         error "$path holds no corner"
