@@ -35,7 +35,8 @@ doc/characterisation.md: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.don
 	$(TCLSH) bin/drainshift drive $(TARGET)
 	$(TCLSH) bin/drainshift report $(TARGET)
 
-# Size the cell from its targets, then check the delays by simulation
+# Size the cell from its targets, then check the delays by simulation and
+# the drawn cell's tap rings
 sizing: doc/sizing.md doc/delay_check.md
 
 $(RECORD): $(TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
@@ -43,8 +44,8 @@ $(RECORD): $(TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml $
 
 doc/sizing.md: $(RECORD)
 
-doc/delay_check.md: $(RECORD) benches/delay.sp benches/energy.sp
-	$(TCLSH) bin/drainshift check $(RECORD) -report doc/delay_check.md -jobs $(JOBS)
+doc/delay_check.md: $(RECORD) benches/delay.sp benches/energy.sp $(BUILD)/$(CELL).mag layout/tap_ring.tcl
+	$(TCLSH) bin/drainshift check $(RECORD) -layout $(BUILD)/$(CELL).mag -report doc/delay_check.md -jobs $(JOBS)
 
 # Draw and list the sized cell
 $(BUILD)/$(CELL).spice: $(RECORD) $(PACKAGE)

@@ -63,8 +63,8 @@ First review
    * - DR10
      - The tap-ring rule passed when it found no forward-biased NMOS.
      - low
-     - The rule fails, with the count, when it finds none or cannot load the cell.
-     - Not built yet. The tap-ring step brings tests with a missing layout, an empty layout and a finger outside the deep n-well.
+     - The rule fails, with the count, when it finds none or cannot load the cell. It flattens the cell with its leaves before it counts, so fingers in subcells are judged, and it fails on a subcell that it cannot find.
+     - ``tests/tap_ring.test``, run by ``make test``, with a missing layout, an empty one, a file that is not a layout, a missing subcell, an lvt finger outside the deep n-well, a cell with no deep n-well, gaps of one grid step in each ring, a ring closed by an abutting tap strip, and a Magic run that prints no verdict. Only the closed test cell, the ring closed by a strip and the sized cell pass. On the sized cell the rule judged 35 fingers. The planted fault ``tap_ring_removed`` is caught by the rule.
    * - DR11
      - The 0.40 V stretch row needs W of at least 22 um at fs, 0 C, VDDH 1.98 V, which breaks the 5 nA static row.
      - low

@@ -1,4 +1,4 @@
-# Sizing runs: p-well levels, the delay check and the reports
+# Sizing runs: p-well levels, the delay check, the tap-ring rule and the reports
 
 namespace eval ::drainshift::check {
     # Temperatures of the energy row
@@ -247,7 +247,7 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
 proc ::drainshift::check::check_lines {record rows} {
     lassign $::drainshift::sizer::delay_band low high
     set lines [list "# Delay check of the [dict get $record cell] cell" "" \
-        "Written by drainshift check from the sized record. Do not edit; run make to renew it." \
+        "Written by drainshift check from the sized record and its drawn layout. Do not edit; run make to renew it." \
         "The predictions use td = VDDH x C / (2 x ID) on each node of the path, with C from the device tables and no wiring. The simulations run the schematic netlist in the project's benches." \
         "" "## Delay" "" \
         [format "A ratio is the simulated delay over the predicted one. The check fails when a ratio leaves %s to %s, or at %s, %s C and VDDH %s V, where the sizer sets the pull-down, when it leaves %s to %s." \
@@ -272,6 +272,65 @@ proc ::drainshift::check::check_lines {record rows} {
                 [expr {[dict get $parts charge] * 1e15}] [expr {[dict get $parts fight] * 1e15}] \
                 [expr {[dict get $parts crowbar] * 1e15}] [expr {[dict get $parts leakage] * 1e15}] \
                 [dict get $row predicted] [dict get $row simulated] [dict get $row ratio]]
+        }
+    }
+    return $lines
+}
+
+# Run the tap-ring rule in Magic on a layout and return its verdict
+#
+# The result holds count (forward-biased NMOS judged), failures (the rule's
+# lines) and passed. A run that ends without the rule's last line fails.
+proc ::drainshift::check::tap_ring {layout folder} {
+    variable ::drainshift::cli::root
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set script [file join $root layout tap_ring.tcl]
+    if {![file readable $script]} {
+        error "the tap-ring rule $script is missing"
+    }
+    file mkdir $folder
+    set log [file join $folder tap_ring.log]
+    set ::env(DRAINSHIFT_LAYOUT) [file normalize $layout]
+    set ::env(DRAINSHIFT_OUT) [file normalize $folder]
+    catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1}
+
+    # Read the rule's lines from Magic's log
+    set channel [open $log r]
+    set lines [lsearch -all -inline [split [read $channel] \n] tap_ring:*]
+    close $channel
+    set count 0
+    set verdict ""
+    set failures {}
+    foreach line $lines {
+        if {[regexp {^tap_ring: judged (\d+) forward-biased NMOS} $line -> number]} {
+            set count $number
+        } elseif {$line eq "tap_ring: pass"} {
+            set verdict pass
+        } elseif {$line eq "tap_ring: fail"} {
+            set verdict fail
+        } else {
+            lappend failures [string range $line 10 end]
+        }
+    }
+    if {$verdict eq ""} {
+        error "the tap-ring rule gave no verdict on $layout (Magic's output is in $log)"
+    }
+    if {$verdict eq "pass" && ($count == 0 || [llength $failures])} {
+        error "the tap-ring rule passed $layout without judging a device (Magic's output is in $log)"
+    }
+    return [dict create count $count failures $failures passed [expr {$verdict eq "pass"}]]
+}
+
+# Return the tap-ring section of the check report
+proc ::drainshift::check::tap_ring_lines {layout result} {
+    set lines [list "" "## Tap rings" ""]
+    if {[dict get $result passed]} {
+        lappend lines [format "The tap-ring rule judged %d forward-biased NMOS in %s. Each lies in deep n-well, inside a closed p-tap ring in the deep n-well, a closed n-tap ring and a closed n-well ring." \
+            [dict get $result count] $layout]
+    } else {
+        lappend lines "The tap-ring rule failed on $layout:" ""
+        foreach failure [dict get $result failures] {
+            lappend lines "- $failure"
         }
     }
     return $lines

@@ -20,8 +20,10 @@ Commands:
   size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N] [--grid]
                                  size the cell and write its record (default build/CELL/record.tcl);
                                  --grid prints the plain limiter's grid instead
-  check RECORD [-tables FOLDER] [-report FILE] [-jobs N]
-                                 simulate the sized cell's delays and energy beside the predictions
+  check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]
+                                 simulate the sized cell's delays and energy beside the predictions,
+                                 and run the tap-ring rule on its layout (default build/CELL/CELL.mag)
+  tap-ring LAYOUT [-out FOLDER]  run the deep n-well tap-ring rule on a .mag layout (default build/tap_ring)
   help                           print this text}
 }
 
@@ -236,14 +238,18 @@ proc ::drainshift::cli::main {arguments} {
             }
         }
         check {
-            lassign [Options $arguments {-tables -report -jobs}] positional options
+            lassign [Options $arguments {-tables -layout -report -jobs}] positional options
             set record [Record $positional]
             set tables [Option $options -tables [file join build characterise tables]]
+            set cell [dict get $record cell]
+            set layout [Option $options -layout [file join build $cell $cell.mag]]
             variable root
-            set folder [file join build [dict get $record cell] check]
+            set folder [file join build $cell check]
             set rows [::drainshift::check::run $record $tables [file join $root signoff shifter.limits.toml] \
                 $folder [Option $options -jobs 2]]
-            set lines [::drainshift::check::check_lines $record $rows]
+            set rings [::drainshift::check::tap_ring $layout [file join $folder tap_ring]]
+            set lines [concat [::drainshift::check::check_lines $record $rows] \
+                [::drainshift::check::tap_ring_lines $layout $rings]]
             puts [join $lines \n]
             if {[dict exists $options -report]} {
                 puts "wrote [::drainshift::characterise::Publish [dict get $options -report] $lines]"
@@ -258,6 +264,26 @@ proc ::drainshift::cli::main {arguments} {
                     }
                 }
             }
+            if {![dict get $rings passed]} {
+                error "the tap-ring rule failed on $layout"
+            }
+        }
+        tap-ring {
+            lassign [Options $arguments {-out}] positional options
+            if {[llength $positional] != 1} {
+                error "give exactly one layout"
+            }
+            set layout [lindex $positional 0]
+            set result [::drainshift::check::tap_ring $layout [Option $options -out [file join build tap_ring]]]
+            puts "tap_ring: judged [dict get $result count] forward-biased NMOS in $layout"
+            foreach failure [dict get $result failures] {
+                puts "tap_ring: $failure"
+            }
+            if {![dict get $result passed]} {
+                puts "tap_ring: fail"
+                error "the tap-ring rule failed on $layout"
+            }
+            puts "tap_ring: pass"
         }
         report {
             lassign [Options $arguments {-tables -pelgrom -out}] positional options

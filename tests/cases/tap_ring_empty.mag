@@ -1,0 +1,5 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< end >>

@@ -59,7 +59,15 @@ drainshift refuses a record with an unknown word or option, a value outside thes
 4. It predicts both edges at every delay point with td = VDDH x C / (2 x ID) on each node, and puts more limiter fingers in parallel until the delays meet the limit. When no option does, it keeps the weakest and reports the shortfall.
 5. It sizes RBB at tt 85 C from an ngspice run of the p-well.
 
-`drainshift check` then simulates the sized netlist in the delay and energy benches and prints each ratio of simulated to predicted delay. The bands that it holds are in `doc/delay_check.md`. `make` fails when a ratio leaves its band.
+`drainshift check` then simulates the sized netlist in the delay and energy benches and prints each ratio of simulated to predicted delay. The bands that it holds are in `doc/delay_check.md`. It also runs the tap-ring rule on the drawn cell. `make` fails when a ratio leaves its band or the rule fails.
+
+## Tap-ring rule
+
+The project's own layout rule, `layout/tap_ring.tcl`, loads a `.mag` layout in Magic, flattens it with its leaf cells and judges every `nfet_01v8_lvt` gate as a forward-biased NMOS. Each must lie wholly in deep n-well and inside three closed rings: p-taps within the deep n-well, n-taps, and n-well. A ring counts as closed when no path of free grid cells leads from outside the cell to the gate, so a gap of one 5 nm grid step opens it. The rule prints how many devices it judged, one line for each failure, and a last line of `tap_ring: pass` or `tap_ring: fail`. It fails when it judges no device, or when the layout or one of its subcells cannot be read. Run it on any layout with
+
+```
+tclsh bin/drainshift tap-ring build/shifter/shifter.mag
+```
 
 ## Commands
 
@@ -75,7 +83,8 @@ drainshift refuses a record with an unknown word or option, a value outside thes
 | `drainshift report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]` | writes `doc/characterisation.md` |
 | `drainshift size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N]` | sizes the cell from its target, prints the sizing report and writes the sized record (default `build/CELL/record.tcl`) |
 | `drainshift size TARGET --grid [-report FILE] [-jobs N]` | predicts and simulates conversion and falling delay over the plain limiter's grid |
-| `drainshift check RECORD [-tables FOLDER] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner and its energy at tt, sets them beside the predictions, and fails when a delay ratio leaves its band |
+| `drainshift check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner and its energy at tt, sets them beside the predictions, runs the tap-ring rule on the layout (default `build/CELL/CELL.mag`), and fails when a delay ratio leaves its band or the rule fails |
+| `drainshift tap-ring LAYOUT [-out FOLDER]` | runs the tap-ring rule on a `.mag` layout, with its scratch files in `build/tap_ring` |
 
 Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
 
@@ -87,8 +96,8 @@ Run the command as `tclsh bin/drainshift`. The default output folder is `build/C
 | `lib/drainshift/` | the Tcl package: record reader, netlist writer, characterisation, sizing model and command line |
 | `targets/` | sizing records |
 | `layout/leaf/` | hand-drawn leaf cells |
-| `layout/` | the Magic Tcl tiler |
+| `layout/` | the Magic Tcl tiler and the tap-ring rule |
 | `benches/` | the ngspice benches that the sign-off runs |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `doc/` | the design-review table, the characterisation, sizing and delay-check reports, and the limiter grid |
+| `doc/` | the design-review table, the characterisation, sizing and delay-check reports, the limiter grid and the crossing runs |

@@ -116,3 +116,7 @@ signoff sim signoff/shifter.toml convert delay static energy vmin --schematic --
 | `static.ibb_high_na` | 4.373 |
 | `energy.pair_fj` | 443.6 |
 | `vmin.vddl_min_v` | 0.344 |
+
+## Crossing corners
+
+`benches/crossings.toml` is the sign-off configuration with two more corners, ss transistors with low passives and ff transistors with high passives. It serves the one-off runs that `doc/crossings.md` records, and CI does not run it.

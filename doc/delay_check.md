@@ -1,6 +1,6 @@
 # Delay check of the shifter cell
 
-Written by drainshift check from the sized record. Do not edit; run make to renew it.
+Written by drainshift check from the sized record and its drawn layout. Do not edit; run make to renew it.
 The predictions use td = VDDH x C / (2 x ID) on each node of the path, with C from the device tables and no wiring. The simulations run the schematic netlist in the project's benches.
 
 ## Delay
@@ -39,3 +39,7 @@ The prediction adds each node's charge from its rail, the pull-downs' fight with
 | 0 | 157.6 | 3.4 | 43.9 | 0.2 | 205.1 | 472.4 | 2.303 |
 | 27 | 158.1 | 2.4 | 83.9 | 1.1 | 245.5 | 549.5 | 2.239 |
 | 85 | 159.0 | 1.5 | 221.6 | 13.6 | 395.8 | 809.3 | 2.045 |
+
+## Tap rings
+
+The tap-ring rule judged 35 forward-biased NMOS in build/shifter/shifter.mag. Each lies in deep n-well, inside a closed p-tap ring in the deep n-well, a closed n-tap ring and a closed n-well ring.

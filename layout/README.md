@@ -74,4 +74,6 @@ The net `pwell` is labelled on metal2 on the wire from the p-tap ring to the fir
 
 ## Checking the cell
 
+`tclsh bin/drainshift tap-ring build/shifter/shifter.mag` runs the project's tap-ring rule, `layout/tap_ring.tcl`, which the top README describes. The deep n-well, its n-tap ring and the pocket's p-tap ring described above are what it looks for.
+
 `signoff run signoff/shifter.toml --only drc,lvs,pex` checks the layout that `build/shifter/shifter.mag` holds against `build/shifter/shifter.spice`. Build both first from the same record, the layout with the tiler and the schematic with `tclsh bin/drainshift netlist targets/shifter.tcl`.
