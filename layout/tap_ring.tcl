@@ -64,7 +64,7 @@ proc ::tap_ring::read_rects {path} {
     return $rects
 }
 
-# Group rectangles that touch or overlap into shapes, each as its bounding boxes
+# Group rectangles that touch or overlap into shapes, each a list of rectangles
 proc ::tap_ring::shapes {rects} {
     set count [llength $rects]
     for {set i 0} {$i < $count} {incr i} {
@@ -77,9 +77,9 @@ proc ::tap_ring::shapes {rects} {
             set overlap_x [expr {min($a1, $c1) - max($a0, $c0)}]
             set overlap_y [expr {min($b1, $d1) - max($b0, $d0)}]
             if {$overlap_x >= 0 && $overlap_y >= 0 && $overlap_x + $overlap_y > 0} {
-                set p [Find parent $i]
-                set q [Find parent $j]
-                set parent($p) $q
+                set first [Find parent $i]
+                set second [Find parent $j]
+                set parent($first) $second
             }
         }
     }
@@ -90,6 +90,7 @@ proc ::tap_ring::shapes {rects} {
     return [dict values $groups]
 }
 
+# Return the first member of a rectangle's group
 proc ::tap_ring::Find {array_name i} {
     upvar 1 $array_name parent
     while {$parent($i) != $i} {
