@@ -283,21 +283,16 @@ proc ::drainshift::check::check_lines {record rows} {
 # lines) and passed. A run that ends without the rule's last line fails.
 proc ::drainshift::check::tap_ring {layout folder} {
     variable ::drainshift::cli::root
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set script [file join $root layout tap_ring.tcl]
     if {![file readable $script]} {
         error "the tap-ring rule $script is missing"
     }
-    file mkdir $folder
     set log [file join $folder tap_ring.log]
     set ::env(DRAINSHIFT_LAYOUT) [file normalize $layout]
     set ::env(DRAINSHIFT_OUT) [file normalize $folder]
-    catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1}
+    lassign [::drainshift::runs::magic $script $log tap_ring] failed lines
 
-    # Read the rule's lines from Magic's log
-    set channel [open $log r]
-    set lines [lsearch -all -inline [split [read $channel] \n] tap_ring:*]
-    close $channel
+    # Sort the rule's lines
     set count 0
     set verdict ""
     set failures {}
@@ -314,6 +309,9 @@ proc ::drainshift::check::tap_ring {layout folder} {
     }
     if {$verdict eq ""} {
         error "the tap-ring rule gave no verdict on $layout (Magic's output is in $log)"
+    }
+    if {$verdict eq "pass" && $failed} {
+        error "Magic exited with an error after the tap-ring rule passed $layout (Magic's output is in $log)"
     }
     if {$verdict eq "pass" && ($count == 0 || [llength $failures])} {
         error "the tap-ring rule passed $layout without judging a device (Magic's output is in $log)"

@@ -94,25 +94,16 @@ proc ::drainshift::cli::main {arguments} {
             set record [Record $positional]
             set folder [Folder $record $options]
             variable root
-            set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
             set layout [file join $folder [dict get $record cell].mag]
             set ::env(DRAINSHIFT_RECORD) [file normalize [dict get $record source]]
             set ::env(DRAINSHIFT_OUT) [file normalize $folder]
             file mkdir $folder
             file delete $layout
 
-            # Run Magic with its chatter in a log
+            # Run Magic with its chatter in a log, and check the file too
             set log [file join $folder tile.log]
-            set failed [catch {
-                exec magic -dnull -noconsole -rcfile $rc [file join $root layout tile.tcl] \
-                    < /dev/null > $log 2>@1
-            }]
-
-            # Magic exits 0 even when it cannot read the script, so check the file too
+            lassign [::drainshift::runs::magic [file join $root layout tile.tcl] $log tile] failed lines
             if {$failed || ![file exists $layout]} {
-                set channel [open $log r]
-                set lines [lsearch -all -inline [split [::read $channel] \n] tile:*]
-                close $channel
                 if {![llength $lines]} {
                     set lines [list "the tiler wrote no $layout"]
                 }

@@ -1,4 +1,4 @@
-# Parallel ngspice runs
+# Parallel ngspice runs and batch Magic runs
 
 namespace eval ::drainshift::runs {
     # A run that takes longer than this many seconds is killed and fails
@@ -84,4 +84,17 @@ proc ::drainshift::runs::log {folder} {
         }
     }
     return $text
+}
+
+# Run a Magic Tcl script in batch mode and return its lines that start with a tag
+# Magic exits 0 even when it cannot read the script, so the caller judges
+# the run by the tagged lines and by the files it expects.
+proc ::drainshift::runs::magic {script log tag} {
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    file mkdir [file dirname $log]
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1}]
+    set channel [open $log r]
+    set lines [lsearch -all -inline [split [read $channel] \n] $tag:*]
+    close $channel
+    return [list $failed $lines]
 }
