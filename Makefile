@@ -39,7 +39,7 @@ doc/characterisation.md: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.don
 # the drawn cell's tap rings
 sizing: doc/sizing.md doc/delay_check.md
 
-$(RECORD): $(TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
+$(RECORD): $(TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml signoff/shifter.toml $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
 	$(TCLSH) bin/drainshift size $(TARGET) -out $(RECORD) -report doc/sizing.md -jobs $(JOBS)
 
 doc/sizing.md: $(RECORD)
@@ -54,8 +54,9 @@ $(BUILD)/$(CELL).spice: $(RECORD) $(PACKAGE)
 $(BUILD)/$(CELL).mag: $(RECORD) $(PACKAGE) layout/tile.tcl $(LEAVES)
 	$(TCLSH) bin/drainshift layout $(RECORD)
 
-# The model and sizer tests read the tables, the samples and the record
-test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD)
+# The model and sizer tests read the tables, the samples and the record,
+# and the junction and tap-ring tests the drawn cell
+test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag
 	$(TCLSH) tests/all.tcl
 
 signoff: all

@@ -20,6 +20,11 @@ Vvss VSS 0 0
 Va A 0 PWL(0 0 200n 0 201n {vddl} 300n {vddl} 301n 0 400n 0 401n {vddl}
 + 500n {vddl} 501n 0)
 
+* Keep the trapezoidal rule, unlike the other benches
+* The sum below telescopes to the charge drawn only when ngspice integrates
+* by the same rule. Under Gear's method a stand-in's 100 fF charged through
+* 1 kohm read 297 fJ against the 324 fJ that it draws.
+
 .control
 set num_threads=1
 save v(a) v(y) v(vddh) v(vddl) v(vbb) i(vvddh) i(vvddl) i(vvbb)

@@ -14,26 +14,36 @@ Vvddl VDDL 0 PWL(0 0 10n {vddl})
 Vvbb VBB 0 PWL(0 0 10n {vbb})
 Vvss VSS 0 0
 
-* Input held high from 200 ns and low from 1200 ns, 1 ns edges
-* The first 200 ns are the start-up, in which the supplies ramp.
-Va A 0 PWL(0 0 200n 0 201n {vddl} 1200n {vddl} 1201n 0)
+* Input held high from 200 ns and low from 2200 ns, 1 ns edges
+* The first 200 ns are the start-up, in which the supplies ramp. Each state
+* is held 2 us, because with the weakest limiter of the load study, two
+* 0.42 x 20 um devices in series, the current was still 9 % off its final
+* value 1 us after the edge.
+Va A 0 PWL(0 0 200n 0 201n {vddl} 2200n {vddl} 2201n 0)
 
 * Tighten the tolerance on node voltages
 * At the default 1e-3 the p-well settles some 50 uV off its DC value, which at
 * 0 C is a tenth of the body current.
 .options reltol=1e-5
 
+* Integrate with Gear's method
+* Under the trapezoidal rule the floating source nodes of the limiters rang
+* from point to point, and in one run of the bypassed cell at sf, 85 C a
+* single step threw the p-well to -73 V, after which the latch settled in a
+* false state.
+.options method=gear
+
 .control
 set num_threads=1
 save v(a) v(y) v(vddh) i(vvddh) i(vvbb) i(vvddl)
 
 * Simulate both held states
-tran 0.1n 2200n 0 2n
+tran 0.1n 4200n 0 2n
 write static.raw v(a) v(y) i(vvddh) i(vvbb) i(vvddl)
 
 * Set up the segments for charge sums
-* Point currents ring from step to step under the trapezoidal rule, so each
-* current is taken as charge over a window, which that rule keeps exact.
+* Each current is taken as the charge over a window, so that a current
+* which moves from one time point to the next still reads as its mean.
 let n = length(time)
 let last = time[n-1]
 let vh = v(vddh)[n-1]
@@ -44,7 +54,7 @@ let iddh = -(i(vvddh)[0,n-2] + i(vvddh)[1,n-1])/2
 let ibb = -(i(vvbb)[0,n-2] + i(vvbb)[1,n-1])/2
 
 * Average over the last 200 ns of each state and the 200 ns before
-compose ends values 1200n 2200n
+compose ends values 2200n 4200n
 compose wants values 1 0
 let faults = 0
 let k = 0
@@ -86,7 +96,7 @@ while k lt 2
 end
 
 * Print the figures only from a whole and correct run
-if last lt 2200n - 1p
+if last lt 4200n - 1p
   echo "static: the transient stopped at $&last s; no figures"
 else
   if faults gt 0

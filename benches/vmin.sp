@@ -19,6 +19,13 @@ Vvss VSS 0 0
 Va A 0 PWL(0 0 400n 0 401n {vddl} 600n {vddl} 601n 0 1000n 0 1001n {vddl}
 + 1400n {vddl} 1401n 0 1600n 0 1601n {vddl})
 
+* Integrate with Gear's method
+* Under the trapezoidal rule the floating source nodes of the limiters rang
+* from point to point, and in one run of the bypassed cell at sf, 85 C a
+* single step threw the p-well to -73 V, after which the latch settled in a
+* false state.
+.options method=gear
+
 .control
 set num_threads=1
 save v(a) v(y) v(vddh) v(vddl)

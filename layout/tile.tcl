@@ -13,17 +13,28 @@ namespace eval ::tile {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable leaves [file join $root layout leaf]
 
-    # Record kinds and the leaf that draws each
-    variable leaf_of {
-        nfet_01v8_lvt nfet_lvt_finger
-        nfet_01v8 nfet_finger
-        pfet_01v8 pfet_finger
-        pfet_01v8_lvt pfet_lvt_finger
-        res_xhigh_po_0p35 rbb_segment
+    # Gate and resistor layers as Magic writes them, and the kind each draws
+    variable kind_of_layer {
+        nmos nfet_01v8
+        nmoslvt nfet_01v8_lvt
+        pmos pfet_01v8
+        pmoslvt pfet_01v8_lvt
+        xpolyres res_xhigh_po_0p35
     }
 
-    # Gate layers as Magic writes them
-    variable gate_layers {nmos nmoslvt pmos pmoslvt}
+    # The load structure that the floorplan draws
+    variable structure limited
+
+    # Devices that the floorplan draws as a single finger
+    variable single {MP1 MP2}
+
+    # The first contact column that the floorplan's routing expects
+    #
+    # The output inverter is strapped outside its rows and the limiters are
+    # turned stage by stage, so their rows may start with either column.
+    variable expected_first {
+        MI1 source MI2 source MN1 source MN2 source MP1 source MP2 drain
+    }
 
     # Tap and ring pitch
     variable pitch 0.48
@@ -73,6 +84,13 @@ proc ::tile::via {x y {along x}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Drop a via2 with its metal2 pad, long along y, and its metal3 pad
+proc ::tile::via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 # Draw a metal2 wire of 0.26 um through a list of points
 proc ::tile::wire2 {args} {
     set half 0.13
@@ -80,6 +98,20 @@ proc ::tile::wire2 {args} {
         rect metal2 [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
             [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
     }
+}
+
+# Run a metal3 track at y through the x of its pins, with a via2 on each
+#
+# Each pin is a metal2 point (x, y) that a metal2 stub joins to the track.
+proc ::tile::track {y pins} {
+    set xs {}
+    foreach {x from} $pins {
+        lappend xs $x
+        rect metal2 [expr {$x - 0.14}] [expr {min($y, $from)}] [expr {$x + 0.14}] [expr {max($y, $from)}]
+        via2 $x $y
+    }
+    set xs [lsort -real $xs]
+    rect metal3 [expr {[lindex $xs 0] - 0.17}] [expr {$y - 0.17}] [expr {[lindex $xs end] + 0.17}] [expr {$y + 0.17}]
 }
 
 # Label a port or a net on metal painted in the top cell
@@ -94,13 +126,14 @@ proc ::tile::label_on {name layer x0 y0 x1 y1 {index ""} {class ""} {use ""}} {
     }
 }
 
-# Read the drawn size of a leaf from its .mag file
+# Read the kind and drawn size of a leaf from its .mag file
 #
 # A transistor's w and l are the height and width of its gate. For the
-# resistor, Magic reports l as the uhrpoly body plus 0.16 um.
-proc ::tile::leaf_size {leaf} {
+# resistor, Magic reports l as the uhrpoly body plus 0.16 um. A leaf that
+# draws no device, such as a tap, gives an empty result.
+proc ::tile::drawn {leaf} {
     variable leaves
-    variable gate_layers
+    variable kind_of_layer
     set path [file join $leaves $leaf.mag]
     if {![file readable $path]} {
         error "leaf $path cannot be read"
@@ -117,7 +150,7 @@ proc ::tile::leaf_size {leaf} {
             set scale [expr {0.01 * $numerator / $denominator}]
         } elseif {[regexp {^<< (\S+) >>} $line -> section]} {
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {$section in $gate_layers || $section eq "xpolyres"} {
+            if {[dict exists $kind_of_layer $section]} {
                 if {![llength $box]} {
                     set box [list $x0 $y0 $x1 $y1]
                 } else {
@@ -125,32 +158,65 @@ proc ::tile::leaf_size {leaf} {
                     set box [list [expr {min($a, $x0)}] [expr {min($b, $y0)}] \
                         [expr {max($c, $x1)}] [expr {max($d, $y1)}]]
                 }
-                set kind $section
+                set layer $section
             }
         }
     }
     if {![llength $box]} {
-        error "leaf $leaf has no gate or resistor body"
+        return {}
     }
     lassign $box x0 y0 x1 y1
     set width [expr {round(($x1 - $x0) * $scale * 1000) / 1000.0}]
     set height [expr {round(($y1 - $y0) * $scale * 1000) / 1000.0}]
-    if {$kind eq "xpolyres"} {
-        return [dict create w $width l [expr {$height + 0.16}]]
+    set kind [dict get $kind_of_layer $layer]
+    if {$layer eq "xpolyres"} {
+        return [dict create kind $kind w $width l [expr {$height + 0.16}]]
     }
-    return [dict create w $height l $width]
+    return [dict create kind $kind w $height l $width]
 }
 
 # Check that a record's size matches a leaf's drawn size
 proc ::tile::check_size {what leaf w l} {
-    set drawn [leaf_size $leaf]
-    if {$w ne "" && abs($w - [dict get $drawn w]) > 1e-6} {
-        error "$what has w = $w um but leaf $leaf is drawn with w = [dict get $drawn w] um"
+    set size [drawn $leaf]
+    if {![llength $size]} {
+        error "leaf $leaf has no gate or resistor body"
     }
-    if {abs($l - [dict get $drawn l]) > 1e-6} {
-        error "$what has l = $l um but leaf $leaf is drawn with l = [dict get $drawn l] um"
+    if {$w ne "" && abs($w - [dict get $size w]) > 1e-6} {
+        error "$what has w = $w um but leaf $leaf is drawn with w = [dict get $size w] um"
     }
-    return $drawn
+    if {abs($l - [dict get $size l]) > 1e-6} {
+        error "$what has l = $l um but leaf $leaf is drawn with l = [dict get $size l] um"
+    }
+    return $size
+}
+
+# Find the transistor leaf drawn with a device's kind, w and l
+proc ::tile::find_leaf {what kind w l} {
+    variable leaves
+    set found {}
+    set sizes {}
+    foreach path [lsort [glob -nocomplain -directory $leaves *.mag]] {
+        set leaf [file rootname [file tail $path]]
+        set size [drawn $leaf]
+        if {![llength $size] || [dict get $size kind] ne $kind} {
+            continue
+        }
+        lappend sizes "[dict get $size w] x [dict get $size l] in $leaf"
+        if {abs($w - [dict get $size w]) < 1e-6 && abs($l - [dict get $size l]) < 1e-6} {
+            lappend found $leaf
+        }
+    }
+    if {![llength $found]} {
+        if {![llength $sizes]} {
+            error "$what has kind $kind, which has no leaf"
+        }
+        error "$what has w = $w um and l = $l um, but no $kind leaf is drawn at that size\
+            (drawn: [join $sizes {, }])"
+    }
+    if {[llength $found] > 1} {
+        error "$what matches more than one leaf: [join $found {, }]"
+    }
+    return [lindex $found 0]
 }
 
 # Place a row of fingers and return its geometry
@@ -248,12 +314,82 @@ proc ::tile::via_column {geometry kind side} {
     return [lindex $xs [expr {$side eq "left" ? 0 : "end"}]]
 }
 
+# Bring a row's gate strip out past one end to an mcon and a via1
+#
+# The contact stands distance um past the row's end, so that its pads
+# clear the row's own straps. Return the via's centre.
+proc ::tile::gate_contact {geometry side distance} {
+    lassign [dict get $geometry strip] bottom top
+    set y [expr {($bottom + $top) / 2.0}]
+    if {$side eq "right"} {
+        set x [expr {[dict get $geometry x1] + $distance}]
+        rect locali [lindex [dict get $geometry gates] end] $bottom [expr {$x + 0.145}] $top
+    } else {
+        set x [expr {[dict get $geometry x0] - $distance}]
+        rect locali [expr {$x - 0.145}] $bottom [lindex [dict get $geometry gates] 0] $top
+    }
+    mcon $x $y
+    via $x $y y
+    return [list $x $y]
+}
+
+# Strap the columns of one kind outside their row, from x0 to x1 at least
+#
+# The source and drain pads of a 0.42 um finger overlap in height, so a
+# strap along the pads would short them. Each source column runs down to
+# a strap 0.1 um below the diffusion, and each drain column up to a strap
+# 0.1 um above it, which passes under the gate strip's li1. Return the
+# strap's centre.
+proc ::tile::strap_out {geometry kind {x0 ""} {x1 ""}} {
+    set y0 [dict get $geometry y0]
+    set y1 [dict get $geometry y1]
+    if {$kind eq "S"} {
+        set bottom [expr {$y0 - 0.46}]
+        set top [expr {$y0 - 0.10}]
+        lassign [list $bottom [expr {$y0 + 0.38}]] reach_bottom reach_top
+    } else {
+        set bottom [expr {$y1 + 0.10}]
+        set top [expr {$y1 + 0.40}]
+        lassign [list [expr {$y1 - 0.38}] $top] reach_bottom reach_top
+    }
+    set xs [columns $geometry $kind]
+    foreach x $xs {
+        rect metal1 [expr {$x - 0.115}] $reach_bottom [expr {$x + 0.115}] $reach_top
+    }
+    set left [expr {[lindex $xs 0] - 0.115}]
+    set right [expr {[lindex $xs end] + 0.115}]
+    if {$x0 ne ""} { set left [expr {min($left, $x0)}] }
+    if {$x1 ne ""} { set right [expr {max($right, $x1)}] }
+    rect metal1 $left $bottom $right $top
+    return [expr {($bottom + $top) / 2.0}]
+}
+
+# Plan one row per limiter stage from the bottom up, MP3's below MP4's
+#
+# Every finger and every stage of a limiter is drawn on its own, as the
+# netlist writer lists it, so a limiter of f fingers of s stages takes
+# f x s rows. The stages of a finger lie in neighbouring rows, 1.3 um apart.
+proc ::tile::plan_limiters {fingers stages y} {
+    set rows {}
+    foreach name {MP3 MP4} {
+        for {set finger 1} {$finger <= [dict get $fingers $name]} {incr finger} {
+            for {set stage 1} {$stage <= [dict get $stages $name]} {incr stage} {
+                lappend rows [list $name $finger $stage $y]
+                set y [expr {$y + 1.30}]
+            }
+        }
+    }
+    return $rows
+}
+
 # Build the cell
 proc ::tile::build {record_path out} {
-    variable leaf_of
     variable pitch
     variable root
     variable leaves
+    variable structure
+    variable single
+    variable expected_first
     set P $pitch
 
     # Read the record
@@ -268,29 +404,46 @@ proc ::tile::build {record_path out} {
         source $reader
     }
     set record [::drainshift::record::read $record_path]
+    if {[dict get $record loads] ne $structure} {
+        error "record $record_path has [dict get $record loads] loads, but the tiler draws only $structure loads"
+    }
     ::drainshift::netlist::match $record
     set cell [dict get $record cell]
 
-    # Check every device against its leaf
+    # Take each row's first column from the netlist writer's table
+    foreach {name kind terminals first} [::drainshift::netlist::devices $record] {
+        set first_of($name) $first
+        if {[dict exists $expected_first $name] && [dict get $expected_first $name] ne $first} {
+            error "the netlist table starts $name's row with a $first column, but the floorplan is routed for a [dict get $expected_first $name] column"
+        }
+    }
+
+    # Find every device's leaf
     set devices [dict get $record devices]
     dict for {name device} $devices {
-        set kind [dict get $device kind]
-        if {![dict exists $leaf_of $kind]} {
-            error "device $name has kind $kind, which has no leaf"
-        }
-        set leaf [dict get $leaf_of $kind]
-        if {$name in {MP3 MP4}} {
-            set leaf limiter
-        }
-        check_size "device $name" $leaf [dict get $device w] [dict get $device l]
+        set leaf_name($name) [find_leaf "device $name" [dict get $device kind] \
+            [dict get $device w] [dict get $device l]]
         set n($name) [dict get $device fingers]
-        set leaf_name($name) $leaf
+        set s($name) [dict get $device series]
         set w($name) [dict get $device w]
         set l($name) [dict get $device l]
     }
     set resistor [dict get $record resistors RBB]
     set segment [check_size "resistor RBB" rbb_segment "" [dict get $resistor l]]
     set segments [dict get $resistor segments]
+
+    # Check what the floorplan can draw
+    foreach name $single {
+        if {$n($name) != 1} {
+            error "device $name has $n($name) fingers, but the tiler draws it as one finger"
+        }
+    }
+    if {$w(MP3) != $w(MP4) || $l(MP3) != $l(MP4)} {
+        error "MP3 and MP4 differ in size, but the tiler draws both limiters from one leaf"
+    }
+    if {$l(MP3) < 0.7 && ($s(MP3) > 1 || $s(MP4) > 1)} {
+        error "a stacked limiter needs l of 0.7 um at least, so that the links between its stages pass its gate contacts, but MP3 and MP4 have l = $l(MP3) um"
+    }
 
     # Start the top cell
     addpath $leaves
@@ -304,10 +457,14 @@ proc ::tile::build {record_path out} {
         set span($name) [expr {$n($name) * ($l($name) + 0.28) + 0.28}]
     }
 
-    # Place the devices in the pocket band
+    # Place the devices in the pocket band, MO1 and MP1 left of the pocket
+    #
+    # MO1's gate contact stands 0.4 um past its right end, and the MP3 bus
+    # at x_bus keeps 0.14 um from it. MP1's source column lies under the bus.
     set y_row 1.94
     set x_mo1 0.80
-    set x_mp1 [expr {$x_mo1 + $span(MO1) + 0.40}]
+    set x_bus [expr {$x_mo1 + $span(MO1) + 0.85}]
+    set x_mp1 [expr {$x_bus - 0.14}]
     set end_mp1 [expr {$x_mp1 + $span(MP1)}]
     set pocket_left [expr {$end_mp1 + 0.40}]
     set ring_x0 [expr {$pocket_left + 0.13}]
@@ -329,53 +486,38 @@ proc ::tile::build {record_path out} {
     set x_mp2 [expr {$pocket_right + 0.43}]
     set end_mp2 [expr {$x_mp2 + $span(MP2)}]
 
-    set mo1 [row $leaf_name(MO1) $n(MO1) $w(MO1) $l(MO1) $x_mo1 $y_row drain]
-    set mp1 [row $leaf_name(MP1) $n(MP1) $w(MP1) $l(MP1) $x_mp1 $y_row source]
-    set mn1 [row $leaf_name(MN1) $n(MN1) $w(MN1) $l(MN1) $x_mn1 $y_row source]
-    set mi2 [row $leaf_name(MI2) $n(MI2) $w(MI2) $l(MI2) $x_mi2 $y_row source]
-    set mn2 [row $leaf_name(MN2) $n(MN2) $w(MN2) $l(MN2) $x_mn2 $y_row source]
-    set mp2 [row $leaf_name(MP2) $n(MP2) $w(MP2) $l(MP2) $x_mp2 $y_row drain]
+    # Drop the MP4 bus right of MP2, where it picks up MP2's source
+    set x_drop [expr {$end_mp2 + 0.44}]
+    set y_jog 4.80
 
-    # Stack the limiters above the pocket
+    # Plan the limiters above the pocket band
     #
-    # MP3 rows are mirrored (drain at the left, towards MP1) with their pads
-    # up. MP4 rows are upside down (drain at the right, towards MP2) with
-    # their pads down, so the top MP3 row and the bottom MP4 row share a pad.
-    set x_limiter 0.80
-    set limiter_span [expr {$l(MP3) + 0.56}]
-    set end_limiter [expr {$x_limiter + $limiter_span}]
-    set limiter_gate [expr {$x_limiter + 0.28 + $l(MP3) / 2.0}]
+    # The MP3 bus runs 0.26 um left of the limiters and the MP4 bus 0.4 um
+    # right of their right column, clear of the rows' pads. The lowest row
+    # clears the right net's metal1 run at y_cross.
+    set x_limiter [expr {$x_bus + 0.26}]
+    set x_left_column [expr {$x_limiter + 0.14}]
+    set x_right_column [expr {$x_limiter + $l(MP3) + 0.42}]
+    set x_bus4 [expr {$x_right_column + 0.40}]
+    set x_gate_line [expr {$x_limiter + 0.28 + $l(MP3) / 2.0}]
+    set y_limiters 5.20
+    set limiter_rows [plan_limiters [dict create MP3 $n(MP3) MP4 $n(MP4)] \
+        [dict create MP3 $s(MP3) MP4 $s(MP4)] $y_limiters]
+    set limiter_top [expr {[lindex $limiter_rows end end] + $w(MP3) + 0.235 + 0.25}]
 
-    # Raise the limiters when the pocket reaches their right end
+    # Keep a column of n-taps right of the MP4 bus, on the ring's grid
     #
-    # The right net's metal1 run at y_cross then passes under their source
-    # pads, which must clear it.
-    set y_cross 4.34
-    set y_limiter 4.40
-    if {$end_mn2 + 0.32 > $end_limiter - 0.255 - 0.14} {
-        set y_limiter [expr {$y_cross + 0.16 + 0.14}]
-    }
-    set y_mp3 {}
-    for {set r 0} {$r < $n(MP3)} {incr r} {
-        set y [expr {$y_limiter + 1.30 * $r}]
-        lappend y_mp3 $y
-        place limiter h $end_limiter $y
-    }
-    set y_shared [expr {[lindex $y_mp3 end] + $w(MP3) + 0.32}]
-    set y_mp4 {}
-    for {set r 0} {$r < $n(MP4)} {incr r} {
-        set y [expr {[lindex $y_mp3 end] + 1.06 + 1.30 * $r}]
-        lappend y_mp4 $y
-        place limiter v $x_limiter [expr {$y + $w(MP4)}]
-    }
-    set limiter_top [expr {[lindex $y_mp4 end] + $w(MP4)}]
+    # It keeps the right ends of long limiter rows within 15 um of a tap
+    # (LU.3) however tall the stack grows.
+    set x_tap_column [expr {$P * ceil(($x_bus4 + 0.40) / $P - 1e-9)}]
 
     # Size the deep n-well
-    set x_source [expr {max($end_limiter + 0.115, $end_mp2 + 0.29)}]
-    set columns_dnw [expr {int(ceil(($x_source + 0.14 + 0.14 + $P) / $P - 1e-9))}]
-    set rows_dnw [expr {int(ceil(($limiter_top + 0.35 + $P) / $P - 1e-9))}]
+    set right_edge [expr {max($x_tap_column + $P, $x_drop + 0.40)}]
+    set columns_dnw [expr {int(ceil(($right_edge + $P) / $P - 1e-9))}]
+    set rows_dnw [expr {int(ceil(($limiter_top + 0.30 + $P) / $P - 1e-9))}]
     set width_dnw [expr {$columns_dnw * $P}]
     set height_dnw [expr {$rows_dnw * $P}]
+    set ring_inner_right [expr {$width_dnw - $P}]
 
     # Draw the deep n-well, its n-well and the isolated p-well
     rect dnwell 0 0 $width_dnw $height_dnw
@@ -397,6 +539,13 @@ proc ::tile::build {record_path out} {
         place dnwell_ring_side 270 $width_dnw [expr {$j * $P}]
     }
 
+    # Run the n-tap column from the top ring down to just above the MP4 bus's jog
+    set y_tap [expr {$height_dnw - 2 * $P}]
+    while {$y_tap >= $y_jog + 0.30} {
+        place ntap_strip 0 $x_tap_column $y_tap
+        set y_tap [expr {$y_tap - $P}]
+    }
+
     # Ring the pocket with p-taps on pwell
     for {set i 0} {$i < $ring_columns} {incr i} {
         place ptap_strip 0 [expr {$ring_x0 + $i * $P}] $ring_y0
@@ -406,6 +555,14 @@ proc ::tile::build {record_path out} {
         place ptap_strip 0 $ring_x0 [expr {$ring_y0 + $j * $P}]
         place ptap_strip 0 [expr {$ring_x1 - $P}] [expr {$ring_y0 + $j * $P}]
     }
+
+    # Place the rows of the pocket band
+    set mo1 [row $leaf_name(MO1) $n(MO1) $w(MO1) $l(MO1) $x_mo1 $y_row $first_of(MO1)]
+    set mp1 [row $leaf_name(MP1) $n(MP1) $w(MP1) $l(MP1) $x_mp1 $y_row $first_of(MP1)]
+    set mn1 [row $leaf_name(MN1) $n(MN1) $w(MN1) $l(MN1) $x_mn1 $y_row $first_of(MN1)]
+    set mi2 [row $leaf_name(MI2) $n(MI2) $w(MI2) $l(MI2) $x_mi2 $y_row $first_of(MI2)]
+    set mn2 [row $leaf_name(MN2) $n(MN2) $w(MN2) $l(MN2) $x_mn2 $y_row $first_of(MN2)]
+    set mp2 [row $leaf_name(MP2) $n(MP2) $w(MP2) $l(MP2) $x_mp2 $y_row $first_of(MP2)]
 
     # Strap the pull-down row
     set strip_row [strip_centre $mn1]
@@ -446,7 +603,7 @@ proc ::tile::build {record_path out} {
     set y_abar_via [expr {[band $mi2 D bottom] + 0.17}]
     via $x_abar $y_abar_via x
 
-    # Tie the left drains to MP1 and out to the output inverter
+    # Tie the left drains to MP1
     set y_bridge [band $mn1 D]
     via $x_left $y_bridge x
     set x_mp1_drain [expr {$end_mp1 + 0.16}]
@@ -460,7 +617,7 @@ proc ::tile::build {record_path out} {
     via $x_mp2_drain $y_bridge x
     wire2 $x_right $y_bridge $x_mp2_drain $y_bridge
 
-    # Reach the gates of MP1, MP2, MO1 and MO2
+    # Reach the gates of MP1 and MP2
     set strip_pmos [strip_centre $mp1]
     set gate_mp1 [expr {$end_mp1 + 0.135}]
     rect locali [lindex [dict get $mp1 gates] end] [lindex [dict get $mp1 strip] 0] \
@@ -473,107 +630,103 @@ proc ::tile::build {record_path out} {
     rect metal1 $gate_mp2 [expr {$strip_pmos - 0.13}] [expr {$x_mp2_gate + 0.16}] [expr {$strip_pmos + 0.13}]
     via $x_mp2_gate $strip_pmos x
 
-    set gate_mo1 [lindex [dict get $mo1 gates] 0]
-    mcon $gate_mo1 $strip_pmos
-    set x_mo1_gate [expr {$gate_mo1 + 0.345}]
-    rect metal1 $gate_mo1 [expr {$strip_pmos - 0.13}] [expr {$x_mo1_gate + 0.16}] [expr {$strip_pmos + 0.13}]
-    via $x_mo1_gate $strip_pmos x
-
     # Place the output NMOS in the substrate left of the deep n-well
     set end_mo2 -0.80
     set x_mo2 [expr {$end_mo2 - $span(MO2)}]
-    set mo2 [row $leaf_name(MO2) $n(MO2) $w(MO2) $l(MO2) $x_mo2 0.90 source]
-    set strip_mo2 [strip_centre $mo2]
-    set gate_mo2 [lindex [dict get $mo2 gates] 0]
-    mcon $gate_mo2 $strip_mo2
-    set x_mo2_gate [expr {$gate_mo2 + 0.345}]
-    rect metal1 $gate_mo2 [expr {$strip_mo2 - 0.13}] [expr {$x_mo2_gate + 0.16}] [expr {$strip_mo2 + 0.13}]
-    via $x_mo2_gate $strip_mo2 x
+    set mo2 [row $leaf_name(MO2) $n(MO2) $w(MO2) $l(MO2) $x_mo2 0.90 $first_of(MO2)]
 
-    # Run the left net across on metal2
+    # Reach the output inverter's gates past the outer ends of its rows
+    set gate_mo1 [gate_contact $mo1 right 0.40]
+    set gate_mo2 [gate_contact $mo2 left 0.40]
+
+    # Run the left net across
     #
-    # One vertical rises from MN1's drains. At y_left it turns left over
-    # MP1 and MO1 to MO2; at y_over it runs right above the pocket to MP2.
+    # One metal2 vertical rises from MN1's drains. At y_left a metal3 track
+    # takes it left over MP1 and MO1 to MO2, so that Y can pass under it on
+    # metal2. At y_over it runs right above the pocket to MP2 on metal2.
     set y_left 3.68
     set y_over 4.82
     wire2 $x_left $y_bridge $x_left $y_over $x_mp2_gate $y_over $x_mp2_gate $strip_pmos
-    wire2 $x_left $y_left $x_mo2_gate $y_left $x_mo2_gate $strip_mo2
-    wire2 $x_mp1_drain $y_left $x_mp1_drain $y_bridge
-    wire2 $x_mo1_gate $y_left $x_mo1_gate $strip_pmos
+    track $y_left [list $x_left $y_left $x_mp1_drain $y_bridge {*}$gate_mo1 {*}$gate_mo2]
 
     # Run the right net across on metal1 above the pocket
+    set y_cross 4.34
     wire2 $x_right $y_bridge $x_right $y_cross
     via $x_right $y_cross x
     rect metal1 [expr {$gate_mp1 - 0.145}] [expr {$y_cross - 0.16}] [expr {$x_right + 0.16}] [expr {$y_cross + 0.16}]
     rect metal1 [expr {$gate_mp1 - 0.145}] [expr {$strip_pmos - 0.115}] [expr {$gate_mp1 + 0.145}] [expr {$y_cross + 0.16}]
 
-    # Tie the output drains on Y
-    set x_mo1_drain [via_column $mo1 D left]
-    strap $mo1 D "" [expr {$x_mo1_drain + 0.16}]
-    via $x_mo1_drain $y_bridge x
-    set y_output [band $mo2 D]
-    set x_mo2_drain [via_column $mo2 D left]
-    strap $mo2 D [expr {$x_mo2_drain - 0.16}]
-    via $x_mo2_drain $y_output x
-    wire2 $x_mo1_drain $y_bridge $x_mo1_drain $y_output $x_mo2_drain $y_output
+    # Tie MO1's sources to the ring and the output drains on Y
+    strap_out $mo1 S 0.40
+    set y_mo1_drain [strap_out $mo1 D]
+    set y_output [strap_out $mo2 D]
+    set x_mo1_drain [lindex [columns $mo1 D] 0]
+    set x_mo2_drain [lindex [columns $mo2 D] end]
+    via $x_mo1_drain $y_mo1_drain y
+    via $x_mo2_drain $y_output y
+    wire2 $x_mo1_drain $y_mo1_drain $x_mo1_drain $y_output $x_mo2_drain $y_output
 
-    # Tie MO1's sources to the ring
-    strap $mo1 S 0.40
+    # Tie MP2's source to the MP4 bus's drop
+    set source_mp2 [lindex [columns $mp2 S] end]
+    rect metal1 [expr {$source_mp2 - 0.115}] [band $mp2 S bottom] [expr {$x_drop + 0.115}] [band $mp2 S top]
 
-    # Tie MP1's source to the MP3 drains
+    # Draw the limiter rows
+    set drains {MP3 {} MP4 {}}
+    set strips {}
+    set count [llength $limiter_rows]
+    for {set r 0} {$r < $count} {incr r} {
+        lassign [lindex $limiter_rows $r] name finger stage y
+        set y_next [lindex $limiter_rows [expr {$r + 1}] end]
+        set x_bus_of [expr {$name eq "MP3" ? $x_bus : $x_bus4}]
+        lappend strips [expr {$y + $w($name) + 0.235}]
+
+        # Turn each stage so that its drain faces the last stage's source
+        set drain_left [expr {($stage % 2 == 1) == ($name eq "MP3")}]
+        set geometry [row $leaf_name($name) 1 $w($name) $l($name) $x_limiter $y \
+            [expr {$drain_left ? "drain" : "source"}]]
+        set x_drain [expr {$drain_left ? $x_left_column : $x_right_column}]
+        set x_source [expr {$drain_left ? $x_right_column : $x_left_column}]
+
+        # Tie the first stage's drain to its bus
+        if {$stage == 1} {
+            rect metal1 [expr {min($x_drain, $x_bus_of) - 0.115}] [expr {$y + 0.04}] \
+                [expr {max($x_drain, $x_bus_of) + 0.115}] [expr {$y + 0.42}]
+            dict lappend drains $name [expr {$y + 0.42}]
+        }
+
+        # Link each stage's source to the next stage's drain, and the last to a ring
+        if {$stage < $s($name)} {
+            rect locali [expr {$x_source - 0.085}] [expr {$y + 0.40}] [expr {$x_source + 0.085}] [expr {$y_next + 0.02}]
+        } elseif {$x_source < $x_gate_line} {
+            rect locali [expr {$P - 0.10}] [expr {$y + 0.06}] [expr {$x_source + 0.085}] [expr {$y + 0.36}]
+        } else {
+            rect locali [expr {$x_source - 0.085}] [expr {$y + 0.06}] [expr {$ring_inner_right + 0.10}] [expr {$y + 0.36}]
+        }
+    }
+
+    # Run the two buses down to the pocket band
     #
-    # The drains' column rises at the left end of the limiters and jogs
-    # right over MO1 at y_jog, clear of MO1's gate contact below it.
-    set y_jog_bottom [expr {$strip_pmos + 0.115 + 0.22}]
-    set y_jog_top [expr {$y_jog_bottom + 0.25}]
-    set x_drain3 [expr {$x_limiter + 0.14}]
-    set x_source1 [lindex [columns $mp1 S] 0]
-    rect metal1 [expr {$x_drain3 - 0.115}] $y_jog_bottom [expr {$x_drain3 + 0.115}] \
-        [expr {[lindex $y_mp3 end] + $w(MP3)}]
-    rect metal1 [expr {$x_drain3 - 0.115}] $y_jog_bottom [expr {$x_source1 + 0.115}] $y_jog_top
-    rect metal1 [expr {$x_source1 - 0.115}] [band $mp1 S bottom] [expr {$x_source1 + 0.115}] $y_jog_top
-    strap $mp1 S
+    # The MP3 bus drops straight onto MP1's source. The MP4 bus drops to
+    # y_jog, above the right net's run, and crosses to x_drop.
+    rect metal1 [expr {$x_bus - 0.115}] $y_row [expr {$x_bus + 0.115}] [tcl::mathfunc::max {*}[dict get $drains MP3]]
+    rect metal1 [expr {$x_bus4 - 0.115}] [expr {$y_jog - 0.115}] [expr {$x_bus4 + 0.115}] \
+        [tcl::mathfunc::max {*}[dict get $drains MP4]]
+    rect metal1 [expr {min($x_bus4, $x_drop) - 0.115}] [expr {$y_jog - 0.115}] \
+        [expr {max($x_bus4, $x_drop) + 0.115}] [expr {$y_jog + 0.115}]
+    rect metal1 [expr {$x_drop - 0.115}] [band $mp2 S bottom] [expr {$x_drop + 0.115}] [expr {$y_jog + 0.115}]
 
-    # Tie the MP4 drains to MP2's source on the right
-    strap $mp2 S "" [expr {$x_source + 0.14}]
-    rect metal1 $x_source [band $mp2 S bottom] [expr {$x_source + 0.14}] [expr {[lindex $y_mp4 end] + 0.38}]
-    foreach y $y_mp4 {
-        rect metal1 [expr {$end_limiter - 0.255}] $y [expr {$x_source + 0.14}] [expr {$y + 0.38}]
-    }
-
-    # Tie the limiter sources to the ring
-    set ring_inner_right [expr {$width_dnw - $P}]
-    foreach y $y_mp3 {
-        rect locali [expr {$end_limiter - 0.225}] [expr {$y + 0.06}] $ring_inner_right [expr {$y + 0.36}]
-    }
-    foreach y $y_mp4 {
-        rect metal1 $P [expr {$y + $w(MP4) - 0.38}] [expr {$x_limiter + 0.255}] [expr {$y + $w(MP4)}]
-    }
-
-    # Tie the limiter gates to VSS at the left end of the shared pad
-    set y_gates {}
-    foreach y $y_mp3 { lappend y_gates [expr {$y + $w(MP3) + 0.32}] }
-    foreach y $y_mp4 { lappend y_gates [expr {$y - 0.32}] }
-    set y_gates [lsort -real -unique $y_gates]
-    if {[llength $y_gates] > 1} {
-        rect locali [expr {$limiter_gate - 0.085}] [expr {[lindex $y_gates 0] - 0.085}] \
-            [expr {$limiter_gate + 0.085}] [expr {[lindex $y_gates end] + 0.085}]
-    }
-    foreach y $y_gates {
-        rect locali [expr {$limiter_gate - 0.215}] [expr {$y - 0.085}] \
-            [expr {$limiter_gate + 0.215}] [expr {$y + 0.085}]
-    }
-    rect locali 0.70 [expr {$y_shared - 0.085}] $limiter_gate [expr {$y_shared + 0.085}]
-    set x_gate_mcon 0.87
-    set x_gate_via 1.22
-    rect mcon [expr {$x_gate_mcon - 0.085}] [expr {$y_shared - 0.085}] \
-        [expr {$x_gate_mcon + 0.085}] [expr {$y_shared + 0.085}]
-    rect metal1 [expr {$x_gate_mcon - 0.145}] [expr {$y_shared - 0.13}] \
-        [expr {$x_gate_via + 0.16}] [expr {$y_shared + 0.13}]
-    via $x_gate_via $y_shared x
+    # Join the limiter gates on li1 and take them to VSS past the top left
+    set strips [lsort -real $strips]
+    rect locali [expr {$x_gate_line - 0.085}] [lindex $strips 0] \
+        [expr {$x_gate_line + 0.085}] [expr {[lindex $strips end] + 0.17}]
+    set y_limiter_gate [expr {[lindex $strips end] + 0.085}]
+    set x_limiter_gate [expr {$x_bus - 0.45}]
+    rect locali [expr {$x_limiter_gate - 0.145}] [lindex $strips end] $x_gate_line [expr {[lindex $strips end] + 0.17}]
+    mcon $x_limiter_gate $y_limiter_gate
+    via $x_limiter_gate $y_limiter_gate x
 
     # Lay the VSS rail of p-taps below the deep n-well
-    set x_vss [expr {$x_mo2 - 0.37}]
+    set x_vss [expr {$x_mo2 - 1.00}]
     set rail_bottom [expr {-0.40 - 0.18 - $P}]
     set x_rail0 [expr {$x_vss - $P}]
     set rail_units [expr {int(ceil(($width_dnw + 0.40 - $x_rail0) / $P))}]
@@ -583,69 +736,26 @@ proc ::tile::build {record_path out} {
     set y_rail [expr {$rail_bottom + $P / 2.0}]
 
     # Tie the limiter gates, MO2 and the pull-downs to the rail
-    wire2 $x_gate_via $y_shared $x_vss $y_shared $x_vss $y_rail
+    wire2 $x_limiter_gate $y_limiter_gate $x_vss $y_limiter_gate $x_vss $y_rail
     via $x_vss $y_rail y
+    set y_mo2_source [strap_out $mo2 S]
     set x_source_mo2 [lindex [columns $mo2 S] 0]
     rect metal1 [expr {$x_source_mo2 - 0.115}] [expr {$rail_bottom + $P}] \
-        [expr {$x_source_mo2 + 0.115}] [band $mo2 S top]
-    strap $mo2 S
+        [expr {$x_source_mo2 + 0.115}] $y_mo2_source
     set x_ground_rail [expr {$x_rail0 + $P * round(($x_ground - $x_rail0) / $P)}]
     via $x_ground [band $mn1 S] x
     wire2 $x_ground [band $mn1 S] $x_ground $y_rail $x_ground_rail $y_rail
     via $x_ground_rail $y_rail y
 
-    # Place the body-bias resistor as a serpentine of segments
-    set x_resistor $x_rail0
-    set length [expr {[dict get $segment l] - 0.16 + 2 * 2.16}]
-    set y_top [expr {$rail_bottom - 0.55}]
-    for {set k 0} {$k < $segments} {incr k} {
-        set top [expr {$y_top - 0.56 * $k}]
-        place rbb_segment 90v $x_resistor [expr {$top - 0.35}]
-    }
-    for {set k 0} {$k < $segments - 1} {incr k} {
-        set top [expr {$y_top - 0.56 * $k}]
-        if {$k % 2 == 0} {
-            set x0 [expr {$x_resistor + $length - 2.16}]
-        } else {
-            set x0 $x_resistor
-        }
-        rect locali $x0 [expr {$top - 0.56}] [expr {$x0 + 2.16}] [expr {$top - 0.35}]
-    }
-    set bottom_resistor [expr {$y_top - 0.56 * ($segments - 1) - 0.35}]
-
-    # Tie the first segment to the p-tap ring on pwell
-    set y_head [expr {$y_top - 0.175}]
-    set x_head_mcon [expr {$x_resistor + 0.30}]
-    set x_head_via [expr {$x_resistor + 0.75}]
-    rect mcon [expr {$x_head_mcon - 0.085}] [expr {$y_head - 0.085}] \
-        [expr {$x_head_mcon + 0.085}] [expr {$y_head + 0.085}]
-    rect metal1 [expr {$x_head_mcon - 0.145}] [expr {$y_head - 0.13}] \
-        [expr {$x_head_via + 0.16}] [expr {$y_head + 0.13}]
-    via $x_head_via $y_head x
-    set x_pwell [expr {$ring_x0 + $P}]
-    set y_pwell [expr {$ring_y0 + $P / 2.0}]
-    via $x_pwell $y_pwell y
-    wire2 $x_pwell $y_pwell $x_pwell $y_head $x_head_via $y_head
-
-    # Bring the last segment out as VBB
-    set last_top [expr {$y_top - 0.56 * ($segments - 1)}]
-    set y_vbb [expr {$last_top - 0.175}]
-    if {$segments % 2 == 0} {
-        set x_vbb [expr {$x_resistor + 0.30}]
-    } else {
-        set x_vbb [expr {$x_resistor + $length - 0.30}]
-    }
-    rect mcon [expr {$x_vbb - 0.085}] [expr {$y_vbb - 0.085}] [expr {$x_vbb + 0.085}] [expr {$y_vbb + 0.085}]
-
-    # Place the VDDL inverter's PMOS in its own n-well below the resistor
+    # Place the VDDL inverter's PMOS in its own n-well under the pocket
     #
-    # Its n-well keeps 4.5 um from the deep n-well (nwell.7) even under a
-    # short resistor.
-    set top_mi1 [expr {min($bottom_resistor - 0.80 - 0.485, -4.5 - 0.56)}]
+    # Its n-well keeps 4.5 um from the deep n-well (nwell.7), and A and
+    # abar drop to it straight from the pocket.
+    set top_mi1 [expr {-4.5 - 0.56}]
     set y_mi1 [expr {$top_mi1 - $w(MI1)}]
     set gate_offset [expr {0.28 + $l(MI1) / 2.0}]
     set x_mi1 [expr {$x_a + 0.345 - $gate_offset}]
-    set mi1 [row $leaf_name(MI1) $n(MI1) $w(MI1) $l(MI1) $x_mi1 $y_mi1 source]
+    set mi1 [row $leaf_name(MI1) $n(MI1) $w(MI1) $l(MI1) $x_mi1 $y_mi1 $first_of(MI1)]
     set end_mi1 [dict get $mi1 x1]
     set strip_mi1 [strip_centre $mi1]
     set gate_mi1 [lindex [dict get $mi1 gates] 0]
@@ -669,11 +779,57 @@ proc ::tile::build {record_path out} {
         place ntap_strip 0 [expr {$x_tap + $i * $P}] $y_mi1
     }
     strap $mi1 S $x_tap
-    rect nwell [expr {$x_tap - 0.18}] [expr {$y_mi1 - 0.56}] [expr {$end_mi1 + 0.56}] [expr {$top_mi1 + 0.56}]
+    set bottom_mi1 [expr {$y_mi1 - 0.56}]
+    rect nwell [expr {$x_tap - 0.18}] $bottom_mi1 [expr {$end_mi1 + 0.56}] [expr {$top_mi1 + 0.56}]
+
+    # Place the body-bias resistor under MI1 as a serpentine of segments
+    #
+    # The first segment's head lies under the p-tap ring's lower left
+    # corner, so that the pwell wire drops straight onto it and only the
+    # body-bias net reaches the resistor.
+    set x_pwell [expr {$ring_x0 + $P}]
+    set y_pwell [expr {$ring_y0 + $P / 2.0}]
+    set x_resistor [expr {$x_pwell - 0.75}]
+    set length [expr {[dict get $segment l] - 0.16 + 2 * 2.16}]
+    set y_top [expr {$bottom_mi1 - 0.80}]
+    for {set k 0} {$k < $segments} {incr k} {
+        set top [expr {$y_top - 0.56 * $k}]
+        place rbb_segment 90v $x_resistor [expr {$top - 0.35}]
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set top [expr {$y_top - 0.56 * $k}]
+        if {$k % 2 == 0} {
+            set x0 [expr {$x_resistor + $length - 2.16}]
+        } else {
+            set x0 $x_resistor
+        }
+        rect locali $x0 [expr {$top - 0.56}] [expr {$x0 + 2.16}] [expr {$top - 0.35}]
+    }
+
+    # Tie the first segment to the p-tap ring on pwell
+    set y_head [expr {$y_top - 0.175}]
+    set x_head_mcon [expr {$x_resistor + 0.30}]
+    rect mcon [expr {$x_head_mcon - 0.085}] [expr {$y_head - 0.085}] \
+        [expr {$x_head_mcon + 0.085}] [expr {$y_head + 0.085}]
+    rect metal1 [expr {$x_head_mcon - 0.145}] [expr {$y_head - 0.13}] \
+        [expr {$x_pwell + 0.16}] [expr {$y_head + 0.13}]
+    via $x_pwell $y_head x
+    via $x_pwell $y_pwell y
+    wire2 $x_pwell $y_pwell $x_pwell $y_head
+
+    # Bring the last segment out as VBB
+    set last_top [expr {$y_top - 0.56 * ($segments - 1)}]
+    set y_vbb [expr {$last_top - 0.175}]
+    if {$segments % 2 == 0} {
+        set x_vbb [expr {$x_resistor + 0.30}]
+    } else {
+        set x_vbb [expr {$x_resistor + $length - 0.30}]
+    }
+    rect mcon [expr {$x_vbb - 0.085}] [expr {$y_vbb - 0.085}] [expr {$x_vbb + 0.085}] [expr {$y_vbb + 0.085}]
 
     # Label the ports in order and the p-well
-    label_on A metal2 [expr {$x_a - 0.13}] [expr {$bottom_resistor - 0.40}] \
-        [expr {$x_a + 0.13}] [expr {$bottom_resistor - 0.14}] 1 input signal
+    set y_label [expr {$rail_bottom - 1.00}]
+    label_on A metal2 [expr {$x_a - 0.13}] $y_label [expr {$x_a + 0.13}] [expr {$y_label + 0.26}] 1 input signal
     label_on Y metal2 [expr {$x_mo2_drain - 0.13}] [expr {$y_output - 0.13}] \
         [expr {$x_mo2_drain + 0.13}] [expr {$y_output + 0.13}] 2 output signal
     label_on VDDL metal1 $x_tap $y_mi1 [expr {$x_tap + $P}] [expr {$y_mi1 + $P}] 3 inout power
@@ -681,8 +837,7 @@ proc ::tile::build {record_path out} {
     label_on VBB metal1 [expr {$x_vbb - 0.30}] [expr {$y_vbb - 0.13}] \
         [expr {$x_vbb + 0.30}] [expr {$y_vbb + 0.13}] 5 inout signal
     label_on VSS metal1 $x_rail0 $rail_bottom [expr {$x_rail0 + $P}] [expr {$rail_bottom + $P}] 6 inout ground
-    label_on pwell metal2 [expr {$x_pwell - 0.13}] [expr {$y_head + 0.40}] \
-        [expr {$x_pwell + 0.13}] [expr {$y_head + 0.66}]
+    label_on pwell metal2 [expr {$x_pwell - 0.13}] $y_label [expr {$x_pwell + 0.13}] [expr {$y_label + 0.26}]
 
     # Save, with the leaves named without a path
     select top cell

@@ -13,7 +13,7 @@ set defaults {
     supply_high_resistance 1e9 supply_low_resistance 1e9
     body_high_resistance 1e9 body_low_resistance 1e9
     charge_capacitance 100f supply_resistance 1e15 core_resistance 1e15
-    body_resistance 1e15
+    body_resistance 1e15 abar_low_share 0 abar_high_share 0
 }
 
 # Write the operating point once, as the netlist writer makes it
@@ -57,7 +57,7 @@ proc bench {case deck standin args} {
 
     # Report what the deck printed
     foreach line [split $output \n] {
-        if {[regexp {^\s*[a-z_]+ = \S+\s*$} $line] || [regexp {^(delay|convert|static|energy|vmin): } $line]} {
+        if {[regexp {^\s*[a-z_]+ = \S+\s*$} $line] || [regexp {^(delay|convert|static|energy|vmin|ramp): } $line]} {
             puts "    [string trim $line]"
         }
     }
@@ -202,7 +202,7 @@ test bench-static-low-larger "held currents come back within 1 % when the low st
 } -result {ok ok ok ok}
 
 test bench-static-off-rail "an output off its rail prints nothing" -body {
-    set output [bench static_off_rail static leakage offset 0.2 offset_start 1000n offset_width 205n]
+    set output [bench static_off_rail static leakage offset 0.2 offset_start 2000n offset_width 205n]
     list [printed [figures $output] {iddh_low_na iddh_high_na ibb_low_na ibb_high_na}] [regexp {output at} $output]
 } -result {{} 1}
 
@@ -241,6 +241,43 @@ test bench-vmin-threshold "a stand-in that converts above a set VDDL returns it 
 test bench-vmin-top-fails "a stand-in that fails at 0.6 V prints nothing" -body {
     set output [bench vmin_top vmin delay vddl_threshold 0.65]
     list [printed [figures $output] vddl_min_v] [regexp {fails at the top} $output]
+} -result {{} 1}
+
+# ramp
+# The input is high from power-up, falls from 2 us to 3 us, holds low to
+# 5 us, rises from 5 us to 6 us and holds high to 8 us.
+test bench-ramp-clean "slow edges on a clean follower give no error and the set input levels within 1 %" -body {
+    set found [figures [bench ramp_clean ramp ramp abar_low_share 0.03 abar_high_share 0.05]]
+    list [dict get $found errors] [dict get $found extra_crossings] \
+        [near $found abar_low_pct 3 0.01] [near $found abar_high_pct 5 0.01]
+} -result {0 0 ok ok}
+
+test bench-ramp-levels-swapped "the two input levels come back in the other order" -body {
+    set found [figures [bench ramp_swapped ramp ramp abar_low_share 0.05 abar_high_share 0.03]]
+    list [near $found abar_low_pct 5 0.01] [near $found abar_high_pct 3 0.01]
+} -result {ok ok}
+
+# A negative offset lifts the low output through VDDH/2 and back.
+test bench-ramp-glitch "a glitch in the low hold counts both of its crossings" -body {
+    set found [figures [bench ramp_glitch ramp ramp offset -0.8 offset_start 4000n offset_width 5n]]
+    list [dict get $found errors] [dict get $found extra_crossings]
+} -result {2 2}
+
+test bench-ramp-level "an output held 20 % of VDDH off its rail at the end of a hold counts one error" -body {
+    set found [figures [bench ramp_level ramp ramp offset 0.2 offset_start 7800n offset_width 300n]]
+    list [dict get $found errors] [dict get $found extra_crossings]
+} -result {1 0}
+
+# The offset holds the output low until just after the power-up hold ends,
+# so the output then rises and falls again on the first ramp.
+test bench-ramp-power-up "an output that powers up low with the input high counts its level and its extra crossing" -body {
+    set found [figures [bench ramp_power_up ramp ramp offset 1.0 offset_start 0 offset_width 2000n]]
+    list [dict get $found errors] [dict get $found extra_crossings]
+} -result {2 1}
+
+test bench-ramp-early-stop "a transient that stops early prints no figure" -body {
+    set output [bench ramp_abort ramp ramp abort_time 4000n]
+    list [printed [figures $output] {errors extra_crossings abar_low_pct abar_high_pct}] [regexp {transient stopped} $output]
 } -result {{} 1}
 
 # figure reader

@@ -18,6 +18,9 @@ set refused {
     record_fingers_zero.tcl   {device MN1 -fingers is not a positive whole number: 0}
     record_device_option.tcl  {device MN1 has an unknown option -m}
     record_garbled.tcl        {missing close-brace}
+    record_loads_unknown.tcl  {loads keyed is not a load structure (known: limited, bypassed)}
+    record_loads_twice.tcl    {line 9: loads is given twice}
+    record_series_zero.tcl    {device MP3 -series is not a positive whole number: 0}
 }
 
 foreach {case words} $refused {
@@ -39,9 +42,14 @@ test record-limits-accepted "a record at every limit is read" -body {
 
 test record-default "the default target reads with all its devices" -body {
     set record [::drainshift::record::read [file join $root targets shifter.tcl]]
-    list [lsort [dict keys [dict get $record devices]]] [dict get $record devices MN1 fingers] \
+    list [dict get $record loads] [lsort [dict keys [dict get $record devices]]] \
+        [dict get $record devices MP3 series] [dict get $record devices MN1 series] \
         [dict get $record resistors RBB segments]
-} -result {{MI1 MI2 MN1 MN2 MO1 MO2 MP1 MP2 MP3 MP4} 8 8}
+} -result {limited {MI1 MI2 MN1 MN2 MO1 MO2 MP1 MP2 MP3 MP4} 2 1 8}
+
+test record-loads-default "a record that names no load structure reads as plain limiters" -body {
+    dict get [::drainshift::record::read [file join $cases record_limits.tcl]] loads
+} -result limited
 
 test record-no-commands "a record cannot run Tcl commands" -body {
     set path [file join [scratch commands] record.tcl]

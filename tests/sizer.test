@@ -10,6 +10,15 @@ set record [::drainshift::record::read $sized]
 set fits [::drainshift::report::pelgrom [file join $root build characterise pelgrom]]
 set bit [::drainshift::sizer::bit [file join $root benches convert.sp]]
 
+# Return an instance line for one finger of a record's device, with the
+# inner finger's geometry that the tables use
+proc finger {name terminals device} {
+    set w [dict get $device w]
+    return [format "%s %s sky130_fd_pr__%s w=%s l=%s %s" $name $terminals [dict get $device kind] \
+        [::drainshift::netlist::Size $w] [::drainshift::netlist::Size [dict get $device l]] \
+        [::drainshift::characterise::Geometry $w]]
+}
+
 # Analyse the weak corner of DR1 once, on the sized record
 puts "  conversion analysis at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V"
 set analysis [::drainshift::sizer::conversion $record $tables $fits ss 0 0.45 1.98 $bit]
@@ -74,13 +83,22 @@ test sizer-dr1-half-latch "the criterion's failure width matches a DC half-latch
         ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" ".temp 0" \
         "Vvddh vddh 0 1.98" "Va a 0 0.45" "Vpwell pwell 0 0.4" "Vright right 0 0"]
 
-    # Build one half-latch for each finger count from 1 to 16
+    # Build one half-latch for each finger count from 1 to 16, with the
+    # sized record's limiter stack, load and pull-down fingers
+    set limiter [dict get $record devices MP3]
+    set load [dict get $record devices MP1]
+    set pulldown [dict get $record devices MN1]
+    set stages [dict get $limiter series]
     for {set count 1} {$count <= 16} {incr count} {
-        lappend deck \
-            "Xlimiter$count series$count 0 vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" \
-            "Xload$count left$count right series$count vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-        for {set finger 1} {$finger <= $count} {incr finger} {
-            lappend deck "Xpulldown${count}_$finger left$count a 0 pwell sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+        set top series$count
+        for {set stage 1} {$stage <= $stages} {incr stage} {
+            set bottom [expr {$stage == $stages ? "vddh" : "stack${count}_$stage"}]
+            lappend deck [finger Xlimiter${count}_$stage "$top 0 $bottom vddh" $limiter]
+            set top $bottom
+        }
+        lappend deck [finger Xload$count "left$count right series$count vddh" $load]
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend deck [finger Xpulldown${count}_$index "left$count a 0 pwell" $pulldown]
         }
     }
     lappend deck ".control" "set num_threads=1" "op"
@@ -120,7 +138,7 @@ test sizer-dr1-half-latch "the criterion's failure width matches a DC half-latch
 proc convert_errors {name count} {
     global sized
     set folder [file normalize [scratch $name]]
-    set path [record_copy $folder {^(device MN[12] nfet_01v8_lvt -w 1 -l 0.15 -fingers) \d+$} "\\1 $count" 2 $sized]
+    set path [record_copy $folder {^(device MN[12] nfet_01v8_lvt -w \S+ -l \S+ -fingers) \d+$} "\\1 $count" 2 $sized]
     ::drainshift::netlist::write [::drainshift::record::read $path] [file join $folder build shifter]
     set deck [::drainshift::check::bench convert $folder ss 0 {vdd 1.98 vddl 0.45 cload 20e-15}]
     puts "  convert bench at ss, 0 C, 1.98 V, 0.45 V with $count pull-down fingers"
@@ -144,14 +162,22 @@ test sizer-dr1-convert-passes "the convert bench converts one finger wider, wher
 } -result 0
 
 # DR5: the width-independent drive ratio
-test sizer-dr5-no-bias "at VBB 0 V the sizer exits non-zero, names the bias and the corner, and writes no record (DR5)" -body {
-    set folder [scratch sizer-vbb0]
-    set path [record_copy $folder {^vbb 0.4$} {vbb 0} 1]
-    set out [file join $folder sized.tcl]
-    lassign [drainshift size $path -out $out] code output
-    puts "  [lindex [split $output \n] end]"
-    list $code [regexp {at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V, VBB 0.0 V, below} $output] [file exists $out]
+# At L = 0.5 um the pull-down's drive beats its own drain capacitance even
+# without body bias, so the refusal is shown against a delay limit too short
+# for any width.
+test sizer-dr5-short-limit "a delay limit that no width meets fails with the bias and the corner named (DR5)" -body {
+    lassign [::drainshift::sizer::feasibility $record $tables 40e-9] ratio worst
+    set limit [expr {40e-9 / ($ratio * 1.05)}]
+    list [catch {::drainshift::sizer::feasibility $record $tables $limit} message] \
+        [regexp {at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V, VBB 0.4 V, below} $message] \
+        [catch {::drainshift::sizer::feasibility $record $tables [expr {40e-9 / ($ratio * 0.95)}]}]
 } -result {1 1 0}
+
+test sizer-dr5-no-bias "at VBB 0 V the drive ratio of the sized pull-down still passes, as the sizing report states (DR5)" -body {
+    lassign [::drainshift::sizer::feasibility [dict replace $record vbb 0.0] $tables 40e-9] ratio worst
+    puts [format "  drive ratio %.2f at %s with VBB 0 V" $ratio $worst]
+    expr {$ratio > 1}
+} -result 1
 
 test sizer-dr5-full-bias "at VBB 0.4 V the drive ratio passes (DR5)" -body {
     lassign [::drainshift::sizer::delay_row $limits] limit
@@ -183,7 +209,7 @@ test sizer-capacitance-second-simulation "the table's drain capacitance agrees w
     set deck [list "* drain ramp at fs 0 C" \
         ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs" ".temp 0" \
         "Vg g 0 0" "Vb b 0 0.4" "Vd d 0 PWL(0 0.9 20n 0.9 30n 1.1 40n 1.1)" \
-        "X1 d g 0 b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        [finger X1 "d g 0 b" [dict get $record devices MN1]] \
         ".control" "set num_threads=1" "tran 0.01n 40n 0 0.05n" \
         "meas tran ramp avg i(vd) from=24n to=26n" "meas tran still avg i(vd) from=14n to=16n" ".endc" ".end"]
     puts "  drain ramp: ngspice transient at fs, 0 C, VBS 0.4 V"
@@ -191,7 +217,8 @@ test sizer-capacitance-second-simulation "the table's drain capacitance agrees w
     regexp -line {^ramp\s+=\s+(\S+)} $output -> ramp
     regexp -line {^still\s+=\s+(\S+)} $output -> still
     set measured [expr {abs($ramp - $still) / 2e7}]
-    set table [::drainshift::model::table [file join $tables fs_0 nfet_01v8_lvt_w1_l0.15.table]]
+    set table [::drainshift::model::table [::drainshift::characterise::table_path $tables fs 0 \
+        [::drainshift::characterise::finger [dict get $record devices MN1]]]]
     set listed [::drainshift::model::drain_capacitance $table 0.4]
     puts [format "  drain capacitance: %.3f fF by the ramp, %.3f fF in the table" [expr {$measured * 1e15}] [expr {$listed * 1e15}]]
     expr {abs($listed / $measured - 1) < 0.15}
@@ -312,24 +339,176 @@ test sizer-body-static-bench "the p-well run's current at tt 27 C agrees with th
     expr {abs($listed / $bench - 1) < 0.25}
 } -result 1
 
+# Second simulation of the series stack
+# The sizer reads a stack of N stages from the table of one finger N times
+# as long. An operating point of the sized stack and of that finger, with
+# the same drain voltage, must agree.
+test sizer-stack-second-simulation "the limiter stack carries the current of one finger of its whole length within 5 %" -body {
+    set folder [scratch sizer-stack]
+    set limiter [dict get $record devices MP3]
+    set stages [dict get $limiter series]
+    set single [dict replace $limiter l [expr {[dict get $limiter l] * $stages}] series 1]
+    set deck [list "* limiter stack against one long finger at sf 0 C" \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice sf" ".temp 0" \
+        "Vvddh vddh 0 1.98" "Vstack stack 0 0.8" "Vsingle single 0 0.8"]
+    set top stack
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set bottom [expr {$stage == $stages ? "vddh" : "middle_$stage"}]
+        lappend deck [finger Xstage$stage "$top 0 $bottom vddh" $limiter]
+        set top $bottom
+    }
+    lappend deck [finger Xsingle "single 0 vddh vddh" $single] \
+        ".control" "set num_threads=1" "op" "print i(vstack) i(vsingle)" ".endc" ".end"
+    puts "  stack: ngspice operating point of $stages stages and one finger at sf, 0 C"
+    set output [spice $folder $deck]
+    if {![regexp -line {^i\(vstack\)\s+=\s+(\S+)} $output -> stack] || ![regexp -line {^i\(vsingle\)\s+=\s+(\S+)} $output -> one]} {
+        error "the operating point printed no currents"
+    }
+    puts [format "  stack %.4g A, one finger %.4g A" $stack $one]
+    expr {abs($stack / $one - 1) < 0.05}
+} -result 1
+
+# Input stage (DR15)
+set config [file join $root signoff shifter.toml]
+set bounds [::drainshift::sizer::input_bound $config]
+
+test sizer-input-bound "the input stage's bounds come from the sign-off configuration's rows" -body {
+    dict map {name value} $bounds {expr {round($value * 100)}}
+} -result {input_low 10 input_high 10}
+
+test sizer-input-bound-missing "a configuration without the input rows fails" -body {
+    ::drainshift::sizer::input_bound $limits
+} -returnCodes error -match glob -result {* holds no row input_low}
+
+test sizer-input-bound-garbled "an input row whose max is not a number fails" -body {
+    set path [file join [scratch sizer-input-garbled] shifter.toml]
+    set channel [open $path w]
+    puts $channel "\[\[spec\]\]\nname = \"input_low\"\nmax = ten\n\[\[spec\]\]\nname = \"input_high\"\nmax = 10"
+    close $channel
+    ::drainshift::sizer::input_bound $path
+} -returnCodes error -match glob -result {the row input_low in * has no readable max}
+
+test sizer-input-count "the sized MI2 holds abar within its bound, and one finger fewer does not" -body {
+    set count [dict get $record devices MI2 fingers]
+    set bound [dict get $bounds input_low]
+    lassign [::drainshift::sizer::input_worst $record $tables $fits high] level where
+    lassign [::drainshift::sizer::input_worst [::drainshift::sizer::set_fingers $record MI2 [expr {$count - 1}]] $tables $fits high] fewer
+    puts [format "  abar above VSS: %.1f %% with %d fingers, %.1f %% with %d, at %s" \
+        [expr {$level * 100}] $count [expr {$fewer * 100}] [expr {$count - 1}] [join $where]]
+    list [expr {$level <= $bound}] [expr {$fewer > $bound}]
+} -result {1 1}
+
+test sizer-input-search-bound "an input NMOS that no count up to the limit can make fails with the worst level named" -body {
+    set saved $::drainshift::sizer::input_limit
+    set ::drainshift::sizer::input_limit [expr {[dict get $record devices MI2 fingers] - 1}]
+    set status [catch {::drainshift::sizer::input_stage $record $tables $fits $bounds} message]
+    set ::drainshift::sizer::input_limit $saved
+    list $status [string match "no MI2 of up to * fingers holds abar within 10 % of VSS; the worst is * at *" $message]
+} -result {1 1}
+
+# Second simulation of the input stage's low level
+# An operating point of the record's MI1 and MI2 with A at VDDL, without
+# the k sigma margin, against the sizer's level at the same point. The
+# tables are read between VDS steps of 50 mV, where the current bends, so
+# the band is wide, but it still catches a factor of 2.
+test sizer-input-level-second-simulation "the predicted abar level without margin agrees with an operating point within a factor of 1.5 at fs, 85 C" -body {
+    set folder [scratch sizer-input-level]
+    set body $::drainshift::sizer::hot_body
+    set deck [list "* input stage at fs 85 C, VDDL 0.45 V, A high" \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs" ".temp 85" \
+        "Vvddl vddl 0 0.45" "Va a 0 0.45" "Vpwell pwell 0 $body"]
+    foreach {name terminals} {MI1 "abar a vddl vddl" MI2 "abar a 0 pwell"} {
+        for {set index 1} {$index <= [dict get $record devices $name fingers]} {incr index} {
+            lappend deck [finger X${name}_$index $terminals [dict get $record devices $name]]
+        }
+    }
+    lappend deck ".control" "set num_threads=1" "op" "print v(abar)" ".endc" ".end"
+    puts "  input stage: ngspice operating point at fs, 85 C"
+    set output [spice $folder $deck]
+    if {![regexp -line {^v\(abar\)\s+=\s+(\S+)} $output -> level]} {
+        error "the operating point printed no abar level"
+    }
+    set context [::drainshift::sizer::context $record $tables fs 85 0.45 1.62]
+    set predicted [expr {[::drainshift::sizer::input_level $record $context $fits high 0 $body] * 0.45}]
+    puts [format "  abar %.2f mV by operating point, %.2f mV predicted" [expr {$level * 1e3}] [expr {$predicted * 1e3}]]
+    set ratio [expr {$predicted / $level}]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+} -result 1
+
+# Second simulation of the output stage's share (DR13)
+# The energy deck integrates MO1's channel current. Moving MO1 onto a
+# supply of its own in the same deck must give the same energy from that
+# supply.
+test sizer-output-share-second-simulation "the output stage's energy from MO1's current agrees with a separate supply within 3 % at tt 27 C" -body {
+    set folder [file normalize [scratch sizer-output-share]]
+    ::drainshift::netlist::write $record [file join $folder build shifter]
+    set deck [::drainshift::check::energy_deck $record $folder 27 {vdd 1.8 vddl 0.5 cload 20e-15}]
+    puts "  energy bench at tt 27 C with the output stage's share"
+    set output [spice $folder [split $deck \n] share.sp]
+    if {![regexp -line {^output_fj = (\S+)} $output -> share]} {
+        error "the energy deck printed no output_fj"
+    }
+
+    # Give MO1 its own supply and integrate that supply's energy
+    set path [file join $folder build shifter shifter.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set count [regsub -all -line {^(XMO1_\d+ Y left) VDDH VDDH } $text {\1 VDDO VDDO } text]
+    set text [string map [list ".subckt shifter A Y VDDL VDDH VBB VSS" ".subckt shifter A Y VDDL VDDH VBB VSS VDDO"] $text]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set lines {}
+    foreach line [split [::drainshift::check::bench energy $folder tt 27 {vdd 1.8 vddl 0.5 cload 20e-15}] \n] {
+        if {[string match "Xdut *" $line]} {
+            set line "Xdut A Y VDDL VDDH VBB VSS VDDO shifter"
+            lappend lines "Vvddo VDDO 0 PWL(0 0 10n {vdd})"
+        }
+        if {[regexp {^save } $line]} {
+            append line " i(vvddo)"
+        }
+        if {$line eq ".endc"} {
+            lappend lines "let own = -v(vddh)*i(vvddo)" \
+                "let own_slices = (own\[0,n-2\] + own\[1,n-1\])/2 * (t1 - t0) * window" \
+                "let own_fj = mean(own_slices)*length(own_slices)*1e15" {echo "own_fj = $&own_fj"}
+        }
+        lappend lines $line
+    }
+    set output [spice $folder $lines own.sp]
+    if {![regexp -line {^own_fj = (\S+)} $output -> own]} {
+        error "the deck with a separate output supply printed no own_fj"
+    }
+    puts [format "  output stage: %.2f fJ from MO1's current, %.2f fJ from its own supply" $share $own]
+    list $count [expr {abs($share / $own - 1) < 0.03}]
+} -result [list [dict get $record devices MO1 fingers] 1]
+
 # Delay-check band
 test sizer-band-wide "a ratio just inside each end of the wide band passes and just past fails" -body {
     lassign $::drainshift::sizer::delay_band low high
     lmap ratio [list [expr {$low * 0.99}] [expr {$low * 1.01}] [expr {$high * 0.99}] [expr {$high * 1.01}]] {
-        catch {::drainshift::check::band $ratio tt 27 1.8 here}
+        catch {::drainshift::check::band $ratio tt 27 1.8 tplh here}
     }
 } -result {1 0 0 1}
 
-test sizer-band-narrow "at the sizing corner the narrow band holds, and a factor of 2 fails" -body {
+test sizer-band-narrow "at the sizing corner the rising edge holds the narrow band, and a factor of 2 fails" -body {
     lassign $::drainshift::sizer::sizing_band low high
     lassign $::drainshift::sizer::sizing_point section temperature vddh
     lmap ratio [list [expr {$low * 0.99}] [expr {$high * 0.99}] [expr {$high * 1.01}] 2.0 0.5] {
-        catch {::drainshift::check::band $ratio $section $temperature $vddh here}
+        catch {::drainshift::check::band $ratio $section $temperature $vddh tplh here}
     }
 } -result {1 0 1 1 1}
 
+test sizer-band-narrow-fall "at the sizing corner the falling edge holds the wide band" -body {
+    lassign $::drainshift::sizer::delay_band low high
+    lassign $::drainshift::sizer::sizing_point section temperature vddh
+    lmap ratio [list [expr {$low * 0.99}] 1.5 [expr {$high * 1.01}]] {
+        catch {::drainshift::check::band $ratio $section $temperature $vddh tphl here}
+    }
+} -result {1 0 1}
+
 test sizer-band-garbled "a ratio that is not a number fails" -body {
-    ::drainshift::check::band nan tt 27 1.8 here
+    ::drainshift::check::band nan tt 27 1.8 tplh here
 } -returnCodes error -match glob -result {here: simulated over predicted delay nan lies outside *}
 
 # Delay prediction against a hand calculation
@@ -351,8 +530,12 @@ test sizer-dr2-energy "the energy prediction lies within a factor of 2 of the be
     close $channel
     set ratios {}
     foreach temperature {0 27 85} {
-        if {![regexp -line "^\\| $temperature \\|.* \\| (\\S+) \\|\$" $text -> ratio]} {
+        if {![regexp -line "^\\| $temperature \\|(.*)\\|\$" $text -> cells]} {
             error "the delay check report has no energy row at $temperature C"
+        }
+        set ratio [string trim [lindex [split $cells |] 6]]
+        if {![string is double -strict $ratio]} {
+            error "the energy row at $temperature C holds no ratio: $cells"
         }
         puts "  energy at tt $temperature C: bench over prediction $ratio"
         lappend ratios $ratio

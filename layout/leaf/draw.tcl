@@ -42,9 +42,11 @@ proc finish {name} {
 # finger mirrored about either column overlaps its neighbour exactly there.
 # The source has its mcon and metal1 pad low and the drain high, which lets
 # two metal1 straps run along a row of fingers. The gate leaves at the top
-# through a poly pad as wide as the finger pitch, so neighbouring pads merge.
-# The gate contact stands 0.19 um off n-diffusion and 0.235 um off
-# p-diffusion (licon.14, licon.9 with psdm.5a).
+# through a poly pad 0.43 um wide, the pitch of 0.15 um fingers, whose pads
+# therefore merge; the tiler joins the pads of longer fingers with a poly
+# bar. The gate contact stands 0.19 um off n-diffusion and 0.235 um off
+# p-diffusion (licon.14, licon.9 with psdm.5a). Where a gate is wider than
+# the pad, its poly still runs 0.13 um past the diffusion (poly.8).
 proc finger {name gate diffusion contact w l well {margin 0.18}} {
     start $name
     set xd [expr {0.56 + $l}]
@@ -57,7 +59,7 @@ proc finger {name gate diffusion contact w l well {margin 0.18}} {
     rect $diffusion 0 0 $xd $w
     rect $gate $gate_left 0 $gate_right $w
     rect poly $gate_left -0.13 $gate_right 0
-    rect poly $gate_left $w $gate_right [expr {$w + $gap - 0.08}]
+    rect poly $gate_left $w $gate_right [expr {$w + max($gap - 0.08, 0.13)}]
 
     # Gate pad and its contact
     set bottom [expr {$w + $gap}]
@@ -139,12 +141,18 @@ proc segment {name length} {
     finish $name
 }
 
-# Transistor fingers
+# Transistor fingers, named after the device and the drawn W x L
+#
+# An n-well round a 0.42 um finger keeps 0.21 um of margin, so that it is
+# 0.84 um wide (nwell.1). The tap-ring rule's test cell places
+# nfet_lvt_finger, which the cell itself no longer uses.
 finger nfet_lvt_finger nfetlvt ndiff ndc 1.0 0.15 ""
-finger nfet_finger nfet ndiff ndc 1.0 0.15 ""
-finger pfet_finger pfet pdiff pdc 1.0 0.15 nwell
-finger pfet_lvt_finger pfetlvt pdiff pdc 1.0 0.35 nwell 0.56
-finger limiter pfet pdiff pdc 0.42 16.0 nwell 0.21
+finger nfet_lvt_1x0p5 nfetlvt ndiff ndc 1.0 0.5 ""
+finger nfet_0p42x0p15 nfet ndiff ndc 0.42 0.15 ""
+finger pfet_1x0p15 pfet pdiff pdc 1.0 0.15 nwell
+finger pfet_0p42x0p15 pfet pdiff pdc 0.42 0.15 nwell 0.21
+finger pfet_0p42x8 pfet pdiff pdc 0.42 8.0 nwell 0.21
+finger pfet_lvt_1x0p35 pfetlvt pdiff pdc 1.0 0.35 nwell 0.56
 
 # Taps and the deep n-well edge
 tap ptap_strip psd psc ""

@@ -40,6 +40,66 @@ proc ::drainshift::check::bench {name folder section temperature parameters} {
         {*}[lrange $lines 1 end]] \n]
 }
 
+# Return an energy deck that also integrates the output stage's share
+# The output stage's energy is VDDH times the channel current of MO1's
+# fingers, integrated over the bench's measured window. That is the energy
+# that moving MO1 onto a supply of its own would show (DR13).
+proc ::drainshift::check::energy_deck {record folder temperature parameters} {
+    set text [bench energy $folder tt $temperature $parameters]
+    set vectors {}
+    set kind [dict get $record devices MO1 kind]
+    for {set finger 1} {$finger <= [dict get $record devices MO1 fingers]} {incr finger} {
+        lappend vectors "@m.xdut.xmo1_$finger.msky130_fd_pr__$kind\[id\]"
+    }
+    set lines {}
+    set saved 0
+    foreach line [split $text \n] {
+        if {[regexp {^save } $line]} {
+            append line " [join $vectors]"
+            incr saved
+        }
+        if {$line eq ".endc"} {
+            lappend lines "* Integrate the output stage's share over the same window" \
+                "let output_power = v(vddh)*([join $vectors { + }])" \
+                "let output_slices = (output_power\[0,n-2\] + output_power\[1,n-1\])/2 * (t1 - t0) * window" \
+                "let output_fj = mean(output_slices)*length(output_slices)*1e15" \
+                {echo "output_fj = $&output_fj"}
+        }
+        lappend lines $line
+    }
+    if {$saved != 1} {
+        error "the energy bench has $saved save lines, not one"
+    }
+    return [join $lines \n]
+}
+
+# Simulate the energy bench at tt over the energy row's temperatures
+# Returns, for each temperature, the pair's energy and the output stage's
+# share in fJ.
+proc ::drainshift::check::energy {record limits folder jobs} {
+    variable energy_temperatures
+    lassign [::drainshift::sizer::delay_row $limits] limit vddl
+    set corners [::drainshift::sizer::corners $limits]
+    set typical [lindex [lsearch -index 0 -inline $corners tt] 3]
+    set folder [file normalize $folder]
+    file delete -force $folder
+    ::drainshift::netlist::write $record [file join $folder build shifter]
+    set runs {}
+    foreach temperature $energy_temperatures {
+        set run [file join $folder energy_$temperature]
+        ::drainshift::characterise::Deck $run [energy_deck $record $folder $temperature \
+            [list vdd $typical vddl $vddl cload [dict get $record load]]]
+        lappend runs $run
+    }
+    ::drainshift::runs::parallel $runs $jobs energy
+    set result {}
+    foreach temperature $energy_temperatures run $runs {
+        set figures [figures $run {pair_fj output_fj}]
+        dict set result $temperature [list [dict get $figures pair_fj] [dict get $figures output_fj] $typical $vddl]
+    }
+    return $result
+}
+
 # Read the figures that a bench printed, failing on any that is missing
 proc ::drainshift::check::figures {folder names} {
     set text [::drainshift::runs::log $folder]
@@ -54,9 +114,9 @@ proc ::drainshift::check::figures {folder names} {
 }
 
 # Judge a delay ratio against its band
-proc ::drainshift::check::band {ratio section temperature vddh what} {
+proc ::drainshift::check::band {ratio section temperature vddh edge what} {
     set band $::drainshift::sizer::delay_band
-    if {[list $section $temperature $vddh] eq $::drainshift::sizer::sizing_point} {
+    if {[list $section $temperature $vddh] eq $::drainshift::sizer::sizing_point && $edge eq $::drainshift::sizer::sizing_edge} {
         set band $::drainshift::sizer::sizing_band
     }
     lassign $band low high
@@ -71,7 +131,6 @@ proc ::drainshift::check::band {ratio section temperature vddh what} {
 # of VDDH at the delay rows' VDDL. The energy bench runs at tt over the
 # energy row's temperatures, with the p-well current from the body runs.
 proc ::drainshift::check::run {record tables limits folder jobs} {
-    variable energy_temperatures
     lassign [::drainshift::sizer::delay_row $limits] limit vddl
     set load [dict get $record load]
     set bit [::drainshift::sizer::bit [file join $::drainshift::cli::root benches convert.sp]]
@@ -81,51 +140,47 @@ proc ::drainshift::check::run {record tables limits folder jobs} {
     file delete -force $folder
     ::drainshift::netlist::write $record [file join $folder build shifter]
 
-    # Write one delay deck per corner and supply, and one energy deck per temperature
+    # Write one delay deck per corner and supply
     set runs {}
-    set corners [::drainshift::sizer::corners $limits]
-    foreach corner $corners {
+    foreach corner [::drainshift::sizer::corners $limits] {
         lassign $corner name section temperature
         foreach vddh [dict get $record vddh] {
             set run [file join $folder delay_${name}_$vddh]
             ::drainshift::characterise::Deck $run [bench delay $folder $section $temperature \
                 [list vdd $vddh vddl $vddl cload $load]]
-            lappend runs [list delay $run $section $temperature $vddh]
+            lappend runs [list $run $section $temperature $vddh]
         }
-    }
-    set typical [lindex [lsearch -index 0 -inline $corners tt] 3]
-    foreach temperature $energy_temperatures {
-        set run [file join $folder energy_$temperature]
-        ::drainshift::characterise::Deck $run [bench energy $folder tt $temperature \
-            [list vdd $typical vddl $vddl cload $load]]
-        lappend runs [list energy $run tt $temperature $typical]
     }
     set levels [body $record [file join $folder body] $jobs]
-    ::drainshift::runs::parallel [lmap item $runs {lindex $item 1}] $jobs check
+    ::drainshift::runs::parallel [lmap item $runs {lindex $item 0}] $jobs check
+    set energies [energy $record $limits [file join $folder energy] $jobs]
 
-    # Set each simulated figure beside its prediction
-    set segments [dict get $record resistors RBB segments]
+    # Set each simulated delay beside its prediction
     set rows {}
     foreach item $runs {
-        lassign $item kind run section temperature vddh
+        lassign $item run section temperature vddh
         set context [::drainshift::sizer::context $record $tables $section $temperature $vddl $vddh]
-        if {$kind eq "delay"} {
-            set simulated [figures $run {tplh_ns tphl_ns}]
-            set predicted [::drainshift::sizer::delays $context]
-            foreach {edge figure} {tplh tplh_ns tphl tphl_ns} {
-                set model [expr {[dict get $predicted $edge] * 1e9}]
-                set measured [dict get $simulated $figure]
-                lappend rows [dict create kind delay section $section temperature $temperature vddh $vddh \
-                    edge $edge predicted $model simulated $measured ratio [expr {$measured / $model}]]
-            }
-        } else {
-            lassign [dict get $levels $temperature $segments] level current
-            set predicted [::drainshift::sizer::energy $context $bit [expr {abs($current)}]]
-            set measured [dict get [figures $run pair_fj] pair_fj]
-            set model [expr {[dict get $predicted total] * 1e15}]
-            lappend rows [dict create kind energy section tt temperature $temperature vddh $vddh \
-                predicted $model simulated $measured ratio [expr {$measured / $model}] parts $predicted]
+        set simulated [figures $run {tplh_ns tphl_ns}]
+        set predicted [::drainshift::sizer::delays $context]
+        foreach {edge figure} {tplh tplh_ns tphl tphl_ns} {
+            set model [expr {[dict get $predicted $edge] * 1e9}]
+            set measured [dict get $simulated $figure]
+            lappend rows [dict create kind delay section $section temperature $temperature vddh $vddh \
+                edge $edge predicted $model simulated $measured ratio [expr {$measured / $model}]]
         }
+    }
+
+    # Set each simulated energy beside its prediction
+    set segments [dict get $record resistors RBB segments]
+    dict for {temperature figures} $energies {
+        lassign $figures measured output vddh
+        set context [::drainshift::sizer::context $record $tables tt $temperature $vddl $vddh]
+        lassign [dict get $levels $temperature $segments] level current
+        set predicted [::drainshift::sizer::energy $context $bit [expr {abs($current)}]]
+        set model [expr {[dict get $predicted total] * 1e15}]
+        lappend rows [dict create kind energy section tt temperature $temperature vddh $vddh \
+            predicted $model simulated $measured ratio [expr {$measured / $model}] parts $predicted \
+            output $output]
     }
     return $rows
 }
@@ -191,8 +246,12 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
         [format "Without the margin the criterion predicts failure at ss up to %d fingers, which is the width of the planted fault pulldown_predicted_fail." [dict get $pulldown failing]] ""
 
     # Limiter options
+    set stages [dict get $record devices MP3 series]
+    set stack [expr {$stages > 1 ? [format " Each finger is a stack of %d stages of %s um, read from the table of one finger %s um long." \
+        $stages [::drainshift::netlist::Size [dict get $record devices MP3 l]] \
+        [::drainshift::netlist::Size [expr {$stages * [dict get $record devices MP3 l]}]]] : ""}]
     lappend lines "## Limiter" "" \
-        [format "Each option puts more drawn limiter fingers in parallel, and the pull-down is sized again for it. The delays are predicted at every section, 0 and 85 C, both ends of VDDH and VDDL %s V." [dict get $sizing delay_vddl]] "" \
+        [format "Each option puts more drawn limiter fingers in parallel, and the pull-down is sized again for it.%s The delays are predicted at every section, 0 and 85 C, both ends of VDDH and VDDL %s V." $stack [dict get $sizing delay_vddl]] "" \
         "| limiter fingers | pull-down fingers | rise (ns) | at | fall (ns) | at |" "| --- | --- | --- | --- | --- | --- |"
     dict for {count option} [dict get $sizing options] {
         if {[dict exists $option failure]} {
@@ -217,15 +276,28 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
         lappend lines "" [format "No option meets %.0f ns. The best predicts %.1f ns, %.1f ns over the limit, so the record keeps the weakest limiter." \
             [expr {$limit * 1e9}] [expr {$best * 1e9}] [expr {($best - $limit) * 1e9}]]
     }
-    lappend lines "" [format "The input inverter's PMOS takes %d fingers, and the output inverter %d PMOS and %d NMOS fingers. Each is the fewest whose edge stays within %.0f %% of the delay limit, the output's into %s fF." \
-        [dict get $record devices MI1 fingers] [dict get $record devices MO1 fingers] [dict get $record devices MO2 fingers] \
-        [expr {$::drainshift::sizer::output_share * 100}] [::drainshift::netlist::Size [expr {[dict get $record load] * 1e15}]]] ""
+    lappend lines "" [format "The output inverter takes %d PMOS and %d NMOS fingers, the fewest whose edges into %s fF stay within %.0f %% of the delay limit." \
+        [dict get $record devices MO1 fingers] [dict get $record devices MO2 fingers] \
+        [::drainshift::netlist::Size [expr {[dict get $record load] * 1e15}]] [expr {$::drainshift::sizer::output_share * 100}]] ""
+
+    # Input stage
+    set input [dict get $sizing input]
+    lassign [dict get $input low] low low_at
+    lassign [dict get $input high] high high_at
+    lappend lines "## Input stage" "" \
+        [format "The input inverter's PMOS takes %d fingers, the fewest whose edge on abar stays within %.0f %% of the delay limit. The input NMOS then takes %d fingers, the fewest that hold abar within %.0f %% of VDDL above VSS with the input high, against the PMOS's leakage, at every section at %d C and both ends of VDDL (DR15). Each device is taken k sigma the wrong way, and the NMOS's body at %s V, the body-bias step below the p-well's level at %d C. The two devices are sized in turn until neither changes." \
+            [dict get $record devices MI1 fingers] [expr {$::drainshift::sizer::input_share * 100}] \
+            [dict get $record devices MI2 fingers] [expr {[dict get $input bounds input_low] * 100}] \
+            $::drainshift::sizer::hot_temperature $::drainshift::sizer::hot_body $::drainshift::sizer::hot_temperature] "" \
+        "| input held | abar's distance from its rail | bound | at |" "| --- | --- | --- | --- |" \
+        [format "| high | %.1f %% of VDDL | %.0f %% | %s |" [expr {$low * 100}] [expr {[dict get $input bounds input_low] * 100}] [join $low_at]] \
+        [format "| low | %.2f %% of VDDL | %.0f %% | %s |" [expr {$high * 100}] [expr {[dict get $input bounds input_high] * 100}] [join $high_at]] ""
 
     # Body-bias resistor
     lassign [dict get $sizing rbb] segments level current energy
     lappend lines "## Body-bias resistor" "" \
-        [format "RBB is sized at tt 85 C. It takes the fewest segments that hold the body-bias leakage over one window within %.1f %% of the energy limit. With %d segments the p-well sits at %.3f V and draws %.1f nA, %.2f fJ per window (DR2)." \
-            [expr {$::drainshift::sizer::body_share * 100}] $segments $level [expr {$current * 1e9}] [expr {$energy * 1e15}]] "" \
+        [format "RBB is sized at tt 85 C. It takes the fewest segments that hold the body-bias leakage over one window within %.1f %% of the energy limit. With %d segment%s the p-well sits at %.3f V and draws %.1f nA, %.2f fJ per window (DR2)." \
+            [expr {$::drainshift::sizer::body_share * 100}] $segments [expr {$segments == 1 ? "" : "s"}] $level [expr {$current * 1e9}] [expr {$energy * 1e15}]] "" \
         "| temperature (C) | p-well (V) | body current (nA) |" "| --- | --- | --- |"
     dict for {temperature runs} $levels {
         lassign [dict get $runs $segments] level current
@@ -233,13 +305,15 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
     }
 
     # Sizes
-    lappend lines "" "## Sizes" "" "| device | kind | W (um) | L (um) | fingers |" "| --- | --- | --- | --- | --- |"
+    lappend lines "" "## Sizes" "" "| device | kind | W (um) | L (um) | fingers | stages in series |" "| --- | --- | --- | --- | --- | --- |"
     dict for {name device} [dict get $record devices] {
-        lappend lines [format "| %s | %s | %s | %s | %d |" $name [dict get $device kind] \
-            [::drainshift::netlist::Size [dict get $device w]] [::drainshift::netlist::Size [dict get $device l]] [dict get $device fingers]]
+        lappend lines [format "| %s | %s | %s | %s | %d | %d |" $name [dict get $device kind] \
+            [::drainshift::netlist::Size [dict get $device w]] [::drainshift::netlist::Size [dict get $device l]] \
+            [dict get $device fingers] [dict get $device series]]
     }
-    lappend lines [format "| RBB | %s | 0.35 | %s | %d segments |" [dict get $record resistors RBB kind] \
-        [::drainshift::netlist::Size [dict get $record resistors RBB l]] [dict get $record resistors RBB segments]]
+    set segments [dict get $record resistors RBB segments]
+    lappend lines [format "| RBB | %s | 0.35 | %s | %d segment%s | |" [dict get $record resistors RBB kind] \
+        [::drainshift::netlist::Size [dict get $record resistors RBB l]] $segments [expr {$segments == 1 ? "" : "s"}]]
     return $lines
 }
 
@@ -250,8 +324,8 @@ proc ::drainshift::check::check_lines {record rows} {
         "Written by drainshift check from the sized record and its drawn layout. Do not edit; run make to renew it." \
         "The predictions use td = VDDH x C / (2 x ID) on each node of the path, with C from the device tables and no wiring. The simulations run the schematic netlist in the project's benches." \
         "" "## Delay" "" \
-        [format "A ratio is the simulated delay over the predicted one. The check fails when a ratio leaves %s to %s, or at %s, %s C and VDDH %s V, where the sizer sets the pull-down, when it leaves %s to %s." \
-            $low $high {*}$::drainshift::sizer::sizing_point {*}$::drainshift::sizer::sizing_band] "" \
+        [format "A ratio is the simulated delay over the predicted one. The check fails when a ratio leaves %s to %s, or when the rising edge leaves %s to %s at %s, %s C and VDDH %s V, where the sizer sets the pull-down against its stack." \
+            $low $high {*}$::drainshift::sizer::sizing_band {*}$::drainshift::sizer::sizing_point] "" \
         "| section | temperature (C) | VDDH (V) | edge | predicted (ns) | simulated (ns) | ratio |" \
         "| --- | --- | --- | --- | --- | --- | --- |"]
     foreach row $rows {
@@ -262,16 +336,17 @@ proc ::drainshift::check::check_lines {record rows} {
         }
     }
     lappend lines "" "## Energy" "" \
-        "The prediction adds each node's charge from its rail, the pull-downs' fight with their stacks, the output inverter's crowbar while left rises, and the leakage of the held states and the p-well over one window. The energy bench simulates one input rise and fall at tt, VDDH 1.8 V." "" \
-        "| temperature (C) | charge (fJ) | fight (fJ) | crowbar (fJ) | leakage (fJ) | predicted (fJ) | simulated (fJ) | ratio |" \
-        "| --- | --- | --- | --- | --- | --- | --- | --- |"
+        "The prediction adds each node's charge from its rail, the pull-downs' fight with their stacks, the output inverter's crowbar while left rises, and the leakage of the held states and the p-well over one window. The energy bench simulates one input rise and fall at tt, VDDH 1.8 V. The output stage's share is the energy that the channel of MO1 draws from VDDH in the same window, as a share of the bench's figure (DR13)." "" \
+        "| temperature (C) | charge (fJ) | fight (fJ) | crowbar (fJ) | leakage (fJ) | predicted (fJ) | simulated (fJ) | ratio | output stage (fJ) | share |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     foreach row $rows {
         if {[dict get $row kind] eq "energy"} {
             set parts [dict get $row parts]
-            lappend lines [format "| %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.3f |" [dict get $row temperature] \
+            lappend lines [format "| %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.3f | %.1f | %.0f %% |" [dict get $row temperature] \
                 [expr {[dict get $parts charge] * 1e15}] [expr {[dict get $parts fight] * 1e15}] \
                 [expr {[dict get $parts crowbar] * 1e15}] [expr {[dict get $parts leakage] * 1e15}] \
-                [dict get $row predicted] [dict get $row simulated] [dict get $row ratio]]
+                [dict get $row predicted] [dict get $row simulated] [dict get $row ratio] \
+                [dict get $row output] [expr {100.0 * [dict get $row output] / [dict get $row simulated]}]]
         }
     }
     return $lines

@@ -19,10 +19,12 @@ Commands:
                                  write the characterisation report (default doc/characterisation.md)
   size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N] [--grid]
                                  size the cell and write its record (default build/CELL/record.tcl);
-                                 --grid prints the plain limiter's grid instead
+                                 --grid sweeps the plain limiter's grid around a sized record instead
   check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]
                                  simulate the sized cell's delays and energy beside the predictions,
                                  and run the tap-ring rule on its layout (default build/CELL/CELL.mag)
+  energy RECORD [-jobs N]        simulate the energy bench at tt, 0, 27 and 85 C on the record's schematic,
+                                 with the output stage's share
   tap-ring LAYOUT [-out FOLDER]  run the deep n-well tap-ring rule on a .mag layout (default build/tap_ring)
   help                           print this text}
 }
@@ -199,6 +201,7 @@ proc ::drainshift::cli::main {arguments} {
             set folder [file join build [dict get $record cell] size]
             variable root
             set limits [file join $root signoff shifter.limits.toml]
+            set config [file join $root signoff shifter.toml]
             set bench [file join $root benches convert.sp]
             if {$grid} {
                 set lines [::drainshift::grid::lines $target \
@@ -211,7 +214,7 @@ proc ::drainshift::cli::main {arguments} {
             }
 
             # Size the cell, then RBB from the p-well runs at its widths
-            set sizing [::drainshift::sizer::size $record $tables $fits $limits $bench]
+            set sizing [::drainshift::sizer::size $record $tables $fits $limits $config $bench]
             set levels [::drainshift::check::body [dict get $sizing record] [file join $folder body] $jobs]
             set sizing [::drainshift::sizer::body_resistor $sizing [dict get $levels 85] $limits]
             set sized [dict get $sizing record]
@@ -250,13 +253,25 @@ proc ::drainshift::cli::main {arguments} {
             foreach row $rows {
                 if {[dict get $row kind] eq "delay"} {
                     dict with row {
-                        ::drainshift::check::band $ratio $section $temperature $vddh \
+                        ::drainshift::check::band $ratio $section $temperature $vddh $edge \
                             "$edge at $section, $temperature C, VDDH $vddh V"
                     }
                 }
             }
             if {![dict get $rings passed]} {
                 error "the tap-ring rule failed on $layout"
+            }
+        }
+        energy {
+            lassign [Options $arguments {-jobs}] positional options
+            set record [Record $positional]
+            variable root
+            set energies [::drainshift::check::energy $record [file join $root signoff shifter.limits.toml] \
+                [file join build [dict get $record cell] energy] [Option $options -jobs 2]]
+            puts [format "%-16s %10s %18s %6s" temperature pair_fj output_stage_fj share]
+            dict for {temperature figures} $energies {
+                lassign $figures pair output
+                puts [format "%-16s %10.1f %18.1f %5.0f%%" "tt $temperature C" $pair $output [expr {100.0 * $output / $pair}]]
             }
         }
         tap-ring {

@@ -17,12 +17,13 @@ proc ::drainshift::grid::point {record fingers length} {
 }
 
 # Predict and simulate every point of the grid, and write its report
-proc ::drainshift::grid::run {target tables fits limits bench folder jobs} {
+# The grid keeps the record's other devices as they stand, so it runs on a
+# sized record and never sizes one.
+proc ::drainshift::grid::run {base tables fits limits bench folder jobs} {
     variable conversion_point
     variable delay_point
-    set sizing [::drainshift::sizer::size $target $tables $fits $limits $bench]
-    set base [dict get $sizing record]
-    set bit [dict get $sizing bit]
+    set bit [::drainshift::sizer::bit $bench]
+    lassign [::drainshift::sizer::delay_row $limits] limit
     set load [dict get $base load]
     set folder [file normalize $folder]
     file delete -force $folder
@@ -65,7 +66,7 @@ proc ::drainshift::grid::run {target tables fits limits bench folder jobs} {
         set falling [dict get [::drainshift::check::figures [file join $folder delay_$name] tphl_ns] tphl_ns]
         lappend rows [list $fingers $length $pass [expr {$current / $fight}] $errors [expr {$predicted * 1e9}] $falling]
     }
-    return [dict create rows $rows limit [dict get $sizing limit]]
+    return [dict create rows $rows limit $limit]
 }
 
 # Return the grid report's lines
@@ -75,8 +76,8 @@ proc ::drainshift::grid::lines {target grid} {
     set limit [expr {[dict get $grid limit] * 1e9}]
     lassign $conversion_point section temperature vddl vddh
     set lines [list "# Grid of the plain limiter" "" \
-        "Written by drainshift size --grid from the target [file tail $target]. Do not edit; run the command to renew it." "" \
-        "Each point sets the pull-down's fingers of 1 um and one limiter of 0.42 um by the length given, with the other devices as the sizer sets them. Conversion is predicted by the criterion without margin and simulated by the convert bench at $section, $temperature C, VDDL $vddl V and VDDH $vddh V. The falling delay is predicted by the node equation and simulated by the delay bench at [lindex $delay_point 0], [lindex $delay_point 1] C, VDDL [lindex $delay_point 2] V and VDDH [lindex $delay_point 3] V. The simulations run on the schematic netlist." "" \
+        "Written by drainshift size --grid from the record [file tail $target]. Do not edit; run the command to renew it." "" \
+        "Each point sets the pull-down's fingers of 1 um and one limiter of 0.42 um by the length given, with the other devices as the record gives them. Conversion is predicted by the criterion without margin and simulated by the convert bench at $section, $temperature C, VDDL $vddl V and VDDH $vddh V. The falling delay is predicted by the node equation and simulated by the delay bench at [lindex $delay_point 0], [lindex $delay_point 1] C, VDDL [lindex $delay_point 2] V and VDDH [lindex $delay_point 3] V. The simulations run on the schematic netlist." "" \
         "| pull-down fingers | limiter L (um) | predicted conversion | drive over stack | convert errors | predicted fall (ns) | simulated fall (ns) | both met |" \
         "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     set met 0

@@ -12,6 +12,9 @@ namespace eval ::drainshift::record {
 
     variable kits {sky130}
 
+    # Load structures: plain limiters, or limiters bypassed by the output phase
+    variable structures {limited bypassed}
+
     # Device kinds that have a leaf cell
     variable kinds {nfet_01v8_lvt nfet_01v8 pfet_01v8 pfet_01v8_lvt}
     variable resistor_kinds {res_xhigh_po_0p35}
@@ -39,7 +42,7 @@ proc ::drainshift::record::read {path} {
     foreach command [$interpreter eval {info commands}] {
         $interpreter hide $command
     }
-    foreach word {cell kit vddl vddh load vbb device resistor} {
+    foreach word {cell kit vddl vddh load vbb loads device resistor} {
         $interpreter alias $word ::drainshift::record::Word $word
     }
     # Run one whole command at a time, so an error names its line
@@ -71,6 +74,11 @@ proc ::drainshift::record::read {path} {
         error "record $path, line $first: $message"
     }
 
+    # Take plain limiters when the record names no load structure
+    if {![dict exists $record loads]} {
+        dict set record loads limited
+    }
+
     validate $record
     return $record
 }
@@ -80,6 +88,11 @@ proc ::drainshift::record::Word {word args} {
     variable record
     switch -- $word {
         cell - kit {
+            Expect $word $args 1
+            Once $word
+            dict set record $word [lindex $args 0]
+        }
+        loads {
             Expect $word $args 1
             Once $word
             dict set record $word [lindex $args 0]
@@ -103,11 +116,12 @@ proc ::drainshift::record::Word {word args} {
             if {[dict exists $record devices $name]} {
                 error "device $name is given twice"
             }
-            set options [Options "device $name" $args {-w -l -fingers}]
+            set options [Options "device $name" $args {-w -l -fingers} {-series 1}]
             dict set record devices $name [dict create kind $kind \
                 w [Number "device $name -w" [dict get $options -w]] \
                 l [Number "device $name -l" [dict get $options -l]] \
-                fingers [Count "device $name -fingers" [dict get $options -fingers]]]
+                fingers [Count "device $name -fingers" [dict get $options -fingers]] \
+                series [Count "device $name -series" [dict get $options -series]]]
         }
         resistor {
             if {[llength $args] < 2} {
@@ -153,14 +167,15 @@ proc ::drainshift::record::Count {what value} {
     return [expr {int($value)}]
 }
 
-# Parse -key value pairs, all of them required
-proc ::drainshift::record::Options {what words keys} {
+# Parse -key value pairs: every key is required, and each optional one
+# takes its default when it is left out
+proc ::drainshift::record::Options {what words keys {optional {}}} {
     if {[llength $words] % 2} {
         error "$what has an option without a value"
     }
-    set options {}
+    set options $optional
     foreach {key value} $words {
-        if {$key ni $keys} {
+        if {$key ni $keys && ![dict exists $optional $key]} {
             error "$what has an unknown option $key"
         }
         dict set options $key $value
@@ -179,6 +194,7 @@ proc ::drainshift::record::validate {record} {
     variable kits
     variable kinds
     variable resistor_kinds
+    variable structures
 
     foreach word {cell kit vddl vddh load vbb} {
         if {![dict exists $record $word]} {
@@ -190,6 +206,9 @@ proc ::drainshift::record::validate {record} {
     }
     if {[dict get $record kit] ni $kits} {
         error "kit [dict get $record kit] is not supported (known: [join $kits {, }])"
+    }
+    if {[dict get $record loads] ni $structures} {
+        error "loads [dict get $record loads] is not a load structure (known: [join $structures {, }])"
     }
 
     # Supplies within the specification

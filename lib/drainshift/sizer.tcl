@@ -4,8 +4,9 @@ namespace eval ::drainshift::sizer {
     # Widest pull-down that the search tries, in fingers
     variable search_limit 64
 
-    # Halvings of every bisection
+    # Halvings of every bisection, and steps of the sum that times abar
     variable halvings 32
+    variable abar_steps 20
 
     # Tables already read, by path
     variable cache {}
@@ -13,8 +14,11 @@ namespace eval ::drainshift::sizer {
     # Limiter options: parallel fingers of the drawn limiter, weakest first
     variable limiter_limit 4
 
-    # Share of the delay limit that the input and output inverters may each take
+    # Share of the delay limit that the output inverter and the input
+    # inverter may each take. The input's is larger, because every finger of
+    # MI1 adds leakage that MI2 must hold down at fs, 85 C (DR15).
     variable output_share 0.1
+    variable input_share 0.15
 
     # Input edge of the benches, 0 to VDDL, in s
     variable input_edge 1e-9
@@ -22,17 +26,29 @@ namespace eval ::drainshift::sizer {
     # Most output fingers that the search tries
     variable output_limit 8
 
+    # Input NMOS: most fingers tried, and the body-bias step below the
+    # p-well's level at 85 C, where the p-well sags through RBB
+    variable input_limit 16
+    variable hot_body 0.3
+    variable hot_temperature 85
+
+    # Passes of the input stage's sizing, since MI1 and MI2 each set the
+    # other's need
+    variable input_passes 4
+
     # RBB: most segments tried, and the share of the energy limit that the
     # body-bias leakage over one window may take at tt 85 C
     variable segment_limit 16
     variable body_share 0.025
 
     # Delay check: simulated over predicted delay must lie in the wide band
-    # at every corner, and in the narrow band at the sizing corner, where a
-    # factor of 2 or a swapped edge would show
+    # at every corner. The rising edge at the sizing corner, which is the
+    # pull-down's own fight with its stack, must lie in the narrow band,
+    # where a factor of 2 or a swapped edge would show.
     variable delay_band {0.4 2.0}
     variable sizing_band {0.75 1.33}
     variable sizing_point {fs 0 1.98}
+    variable sizing_edge tplh
 
     # Pull-down fingers of the plain limiter's grid, whose lengths are the
     # characterisation's limiter lengths
@@ -58,7 +74,7 @@ proc ::drainshift::sizer::tables {record folder section temperature} {
     set result {}
     dict for {name device} [dict get $record devices] {
         dict set result $name [finger_table $folder $section $temperature \
-            [dict get $device kind] [dict get $device w] [dict get $device l]]
+            {*}[::drainshift::characterise::finger $device]]
     }
     return $result
 }
@@ -104,17 +120,19 @@ proc ::drainshift::sizer::context {record folder section temperature vddl vddh} 
     set tables [tables $record $folder $section $temperature]
     set vbs [dict get $record vbb]
     set fingers {}
+    set series {}
     set drain {}
     set gate {}
     dict for {name device} [dict get $record devices] {
         dict set fingers $name [dict get $device fingers]
+        dict set series $name [dict get $device series]
         set body [expr {[dict get $device kind] in $::drainshift::characterise::biased ? $vbs : 0}]
         set table [dict get $tables $name]
         dict set drain $name [::drainshift::model::drain_capacitance $table $body]
         dict set gate $name [::drainshift::model::gate_capacitance $table $body]
     }
     return [dict create section $section temperature $temperature vddl $vddl vddh $vddh vbb $vbs \
-        tables $tables fingers $fingers drain $drain gate $gate cload [dict get $record load]]
+        tables $tables fingers $fingers series $series drain $drain gate $gate cload [dict get $record load]]
 }
 
 # Return a node's capacitance from the drains and gates on it
@@ -135,6 +153,79 @@ proc ::drainshift::sizer::node {context node} {
         set total [expr {$total + [dict get $fingers $name] * [dict get $gate $name]}]
     }
     return $total
+}
+
+# Return the capacitance of a side's source node, between its load and limiter
+# The limiter's gate sits at VSS, so its channel stays inverted, and half of
+# the top stage's channel hangs on this node. While the load conducts, the
+# node moves with the limited node, so a pull-down discharges both, and
+# when the load turns on, the node's charge lifts the limited node at once.
+proc ::drainshift::sizer::source_node {context side} {
+    lassign [dict get {left {MP3 MP1} right {MP4 MP2}} $side] limiter load
+    dict with context {}
+    set channel [expr {[dict get $gate $limiter] / [dict get $series $limiter] / 2.0}]
+    return [expr {[dict get $fingers $load] * [dict get $drain $load] \
+        + [dict get $fingers $limiter] * ([dict get $drain $limiter] + $channel)}]
+}
+
+# Return the time from the input's fall to right's fall through half of VDDH
+# MN2 works in weak inversion, so it overcomes its stack only near the top
+# of abar's swing, and it pulls right down while abar still rises. The time
+# is the least, over the levels of abar above the one at which MN2 first
+# sinks the stack's current, of the time for MI1 to lift abar to that level
+# plus the time for MN2 at that level to pull right through half of VDDH.
+# MI1's current falls as abar nears VDDL, so abar's time is summed over
+# steps.
+proc ::drainshift::sizer::fall_right {context} {
+    variable abar_steps
+    dict with context {}
+    set mid [expr {$vddh / 2.0}]
+    set stack [side $context right $mid 0]
+    set abar [node $context abar]
+    set right [expr {[node $context right] + [source_node $context right]}]
+    set width [expr {$vddl / $abar_steps}]
+    set charged 0.0
+    set best Inf
+    for {set index 0} {$index < $abar_steps} {incr index} {
+        set level [expr {($index + 0.5) * $width}]
+        set current [through $context MI1 $vddl [expr {$vddl - $level}]]
+        if {$current <= 0} {
+            break
+        }
+        set charged [expr {$charged + $abar * $width / $current}]
+        set top [expr {($index + 1) * $width}]
+        set pull [expr {[through $context MN2 $top $mid $vbb] - $stack}]
+        if {$pull > 0} {
+            set total [expr {$charged + [swing $vddh $right $pull]}]
+            if {$total < $best} {
+                set best $total
+                set split [list $charged [expr {$total - $charged}]]
+            }
+        }
+    }
+    if {$best eq "Inf"} {
+        return [list Inf Inf]
+    }
+    return $split
+}
+
+# Return the time for a limited node to rise from 0 V through half of VDDH
+# Its source node, charged to VDDH while the load was off, first shares its
+# charge with it, and the load stack supplies the rest.
+proc ::drainshift::sizer::rise {context side} {
+    set vddh [dict get $context vddh]
+    set mid [expr {$vddh / 2.0}]
+    set own [node $context $side]
+    set source [source_node $context $side]
+    set shared [expr {$vddh * $source / ($source + $own)}]
+    if {$shared >= $mid} {
+        return 0.0
+    }
+    set current [side $context $side $mid 0]
+    if {$current <= 0} {
+        return Inf
+    }
+    return [expr {($mid - $shared) * ($source + $own) / $current}]
 }
 
 # Return the current of a device's fingers from its table
@@ -414,21 +505,25 @@ proc ::drainshift::sizer::delays {context} {
     set mid [expr {$vddh / 2.0}]
 
     # Time the rising input's path from the end of the input's edge
+    # The pull-down discharges the limited node and its source node together.
     set pull [expr {[through $context MN1 $vddl $mid $vbb] - [side $context left $mid 0]}]
-    set left_fall [expr {$input_edge / 2.0 + [swing $vddh [node $context left] $pull]}]
+    set load [expr {[node $context left] + [source_node $context left]}]
+    set left_fall [expr {$input_edge / 2.0 + [swing $vddh $load $pull]}]
     set y_rise [swing $vddh [node $context y] [through $context MO1 $vddh $mid]]
 
     # Time the falling input's path
-    set abar_rise [expr {$input_edge / 2.0 + [swing $vddl [node $context abar] [through $context MI1 $vddl [expr {$vddl / 2.0}]]]}]
-    set pull [expr {[through $context MN2 $vddl $mid $vbb] - [side $context right $mid 0]}]
-    set right_fall [swing $vddh [node $context right] $pull]
-    set left_rise [swing $vddh [node $context left] [side $context left $mid 0]]
+    lassign [fall_right $context] abar_rise right_fall
+    set abar_rise [expr {$input_edge / 2.0 + $abar_rise}]
+    set left_rise [rise $context left]
+
+    # Time the input inverter's own edge to half of VDDL, which sizes MI1
+    set abar_edge [expr {$input_edge / 2.0 + [swing $vddl [node $context abar] [through $context MI1 $vddl [expr {$vddl / 2.0}]]]}]
     set y_fall [swing $vddh [node $context y] [through $context MO2 $vddh $mid]]
 
     return [dict create \
         tplh [expr {$left_fall + $y_rise}] tphl [expr {$abar_rise + $right_fall + $left_rise + $y_fall}] \
         left_fall $left_fall y_rise $y_rise abar_rise $abar_rise right_fall $right_fall \
-        left_rise $left_rise y_fall $y_fall]
+        left_rise $left_rise y_fall $y_fall abar_edge $abar_edge]
 }
 
 # Return the points at which the delay rows are predicted
@@ -468,16 +563,145 @@ proc ::drainshift::sizer::set_fingers {record names count} {
     return $record
 }
 
+# Read the input stage's level rows: the largest distance of abar from its
+# rail, as a share of VDDL, with the input held high and held low
+proc ::drainshift::sizer::input_bound {path} {
+    set bounds {}
+    foreach block [Blocks [Text $path "sign-off configuration"] spec] {
+        if {[regexp {name\s*=\s*"(input_low|input_high)"} $block -> name]} {
+            if {![regexp -line {^max\s*=\s*(\S+)} $block -> value] || ![string is double -strict $value] || $value <= 0} {
+                error "the row $name in $path has no readable max"
+            }
+            dict set bounds $name [expr {$value / 100.0}]
+        }
+    }
+    foreach name {input_low input_high} {
+        if {![dict exists $bounds $name]} {
+            error "$path holds no row $name"
+        }
+    }
+    return $bounds
+}
+
+# Return a device's threshold sigma from its fitted or the kit's coefficient
+proc ::drainshift::sizer::sigma {record fits name} {
+    set device [dict get $record devices $name]
+    set kind [dict get $device kind]
+    if {[dict exists $fits $kind coefficient]} {
+        set coefficient [dict get $fits $kind coefficient]
+    } else {
+        set coefficient [lindex [::drainshift::model::kit_coefficient $kind] 0]
+    }
+    set area [expr {[dict get $device fingers] * [dict get $device w] * [dict get $device l] * [dict get $device series]}]
+    return [expr {$coefficient / sqrt($area)}]
+}
+
+# Return abar's distance from its rail, as a share of VDDL, in one held state
+# With the input high, MI2 holds abar down against the leakage of MI1, whose
+# gate is at VDDL. With the input low, MI1 holds abar up against the leakage
+# of MI2. The on device is taken k sigma weak and the off device k sigma
+# leaky, and abar settles where their currents meet.
+proc ::drainshift::sizer::input_level {record context fits state k body} {
+    variable halvings
+    dict with context {}
+    set n [expr {$k * [sigma $record $fits MI2]}]
+    set p [expr {$k * [sigma $record $fits MI1]}]
+    set low 0.0
+    set high $vddl
+    for {set step 0} {$step < $halvings} {incr step} {
+        set distance [expr {($low + $high) / 2.0}]
+        if {$state eq "high"} {
+            set on [through $context MI2 [expr {$vddl - $n}] $distance $body]
+            set off [through $context MI1 $p [expr {$vddl - $distance}]]
+        } else {
+            set on [through $context MI1 [expr {$vddl - $p}] $distance]
+            set off [through $context MI2 $n [expr {$vddl - $distance}] $body]
+        }
+        if {$on > $off} {
+            set high $distance
+        } else {
+            set low $distance
+        }
+    }
+    return [expr {($low + $high) / 2.0 / $vddl}]
+}
+
+# Return the worst input level in one state over the sections at 85 C and both ends of VDDL
+proc ::drainshift::sizer::input_worst {record folder fits state} {
+    variable hot_body
+    variable hot_temperature
+    set k $::drainshift::model::k
+    set body [expr {$state eq "high" ? $hot_body : [dict get $record vbb]}]
+    set vddh [lindex [dict get $record vddh] 0]
+    set levels {}
+    foreach section $::drainshift::characterise::sections {
+        foreach vddl [dict get $record vddl] {
+            set context [context $record $folder $section $hot_temperature $vddl $vddh]
+            dict set levels [list $section $hot_temperature $vddl] [input_level $record $context $fits $state $k $body]
+        }
+    }
+    lassign [::drainshift::model::extremes $levels] least worst
+    return [list [dict get $levels $worst] $worst]
+}
+
+# Give MI2 the fewest fingers that hold abar within its bound of VSS with
+# the input high, then check that MI1 holds abar within its bound of VDDL
+# with the input low (design review, DR15)
+proc ::drainshift::sizer::input_stage {record folder fits bounds} {
+    variable input_limit
+    set chosen ""
+    for {set count 1} {$count <= $input_limit} {incr count} {
+        set record [set_fingers $record MI2 $count]
+        lassign [input_worst $record $folder $fits high] level where
+        if {$level <= [dict get $bounds input_low]} {
+            set chosen $count
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        error [format "no MI2 of up to %d fingers holds abar within %.0f %% of VSS; the worst is %.1f %% at %s" \
+            $input_limit [expr {[dict get $bounds input_low] * 100}] [expr {$level * 100}] [join $where]]
+    }
+    lassign [input_worst $record $folder $fits low] level where
+    if {$level > [dict get $bounds input_high]} {
+        error [format "MI1 holds abar only %.1f %% below VDDL at %s with the input low, past the %.0f %% bound" \
+            [expr {$level * 100}] [join $where] [expr {[dict get $bounds input_high] * 100}]]
+    }
+    return $record
+}
+
 # Size the input and output inverters
 # Each takes the fewest fingers whose edge stays within a share of the
 # delay limit at every delay point: the input PMOS lifting abar onto the
 # pull-down gates, and the output pair driving the load.
-proc ::drainshift::sizer::output {record folder limit vddl} {
+proc ::drainshift::sizer::output {record folder limit vddl fits bounds} {
+    variable input_passes
+
+    # Settle MI1 against MI2, whose drains share abar
+    set settled 0
+    for {set pass 0} {$pass < $input_passes} {incr pass} {
+        set before [list [dict get $record devices MI1 fingers] [dict get $record devices MI2 fingers]]
+        set record [edges $record $folder $limit $vddl {MI1 abar_edge}]
+        set record [input_stage $record $folder $fits $bounds]
+        if {[list [dict get $record devices MI1 fingers] [dict get $record devices MI2 fingers]] eq $before} {
+            set settled 1
+            break
+        }
+    }
+    if {!$settled} {
+        error "the input stage did not settle in $input_passes passes of MI1 and MI2"
+    }
+    return [edges $record $folder $limit $vddl {MO1 y_rise MO2 y_fall}]
+}
+
+# Give each named device the fewest fingers whose edge keeps its share of the delay limit
+proc ::drainshift::sizer::edges {record folder limit vddl names} {
     variable output_share
+    variable input_share
     variable output_limit
     variable input_edge
-    set budget [expr {$output_share * $limit}]
-    foreach {name edge} {MI1 abar_rise MO1 y_rise MO2 y_fall} {
+    foreach {name edge} $names {
+        set budget [expr {($edge eq "abar_edge" ? $input_share : $output_share) * $limit}]
         set chosen ""
         for {set count 1} {$count <= $output_limit} {incr count} {
             set record [set_fingers $record $name $count]
@@ -485,7 +709,7 @@ proc ::drainshift::sizer::output {record folder limit vddl} {
             foreach point [delay_points $record $vddl] {
                 set slowest [expr {max($slowest, [dict get [delays [context $record $folder {*}$point]] $edge])}]
             }
-            if {$slowest <= $budget + ($edge eq "abar_rise" ? $input_edge / 2.0 : 0)} {
+            if {$slowest <= $budget + ($edge eq "abar_edge" ? $input_edge / 2.0 : 0)} {
                 set chosen $count
                 break
             }
@@ -520,11 +744,12 @@ proc ::drainshift::sizer::body_deck {record temperature} {
         }
         dict for {name pins} $terminals {
             set device [dict get $record devices $name]
-            set w [dict get $device w]
-            for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
+            set finger 0
+            foreach sides [::drainshift::netlist::sides $record $name] {
+                incr finger
                 lappend lines [format "X%s_%d_%d %s %s sky130_fd_pr__%s w=%s l=%s %s" $name $count $finger \
-                    [join $pins] $previous [dict get $device kind] [::drainshift::netlist::Size $w] \
-                    [::drainshift::netlist::Size [dict get $device l]] [::drainshift::characterise::Geometry $w]]
+                    [join $pins] $previous [dict get $device kind] [::drainshift::netlist::Size [dict get $device w]] \
+                    [::drainshift::netlist::Size [dict get $device l]] [::drainshift::netlist::areas $sides]]
             }
         }
         lappend saves "echo \"body $count \$&v($previous) \$&i(vsense$count)\""
@@ -608,10 +833,11 @@ proc ::drainshift::sizer::energy {context window body_current} {
 # The pull-down is sized for conversion with each limiter option, weakest
 # first, and the first option whose predicted delays meet the limit is
 # taken. When none does, the weakest stays and the shortfall is reported.
-proc ::drainshift::sizer::size {record folder fits limits bench} {
+proc ::drainshift::sizer::size {record folder fits limits config bench} {
     variable limiter_limit
     set bit [bit $bench]
     lassign [delay_row $limits] limit delay_vddl
+    set bounds [input_bound $config]
 
     set options {}
     set chosen ""
@@ -627,7 +853,7 @@ proc ::drainshift::sizer::size {record folder fits limits bench} {
             break
         }
         set trial [set_fingers $trial {MN1 MN2} [dict get $sizing fingers]]
-        set trial [output $trial $folder $limit $delay_vddl]
+        set trial [output $trial $folder $limit $delay_vddl $fits $bounds]
         set worst [worst_delays $trial $folder $delay_vddl]
         set slowest [expr {max([dict get $worst tplh], [dict get $worst tphl])}]
         dict set options $count [dict create sizing $sizing record $trial worst $worst slowest $slowest]
@@ -641,8 +867,13 @@ proc ::drainshift::sizer::size {record folder fits limits bench} {
         set chosen 1
     }
     set option [dict get $options $chosen]
-    return [dict create record [dict get $option record] options $options chosen $chosen met $met \
-        limit $limit delay_vddl $delay_vddl bit $bit rbb {}]
+
+    # Keep the input stage's worst levels for the report
+    set record [dict get $option record]
+    set input [dict create bounds $bounds \
+        low [input_worst $record $folder $fits high] high [input_worst $record $folder $fits low]]
+    return [dict create record $record options $options chosen $chosen met $met \
+        limit $limit delay_vddl $delay_vddl bit $bit rbb {} input $input]
 }
 
 # Set RBB in a sizing from the p-well levels at tt 85 C
@@ -660,11 +891,15 @@ proc ::drainshift::sizer::text {record target} {
         "# Written by drainshift size from the target [file tail $target]. Do not edit." "" \
         "cell [dict get $record cell]" "kit [dict get $record kit]" \
         "vddl [join [dict get $record vddl]]" "vddh [join [dict get $record vddh]]" \
-        "load [dict get $record load]" "vbb [dict get $record vbb]" ""]
+        "load [dict get $record load]" "vbb [dict get $record vbb]" "loads [dict get $record loads]" ""]
     dict for {name device} [dict get $record devices] {
-        lappend lines [format "device %s %s -w %s -l %s -fingers %d" $name [dict get $device kind] \
+        set line [format "device %s %s -w %s -l %s -fingers %d" $name [dict get $device kind] \
             [::drainshift::netlist::Size [dict get $device w]] [::drainshift::netlist::Size [dict get $device l]] \
             [dict get $device fingers]]
+        if {[dict get $device series] > 1} {
+            append line " -series [dict get $device series]"
+        }
+        lappend lines $line
     }
     dict for {name resistor} [dict get $record resistors] {
         lappend lines [format "resistor %s %s -l %s -segments %d" $name [dict get $resistor kind] \

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797878661
+timestamp 1797904820
 << checkpaint >>
 rect -1372 -1372 1554 1572
 << nwell >>

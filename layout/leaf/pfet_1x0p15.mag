@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797878661
+timestamp 1797904820
 << checkpaint >>
 rect -1232 1496 1374 1557
 rect -1296 -1296 1438 1496

@@ -1,14 +1,16 @@
 # Layout
 
-The one-bit shifter is tiled in Magic from hand-drawn leaf cells. The tiler reads the sizing record, places one leaf instance per finger and per resistor segment, routes the nets and labels the ports. The netlist that LVS compares is written separately by `drainshift netlist` from the same record.
+The one-bit shifter is tiled in Magic from hand-drawn leaf cells. The tiler reads the sizing record, places one leaf instance per finger, per stage of a stacked finger and per resistor segment, routes the nets and labels the ports. The netlist that LVS compares is written separately by `drainshift netlist` from the same record. The tiler draws the limited load structure, in which each cross-coupled load MP1 and MP2 draws its current through a limiter, MP3 or MP4, whose gate is tied to VSS.
 
 ## The cell
 
-The cell's upper part is a deep n-well tied to VDDH. A closed ring of n-taps runs along its edge, and the n-well covers everything inside it except one pocket of isolated p-well. The pocket holds MN1, MI2 and MN2 in one row and is closed by a ring of p-taps that carries the net `pwell`. Beside the pocket sit MO1 and MP1 on the left and MP2 on the right. The two limiters MP3 and MP4 run across the full width above the pocket, MP3 with its drain at the left end towards MP1 and MP4 with its drain at the right end towards MP2.
+The cell's upper part is a deep n-well tied to VDDH. A closed ring of n-taps runs along its edge, and the n-well covers everything inside it except one pocket of isolated p-well. The pocket holds MN1, MI2 and MN2 in one row and is closed by a ring of p-taps that carries the net `pwell`. The output PMOS MO1 and the load MP1 stand left of the pocket in the same band, and the load MP2 stands right of it, so the left and right nets run only a few microns from the pull-downs to the loads and the output inverter.
 
-Outside the deep n-well, MO2 stands in the substrate on the left. A row of p-taps under the deep n-well is the VSS rail that ties the substrate. Below it, RBB is a serpentine of xhigh_po segments from VBB to the p-tap ring. MI1 sits in its own n-well on VDDL at the bottom, more than 4.5 um from the deep n-well (nwell.7).
+The limiters fill the deep n-well above that band, MP3 below MP4. The netlist lists every finger and every stage of a limiter as a device of its own, and the tiler draws each on its own row, so a limiter of four fingers of three stages takes twelve rows. The stages of a finger lie in neighbouring rows. Each stage is turned the other way from the one before, so that a short li1 link at one end joins its source to the next stage's drain, and no two stages share a contact column. The first stage's drain joins a metal1 bus. MP3's bus runs down the left side and drops straight onto MP1's source. MP4's bus runs down the right side, jogs right above the pocket and drops beside MP2 onto its source. The limiter gates are joined by an li1 line that crosses every row at the middle of its gate and is tied to VSS at the top left. The last stage's source reaches the n-tap ring on li1, under the buses. A column of n-taps right of the MP4 bus keeps the right ends of long rows within 15 um of a tap (LU.3).
 
-Neighbouring fingers of a device are mirrored so that they share their source and drain contacts. Sources are strapped on metal1 low in the row and drains high in the row. Everything that leaves the pocket or crosses a tap ring runs on metal2, and the right net crosses above the pocket on metal1.
+Outside the deep n-well, the output NMOS MO2 stands in the substrate at its left edge, beside MO1. A row of p-taps under the deep n-well is the VSS rail that ties the substrate. MI1 sits in its own n-well on VDDL straight under the pocket, 4.5 um below the deep n-well (nwell.7), so that A and abar drop to it directly. RBB lies under MI1 as a serpentine of xhigh_po segments. The head of its first segment lies under the lower left corner of the p-tap ring, so the only wires that reach the resistor are the `pwell` wire from the ring and VBB.
+
+Neighbouring fingers of a device are mirrored so that they share their source and drain contacts, and each row starts with the contact column that the netlist writer's device table names. The drain and source areas that the netlist gives each finger are therefore the ones drawn. Sources are strapped on metal1 low in the row and drains high in the row. The source and drain pads of a 0.42 um finger overlap in height, so the output inverter's rows are strapped outside the row instead, the sources below it and the drains above it, and each row's gate is contacted past its outer end. Everything that leaves the pocket or crosses a tap ring runs on metal2 or metal3. The left net reaches MO1 and MO2 on a metal3 track and MP2 on metal2, and the right net crosses above the pocket on metal1. Y runs on metal2 from MO1's drains down to MO2's.
 
 ## Leaf cells
 
@@ -16,24 +18,28 @@ The leaves are in `layout/leaf/`. `layout/leaf/draw.tcl` paints all of them from
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/leaf/draw.tcl
 
-run from the repository's root. The table gives what each leaf draws and what `extract all` and `ext2spice` make of it on its own.
+run from the repository's root. A transistor leaf is named after its device and its drawn W x L, with p for the decimal point. The table gives what each leaf draws and what `extract all` and `ext2spice` make of it on its own.
 
-| leaf | device | drawn | Magic extracts |
-| --- | --- | --- | --- |
-| `nfet_lvt_finger` | sky130_fd_pr__nfet_01v8_lvt | W 1.0, L 0.15 | nfet_01v8_lvt w=1 l=0.15 |
-| `nfet_finger` | sky130_fd_pr__nfet_01v8 | W 1.0, L 0.15 | nfet_01v8 w=1 l=0.15 |
-| `pfet_finger` | sky130_fd_pr__pfet_01v8 | W 1.0, L 0.15, in n-well | pfet_01v8 w=1 l=0.15 |
-| `pfet_lvt_finger` | sky130_fd_pr__pfet_01v8_lvt | W 1.0, L 0.35, in n-well | pfet_01v8_lvt w=1 l=0.35 |
-| `limiter` | sky130_fd_pr__pfet_01v8 | W 0.42, L 16, in n-well | pfet_01v8 w=0.42 l=16 |
-| `rbb_segment` | sky130_fd_pr__res_xhigh_po_0p35 | 0.35 wide, body 17.34 long | res_xhigh_po_0p35 l=17.5 |
-| `ptap_strip` | p-tap unit, 0.48 um square | | no device |
-| `ntap_strip` | n-tap unit in n-well, 0.48 um square | | no device |
-| `dnwell_ring_side` | one tap unit of the deep n-well edge | | no device |
-| `dnwell_ring_corner` | corner of the deep n-well edge | | no device |
+| leaf | device | drawn | Magic extracts | used by |
+| --- | --- | --- | --- | --- |
+| `nfet_lvt_1x0p5` | sky130_fd_pr__nfet_01v8_lvt | W 1.0, L 0.5 | nfet_01v8_lvt w=1 l=0.5 | MN1, MN2, MI2 |
+| `nfet_lvt_finger` | sky130_fd_pr__nfet_01v8_lvt | W 1.0, L 0.15 | nfet_01v8_lvt w=1 l=0.15 | the tap-ring rule's test cell |
+| `nfet_0p42x0p15` | sky130_fd_pr__nfet_01v8 | W 0.42, L 0.15 | nfet_01v8 w=0.42 l=0.15 | MO2 |
+| `pfet_1x0p15` | sky130_fd_pr__pfet_01v8 | W 1.0, L 0.15, in n-well | pfet_01v8 w=1 l=0.15 | MP1, MP2 |
+| `pfet_0p42x0p15` | sky130_fd_pr__pfet_01v8 | W 0.42, L 0.15, in n-well | pfet_01v8 w=0.42 l=0.15 | MO1 |
+| `pfet_0p42x8` | sky130_fd_pr__pfet_01v8 | W 0.42, L 8.0, in n-well | pfet_01v8 w=0.42 l=8 | each stage of MP3 and MP4 |
+| `pfet_lvt_1x0p35` | sky130_fd_pr__pfet_01v8_lvt | W 1.0, L 0.35, in n-well | pfet_01v8_lvt w=1 l=0.35 | MI1 |
+| `rbb_segment` | sky130_fd_pr__res_xhigh_po_0p35 | 0.35 wide, body 17.34 long | res_xhigh_po_0p35 l=17.5 | RBB |
+| `ptap_strip` | p-tap unit, 0.48 um square | | no device | pocket ring, VSS rail |
+| `ntap_strip` | n-tap unit in n-well, 0.48 um square | | no device | MI1's VDDL taps, the n-tap column |
+| `dnwell_ring_side` | one tap unit of the deep n-well edge | | no device | n-tap ring |
+| `dnwell_ring_corner` | corner of the deep n-well edge | | no device | n-tap ring |
 
-Magic reports a poly resistor's l as its uhrpoly body plus 0.16 um. The segment's body is therefore drawn 17.34 um long, so that it extracts with the record's l of 17.5 um. An ngspice operating point with the kit's tt model gives 128.9 kohm per segment at 27 C, so the default eight segments make about 1.03 Mohm.
+Magic gives a lone finger ad and as of 0.28 x W and pd and ps of 2 x (0.28 + W), the figures that the netlist writer uses for a contact column at the end of a row. A limiter stage therefore extracts with ad and as of 0.1176 and pd and ps of 1.4.
 
-Each transistor finger has its source contact column on the left and its drain column on the right, both on li1 with one mcon and a metal1 pad, the source pad low and the drain pad high. The gate leaves through a poly pad and contact on top, 0.19 um above an n-channel diffusion and 0.235 um above a p-channel one. The tap units are covered fully by li1 and metal1, so units placed side by side, in columns or in rings stay connected and legal.
+Magic reports a poly resistor's l as its uhrpoly body plus 0.16 um. The segment's body is therefore drawn 17.34 um long, so that it extracts with the record's l of 17.5 um. An ngspice operating point with the kit's tt model at 27 C gives 100.6 kohm for one segment with 0.4 V across it and its body at the low end.
+
+Each transistor finger has its source contact column on the left and its drain column on the right, both on li1 with one mcon and a metal1 pad, the source pad low and the drain pad high. The gate leaves through a poly pad and contact on top, 0.19 um above an n-channel diffusion and 0.235 um above a p-channel one. Where a gate is longer than the 0.43 um pad, its poly still runs 0.13 um past the diffusion (poly.8). An n-well round a 0.42 um finger keeps 0.21 um of margin, so that it is 0.84 um wide (nwell.1). The tap units are covered fully by li1 and metal1, so units placed side by side, in columns or in rings stay connected and legal.
 
 ## DRC of the leaves on their own
 
@@ -41,19 +47,37 @@ The taps and the resistor segment pass Magic's full DRC alone. The others report
 
 | leaf | rules that flag it alone |
 | --- | --- |
-| `nfet_lvt_finger`, `nfet_finger` | LU.2, no p-tap within 15 um |
-| `pfet_finger`, `pfet_lvt_finger`, `limiter` | nwell.4, an n-well without a tap, and LU.3 |
+| every `nfet_` leaf | LU.2, no p-tap within 15 um |
+| every `pfet_` leaf | nwell.4, an n-well without a tap, and LU.3 |
 | `dnwell_ring_side`, `dnwell_ring_corner` | dnwell.2, deep n-well narrower than 3 um, and nwell.5a, an n-well band that only the whole ring closes |
 
 ## Running the tiler
 
-Run the tiler from the repository's root.
+You normally run the tiler through the command line, which checks the record first and keeps Magic's output in `tile.log` beside the layout.
+
+    tclsh bin/drainshift layout build/shifter/record.tcl
+
+To run it in Magic directly, start it from the repository's root.
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tile.tcl
 
-`DRAINSHIFT_RECORD` names the sizing record and defaults to `targets/shifter.tcl`. `DRAINSHIFT_OUT` names the output folder and defaults to `build/shifter`. The tiler writes `shifter.mag` there and prints its width, height and area. It reads the record with `lib/drainshift/record.tcl` and places any finger count, any number of limiter rows and any number of resistor segments.
+`DRAINSHIFT_RECORD` names the sizing record and defaults to `targets/shifter.tcl`. `DRAINSHIFT_OUT` names the output folder and defaults to `build/shifter`. The tiler writes `shifter.mag` there and prints the width, height and area of its drawn layers. It reads the record with `lib/drainshift/record.tcl` and each row's first contact column from the device table in `lib/drainshift/netlist.tcl`.
 
-The tiler stops with a message on standard error and exit status 1 when the record is missing or cannot be read, when a device or RBB is absent, or when a device's w or l differs from the size its leaf is drawn with. It reads that size from the leaf's `.mag` file, so a leaf that is redrawn at another size is caught too.
+The tiler places any finger count of MN1, MN2, MI1, MI2, MO1 and MO2, any number of fingers and of stages for the limiters, and any number of resistor segments. It was checked clean in DRC, LVS and the tap-ring rule at the ends of these ranges.
+
+| device | fingers checked |
+| --- | --- |
+| MN1, MN2 | 1 to 24 |
+| MI1, MI2 | 1 to 16 |
+| MO1, MO2 | 1 to 4 |
+| MP3, MP4 | 1 to 4, each a stack of 1 to 3 stages |
+| RBB | 1 to 20 segments |
+
+MP1 and MP2 are drawn as one finger each.
+
+The tiler stops with a one-line message on standard error and exit status 1 when the record is missing or cannot be read, when a device or RBB is absent, or when no leaf is drawn with a device's kind, w and l. It finds each finger's leaf by the kind and size that it reads from the leaves' `.mag` files, so a leaf that is redrawn at another size is caught too. It also stops when MP1 or MP2 has more than one finger, when MP3 and MP4 differ in size, when a stacked limiter is shorter than 0.7 um, and when the device table starts a row of MI1, MI2, MN1, MN2, MP1 or MP2 with another column than the floorplan is routed for.
+
+A record with the bypassed load structure is refused too. The netlist writer keeps that structure only for the load study's records, which are never drawn.
 
 The top cell names its leaves without a folder. Whoever reads it, Magic or `signoff`, must have `layout/leaf` on the search path. The configuration `signoff/shifter.toml` gives it as `mag_path`.
 
@@ -63,17 +87,33 @@ The ports are Magic port labels on metal in the top cell, numbered in the order 
 
 | index | port | layer | where |
 | --- | --- | --- | --- |
-| 1 | A | metal2 | on the wire from the pocket down to MI1's gate |
+| 1 | A | metal2 | on the wire from the pocket down to MI1's gate, 1 um below the VSS rail |
 | 2 | Y | metal2 | on MO2's drain via |
 | 3 | VDDL | metal1 | on the first n-tap beside MI1 |
 | 4 | VDDH | metal1 | on the lower left corner of the n-tap ring |
 | 5 | VBB | metal1 | on the free end of the last resistor segment |
 | 6 | VSS | metal1 | on the first unit of the VSS rail |
 
-The net `pwell` is labelled on metal2 on the wire from the p-tap ring to the first resistor segment, so benches can probe it.
+The net `pwell` is labelled on metal2 on the wire from the p-tap ring down to the first resistor segment, level with the A label, so benches can probe it.
 
 ## Checking the cell
 
-`tclsh bin/drainshift tap-ring build/shifter/shifter.mag` runs the project's tap-ring rule, `layout/tap_ring.tcl`, which the top README describes. The deep n-well, its n-tap ring and the pocket's p-tap ring described above are what it looks for.
+Build both views from the same record, then run the project's tap-ring rule and sign-off's DRC and LVS.
 
-`signoff run signoff/shifter.toml --only drc,lvs,pex` checks the layout that `build/shifter/shifter.mag` holds against `build/shifter/shifter.spice`. Build both first from the same record, the layout with the tiler and the schematic with `tclsh bin/drainshift netlist targets/shifter.tcl`.
+    tclsh bin/drainshift netlist build/shifter/record.tcl
+    tclsh bin/drainshift layout build/shifter/record.tcl
+    tclsh bin/drainshift tap-ring build/shifter/shifter.mag
+    signoff run signoff/shifter.toml --only drc,lvs -v
+
+The tap-ring rule, `layout/tap_ring.tcl`, is described in the top README. The deep n-well, its n-tap ring and the pocket's p-tap ring described above are what it looks for. `signoff` checks the layout that `build/shifter/shifter.mag` holds against `build/shifter/shifter.spice`.
+
+For the sized record that these commands were last run on, the results were as follows.
+
+| check | result |
+| --- | --- |
+| cell size, drawn layers | 28.32 x 19.21 um, 544.0 um2 |
+| DRC | no violation |
+| LVS | 32 devices and 6 ports match |
+| tap-ring rule | 19 forward-biased NMOS judged, pass |
+
+The planted faults `tests/faults/tap_ring_removed.patch`, `tests/faults/body_tap_open.patch` and `tests/faults/deep_nwell_deleted.patch` patch the tiler and the ring leaves. When you change the lines that they touch, regenerate them so that each still applies to a clean copy and plants its bug.
