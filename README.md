@@ -4,7 +4,9 @@ drainshift sizes, lays out and characterises level shifters that carry a near-th
 
 ## The cell
 
-The one-bit shifter `shifter` is a cross-coupled pair with current-limited PMOS loads and a VDDH output inverter. The pull-downs are `nfet_01v8_lvt` devices in an isolated p-well inside deep n-well. That p-well is forward biased from the VBB pin through a `res_xhigh_po_0p35` resistor of about 1 Mohm, which lowers the pull-down threshold without a low-impedance path from VBB into the substrate.
+The one-bit shifter `shifter` is a cross-coupled pair with current-limited PMOS loads and a VDDH output inverter. A VDDL inverter makes the complement of A, and A and its complement drive the two pull-downs. The pull-downs and the input inverter's NMOS are `nfet_01v8_lvt` devices of L = 0.5 um in an isolated p-well inside deep n-well. That p-well is forward biased from the VBB pin through a `res_xhigh_po_0p35` resistor, which lowers the pull-down threshold without a low-impedance path from VBB into the substrate. Each limiter is a stack of long-channel `pfet_01v8` stages with its gate at VSS, in series with one cross-coupled load.
+
+The load study in `doc/sizing_attempts.md` chose this structure. An `nfet_01v8_lvt` of L = 0.5 um carries about four times the current of one of L = 0.15 um at the weak-NMOS corner and VGS 0.45 V, for the same drain capacitance, so a plain limiter now converts and meets the delay limit at once. The study's bypasses keyed by the output phase chattered on slow input edges and were dropped.
 
 | port | direction | domain | function |
 | --- | --- | --- | --- |
@@ -34,7 +36,7 @@ make test     # unit tests, ending in "N passed, N failed"
 
 ## Sizing records
 
-A target is one plain Tcl file under `targets/`. The default target is `targets/shifter.tcl`. It gives the supplies, the load, the body bias and every device's finger size, and `drainshift size` sets the finger counts of the pull-downs, the limiters and the two inverters and the segments of RBB. The sized record that it writes uses the same words.
+A target is one plain Tcl file under `targets/`. The default target is `targets/shifter.tcl`. It gives the supplies, the load, the body bias, the load structure and every device's finger size, and `drainshift size` sets the finger counts of the pull-downs, the limiters and the two inverters and the segments of RBB. The sized record that it writes uses the same words. The records of the load study are in `targets/attempts/`.
 
 | word | values | meaning |
 | --- | --- | --- |
@@ -44,19 +46,20 @@ A target is one plain Tcl file under `targets/`. The default target is `targets/
 | `vddh` | low high | I/O supply range in V, within 1.62 to 1.98 |
 | `load` | farads | output load, positive |
 | `vbb` | volts | p-well forward bias, 0 to 0.4 |
-| `device` | name kind `-w` `-l` `-fingers` | one device as a row of identical fingers, w and l per finger in um |
+| `loads` | `limited` or `bypassed` | plain limiters, the default, or limiters bypassed through keying inverters by the output phase, which only the study's records use and the tiler does not draw |
+| `device` | name kind `-w` `-l` `-fingers` [`-series`] | one device as a row of identical fingers, w and l per finger in um. A limiter (MP3, MP4) may give `-series N`, and each of its fingers is then a stack of N stages |
 | `resistor` | name kind `-l` `-segments` | a resistor as a chain of identical segments, l per segment in um |
 
 drainshift refuses a record with an unknown word or option, a value outside these ranges, or a device that the cell does not use. It then exits non-zero and writes nothing.
 
 ## Sizing
 
-`drainshift size` works from the device tables and the Pelgrom fit of `drainshift characterise` and `drainshift pelgrom`, in this order.
+`drainshift size` works from the device tables and the Pelgrom fit of `drainshift characterise` and `drainshift pelgrom`, in this order. It reads a limiter stack of N stages from the table of one finger N times as long.
 
 1. It checks that the pull-down's drive per micron beats what its own drain capacitance needs for the delay limit at every section, 0 C, VDDL low and VDDH high.
 2. It sizes the pull-down for conversion at every section at the same point. The pull-down's current, k sigma down, must beat the load stack's current with the pulled-down node at the trip level. The trip level is the highest level at which the opposite load flips its node within half a bit. The widest need sets the pull-down, and k is 3.6, set for the eight-bit tile.
-3. It gives the input and output inverters the fewest fingers that keep their edges within a tenth of the delay limit.
-4. It predicts both edges at every delay point with td = VDDH x C / (2 x ID) on each node, and puts more limiter fingers in parallel until the delays meet the limit. When no option does, it keeps the weakest and reports the shortfall.
+3. It gives the input inverter's PMOS the fewest fingers that keep its edge within 15 % of the delay limit, and the input NMOS the fewest that hold abar within the bound of the sign-off's `input_low` row at every section at 85 C, each device k sigma the wrong way. The two are sized in turn until neither changes. The output inverter takes the fewest fingers that keep its edges within a tenth of the delay limit.
+4. It predicts both edges at every delay point from the node equation td = VDDH x C / (2 x ID). The falling edge waits for abar to reach the level at which MN2 overcomes its stack, and the limited node's rise starts with the charge that the limiter's source node holds. It puts more limiter fingers in parallel until the delays meet the limit. When no option does, it keeps the weakest and reports the shortfall.
 5. It sizes RBB at tt 85 C from an ngspice run of the p-well.
 
 `drainshift check` then simulates the sized netlist in the delay and energy benches and prints each ratio of simulated to predicted delay. The bands that it holds are in `doc/delay_check.md`. It also runs the tap-ring rule on the drawn cell. `make` fails when a ratio leaves its band or the rule fails.
@@ -82,8 +85,9 @@ tclsh bin/drainshift tap-ring build/shifter/shifter.mag
 | `drainshift drive RECORD [-tables FOLDER] [-pelgrom FOLDER]` | fits the pull-down's drive at the sizing point and checks it against the table |
 | `drainshift report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]` | writes `doc/characterisation.md` |
 | `drainshift size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N]` | sizes the cell from its target, prints the sizing report and writes the sized record (default `build/CELL/record.tcl`) |
-| `drainshift size TARGET --grid [-report FILE] [-jobs N]` | predicts and simulates conversion and falling delay over the plain limiter's grid |
+| `drainshift size RECORD --grid [-tables FOLDER] [-report FILE] [-jobs N]` | predicts and simulates conversion and falling delay over the plain limiter's grid of pull-down widths and limiter lengths, with the sized record's other devices as they stand |
 | `drainshift check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner and its energy at tt, sets them beside the predictions, runs the tap-ring rule on the layout (default `build/CELL/CELL.mag`), and fails when a delay ratio leaves its band or the rule fails |
+| `drainshift energy RECORD [-jobs N]` | simulates the energy bench at tt, 0, 27 and 85 C on the record's schematic and prints the output stage's share, the energy that MO1's channel draws from VDDH |
 | `drainshift tap-ring LAYOUT [-out FOLDER]` | runs the tap-ring rule on a `.mag` layout, with its scratch files in `build/tap_ring` |
 
 Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.

@@ -1,6 +1,6 @@
 # Benches of the one-bit shifter
 
-These five ngspice decks measure the one-bit cell `shifter` for the sign-off. Signoff runs each deck at every corner, point and mismatch sample that a row of the specification asks for, and judges the figures that the deck prints as `name = value`.
+These six ngspice decks measure the one-bit cell `shifter` for the sign-off. Signoff runs each deck at every corner, point and mismatch sample that a row of the specification asks for, and judges the figures that the deck prints as `name = value`.
 
 Every deck instantiates the cell as `Xdut A Y VDDL VDDH VBB VSS shifter` with a load of `{cload}` on Y. VDDH rises to `{vdd}`, VDDL to `{vddl}`, and VBB to the parameter `vbb` of the generated operating-point file, which the deck includes as `$ROOT/build/shifter/operating_point.spice`. Signoff resolves `$ROOT` to the project's root and copies the file into the deck that it runs, so the benches follow the sizing run's body bias. The decks set no models, temperature, seed or library of their own, because signoff supplies them for each corner and sample. Each deck runs ngspice on one thread.
 
@@ -26,8 +26,11 @@ Without `--at`, the bench runs at every point of the rows that use it. To pick o
 | static | `ibb_low_na`, `ibb_high_na` | nA | VBB pin current with the input held low and held high |
 | energy | `pair_fj` | fJ | energy from VDDH, VDDL and VBB over one input rise and fall |
 | vmin | `vddl_min_v` | V | the lowest VDDL at which the convert pattern passes |
+| ramp | `errors` | count | wrong output levels and extra output crossings over slow input edges and long holds |
+| ramp | `extra_crossings` | count | the extra output crossings alone |
+| ramp | `abar_low_pct`, `abar_high_pct` | % | abar's distance from VSS with the input held high, and from VDDL with the input held low, as a share of VDDL |
 
-Currents are magnitudes. No row judges `extra_crossings` or `slowest_edge_ns`. Signoff needs an analog figure beside a count to see that mismatch acts on a sample, and `slowest_edge_ns` serves for that.
+Currents are magnitudes. No row judges `convert.extra_crossings`, `ramp.extra_crossings` or `slowest_edge_ns`. Signoff needs an analog figure beside a count to see that mismatch acts on a sample, and `slowest_edge_ns` serves for that.
 
 ## How the decks measure
 
@@ -35,15 +38,19 @@ Every deck starts with all supplies at 0 V. VDDH, VDDL and VBB rise together to 
 
 The input stays low for a start-up of 200 ns (400 ns in the delay bench), in which the latch and the p-well settle, and no figure is taken from it. The start-up is not quiet. The output may rise with VDDH before the latch settles, and in a mismatch run at fs and 0 C the nodes between the limiters and the cross-coupled loads swung to about -6.7 V in the model during the ramp. In the same run the p-well was 1.5 mV from its DC value at 200 ns and 15 uV from it at 400 ns. Every rail and threshold that a deck uses is read from the supplies at the end of the run, never at time 0.
 
-Every input edge takes 1 ns and every bit lasts 200 ns. A deck finds a crossing wherever two neighbouring time points lie on either side of half a rail, and a crossing belongs to the bit in which its later point falls. A level is read 1 ns before the next bit starts, by linear interpolation, and counts as right when it lies within 10 % of VDDH of its rail.
+Every deck but energy integrates with Gear's method. Under the trapezoidal rule the floating source nodes of the limiters rang from one time point to the next, and in a run of a candidate with bypassed limiters at sf, 85 C one step threw the p-well to -73 V, after which the latch settled in a false state. The energy deck keeps the trapezoidal rule, because its sum of the supply current telescopes to the charge drawn only under the rule that ngspice integrates by. Under Gear's method a stand-in's 100 fF charged through 1 kohm read 297 fJ instead of 324 fJ.
+
+Every input edge of the pattern decks takes 1 ns and every bit lasts 200 ns. A deck finds a crossing wherever two neighbouring time points lie on either side of half a rail, and a crossing belongs to the bit in which its later point falls. A level is read 1 ns before the next bit starts, by linear interpolation, and counts as right when it lies within 10 % of VDDH of its rail.
 
 **convert** drives the pattern 0 1 0 0 1 1 0 1 from 200 ns to 1800 ns, after the start-up, so it has rising and falling edges and a held pair of each value. Each bit adds one error when its output level is wrong, and one more when the output crosses VDDH/2 more often than the input calls for. An input edge calls for one crossing, and a held bit for none. An output that switches, falls back and switches again therefore counts even though its final level is right. The step is held to 1 ns at most, so that a glitch of a few nanoseconds cannot fall between two points.
 
 **delay** holds the input low through a start-up of 400 ns and then drives 1 0 1 0, with rises at 400 and 800 ns and falls at 600 and 1000 ns. With a start-up of 200 ns, the first rise at tt and 27 C came 0.4 % faster than from a DC operating point, because the p-well had not settled. With 400 ns it agrees within 0.01 %. Each edge is timed from the input's 50 % crossing to the output's last 50 % crossing within that bit, so an output that switches, falls back and switches again reports its true delay. The deck prints the slower rise and the slower fall.
 
-**static** holds the input high from 200 ns to 1200 ns and low from there to 2200 ns. Under the trapezoidal rule a supply current rings from one time point to the next, so each current is taken as the charge over the last 200 ns of a state divided by that time. The deck tightens `reltol` to 1e-5, because at the default the p-well settles some 50 uV off its DC value, which at 0 C is a tenth of the body current.
+**static** holds the input high from 200 ns to 2200 ns and low from there to 4200 ns. Each current is taken as the charge over the last 200 ns of a state divided by that time. The hold is 2 us because the weakest limiter of the load study, two 0.42 x 20 um stages in series, left the VDDH current 9 % off its final value 1 us after the edge, at 0.862 nA against 0.781 nA. At 2 us the last two windows read 0.781 nA both. The deck tightens `reltol` to 1e-5, because at the default the p-well settles some 50 uV off its DC value, which at 0 C is a tenth of the body current.
 
 **energy** sums the power drawn from VDDH, VDDL and VBB and integrates it by the trapezoidal rule. After the start-up, the 200 ns period from 200 ns warms the cell up and the period from 400 ns to 600 ns is measured, with the input rising at 400 ns and falling at 500 ns. The charge that the ramp draws therefore stays out of the figure. The energy of the source that drives A is not counted.
+
+**ramp** powers the cell up with its input high, which no other deck does, and holds it for 2 us. The input then falls over 1 us, holds low for 2 us, rises over 1 us and holds high for 2 us, so the input stays near its threshold for tens of nanoseconds on each edge. Each ramp with the hold after it must hold exactly one output crossing and end on the right rail, and every crossing past the first counts as an extra one, so a chattering latch shows. The deck reads abar at the end of each hold and prints its distance from the rail that it should sit on. It holds the step to 1 ns.
 
 **vmin** repeats the convert pattern, with its start-up, and its count in one deck. It first tries VDDL = 0.6 V, then halves the interval from 0.2 V to 0.6 V seven times with `alterparam` and `reset`, which gives a step of about 3 mV. It prints the lowest VDDL that passed. The search assumes that a cell which passes at one VDDL passes at every higher one.
 
@@ -60,6 +67,7 @@ A deck prints its figures only from a whole and correct run. Otherwise it prints
 | static | the output is off its rail, or a current moved by more than 5 % plus 10 pA between the last two 200 ns windows of its state |
 | energy | the output is off its rail at the end of either half of the measured period, or the window is not 200 ns |
 | vmin | the pattern fails at 0.6 V |
+| ramp | the transient stops before its end, or the input is not as written |
 
 ## Tests of the decks
 
@@ -71,8 +79,9 @@ A deck prints its figures only from a whole and correct run. Otherwise it prints
 | `standin_leakage.sp` | the follower, with VDDH and VBB leaking through set resistors that differ between the two input states | static |
 | `standin_charge.sp` | the follower, with a capacitor charged from VDDH while A is high and resistors on VDDH, VDDL and VBB | energy |
 | `standin_abort.sp` | the follower, with an element that stops the transient at a set time | convert, energy |
+| `standin_ramp.sp` | the follower, with an ideal abar that sits a set share of VDDL off each rail, and an element that stops the transient at a set time | ramp |
 
-The cases check that set delays come back within 1 %, that the slower of two edges of a kind is printed in either order, that a level just past 10 % of VDDH off its rail counts and one just inside does not, that a glitch counts as an extra crossing, that held currents come back within 1 %, that a capacitor and each supply's resistor come back within 2 % of their energy, and that the VDDL search lands within one step of a set threshold. Each way to a missing figure in the table above has its own case.
+The cases check that set delays come back within 1 %, that the slower of two edges of a kind is printed in either order, that a level just past 10 % of VDDH off its rail counts and one just inside does not, that a glitch counts as an extra crossing, that held currents come back within 1 %, that a capacitor and each supply's resistor come back within 2 % of their energy, that the VDDL search lands within one step of a set threshold, and that the ramp deck counts a glitch's two crossings, a wrong level at the end of a hold, a power-up on the wrong rail and the two input levels in either order. Each way to a missing figure in the table above has its own case.
 
 ## Step size
 
@@ -84,38 +93,40 @@ The energy row holds at tt and 85 C, where the cell leaks most (design review of
 
 | input | IDDH (nA) | IBB (nA) | IDDL (nA) | power (nW) |
 | --- | --- | --- | --- | --- |
-| low | 22.035 | 61.789 | 0.113 | 1.8 x 22.035 + 0.4 x 61.789 + 0.5 x 0.113 = 64.44 |
-| high | 9.249 | 62.691 | 21.879 | 1.8 x 9.249 + 0.4 x 62.691 + 0.5 x 21.879 = 52.66 |
+| low | 7.527 | 94.389 | 1.514 | 1.8 x 7.527 + 0.4 x 94.389 + 0.5 x 1.514 = 52.06 |
+| high | 7.025 | 117.479 | 87.652 | 1.8 x 7.025 + 0.4 x 117.479 + 0.5 x 87.652 = 103.46 |
 
-The leakage over the 200 ns period is 100 ns x (64.44 + 52.66) nW = 11.71 fJ. The same decks run with the input held low and held high, integrated over the measured period and averaged, give 11.71 fJ. That is 1.6 % of the 720.0 fJ that the energy bench measures at this point, so the rest is switching energy. The VBB share of the measured period is 5.18 fJ, against 0.4 V x 62.24 nA x 200 ns = 4.98 fJ from the static currents.
+The leakage over the 200 ns period is 100 ns x (52.06 + 103.46) nW = 15.55 fJ. The energy deck run with the input held low throughout, and then held high, integrates 10.41 fJ and 20.68 fJ over the measured period, whose mean is 15.54 fJ. That is 8.9 % of the 174.84 fJ that the energy bench measures at this point, so the rest is switching energy. In the high state VDDL carries 88 nA, the leakage of the input inverter's PMOS that its NMOS holds down.
 
-IDDH and IBB are the static bench's figures from the command below. IDDL is not a figure of the static bench, so it comes from an operating point of the same netlist at the same point, which also gives the other two currents to four digits.
+IDDH and IBB are the static bench's figures from the commands below, on the sized cell that `make` builds. IDDL is not a figure of the static bench, so it comes from an operating point of the same netlist at the same point, which also gives the other two currents to four digits.
 
 ```
-signoff sim signoff/shifter.toml static --schematic --corner tt --samples 0 -j 1 --at temp=85
-signoff sim signoff/shifter.toml energy --schematic --corner tt --samples 0 -j 3
+signoff sim signoff/shifter.toml static energy --schematic --corner tt --samples 0 -j 6 --at temp=85
 ```
 
 ## Figures at tt and 27 C
 
-These figures were measured on the schematic at the plan's probe sizes, with RBB drawn as eight segments. Rows may still fail there.
+These figures were measured on the schematic of the sized cell that `make` builds from `targets/shifter.tcl`.
 
 ```
-signoff sim signoff/shifter.toml convert delay static energy vmin --schematic --corner tt --samples 0 -j 3 --at temp=27 --at vdd=1.8 --at vddl=0.5
+signoff sim signoff/shifter.toml convert delay static energy vmin ramp --schematic --corner tt --samples 0 -j 6 --at temp=27 --at vdd=1.8 --at vddl=0.5
 ```
 
 | figure | value |
 | --- | --- |
 | `convert.errors` | 0 |
-| `convert.slowest_edge_ns` | 8.32 |
-| `delay.tplh_ns` | 2.71 |
-| `delay.tphl_ns` | 8.34 |
-| `static.iddh_low_na` | 1.397 |
-| `static.iddh_high_na` | 0.757 |
-| `static.ibb_low_na` | 4.224 |
-| `static.ibb_high_na` | 4.373 |
-| `energy.pair_fj` | 443.6 |
-| `vmin.vddl_min_v` | 0.344 |
+| `convert.slowest_edge_ns` | 4.63 |
+| `delay.tplh_ns` | 2.23 |
+| `delay.tphl_ns` | 4.66 |
+| `static.iddh_low_na` | 0.446 |
+| `static.iddh_high_na` | 0.432 |
+| `static.ibb_low_na` | 2.006 |
+| `static.ibb_high_na` | 2.692 |
+| `energy.pair_fj` | 153.2 |
+| `vmin.vddl_min_v` | 0.350 |
+| `ramp.errors` | 0 |
+| `ramp.abar_low_pct` | 0.0044 |
+| `ramp.abar_high_pct` | 0.0003 |
 
 ## Crossing corners
 

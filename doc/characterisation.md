@@ -12,29 +12,29 @@ The threshold is the VGS at which the drain current reaches 100 nA x W/L at VDS 
 
 ## Threshold shift under forward body bias
 
-The table gives dVth = Vth(VBS) - Vth(0) of one `nfet_01v8_lvt` finger, W = 1 um and L = 0.15 um, from `drainshift vth`.
+The table gives dVth = Vth(VBS) - Vth(0) of one `nfet_01v8_lvt` finger, W = 1 um and L = 0.5 um, from `drainshift vth`.
 
 | section | temperature (C) | Vth at VBS 0 (mV) | dVth at 0.1 V (mV) | dVth at 0.2 V (mV) | dVth at 0.3 V (mV) | dVth at 0.4 V (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 617.9 | -14.8 | -31.2 | -49.6 | -70.3 |
-| tt | 27 | 596.8 | -14.6 | -30.8 | -48.8 | -69.1 |
-| tt | 85 | 552.9 | -14.3 | -29.9 | -47.3 | -66.5 |
-| ss | 0 | 673.5 | -16.1 | -33.9 | -53.8 | -76.2 |
-| ss | 27 | 652.9 | -15.9 | -33.5 | -53.1 | -75.0 |
-| ss | 85 | 609.9 | -15.6 | -32.7 | -51.6 | -72.5 |
-| ff | 0 | 557.9 | -13.3 | -28.1 | -44.6 | -63.3 |
-| ff | 27 | 536.1 | -13.1 | -27.6 | -43.8 | -62.0 |
-| ff | 85 | 491.1 | -12.7 | -26.6 | -42.1 | -59.4 |
-| sf | 0 | 542.9 | -14.7 | -31.0 | -49.2 | -69.8 |
-| sf | 27 | 522.1 | -14.5 | -30.5 | -48.4 | -68.5 |
-| sf | 85 | 478.8 | -14.1 | -29.6 | -46.8 | -65.8 |
-| fs | 0 | 693.4 | -14.9 | -31.4 | -49.9 | -70.9 |
-| fs | 27 | 672.0 | -14.7 | -31.0 | -49.2 | -69.7 |
-| fs | 85 | 627.5 | -14.4 | -30.2 | -47.8 | -67.3 |
+| tt | 0 | 506.2 | -19.0 | -39.6 | -62.0 | -86.7 |
+| tt | 27 | 484.9 | -19.1 | -39.7 | -62.1 | -86.6 |
+| tt | 85 | 441.0 | -19.4 | -40.1 | -62.5 | -86.7 |
+| ss | 0 | 536.1 | -19.1 | -39.7 | -62.2 | -86.9 |
+| ss | 27 | 515.0 | -19.2 | -39.8 | -62.2 | -86.7 |
+| ss | 85 | 471.5 | -19.4 | -40.2 | -62.6 | -86.8 |
+| ff | 0 | 476.4 | -19.0 | -39.6 | -61.9 | -86.6 |
+| ff | 27 | 454.9 | -19.1 | -39.7 | -62.0 | -86.5 |
+| ff | 85 | 410.6 | -19.3 | -40.1 | -62.4 | -86.6 |
+| sf | 0 | 465.1 | -19.0 | -39.5 | -61.9 | -86.4 |
+| sf | 27 | 443.8 | -19.1 | -39.6 | -61.9 | -86.3 |
+| sf | 85 | 399.9 | -19.3 | -40.0 | -62.3 | -86.4 |
+| fs | 0 | 547.3 | -19.1 | -39.7 | -62.2 | -87.0 |
+| fs | 27 | 526.0 | -19.2 | -39.8 | -62.3 | -86.9 |
+| fs | 85 | 482.1 | -19.4 | -40.2 | -62.7 | -87.0 |
 
-At 0 C the section fs gives this finger its highest threshold, 693.4 mV, and sf its lowest, 542.9 mV. The sizer takes the section with the highest threshold as the weak-NMOS corner.
+At 0 C the section fs gives this finger its highest threshold, 547.3 mV, and sf its lowest, 465.1 mV. The sizer takes the section with the highest threshold as the weak-NMOS corner.
 
-As a second method, extrapolation at maximum gm at VDS 0.1 V gives a shift of -56.9 mV at tt, 27 C and VBS 0.4 V, against -69.1 mV by constant current, a ratio of 1.21. The tool fails when the ratio leaves 0.7 to 1.4, which catches a factor of 2 or a wrong sign.
+As a second method, extrapolation at maximum gm at VDS 0.1 V gives a shift of -80.6 mV at tt, 27 C and VBS 0.4 V, against -86.6 mV by constant current, a ratio of 1.07. The tool fails when the ratio leaves 0.7 to 1.4, which catches a factor of 2 or a wrong sign.
 
 ## Pelgrom coefficient
 
@@ -63,23 +63,23 @@ The tool fails when a fitted A lies more than 15 % from the kit's. A pair's sigm
 
 ## Drive at the sizing point
 
-The drive fit holds ID = K (VGS - VT)^alpha on the table of one `nfet_01v8_lvt` finger, W = 1 um and L = 0.15 um, at fs, 0 C, VBS 0.4 V and VDS 1.4 V, over VGS 0.35 to 0.55 V. alpha and VT are both free. VDS 1.4 V is the pull-down's drain at the trip, about one PMOS threshold below VDDH 1.98 V. `drainshift drive` prints these figures.
+The drive fit holds ID = K (VGS - VT)^alpha on the table of one `nfet_01v8_lvt` finger, W = 1 um and L = 0.5 um, at fs, 0 C, VBS 0.4 V and VDS 1.4 V, over VGS 0.35 to 0.55 V. alpha and VT are both free. VDS 1.4 V is the pull-down's drain at the trip, about one PMOS threshold below VDDH 1.98 V. `drainshift drive` prints these figures.
 
 | figure | value |
 | --- | --- |
-| alpha | 38.474 |
-| VT of the fit | -1223.0 mV |
-| K | 1.792e-16 A/V^alpha |
-| RMS error of ln ID over 21 points | 0.0028 |
-| ID at VGS 0.45 V | 71.16 nA per finger |
-| Veff = VGS - VT | 1673.0 mV |
-| gm/ID of the fit, alpha/Veff | 23.00 /V |
-| gm/ID of the table, d ln ID / d VGS | 23.10 /V (fit -0.5 %) |
-| fixed threshold, by constant current at VDS 0.1 V | 622.5 mV |
-| Veff with that fixed threshold | -172.5 mV |
-| sigma(Vth) of the pull-down, 8 um x 0.15 um | 4.80 mV |
-| current factor at k = 3.6, ((Veff - k sigma)/Veff)^alpha | 0.6707 |
-| current factor of the table at VGS - k sigma | 0.6694 (fit +0.2 %) |
+| alpha | 13.505 |
+| VT of the fit | -157.0 mV |
+| K | 0.0001936 A/V^alpha |
+| RMS error of ln ID over 21 points | 0.0093 |
+| ID at VGS 0.45 V | 228.53 nA per finger |
+| Veff = VGS - VT | 607.0 mV |
+| gm/ID of the fit, alpha/Veff | 22.25 /V |
+| gm/ID of the table, d ln ID / d VGS | 22.59 /V (fit -1.5 %) |
+| fixed threshold, by constant current at VDS 0.1 V | 460.3 mV |
+| Veff with that fixed threshold | -10.3 mV |
+| sigma(Vth) of the pull-down, 4 um x 0.5 um | 3.72 mV |
+| current factor at k = 3.6, ((Veff - k sigma)/Veff)^alpha | 0.7400 |
+| current factor of the table at VGS - k sigma | 0.7366 (fit +0.5 %) |
 
 In weak inversion the free fit puts VT far below the physical threshold and makes alpha large, so that alpha/Veff follows the table's exponential slope.
 

@@ -1,6 +1,6 @@
 # Crossing corners of the one-bit shifter
 
-The specification's corners pair each transistor section with passives at the matching extreme, ss with high resistance and capacitance and ff with low. Its rows then sweep temperature and VDDH over their whole ranges at every corner, and the conversion row also sweeps VDDL. This page records the runs that cross those pairings once, outside CI, on the extracted cell that `make` sizes and draws from `targets/shifter.tcl` with 17 pull-down fingers. CI does not repeat them.
+The specification's corners pair each transistor section with passives at the matching extreme, ss with high resistance and capacitance and ff with low. Its rows then sweep temperature and VDDH over their whole ranges at every corner, and the conversion row also sweeps VDDL. This page records the runs that cross those pairings once, outside CI, on the extracted cell that `make` sizes and draws from `targets/shifter.tcl`, with five pull-down fingers of 1 x 0.5 um and limiters of two 0.42 x 8 um stages. CI does not repeat them.
 
 ## How the runs were made
 
@@ -8,7 +8,7 @@ The specification's corners pair each transistor section with passives at the ma
 
 | run | command | output |
 | --- | --- | --- |
-| passives | `signoff sim benches/crossings.toml delay convert --corner ss_low_rc,ff_high_rc --samples 0 -j 3 --out build/crossings/passives` | 24 runs |
+| passives | `signoff sim benches/crossings.toml delay convert --corner ss_low_rc,ff_high_rc --samples 0 -j 4 --out build/crossings/passives` | 24 runs |
 | low VDDL | `signoff sim benches/crossings.toml delay --corner ss,ff,ss_low_rc,ff_high_rc --samples 0 -j 4 --at vddl=0.45 --out build/crossings/vddl_low` | 16 runs |
 
 | corner | transistors | resistance and capacitance | crossing |
@@ -24,35 +24,35 @@ At both new corners the delay and convert benches ran at every point of the rows
 
 | corner | temperature (C) | VDDH (V) | tplh (ns) | tphl (ns) |
 | --- | --- | --- | --- | --- |
-| ss_low_rc | 0 | 1.62 | 9.01 | 61.22 |
-| ss_low_rc | 0 | 1.98 | 9.14 | 40.28 |
-| ss_low_rc | 85 | 1.62 | 3.34 | 41.24 |
-| ss_low_rc | 85 | 1.98 | 3.39 | 22.03 |
-| ff_high_rc | 0 | 1.62 | 1.27 | 29.73 |
-| ff_high_rc | 0 | 1.98 | 1.19 | 13.18 |
-| ff_high_rc | 85 | 1.62 | 0.90 | 26.54 |
-| ff_high_rc | 85 | 1.98 | 0.87 | 12.62 |
+| ss_low_rc | 0 | 1.62 | 7.69 | 33.52 |
+| ss_low_rc | 0 | 1.98 | 9.91 | 25.34 |
+| ss_low_rc | 85 | 1.62 | 3.65 | 18.20 |
+| ss_low_rc | 85 | 1.98 | 4.34 | 11.50 |
+| ff_high_rc | 0 | 1.62 | 2.33 | 14.39 |
+| ff_high_rc | 0 | 1.98 | 2.72 | 7.89 |
+| ff_high_rc | 85 | 1.62 | 1.66 | 11.30 |
+| ff_high_rc | 85 | 1.98 | 1.86 | 6.31 |
 
 | corner | temperature (C) | VDDH (V) | VDDL (V) | errors | slowest edge (ns) |
 | --- | --- | --- | --- | --- | --- |
-| ss_low_rc | 0 | 1.62 | 0.45 | 0 | 103.9 |
-| ss_low_rc | 0 | 1.62 | 0.6 | 0 | 45.5 |
-| ss_low_rc | 0 | 1.98 | 0.45 | 0 | 95.5 |
-| ss_low_rc | 0 | 1.98 | 0.6 | 0 | 21.4 |
-| ss_low_rc | 85 | 1.62 | 0.45 | 0 | 44.8 |
-| ss_low_rc | 85 | 1.62 | 0.6 | 0 | 39.6 |
-| ss_low_rc | 85 | 1.98 | 0.45 | 0 | 26.4 |
-| ss_low_rc | 85 | 1.98 | 0.6 | 0 | 19.3 |
-| ff_high_rc | 0 | 1.62 | 0.45 | 0 | 31.1 |
-| ff_high_rc | 0 | 1.62 | 0.6 | 0 | 28.5 |
-| ff_high_rc | 0 | 1.98 | 0.45 | 0 | 14.6 |
-| ff_high_rc | 0 | 1.98 | 0.6 | 0 | 12.0 |
-| ff_high_rc | 85 | 1.62 | 0.45 | 0 | 26.9 |
-| ff_high_rc | 85 | 1.62 | 0.6 | 0 | 26.2 |
-| ff_high_rc | 85 | 1.98 | 0.45 | 0 | 13.0 |
-| ff_high_rc | 85 | 1.98 | 0.6 | 0 | 12.2 |
+| ss_low_rc | 0 | 1.62 | 0.45 | 0 | 58.8 |
+| ss_low_rc | 0 | 1.62 | 0.6 | 0 | 22.1 |
+| ss_low_rc | 0 | 1.98 | 0.45 | 0 | 66.7 |
+| ss_low_rc | 0 | 1.98 | 0.6 | 0 | 10.8 |
+| ss_low_rc | 85 | 1.62 | 0.45 | 0 | 21.6 |
+| ss_low_rc | 85 | 1.62 | 0.6 | 0 | 16.4 |
+| ss_low_rc | 85 | 1.98 | 0.45 | 0 | 16.9 |
+| ss_low_rc | 85 | 1.98 | 0.6 | 0 | 8.3 |
+| ff_high_rc | 0 | 1.62 | 0.45 | 0 | 17.4 |
+| ff_high_rc | 0 | 1.62 | 0.6 | 0 | 12.6 |
+| ff_high_rc | 0 | 1.98 | 0.45 | 0 | 12.5 |
+| ff_high_rc | 0 | 1.98 | 0.6 | 0 | 5.6 |
+| ff_high_rc | 85 | 1.62 | 0.45 | 0 | 12.1 |
+| ff_high_rc | 85 | 1.62 | 0.6 | 0 | 10.8 |
+| ff_high_rc | 85 | 1.98 | 0.45 | 0 | 7.6 |
+| ff_high_rc | 85 | 1.98 | 0.6 | 0 | 5.4 |
 
-The cell converts at all 16 points, with no restless bit. The rising delay meets 40 ns everywhere. The falling delay misses 40 ns at three points of `ss_low_rc`, with 61.2 ns at 0 C and VDDH 1.62 V as the worst. The same row already misses at the specification's ss corner, where CI's last run gave 61.6 ns at the same point, so the crossing adds no new miss. It stays under the pending row `shifter:spec:delay_fall`, which the load study and the compact floorplan are to close.
+The cell converts at all 16 points, with no restless bit, and both delays meet 40 ns everywhere. The slowest fall, 33.52 ns at `ss_low_rc`, 0 C and VDDH 1.62 V, lies within 1 % of the 33.78 ns that CI gives at the specification's ss corner at the same point, so crossing the passives adds no miss.
 
 ## Slow and cold at VDDH 1.98 V, fast and hot at VDDL 0.45 V
 
@@ -60,23 +60,23 @@ The conversion row already covers these points at every corner in CI. The delay 
 
 | corner | temperature (C) | VDDH (V) | tplh (ns) | tphl (ns) |
 | --- | --- | --- | --- | --- |
-| ss | 0 | 1.62 | 29.88 | 68.37 |
-| ss | 0 | 1.98 | 48.85 | 59.65 |
-| ss | 85 | 1.62 | 6.87 | 44.76 |
-| ss | 85 | 1.98 | 7.38 | 26.63 |
-| ss_low_rc | 0 | 1.62 | 30.25 | 67.79 |
-| ss_low_rc | 0 | 1.98 | 49.44 | 58.07 |
-| ss_low_rc | 85 | 1.62 | 6.73 | 44.20 |
-| ss_low_rc | 85 | 1.98 | 7.23 | 26.27 |
-| ff | 0 | 1.62 | 2.25 | 30.92 |
-| ff | 0 | 1.98 | 2.11 | 14.60 |
-| ff | 85 | 1.62 | 1.26 | 26.71 |
-| ff | 85 | 1.98 | 1.21 | 12.95 |
-| ff_high_rc | 0 | 1.62 | 2.25 | 31.08 |
-| ff_high_rc | 0 | 1.98 | 2.11 | 14.64 |
-| ff_high_rc | 85 | 1.62 | 1.27 | 26.87 |
-| ff_high_rc | 85 | 1.98 | 1.22 | 13.03 |
+| ss | 0 | 1.62 | 24.85 | 59.29 |
+| ss | 0 | 1.98 | 39.89 | 67.50 |
+| ss | 85 | 1.62 | 7.91 | 22.21 |
+| ss | 85 | 1.98 | 10.10 | 17.46 |
+| ss_low_rc | 0 | 1.62 | 24.89 | 58.89 |
+| ss_low_rc | 0 | 1.98 | 39.74 | 66.82 |
+| ss_low_rc | 85 | 1.62 | 7.85 | 21.83 |
+| ss_low_rc | 85 | 1.98 | 9.96 | 17.08 |
+| ff | 0 | 1.62 | 5.27 | 17.47 |
+| ff | 0 | 1.98 | 6.91 | 12.54 |
+| ff | 85 | 1.62 | 2.73 | 11.95 |
+| ff | 85 | 1.98 | 3.28 | 7.49 |
+| ff_high_rc | 0 | 1.62 | 5.19 | 17.65 |
+| ff_high_rc | 0 | 1.98 | 6.79 | 12.80 |
+| ff_high_rc | 85 | 1.62 | 2.73 | 12.06 |
+| ff_high_rc | 85 | 1.98 | 3.29 | 7.57 |
 
-Fast and hot at VDDL 0.45 V, the cell switches within 1.3 ns rising and 27 ns falling. Slow and cold at VDDH 1.98 V and VDDL 0.45 V, the rising delay reaches 48.9 ns at ss and 49.4 ns at `ss_low_rc`. That is longer than at VDDH 1.62 V, because the pull-down then fights a load stack with more overdrive. No row of the specification holds the delay at VDDL 0.45 V, so this is not a miss, but it is the slowest rising edge found so far. The convert bench's slowest edge of 95 to 104 ns at `ss_low_rc`, 0 C, VDDL 0.45 V shows that the full swing there takes about half of the 200 ns bit.
+Fast and hot at VDDL 0.45 V, the cell switches within 3.3 ns rising and 12.1 ns falling. Slow and cold at VDDL 0.45 V, the falling delay reaches 67.50 ns at ss and VDDH 1.98 V, and the rising delay 39.89 ns. No row of the specification holds the delay at VDDL 0.45 V, so neither is a miss, but they are the slowest edges found so far. The convert bench's slowest edge of 66.7 ns at `ss_low_rc`, 0 C, VDDH 1.98 V and VDDL 0.45 V shows that the full swing there takes a third of the 200 ns bit.
 
 In the low-VDDL run, crossing the passives moves every delay by less than 3 % against the specification's corner of the same section at the same point. The transistor section and the supplies set this cell's delays far more than its passives do.

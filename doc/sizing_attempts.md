@@ -1,0 +1,100 @@
+# Sizing attempts of the one-bit shifter
+
+This record follows the load and input-stage study of the one-bit cell. The study looked, within a cross-coupled pair with current-limited PMOS loads and a VDDH output inverter, for a load structure and an input stage that convert at every corner, meet 40 ns on both edges at VDDL 0.5 V, stay under 400 fJ per pair at tt, and hold no loop that can oscillate. It starts from the first cell's plain-limiter grid and ends with the structure that `make` now sizes and draws from `targets/shifter.tcl`.
+
+## The result
+
+The chosen cell keeps the plain limiter and changes three sizes. The pull-downs and the input NMOS are `nfet_01v8_lvt` of L = 0.5 um instead of 0.15 um. In this kit such a finger carries 210 nA at fs, 0 C, VGS 0.45 V and VBS 0.4 V against 46 nA at L = 0.15 um, for the same drain capacitance, so five fingers beat a limiter strong enough to lift the limited node in nanoseconds. Each limiter is a stack of two 0.42 x 8 um stages, and the output inverter is drawn at its minimum width. The bypasses keyed by the output phase, which the plan proposed, chattered on slow input edges and were dropped.
+
+On the schematic the chosen cell meets every binding row and the study's own rows at every point. The extracted figures come from `signoff run signoff/shifter.toml` in CI.
+
+| row | schematic | at | extracted | at |
+| --- | --- | --- | --- | --- |
+| conversion | 0 errors in 40 runs | every point | 0 errors in 40 runs | every point |
+| delay_rise | 7.75 ns | fs, 0 C, 1.98 V | 11.65 ns | fs, 0 C, 1.98 V |
+| delay_fall | 16.04 ns | sf, 0 C, 1.62 V | 33.78 ns | ss, 0 C, 1.62 V |
+| static_vddh_low, static_vddh_high | 0.446 nA, 0.432 nA | tt, 27 C | 0.446 nA, 0.432 nA | tt, 27 C |
+| body_current_low, body_current_high | 2.01 nA, 2.69 nA | tt, 27 C | 2.01 nA, 2.69 nA | tt, 27 C |
+| energy | 174.8 fJ | tt, 85 C | 315.6 fJ | tt, 85 C |
+| mismatch | 0 errors in 160 runs | ss, 0.45 V | 0 errors in 160 runs | ss, 0.45 V |
+| no_oscillation | 0 in 24 runs | tt, sf, fs | 0 in 24 runs | tt, sf, fs |
+| input_low | 3.20 % | fs, 85 C, 0.45 V | 3.20 % | fs, 85 C, 0.45 V |
+
+The capacitance-only extraction leaves the DC figures as they are, because the netlist already gives every finger its drawn junctions (DR16). The wiring of the present floorplan adds 19.2 ns to the falling delay at ss, 0 C, VDDH 1.62 V, where the schematic falls in 14.59 ns, and 141 fJ to the energy. That leaves 6.2 ns and 84 fJ of margin for the compact floorplan to widen.
+
+## How the figures were made
+
+Each attempt is a record under `targets/attempts/`, except the chosen one, which is the record that `make` writes to `build/shifter/record.tcl`. You list an attempt and run it from the repository's root with the commands below, where NAME is the record's name. The sign-off configuration takes the attempt's netlist through its `netlists` variable.
+
+| step | command |
+| --- | --- |
+| netlist | `tclsh bin/drainshift netlist targets/attempts/NAME.tcl -out build/attempts/NAME` |
+| skewed corners | `signoff sim signoff/shifter.toml convert delay energy ramp --schematic --corner sf,fs --samples 0 -j 4 -D netlists=build/attempts/NAME --out build/attempts/NAME/skewed` |
+| every corner | `signoff sim signoff/shifter.toml convert delay static energy ramp vmin --schematic --samples 0 -j 4 -D netlists=build/attempts/NAME --out build/attempts/NAME/all` |
+| mismatch | `signoff sim signoff/shifter.toml convert --schematic --corner ss --samples 40 -j 4 -D netlists=build/attempts/NAME --out build/attempts/NAME/mismatch` |
+| output stage | `tclsh bin/drainshift energy targets/attempts/NAME.tcl -jobs 3` |
+
+The skewed corners ran first for every attempt, and every attempt then ran at every corner, so the tables give the every-corner run. The input stage's levels are the ramp bench's `abar_low_pct`, with the input held high, and `abar_high_pct`, with the input held low, at fs, 85 C, VDDL 0.45 V and VDDH 1.62 V; VDDH 1.98 V gives the same within 0.1 %. The output stage's share is the energy that MO1's channel draws from VDDH over the energy bench's window at tt, 85 C, as a share of the bench's figure. The slow-ramp column counts the points of the `no_oscillation` row, tt, sf and fs at 0 and 85 C over both ends of VDDH and VDDL, whose output crossed more than once on an input edge.
+
+## Summary
+
+| attempt | record | structure | worst rise (ns) | worst fall (ns) | energy at tt, 85 C (fJ) | output stage | abar, input high / low | slow ramps | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | `first_cell.tcl` | plain limiter, short pull-downs | 9.62 | 33.27 | 704.7 | 71 % | 97.2 % / 0.0000 % | 0 of 24 fail | no |
+| 2 | `keyed_probe.tcl` | keyed bypasses, the plan's probe | 20.18 | 32.22 | 298.3 | 47 % | 3.78 % / 0.0007 % | 12 of 24 fail, 1 not measured | no |
+| 3 | `keyed_long.tcl` | keyed bypasses, long pull-downs | 9.14 | 13.48 | 246.1 | 40 % | 55.1 % / 0.0002 % | 10 of 24 fail | no |
+| 4 | `limited_long.tcl` | plain limiter, long pull-downs | 9.41 | 15.63 | 222.8 | 54 % | 4.10 % / 0.0007 % | 1 of 24 fails | no |
+| 5 | `limited_small_output.tcl` | attempt 4, minimum output inverter | 8.56 | 15.40 | 168.4 | 43 % | 4.10 % / 0.0007 % | 1 of 24 fails | no |
+| 6 | `targets/shifter.tcl`, sized | plain limiter of two stages, sized by the tool | 7.75 | 16.04 | 174.8 | 46 % | 3.20 % / 0.0010 % | 0 of 24 fail | yes |
+
+Every attempt converted at all 40 points of the conversion row on the schematic, and every attempt passed the 160 mismatch runs at ss, VDDL 0.45 V, with no error.
+
+## Attempt 1: the first cell
+
+The first cell is the plain long-channel limiter of 0.42 x 16 um in series with each load, with 17 pull-down fingers of 1 x 0.15 um, an input inverter of four `pfet_01v8_lvt` fingers of 1 x 0.35 um and one `nfet_01v8_lvt` finger of 1 x 0.15 um, an output inverter of 1 um fingers, and RBB of five segments. These are the sizes that `drainshift size` set before the study.
+
+Its grid, `tclsh bin/drainshift size targets/attempts/first_cell.tcl --grid -tables build/attempts/first_cell/characterise/tables -report doc/limiter_grid.md -jobs 3`, after `tclsh bin/drainshift characterise targets/attempts/first_cell.tcl -out build/attempts/first_cell/characterise -jobs 4`, sweeps 8 to 16 pull-down fingers against limiter lengths of 8 to 16 um. Only 14 and 16 fingers at L = 16 um both convert at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V and fall within 40 ns at sf, 0 C, VDDL 0.5 V, VDDH 1.62 V, so the conversion boundary is the whole of DR12.
+
+On the schematic the sized cell meets the delay rows, with 33.27 ns falling at ss, 0 C, VDDH 1.62 V, but draws 704.7 fJ at tt, 85 C, of which 499.8 fJ (71 %) goes through the output inverter while `left` rises slowly through the limiter (DR13). Its input NMOS cannot hold abar down at fs, 85 C, VDDL 0.45 V, where abar sits at 97 % of VDDL with the input high (DR15). After extraction, as the sign-off run of commit 56f39ec recorded in its pending list, it missed conversion with 3 errors at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V, missed the falling delay with 61.6 ns at ss, 0 C, VDDH 1.62 V, and drew 1091 fJ at tt, 85 C.
+
+Dropped, because the limiter that converts is too weak for the rise, and the slow rise costs the energy.
+
+## Attempt 2: bypasses keyed by the output phase
+
+This is the plan's second probe. Each limiter is two 0.42 x 20 um stages, bypassed by MB1 (1 x 0.15 um) while Y is high and by MB2 (0.42 x 2 um) while Y is low. MB1's gate is yb, the output of an inverter of Y with a 0.42 x 3 um NMOS that makes it slow to fall, and MB2's gate is yd, the output of a 0.42 x 0.8 um inverter of yb. The input NMOS is four fingers of 1 x 0.25 um, the pull-downs eight fingers of 1 x 0.15 um, MO1 two fingers and RBB eight segments.
+
+The study reproduced the plan's figures. It converts everywhere, falls in 32.22 ns at ss, 0 C, VDDH 1.98 V against the plan's 35.1 ns, and draws 298.3 fJ at tt, 85 C. The slow ramps expose what the fast benches hide. On 12 of the 24 points the output crosses more than once on an input edge, 108 extra crossings at worst at tt, 85 C, VDDH 1.62 V, VDDL 0.6 V, and at tt, 0 C, VDDH 1.98 V, VDDL 0.6 V the transient stopped with its timestep too small, so that point gave no figure.
+
+The loop is a relaxation oscillator. While the input passes slowly through its threshold, MN2 wins and `left` rises through MB1, Y falls, yb rises and turns MB1 off, and MN1, still partly on, pulls `left` down again through the weak limiter. Y rises, yb falls, MB1 turns on, and the cycle repeats until the input has moved on. It needs only that the held node's limiter be weaker than the partly-on pull-down at the input's threshold, which holds at every hot corner.
+
+Dropped, because the keying loop oscillates on slow input edges.
+
+## Attempt 3: keyed bypasses with long-channel pull-downs
+
+Attempt 2 with pull-downs of four 1 x 0.5 um fingers, four input PMOS fingers, MO1 of one finger, keying inverters of 0.42 x 1 um and 0.42 x 0.15 um, and MB2 weakened to 0.42 x 4 um, to cut the energy. The longer channel speeds both edges, to 9.14 ns rising and 13.48 ns falling, and the energy falls to 246.1 fJ.
+
+With four input PMOS fingers the input NMOS of four 1 x 0.25 um fingers leaves abar at 55 % of VDDL at fs, 85 C, VDDL 0.45 V. The slow ramps fail on 10 of 24 points, with up to 100 extra crossings at fs, 85 C, VDDH 1.98 V, VDDL 0.6 V, by the same loop as in attempt 2.
+
+Dropped, because a stronger pull-down does not remove the keying loop, and the input stage fails its level.
+
+## Attempt 4: the plain limiter with long-channel pull-downs
+
+The bypasses and keying inverters are gone. Four pull-down fingers of 1 x 0.5 um fight one 0.42 x 16 um limiter, the input inverter has four PMOS fingers and eight NMOS fingers of 1 x 0.5 um, and the output inverter keeps its 1 um fingers. It converts everywhere, rises in 9.41 ns and falls in 15.63 ns, holds abar at 4.1 % of VDDL, and draws 222.8 fJ at tt, 85 C.
+
+One slow-ramp point fails, with 2 extra crossings at tt, 85 C, VDDH 1.62 V, VDDL 0.6 V. The limiter's long gate keeps its channel inverted, so the node between the limiter and the load holds a charge comparable to the limited node's. When the load turns on, that charge lifts `left` at once past the output inverter's threshold, and MN1, still partly on at the input's threshold, pulls it back before the input moves on. No loop is involved, and the output settles, but it crosses three times. The output stage still takes 54 % of the energy at 85 C.
+
+Dropped, because of the extra crossings, and to cut the output stage's share.
+
+## Attempt 5: the minimum output inverter
+
+Attempt 4 with MO1 and MO2 at 0.42 x 0.15 um and a limiter of 0.42 x 14 um. The smaller output inverter loads `left` less and draws less crowbar, so the energy falls to 168.4 fJ, 72.3 fJ of it in the output stage, close to the load's own CV2. The extra crossings at tt, 85 C, VDDH 1.62 V, VDDL 0.6 V remain.
+
+Dropped, because of the extra crossings.
+
+## Attempt 6: the chosen cell
+
+The target `targets/shifter.tcl` names the plain limiter as a stack of two 0.42 x 8 um stages, and `drainshift size` sets the counts. It gives the pull-downs five fingers of 1 x 0.5 um, set by fs with k = 3.6, the input PMOS four fingers, the input NMOS nine fingers of 1 x 0.5 um, the output inverter one 0.42 um finger each, and RBB one segment (`doc/sizing.md`). With the stack and the fifth pull-down finger no slow-ramp point fails. Its extracted figures are in the first table.
+
+Kept. The falling delay after extraction, 33.78 ns, leaves the least margin, and the compact floorplan of the next issue is meant to win back most of the 19.2 ns that the wiring adds.
+
+The stack of two stages was tried only in this attempt, so the study does not separate its effect on the slow ramps from that of the fifth finger, and the slow-ramp margin was not measured beyond the 24 points of the row. The lowest working VDDL, a stretch row, is 0.428 V on the schematic, at fs, 0 C, VDDH 1.98 V, against 0.40 V, for the cause that DR11 gives.
