@@ -16,9 +16,9 @@ Vvss VSS 0 0
 
 * Input held high from 200 ns and low from 2200 ns, 1 ns edges
 * The first 200 ns are the start-up, in which the supplies ramp. Each state
-* is held 2 us, because with the weakest limiter of the load study, two
-* 0.42 x 20 um devices in series, the current was still 9 % off its final
-* value 1 us after the edge.
+* is held 2 us, because the plan's probe with the weakest limiter of the
+* load study, two 0.42 x 20 um devices in series, still moved by 10 %
+* between the last two windows of a 1 us hold.
 Va A 0 PWL(0 0 200n 0 201n {vddl} 2200n {vddl} 2201n 0)
 
 * Tighten the tolerance on node voltages
@@ -57,6 +57,7 @@ let ibb = -(i(vvbb)[0,n-2] + i(vvbb)[1,n-1])/2
 compose ends values 2200n 4200n
 compose wants values 1 0
 let faults = 0
+let settle = 0
 let k = 0
 while k lt 2
   let tend = ends[k]
@@ -66,6 +67,16 @@ while k lt 2
   let hearly = mean(iddh*dt*early)/mean(dt*early)
   let blate = mean(ibb*dt*late)/mean(dt*late)
   let bearly = mean(ibb*dt*early)/mean(dt*early)
+
+  * Keep the largest change between the last two windows
+  let hchange = abs(hlate - hearly)/(abs(hlate) + 1f)
+  let bchange = abs(blate - bearly)/(abs(blate) + 1f)
+  if hchange gt settle
+    let settle = hchange
+  end
+  if bchange gt settle
+    let settle = bchange
+  end
 
   * Require settled currents
   if abs(hlate - hearly) gt 0.05*abs(hlate) + 10p
@@ -106,10 +117,12 @@ else
     let iddh_high_na = iddh_high*1e9
     let ibb_low_na = ibb_low*1e9
     let ibb_high_na = ibb_high*1e9
+    let settle_pct = settle*100
     echo "iddh_low_na = $&iddh_low_na"
     echo "iddh_high_na = $&iddh_high_na"
     echo "ibb_low_na = $&ibb_low_na"
     echo "ibb_high_na = $&ibb_high_na"
+    echo "settle_pct = $&settle_pct"
   end
 end
 .endc

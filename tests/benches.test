@@ -14,6 +14,7 @@ set defaults {
     body_high_resistance 1e9 body_low_resistance 1e9
     charge_capacitance 100f supply_resistance 1e15 core_resistance 1e15
     body_resistance 1e15 abar_low_share 0 abar_high_share 0
+    settle_resistance 1e15 settle_capacitance 1f
 }
 
 # Write the operating point once, as the netlist writer makes it
@@ -200,6 +201,30 @@ test bench-static-low-larger "held currents come back within 1 % when the low st
     set found [figures [bench static_low static leakage supply_high_resistance 3e9 supply_low_resistance 1e9 body_high_resistance 4e9 body_low_resistance 2e9]]
     list [near $found iddh_high_na 0.6 0.01] [near $found iddh_low_na 1.8 0.01] [near $found ibb_high_na 0.1 0.01] [near $found ibb_low_na 0.2 0.01]
 } -result {ok ok ok ok}
+
+# A series RC of 1 Gohm and 2 fF draws 1.8 nA x exp(-t / 2 us) from VDDH.
+# Over the low state's last two windows, with its 0.6 nA, the VDDH current
+# falls from 0.856 nA to 0.832 nA, a change of 2.92 %, the largest of the
+# four.
+test bench-static-settle "the largest change between the last two windows comes back within 5 % of the hand calculation" -body {
+    set found [figures [bench static_settle static leakage supply_high_resistance 1e9 supply_low_resistance 3e9 \
+        settle_resistance 1e9 settle_capacitance 2f]]
+    set tau 2e-6
+    set total {}
+    foreach {start own} {3.8e-6 0.6e-9 4.0e-6 0.6e-9} {
+        lappend total [expr {$own + 1.8e-9 * $tau / 200e-9 * (exp(-$start / $tau) - exp(-($start + 200e-9) / $tau))}]
+    }
+    lassign $total early late
+    near $found settle_pct [expr {100.0 * ($early - $late) / $late}] 0.05
+} -result ok
+
+# 100 Mohm and 20 fF draw 18 nA x exp(-t / 2 us), which falls by about 10 %
+# from one window to the next, more than the bench's 5 % and 10 pA.
+test bench-static-moving "a current that still moves by more than 5 % between the last two windows prints nothing" -body {
+    set output [bench static_moving static leakage supply_high_resistance 1e9 supply_low_resistance 3e9 \
+        settle_resistance 1e8 settle_capacitance 20f]
+    list [printed [figures $output] {iddh_low_na iddh_high_na ibb_low_na ibb_high_na settle_pct}] [regexp {still moving} $output]
+} -result {{} 1}
 
 test bench-static-off-rail "an output off its rail prints nothing" -body {
     set output [bench static_off_rail static leakage offset 0.2 offset_start 2000n offset_width 205n]

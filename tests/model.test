@@ -264,6 +264,7 @@ test model-factor-band "a current factor just past 5 % of the table's fails" -bo
 # source on 1.8 V, checks the tables' magnitudes, sense and body bias.
 test model-table-second-simulation "two table points agree with an independent operating point within 1 %" -body {
     set folder [scratch model-second]
+    set pulldown [::drainshift::characterise::finger [dict get [::drainshift::record::read $default] devices MN1]]
     set deck [list \
         "* table points by operating point" \
         ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" \
@@ -271,11 +272,11 @@ test model-table-second-simulation "two table points agree with an independent o
         "Vtop top 0 1.8" \
         "Vpg pg 0 0.6" \
         "Vpd pd 0 0.9" \
-        "Xp pd pg top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "Xp pd pg top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 [::drainshift::characterise::Geometry 1]" \
         "Vng ng 0 0.45" \
         "Vnd nd 0 1.4" \
         "Vnb nb 0 0.4" \
-        "Xn nd ng 0 nb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "Xn nd ng 0 nb sky130_fd_pr__nfet_01v8_lvt w=[lindex $pulldown 1] l=[lindex $pulldown 2] [::drainshift::characterise::Geometry [lindex $pulldown 1]]" \
         ".control" "set num_threads=1" "op" "print i(vpd) i(vnd)" ".endc" ".end"]
     puts "  second simulation: ngspice operating point at tt 27 C"
     set output [spice $folder $deck]
@@ -286,7 +287,7 @@ test model-table-second-simulation "two table points agree with an independent o
     set nmos [expr {abs($nmos)}]
 
     set ptable [::drainshift::model::table [file join $tables tt_27 pfet_01v8_w1_l0.15.table]]
-    set ntable [::drainshift::model::table [file join $tables tt_27 nfet_01v8_lvt_w1_l0.15.table]]
+    set ntable [::drainshift::model::table [::drainshift::characterise::table_path $tables tt 27 $pulldown]]
     set pfound [::drainshift::model::current [::drainshift::model::curve $ptable 0.9 0] 1.2]
     set nfound [::drainshift::model::current [::drainshift::model::curve $ntable 1.4 0.4] 0.45]
     puts [format "  pfet_01v8: %.4g A by operating point, %.4g A from the table" $pmos $pfound]

@@ -16,6 +16,11 @@ Rbody_high body_high VSS {body_high_resistance}
 Sbody_low VBB body_low VDDL A input_low
 Rbody_low body_low VSS {body_low_resistance}
 
+* Draw a decaying current from VDDH through a series RC
+* With the defaults its current is negligible.
+Rsettle VDDH settle {settle_resistance}
+Csettle settle VSS {settle_capacitance}
+
 * Close at half of the VDDL swing
 * input_low is driven by VDDL minus A, so it closes while A is low.
 .model input_high sw vt={vddl/2} vh=0 ron=1m roff=1e15
