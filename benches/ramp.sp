@@ -5,17 +5,21 @@
 Xdut A Y VDDL VDDH VBB VSS shifter
 Cload Y VSS {cload}
 
-* Supplies and body bias, ramped from 0 V over the first 10 ns
-Vvddh VDDH 0 PWL(0 0 10n {vdd})
-Vvddl VDDL 0 PWL(0 0 10n {vddl})
-Vvbb VBB 0 PWL(0 0 10n {vbb})
+* Supplies and body bias, ramped from 0 V over the first 10 us
+* The limiters' long channels cannot follow the 10 ns ramp of the other
+* benches, and under it the model drove the node between two limiter stages
+* to -13.8 V at fs, 0 C. Over 10 us that node stays at 0 V, so this power-up
+* starts from a state that the chip can reach.
+Vvddh VDDH 0 PWL(0 0 10u {vdd})
+Vvddl VDDL 0 PWL(0 0 10u {vddl})
+Vvbb VBB 0 PWL(0 0 10u {vbb})
 Vvss VSS 0 0
 
 * Input high from power-up, then 1 us ramps with 2 us holds
 * The input rises with VDDL, so the cell powers up with its input high,
-* which the other benches never do. It falls from 2 us to 3 us, holds low
-* to 5 us, rises from 5 us to 6 us and holds high to 8 us.
-Va A 0 PWL(0 0 10n {vddl} 2000n {vddl} 3000n 0 5000n 0 6000n {vddl} 8000n {vddl})
+* which the other benches never do. It holds high to 12 us, falls to 13 us,
+* holds low to 15 us, rises to 16 us and holds high to 18 us.
+Va A 0 PWL(0 0 10u {vddl} 12u {vddl} 13u 0 15u 0 16u {vddl} 18u {vddl})
 
 * Integrate with Gear's method
 * Under the trapezoidal rule the floating source nodes of the limiters rang
@@ -31,7 +35,7 @@ save v(a) v(y) v(vddh) v(vddl) v(xdut.abar)
 * Simulate the power-up, both ramps and both holds
 * The 1 ns step ceiling keeps a chatter of a few nanoseconds from falling
 * between two points.
-tran 0.1n 8000n 0 1n
+tran 0.1n 18u 0 1n
 write ramp.raw v(a) v(y) v(xdut.abar)
 
 * Read the rails after the ramp
@@ -51,8 +55,8 @@ let tcross = time[1,n-1]
 * Each segment holds one input edge, except the power-up, where the
 * output may cross while the supplies rise. A level is read 1 ns before
 * the segment ends and counts as right within 10 % of VDDH of its rail.
-compose starts values 0 2000n 5000n
-compose ends values 2000n 5000n 8000n
+compose starts values 0 12u 15u
+compose ends values 12u 15u 18u
 compose wants values 1 0 1
 compose calls values 0 1 1
 let levels = 0
@@ -104,7 +108,7 @@ while k lt 3
 end
 
 * Print the figures only from a whole and correct run
-if last lt 8000n - 1p
+if last lt 18u - 1p
   echo "ramp: the transient stopped at $&last s; no figures"
 else
   if badinput gt 0

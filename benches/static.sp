@@ -52,6 +52,7 @@ let t1 = time[1,n-1]
 let dt = t1 - t0
 let iddh = -(i(vvddh)[0,n-2] + i(vvddh)[1,n-1])/2
 let ibb = -(i(vvbb)[0,n-2] + i(vvbb)[1,n-1])/2
+let iddl = -(i(vvddl)[0,n-2] + i(vvddl)[1,n-1])/2
 
 * Average over the last 200 ns of each state and the 200 ns before
 compose ends values 2200n 4200n
@@ -67,6 +68,7 @@ while k lt 2
   let hearly = mean(iddh*dt*early)/mean(dt*early)
   let blate = mean(ibb*dt*late)/mean(dt*late)
   let bearly = mean(ibb*dt*early)/mean(dt*early)
+  let llate = mean(iddl*dt*late)/mean(dt*late)
 
   * Keep the largest change between the last two windows
   let hchange = abs(hlate - hearly)/(abs(hlate) + 1f)
@@ -99,9 +101,11 @@ while k lt 2
   if k eq 0
     let iddh_high = abs(hlate)
     let ibb_high = abs(blate)
+    let iddl_high = abs(llate)
   else
     let iddh_low = abs(hlate)
     let ibb_low = abs(blate)
+    let iddl_low = abs(llate)
   end
   let k = k + 1
 end
@@ -117,11 +121,15 @@ else
     let iddh_high_na = iddh_high*1e9
     let ibb_low_na = ibb_low*1e9
     let ibb_high_na = ibb_high*1e9
+    let iddl_low_na = iddl_low*1e9
+    let iddl_high_na = iddl_high*1e9
     let settle_pct = settle*100
     echo "iddh_low_na = $&iddh_low_na"
     echo "iddh_high_na = $&iddh_high_na"
     echo "ibb_low_na = $&ibb_low_na"
     echo "ibb_high_na = $&ibb_high_na"
+    echo "iddl_low_na = $&iddl_low_na"
+    echo "iddl_high_na = $&iddl_high_na"
     echo "settle_pct = $&settle_pct"
   end
 end

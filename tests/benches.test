@@ -197,6 +197,12 @@ test bench-static-high-larger "held currents come back within 1 % when the high 
     list [near $found iddh_high_na 1.8 0.01] [near $found iddh_low_na 0.6 0.01] [near $found ibb_high_na 0.2 0.01] [near $found ibb_low_na 0.1 0.01]
 } -result {ok ok ok ok}
 
+# 0.5 V over 1 Gohm is 0.5 nA from VDDL in both states.
+test bench-static-core "the VDDL current comes back within 1 % in both states" -body {
+    set found [figures [bench static_core static leakage core_resistance 1e9]]
+    list [near $found iddl_low_na 0.5 0.01] [near $found iddl_high_na 0.5 0.01]
+} -result {ok ok}
+
 test bench-static-low-larger "held currents come back within 1 % when the low state leaks more" -body {
     set found [figures [bench static_low static leakage supply_high_resistance 3e9 supply_low_resistance 1e9 body_high_resistance 4e9 body_low_resistance 2e9]]
     list [near $found iddh_high_na 0.6 0.01] [near $found iddh_low_na 1.8 0.01] [near $found ibb_high_na 0.1 0.01] [near $found ibb_low_na 0.2 0.01]
@@ -223,7 +229,7 @@ test bench-static-settle "the largest change between the last two windows comes 
 test bench-static-moving "a current that still moves by more than 5 % between the last two windows prints nothing" -body {
     set output [bench static_moving static leakage supply_high_resistance 1e9 supply_low_resistance 3e9 \
         settle_resistance 1e8 settle_capacitance 20f]
-    list [printed [figures $output] {iddh_low_na iddh_high_na ibb_low_na ibb_high_na settle_pct}] [regexp {still moving} $output]
+    list [printed [figures $output] {iddh_low_na iddh_high_na ibb_low_na ibb_high_na iddl_low_na iddl_high_na settle_pct}] [regexp {still moving} $output]
 } -result {{} 1}
 
 test bench-static-off-rail "an output off its rail prints nothing" -body {
@@ -269,8 +275,8 @@ test bench-vmin-top-fails "a stand-in that fails at 0.6 V prints nothing" -body 
 } -result {{} 1}
 
 # ramp
-# The input is high from power-up, falls from 2 us to 3 us, holds low to
-# 5 us, rises from 5 us to 6 us and holds high to 8 us.
+# The input is high from power-up, holds high to 12 us, falls to 13 us,
+# holds low to 15 us, rises to 16 us and holds high to 18 us.
 test bench-ramp-clean "slow edges on a clean follower give no error and the set input levels within 1 %" -body {
     set found [figures [bench ramp_clean ramp ramp abar_low_share 0.03 abar_high_share 0.05]]
     list [dict get $found errors] [dict get $found extra_crossings] \
@@ -284,24 +290,24 @@ test bench-ramp-levels-swapped "the two input levels come back in the other orde
 
 # A negative offset lifts the low output through VDDH/2 and back.
 test bench-ramp-glitch "a glitch in the low hold counts both of its crossings" -body {
-    set found [figures [bench ramp_glitch ramp ramp offset -0.8 offset_start 4000n offset_width 5n]]
+    set found [figures [bench ramp_glitch ramp ramp offset -0.8 offset_start 14u offset_width 5n]]
     list [dict get $found errors] [dict get $found extra_crossings]
 } -result {2 2}
 
 test bench-ramp-level "an output held 20 % of VDDH off its rail at the end of a hold counts one error" -body {
-    set found [figures [bench ramp_level ramp ramp offset 0.2 offset_start 7800n offset_width 300n]]
+    set found [figures [bench ramp_level ramp ramp offset 0.2 offset_start 17800n offset_width 300n]]
     list [dict get $found errors] [dict get $found extra_crossings]
 } -result {1 0}
 
 # The offset holds the output low until just after the power-up hold ends,
 # so the output then rises and falls again on the first ramp.
 test bench-ramp-power-up "an output that powers up low with the input high counts its level and its extra crossing" -body {
-    set found [figures [bench ramp_power_up ramp ramp offset 1.0 offset_start 0 offset_width 2000n]]
+    set found [figures [bench ramp_power_up ramp ramp offset 1.0 offset_start 0 offset_width 12000n]]
     list [dict get $found errors] [dict get $found extra_crossings]
 } -result {2 1}
 
 test bench-ramp-early-stop "a transient that stops early prints no figure" -body {
-    set output [bench ramp_abort ramp ramp abort_time 4000n]
+    set output [bench ramp_abort ramp ramp abort_time 14u]
     list [printed [figures $output] {errors extra_crossings abar_low_pct abar_high_pct}] [regexp {transient stopped} $output]
 } -result {{} 1}
 

@@ -16,6 +16,9 @@ Rbody_high body_high VSS {body_high_resistance}
 Sbody_low VBB body_low VDDL A input_low
 Rbody_low body_low VSS {body_low_resistance}
 
+* Load VDDL all the time
+Rcore VDDL VSS {core_resistance}
+
 * Draw a decaying current from VDDH through a series RC
 * With the defaults its current is negligible.
 Rsettle VDDH settle {settle_resistance}

@@ -35,7 +35,7 @@ Currents are magnitudes. No row judges `convert.extra_crossings`, `ramp.extra_cr
 
 ## How the decks measure
 
-Every deck starts with all supplies at 0 V. VDDH, VDDL and VBB rise together to their values over the first 10 ns, while the input stays low. A DC operating point at full supply can overflow inside the kit's xhigh_po resistor model on some mismatch samples, and ngspice then logs an error, which voids the run. From all zeros the transient starts cleanly.
+Every deck starts with all supplies at 0 V. VDDH, VDDL and VBB rise together to their values over the first 10 ns, or 10 us in the ramp deck, while the input stays low, or high in the ramp deck. A DC operating point at full supply can overflow inside the kit's xhigh_po resistor model on some mismatch samples, and ngspice then logs an error, which voids the run. From all zeros the transient starts cleanly.
 
 The input stays low for a start-up of 200 ns (400 ns in the delay bench), in which the latch and the p-well settle, and no figure is taken from it. The start-up is not quiet. The output may rise with VDDH before the latch settles, and in a mismatch run at fs and 0 C the nodes between the limiters and the cross-coupled loads swung to about -6.7 V in the model during the ramp. In the same run the p-well was 1.5 mV from its DC value at 200 ns and 15 uV from it at 400 ns. Every rail and threshold that a deck uses is read from the supplies at the end of the run, never at time 0.
 
@@ -51,7 +51,7 @@ Every input edge of the pattern decks takes 1 ns and every bit lasts 200 ns. A d
 
 **energy** sums the power drawn from VDDH, VDDL and VBB and integrates it by the trapezoidal rule. After the start-up, the 200 ns period from 200 ns warms the cell up and the period from 400 ns to 600 ns is measured, with the input rising at 400 ns and falling at 500 ns. The charge that the ramp draws therefore stays out of the figure. The energy of the source that drives A is not counted.
 
-**ramp** powers the cell up with its input high, which no other deck does, and holds it for 2 us. The input then falls over 1 us, holds low for 2 us, rises over 1 us and holds high for 2 us, so the input stays near its threshold for tens of nanoseconds on each edge. Each ramp with the hold after it must hold exactly one output crossing and end on the right rail, and every crossing past the first counts as an extra one, so a chattering latch shows. The deck reads abar at the end of each hold and prints its distance from the rail that it should sit on. It holds the step to 1 ns.
+**ramp** powers the cell up with its input high, which no other deck does, with the supplies rising over 10 us, and holds it for 2 us. The limiters' long channels cannot follow the other decks' 10 ns ramp, under which the model drives the node between two limiter stages to -13.8 V, so this deck's power-up starts from a state that the chip can reach. The input then falls over 1 us, holds low for 2 us, rises over 1 us and holds high for 2 us, so the input stays near its threshold for tens of nanoseconds on each edge. Each ramp with the hold after it must hold exactly one output crossing and end on the right rail, and every crossing past the first counts as an extra one, so a chattering latch shows. The deck reads abar at the end of each hold and prints its distance from the rail that it should sit on. It holds the step to 1 ns.
 
 **vmin** repeats the convert pattern, with its start-up, and its count in one deck. It first tries VDDL = 0.6 V, then halves the interval from 0.2 V to 0.6 V seven times with `alterparam` and `reset`, which gives a step of about 3 mV. It prints the lowest VDDL that passed. The search assumes that a cell which passes at one VDDL passes at every higher one.
 
