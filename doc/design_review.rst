@@ -121,7 +121,7 @@ These cases came from a second reading of the plan and the specification. Each w
 Review of the load study
 ------------------------
 
-The load study changed the cell, so it had a review of its own. One reviewer who had no part in the study, given the specification and ``doc/sizing_attempts.md``, worked cases through the chosen cell on the schematic at the worst corners and reported these six findings. The figures in the second column are the reviewer's, from decks built on the sign-off's own headers.
+The load study changed the cell, so it had a review of its own. The review had no part in the study and was given only the specification and ``doc/sizing_attempts.md``. It worked cases through the chosen cell on the schematic at the worst corners and reported these six findings. The figures in the second column are the review's, from decks built on the sign-off's own headers.
 
 .. list-table::
    :header-rows: 1

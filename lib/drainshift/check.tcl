@@ -78,7 +78,7 @@ proc ::drainshift::check::energy_deck {record folder temperature parameters} {
 # share in fJ.
 proc ::drainshift::check::energy {record limits folder jobs} {
     variable energy_temperatures
-    lassign [::drainshift::sizer::delay_row $limits] limit vddl
+    set vddl [lindex [::drainshift::sizer::delay_row $limits] 1]
     set corners [::drainshift::sizer::corners $limits]
     set typical [lindex [lsearch -index 0 -inline $corners tt] 3]
     set folder [file normalize $folder]

@@ -671,9 +671,10 @@ proc ::drainshift::sizer::input_stage {record folder fits bounds} {
 }
 
 # Size the input and output inverters
-# Each takes the fewest fingers whose edge stays within a share of the
-# delay limit at every delay point: the input PMOS lifting abar onto the
-# pull-down gates, and the output pair driving the load.
+# The input PMOS and each output device take the fewest fingers whose edge
+# stays within its share of the delay limit at every delay point, the PMOS
+# lifting abar onto MN2's gates and the output pair driving the load. The
+# input NMOS takes the fewest that hold abar's low level.
 proc ::drainshift::sizer::output {record folder limit vddl fits bounds} {
     variable input_passes
 

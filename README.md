@@ -98,10 +98,10 @@ Run the command as `tclsh bin/drainshift`. The default output folder is `build/C
 | --- | --- |
 | `bin/drainshift` | the command |
 | `lib/drainshift/` | the Tcl package: record reader, netlist writer, characterisation, sizing model and command line |
-| `targets/` | sizing records |
+| `targets/` | sizing records, with the load study's records in `targets/attempts/` |
 | `layout/leaf/` | hand-drawn leaf cells |
 | `layout/` | the Magic Tcl tiler and the tap-ring rule |
 | `benches/` | the ngspice benches that the sign-off runs |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `doc/` | the design-review table, the characterisation, sizing and delay-check reports, the limiter grid and the crossing runs |
+| `doc/` | the design-review table, the characterisation, sizing and delay-check reports, the sizing attempts, the limiter grid and the crossing runs |

@@ -24,14 +24,15 @@ Without `--at`, the bench runs at every point of the rows that use it. To pick o
 | delay | `tplh_ns`, `tphl_ns` | ns | input 50 % of VDDL to output 50 % of VDDH, rising and falling |
 | static | `iddh_low_na`, `iddh_high_na` | nA | VDDH current with the input held low and held high |
 | static | `ibb_low_na`, `ibb_high_na` | nA | VBB pin current with the input held low and held high |
-| static | `settle_pct` | % | the largest change of those four currents between the last two 200 ns windows of a state |
+| static | `iddl_low_na`, `iddl_high_na` | nA | VDDL current with the input held low and held high, which no row judges |
+| static | `settle_pct` | % | the largest change of the VDDH and VBB currents between the last two 200 ns windows of a state |
 | energy | `pair_fj` | fJ | energy from VDDH, VDDL and VBB over one input rise and fall |
 | vmin | `vddl_min_v` | V | the lowest VDDL at which the convert pattern passes |
 | ramp | `errors` | count | wrong output levels and extra output crossings over slow input edges and long holds |
 | ramp | `extra_crossings` | count | the extra output crossings alone |
 | ramp | `abar_low_pct`, `abar_high_pct` | % | abar's distance from VSS with the input held high, and from VDDL with the input held low, as a share of VDDL |
 
-Currents are magnitudes. No row judges `convert.extra_crossings`, `ramp.extra_crossings`, `slowest_edge_ns` or `settle_pct`. Signoff needs an analog figure beside a count to see that mismatch acts on a sample, and `slowest_edge_ns` serves for that.
+Currents are magnitudes. No row judges `convert.extra_crossings`, `ramp.extra_crossings`, `slowest_edge_ns`, the VDDL currents or `settle_pct`. Signoff needs an analog figure beside a count to see that mismatch acts on a sample, and `slowest_edge_ns` serves for that.
 
 ## How the decks measure
 
@@ -47,7 +48,7 @@ Every input edge of the pattern decks takes 1 ns and every bit lasts 200 ns. A d
 
 **delay** holds the input low through a start-up of 400 ns and then drives 1 0 1 0, with rises at 400 and 800 ns and falls at 600 and 1000 ns. With a start-up of 200 ns, the first rise at tt and 27 C came 0.4 % faster than from a DC operating point, because the p-well had not settled. With 400 ns it agrees within 0.01 %. Each edge is timed from the input's 50 % crossing to the output's last 50 % crossing within that bit, so an output that switches, falls back and switches again reports its true delay. The deck prints the slower rise and the slower fall.
 
-**static** holds the input high from 200 ns to 2200 ns and low from there to 4200 ns. Each current is taken as the charge over the last 200 ns of a state divided by that time, and `settle_pct` gives the largest change of any of the four currents between the last two windows, as a share of the later one. The hold is 2 us because the plan's probe of the weakest limiter that the load study tried, two 0.42 x 20 um stages in series, read 0.86 nA and then 0.78 nA in the last two windows of a 1 us hold. On that limiter's record, `targets/attempts/keyed_probe.tcl`, whose netlist gives every finger its drawn junctions, the 2 us hold reads a `settle_pct` of 0.0002 % at tt, 27 C, and the earlier 1 us hold also settled within its 5 %. The deck tightens `reltol` to 1e-5, because at the default the p-well settles some 50 uV off its DC value, which at 0 C is a tenth of the body current.
+**static** holds the input high from 200 ns to 2200 ns and low from there to 4200 ns. Each current is taken as the charge over the last 200 ns of a state divided by that time, and `settle_pct` gives the largest change of the VDDH and VBB currents between the last two windows, as a share of the later one. The deck also prints the VDDL current of each state, which no row of the specification holds (design review, RV6). The hold is 2 us because the plan's probe of the weakest limiter that the load study tried, two 0.42 x 20 um stages in series, read 0.86 nA and then 0.78 nA in the last two windows of a 1 us hold. On that limiter's record, `targets/attempts/keyed_probe.tcl`, whose netlist gives every finger its drawn junctions, the 2 us hold reads a `settle_pct` of 0.0002 % at tt, 27 C, and the earlier 1 us hold also settled within its 5 %. The deck tightens `reltol` to 1e-5, because at the default the p-well settles some 50 uV off its DC value, which at 0 C is a tenth of the body current.
 
 **energy** sums the power drawn from VDDH, VDDL and VBB and integrates it by the trapezoidal rule. After the start-up, the 200 ns period from 200 ns warms the cell up and the period from 400 ns to 600 ns is measured, with the input rising at 400 ns and falling at 500 ns. The charge that the ramp draws therefore stays out of the figure. The energy of the source that drives A is not counted.
 
@@ -123,6 +124,8 @@ signoff sim signoff/shifter.toml convert delay static energy vmin ramp --schemat
 | `static.iddh_high_na` | 0.432 |
 | `static.ibb_low_na` | 2.006 |
 | `static.ibb_high_na` | 2.692 |
+| `static.iddl_low_na` | 0.137 |
+| `static.iddl_high_na` | 4.889 |
 | `static.settle_pct` | 0.000003 |
 | `energy.pair_fj` | 153.2 |
 | `vmin.vddl_min_v` | 0.350 |

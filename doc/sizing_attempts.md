@@ -101,7 +101,7 @@ The stack of two stages was tried only in this attempt, so the study does not se
 
 ## After the review
 
-A reviewer who had no part in the study worked cases through the chosen cell, and the design-review table keeps the six findings as RV1 to RV6 with their answers. Two of them limit the cell outside what the specification holds. With VDDH up and VDDL off, the node that the latch held low floats, and VDDH draws microamperes (RV1). Input edges of 5 to 10 us cross the output three times at sf, 85 C, VDDL 0.6 V, by the mechanism of attempt 4 (RV2). Both stay in `make test` as listed misses.
+A review that had no part in the study worked cases through the chosen cell, and the design-review table keeps its six findings as RV1 to RV6 with their answers. Two of them limit the cell outside what the specification holds. With VDDH up and VDDL off, the node that the latch held low floats, and VDDH draws microamperes (RV1). Input edges of 5 to 10 us cross the output three times at sf, 85 C, VDDL 0.6 V, by the mechanism of attempt 4 (RV2). Both stay in `make test` as listed misses.
 
 For RV1 the study tried weak NMOS keepers cross-coupled on `left` and `right`, 0.42 um wide and 2, 4 and 8 um long, added to the chosen netlist and run with `signoff sim signoff/shifter.toml convert delay energy ramp --schematic --samples 0 -j 6 -D netlists=FOLDER`. Each missed conversion with 4 errors at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V, the 4 um pair drew 440.3 fJ at tt, 85 C, and the 8 um pair fell in 65.5 ns at ss, 0 C, VDDH 1.62 V, because their gates load the two nodes. They held the floating node, with 0.62 nA from VDDH 200 us after VDDL went off, but were not kept.
 
