@@ -59,7 +59,7 @@ First review
      - Some 760 ngspice runs at 2 s of model loading each would take 25 CPU-minutes before any transient.
      - medium
      - One deck per corner, which sweeps every finger's table inside it, one deck per Monte Carlo size, 200 ns bits, and a timed CI run.
-     - A whole ``.ci/run`` on a clean clone of the first one-bit cell, in which signoff started 324 ngspice runs, took 71 s on 8 cores and 3 min 55 s when held to 2 cores with ``taskset``. The characterisation step adds 21 ngspice runs, 15 corners of tables and 6 Monte Carlo sizes of 500 pairs, which took 1 min 27 s on 2 cores with ``taskset``. With it, the whole ``.ci/run`` took 4 min 49 s on 2 cores. With the sizing, the delay check and the first planted fault, the whole ``.ci/run`` on a clean clone took 9 min 4 s on 2 cores with ``taskset``. The tile and Liberty are not in that count yet.
+     - A whole ``.ci/run`` on a clean clone of the first one-bit cell, in which signoff started 324 ngspice runs, took 71 s on 8 cores and 3 min 55 s when held to 2 cores with ``taskset``. The characterisation step adds 21 ngspice runs, 15 corners of tables and 6 Monte Carlo sizes of 500 pairs, which took 1 min 27 s on 2 cores with ``taskset``. With it, the whole ``.ci/run`` took 4 min 49 s on 2 cores. With the sizing, the delay check and the first planted fault, the whole ``.ci/run`` on a clean clone took 9 min 4 s on 2 cores with ``taskset``. With the load study's cell, the ramp bench's 24 runs and the review's tests, it took 10 min 49 s on 2 cores with ``taskset``, in which the sign-off's spec and faults checks took 167 s and 93 s. The tile and Liberty are not in that count yet.
    * - DR10
      - The tap-ring rule passed when it found no forward-biased NMOS.
      - low
