@@ -45,3 +45,20 @@ proc scratch {name} {
     file mkdir $folder
     return $folder
 }
+
+# Write the sized cell's netlist into a scratch folder, and return the
+# folder and the first lines of a deck that simulates the cell there with
+# a 20 fF load at one corner
+proc cell_deck {name title section temperature} {
+    global root
+    set folder [scratch $name]
+    lassign [drainshift netlist [file join $root build shifter record.tcl] -out $folder] code output
+    if {$code != 0} {
+        error "the netlist writer failed: $output"
+    }
+    return [list $folder [list "* $title" \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $section" ".temp $temperature" \
+        ".include shifter.spice" ".include operating_point.spice" \
+        "Xdut A Y VDDL VDDH VBB 0 shifter" "Cload Y 0 20f"]]
+}
+

@@ -7,19 +7,13 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # over the edge and holds high for 2 us. The deck counts the output's
 # crossings of VDDH/2 after each edge.
 proc edges {name section temperature vddh vddl edge} {
-    global root
-    set folder [scratch edges_$name]
-    lassign [drainshift netlist [file join $root build shifter record.tcl] -out $folder] code output
+    lassign [cell_deck edges_$name "slow input edges of $edge s at $section, $temperature C" $section $temperature] folder deck
     set fall [expr {2e-6}]
     set low [expr {$fall + $edge}]
     set rise [expr {$low + 2e-6}]
     set high [expr {$rise + $edge}]
     set end [expr {$high + 2e-6}]
-    set deck [list "* slow input edges of $edge s at $section, $temperature C" \
-        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $section" ".temp $temperature" \
-        ".include shifter.spice" ".include operating_point.spice" \
-        "Xdut A Y VDDL VDDH VBB 0 shifter" "Cload Y 0 20f" \
-        "Vhigh VDDH 0 PWL(0 0 10n $vddh)" "Vlow VDDL 0 PWL(0 0 10n $vddl)" "Vbias VBB 0 PWL(0 0 10n {vbb})" \
+    lappend deck "Vhigh VDDH 0 PWL(0 0 10n $vddh)" "Vlow VDDL 0 PWL(0 0 10n $vddl)" "Vbias VBB 0 PWL(0 0 10n {vbb})" \
         "Vin A 0 PWL(0 0 10n $vddl $fall $vddl $low 0 $rise 0 $high $vddl $end $vddl)" \
         ".options method=gear" ".control" "set num_threads=1" "tran 0.1n $end 0 1n" \
         "let n = length(time)" "let yhigh = v(y) gt $vddh/2" \
@@ -27,7 +21,7 @@ proc edges {name section temperature vddh vddl edge} {
         "let falling = (tc gt $fall) * (tc le $rise)" "let rising = tc gt $rise" \
         "let crossings_fall = floor(mean(ycross*falling)*length(falling) + 0.5)" \
         "let crossings_rise = floor(mean(ycross*rising)*length(rising) + 0.5)" \
-        {echo "crossings_fall = $&crossings_fall"} {echo "crossings_rise = $&crossings_rise"} ".endc" ".end"]
+        {echo "crossings_fall = $&crossings_fall"} {echo "crossings_rise = $&crossings_rise"} ".endc" ".end"
     puts "  edges: $edge s edges at $section, $temperature C, VDDH $vddh V, VDDL $vddl V"
     set output [spice $folder $deck]
     set found {}

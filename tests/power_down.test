@@ -37,17 +37,11 @@ test power-down-holds "Y holds its high level 1.9 us after VDDL goes off" -body 
 # feeds the output inverter a mid-rail input. Both cases stay in as listed
 # misses while the cell has nothing that holds that node without VDDL.
 proc hold {name section temperature} {
-    global root
-    set folder [scratch power_down_$name]
-    lassign [drainshift netlist [file join $root build shifter record.tcl] -out $folder] code output
-    set deck [list "* core off for 200 us with VDDH up, input high before" \
-        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $section" ".temp $temperature" \
-        ".include shifter.spice" ".include operating_point.spice" \
-        "Xdut A Y VDDL VDDH VBB 0 shifter" "Cload Y 0 20f" \
-        "Vhigh VDDH 0 PWL(0 0 1u 1.98)" "Vbias VBB 0 PWL(0 0 1u {vbb})" \
+    lassign [cell_deck power_down_$name "core off for 200 us with VDDH up, input high before" $section $temperature] folder deck
+    lappend deck "Vhigh VDDH 0 PWL(0 0 1u 1.98)" "Vbias VBB 0 PWL(0 0 1u {vbb})" \
         "Vlow VDDL 0 PWL(0 0 1u 0.5 5u 0.5 6u 0)" "Ein A 0 VDDL 0 1" \
         ".options method=gear" ".control" "set num_threads=1" "tran 1n 200u 0 20n" \
-        "meas tran y_end find v(y) at=196u" "meas tran iddh_end avg i(vhigh) from=196u to=200u" ".endc" ".end"]
+        "meas tran y_end find v(y) at=196u" "meas tran iddh_end avg i(vhigh) from=196u to=200u" ".endc" ".end"
     puts "  power_down: core off for 200 us at $section, $temperature C"
     set output [spice $folder $deck]
     set found {}

@@ -4,39 +4,29 @@ namespace eval ::drainshift::netlist {
     variable ports {A Y VDDL VDDH VBB VSS}
 
     # Devices of each load structure: name, kind, drain gate source body,
-    # and the kind of the first contact column of the row the tiler draws
-    variable structures {
-        limited {
-            MI1 pfet_01v8_lvt {abar A VDDL VDDL} source
-            MI2 nfet_01v8_lvt {abar A VSS pwell} source
-            MN1 nfet_01v8_lvt {left A VSS pwell} source
-            MN2 nfet_01v8_lvt {right abar VSS pwell} source
-            MP1 pfet_01v8 {left right left_source VDDH} source
-            MP2 pfet_01v8 {right left right_source VDDH} drain
-            MP3 pfet_01v8 {left_source VSS VDDH VDDH} drain
-            MP4 pfet_01v8 {right_source VSS VDDH VDDH} drain
-            MO1 pfet_01v8 {Y left VDDH VDDH} drain
-            MO2 nfet_01v8 {Y left VSS VSS} source
-        }
-        bypassed {
-            MI1 pfet_01v8_lvt {abar A VDDL VDDL} source
-            MI2 nfet_01v8_lvt {abar A VSS pwell} source
-            MN1 nfet_01v8_lvt {left A VSS pwell} source
-            MN2 nfet_01v8_lvt {right abar VSS pwell} source
-            MP1 pfet_01v8 {left right left_source VDDH} source
-            MP2 pfet_01v8 {right left right_source VDDH} drain
-            MP3 pfet_01v8 {left_source VSS VDDH VDDH} drain
-            MP4 pfet_01v8 {right_source VSS VDDH VDDH} drain
-            MB1 pfet_01v8 {left_source yb VDDH VDDH} drain
-            MB2 pfet_01v8 {right_source yd VDDH VDDH} drain
-            MO1 pfet_01v8 {Y left VDDH VDDH} drain
-            MO2 nfet_01v8 {Y left VSS VSS} source
-            MY1 pfet_01v8 {yb Y VDDH VDDH} drain
-            MY2 nfet_01v8 {yb Y VSS VSS} drain
-            MD1 pfet_01v8 {yd yb VDDH VDDH} drain
-            MD2 nfet_01v8 {yd yb VSS VSS} drain
-        }
+    # and the kind of the first contact column of the row the tiler draws.
+    # The bypassed cell is the limited one with the bypasses of the load
+    # study and their keying inverters.
+    variable limited {
+        MI1 pfet_01v8_lvt {abar A VDDL VDDL} source
+        MI2 nfet_01v8_lvt {abar A VSS pwell} source
+        MN1 nfet_01v8_lvt {left A VSS pwell} source
+        MN2 nfet_01v8_lvt {right abar VSS pwell} source
+        MP1 pfet_01v8 {left right left_source VDDH} source
+        MP2 pfet_01v8 {right left right_source VDDH} drain
+        MP3 pfet_01v8 {left_source VSS VDDH VDDH} drain
+        MP4 pfet_01v8 {right_source VSS VDDH VDDH} drain
+        MO1 pfet_01v8 {Y left VDDH VDDH} drain
+        MO2 nfet_01v8 {Y left VSS VSS} source
     }
+    variable structures [dict create limited $limited bypassed [concat $limited {
+        MB1 pfet_01v8 {left_source yb VDDH VDDH} drain
+        MB2 pfet_01v8 {right_source yd VDDH VDDH} drain
+        MY1 pfet_01v8 {yb Y VDDH VDDH} drain
+        MY2 nfet_01v8 {yb Y VSS VSS} drain
+        MD1 pfet_01v8 {yd yb VDDH VDDH} drain
+        MD2 nfet_01v8 {yd yb VSS VSS} drain
+    }]]
 
     # Devices that may be drawn as a series stack of fingers
     variable stackable {MP3 MP4}

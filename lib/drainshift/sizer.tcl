@@ -677,12 +677,14 @@ proc ::drainshift::sizer::input_stage {record folder fits bounds} {
 # input NMOS takes the fewest that hold abar's low level.
 proc ::drainshift::sizer::output {record folder limit vddl fits bounds} {
     variable input_passes
+    variable input_share
+    variable output_share
 
     # Settle MI1 against MI2, whose drains share abar
     set settled 0
     for {set pass 0} {$pass < $input_passes} {incr pass} {
         set before [list [dict get $record devices MI1 fingers] [dict get $record devices MI2 fingers]]
-        set record [edges $record $folder $limit $vddl {MI1 abar_edge}]
+        set record [edges $record $folder $limit $vddl [list MI1 abar_edge $input_share]]
         set record [input_stage $record $folder $fits $bounds]
         if {[list [dict get $record devices MI1 fingers] [dict get $record devices MI2 fingers]] eq $before} {
             set settled 1
@@ -692,17 +694,15 @@ proc ::drainshift::sizer::output {record folder limit vddl fits bounds} {
     if {!$settled} {
         error "the input stage did not settle in $input_passes passes of MI1 and MI2"
     }
-    return [edges $record $folder $limit $vddl {MO1 y_rise MO2 y_fall}]
+    return [edges $record $folder $limit $vddl [list MO1 y_rise $output_share MO2 y_fall $output_share]]
 }
 
 # Give each named device the fewest fingers whose edge keeps its share of the delay limit
 proc ::drainshift::sizer::edges {record folder limit vddl names} {
-    variable output_share
-    variable input_share
     variable output_limit
     variable input_edge
-    foreach {name edge} $names {
-        set budget [expr {($edge eq "abar_edge" ? $input_share : $output_share) * $limit}]
+    foreach {name edge share} $names {
+        set budget [expr {$share * $limit}]
         set chosen ""
         for {set count 1} {$count <= $output_limit} {incr count} {
             set record [set_fingers $record $name $count]
