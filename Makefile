@@ -51,7 +51,7 @@ doc/delay_check.md: $(RECORD) benches/delay.sp benches/energy.sp $(BUILD)/$(CELL
 $(BUILD)/$(CELL).spice: $(RECORD) $(PACKAGE)
 	$(TCLSH) bin/drainshift netlist $(RECORD)
 
-$(BUILD)/$(CELL).mag: $(RECORD) $(PACKAGE) layout/tile.tcl $(LEAVES)
+$(BUILD)/$(CELL).mag: $(RECORD) $(PACKAGE) layout/tile.tcl layout/primitives.tcl $(LEAVES)
 	$(TCLSH) bin/drainshift layout $(RECORD)
 
 # The model and sizer tests read the tables, the samples and the record,

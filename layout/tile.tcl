@@ -1,26 +1,20 @@
-# Tiler of the one-bit level shifter
+# Floorplan of the one-bit level shifter
 #
 # Run from the repository's root in Magic's batch mode:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tile.tcl
 # DRAINSHIFT_RECORD names the sizing record (default targets/shifter.tcl) and
 # DRAINSHIFT_OUT the output folder (default build/shifter). The top cell
 # refers to the leaves by name only, so whoever reads it must put
-# layout/leaf on Magic's search path.
+# layout/leaf on Magic's search path. The drawing primitives are in
+# layout/primitives.tcl.
 #
 # Coordinates are in um. The deep n-well's lower left corner is the origin.
 
-namespace eval ::tile {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable leaves [file join $root layout leaf]
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
-    # Gate and resistor layers as Magic writes them, and the kind each draws
-    variable kind_of_layer {
-        nmos nfet_01v8
-        nmoslvt nfet_01v8_lvt
-        pmos pfet_01v8
-        pmoslvt pfet_01v8_lvt
-        xpolyres res_xhigh_po_0p35
-    }
+namespace eval ::tile {
+    namespace import ::primitives::*
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # The load structure that the floorplan draws
     variable structure limited
@@ -35,333 +29,6 @@ namespace eval ::tile {
     variable expected_first {
         MI1 source MI2 source MN1 source MN2 source MP1 source MP2 drain
     }
-
-    # Tap and ring pitch
-    variable pitch 0.48
-}
-
-# Convert um to internal units (5 nm)
-proc ::tile::unit {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-# Paint one rectangle
-proc ::tile::rect {layer x0 y0 x1 y1} {
-    if {$x1 < $x0} { lassign [list $x0 $x1] x1 x0 }
-    if {$y1 < $y0} { lassign [list $y0 $y1] y1 y0 }
-    box values [unit $x0] [unit $y0] [unit $x1] [unit $y1]
-    paint $layer
-}
-
-# Erase one layer from a rectangle
-proc ::tile::clear {layer x0 y0 x1 y1} {
-    box values [unit $x0] [unit $y0] [unit $x1] [unit $y1]
-    erase $layer
-}
-
-# Place a leaf so that its origin lands on (x, y)
-proc ::tile::place {leaf orientation x y} {
-    return [getcell $leaf $orientation child 0 0 parent [unit $x] [unit $y]]
-}
-
-# Drop an mcon with its metal1 pad, wider along x
-proc ::tile::mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
-# Drop a via1 with metal1 and metal2 pads, long along x or y
-proc ::tile::via {x y {along x}} {
-    if {$along eq "x"} {
-        set dx 0.16
-        set dy 0.13
-    } else {
-        set dx 0.13
-        set dy 0.16
-    }
-    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Drop a via2 with its metal2 pad, long along y, and its metal3 pad
-proc ::tile::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Draw a metal2 wire of 0.26 um through a list of points
-proc ::tile::wire2 {args} {
-    set half 0.13
-    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
-        rect metal2 [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
-            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
-    }
-}
-
-# Run a metal3 track at y through the x of its pins, with a via2 on each
-#
-# Each pin is a metal2 point (x, y) that a metal2 stub joins to the track.
-proc ::tile::track {y pins} {
-    set xs {}
-    foreach {x from} $pins {
-        lappend xs $x
-        rect metal2 [expr {$x - 0.14}] [expr {min($y, $from)}] [expr {$x + 0.14}] [expr {max($y, $from)}]
-        via2 $x $y
-    }
-    set xs [lsort -real $xs]
-    rect metal3 [expr {[lindex $xs 0] - 0.17}] [expr {$y - 0.17}] [expr {[lindex $xs end] + 0.17}] [expr {$y + 0.17}]
-}
-
-# Label a port or a net on metal painted in the top cell
-proc ::tile::label_on {name layer x0 y0 x1 y1 {index ""} {class ""} {use ""}} {
-    rect $layer $x0 $y0 $x1 $y1
-    box values [unit $x0] [unit $y0] [unit $x1] [unit $y1]
-    label $name c $layer
-    if {$index ne ""} {
-        port make $index
-        port class $class
-        port use $use
-    }
-}
-
-# Read the kind and drawn size of a leaf from its .mag file
-#
-# A transistor's w and l are the height and width of its gate. For the
-# resistor, Magic reports l as the uhrpoly body plus 0.16 um. A leaf that
-# draws no device, such as a tap, gives an empty result.
-proc ::tile::drawn {leaf} {
-    variable leaves
-    variable kind_of_layer
-    set path [file join $leaves $leaf.mag]
-    if {![file readable $path]} {
-        error "leaf $path cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set scale 0.01
-    set section ""
-    set box {}
-    foreach line $lines {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            set scale [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> section]} {
-        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            if {[dict exists $kind_of_layer $section]} {
-                if {![llength $box]} {
-                    set box [list $x0 $y0 $x1 $y1]
-                } else {
-                    lassign $box a b c d
-                    set box [list [expr {min($a, $x0)}] [expr {min($b, $y0)}] \
-                        [expr {max($c, $x1)}] [expr {max($d, $y1)}]]
-                }
-                set layer $section
-            }
-        }
-    }
-    if {![llength $box]} {
-        return {}
-    }
-    lassign $box x0 y0 x1 y1
-    set width [expr {round(($x1 - $x0) * $scale * 1000) / 1000.0}]
-    set height [expr {round(($y1 - $y0) * $scale * 1000) / 1000.0}]
-    set kind [dict get $kind_of_layer $layer]
-    if {$layer eq "xpolyres"} {
-        return [dict create kind $kind w $width l [expr {$height + 0.16}]]
-    }
-    return [dict create kind $kind w $height l $width]
-}
-
-# Check that a record's size matches a leaf's drawn size
-proc ::tile::check_size {what leaf w l} {
-    set size [drawn $leaf]
-    if {![llength $size]} {
-        error "leaf $leaf has no gate or resistor body"
-    }
-    if {$w ne "" && abs($w - [dict get $size w]) > 1e-6} {
-        error "$what has w = $w um but leaf $leaf is drawn with w = [dict get $size w] um"
-    }
-    if {abs($l - [dict get $size l]) > 1e-6} {
-        error "$what has l = $l um but leaf $leaf is drawn with l = [dict get $size l] um"
-    }
-    return $size
-}
-
-# Find the transistor leaf drawn with a device's kind, w and l
-proc ::tile::find_leaf {what kind w l} {
-    variable leaves
-    set found {}
-    set sizes {}
-    foreach path [lsort [glob -nocomplain -directory $leaves *.mag]] {
-        set leaf [file rootname [file tail $path]]
-        set size [drawn $leaf]
-        if {![llength $size] || [dict get $size kind] ne $kind} {
-            continue
-        }
-        lappend sizes "[dict get $size w] x [dict get $size l] in $leaf"
-        if {abs($w - [dict get $size w]) < 1e-6 && abs($l - [dict get $size l]) < 1e-6} {
-            lappend found $leaf
-        }
-    }
-    if {![llength $found]} {
-        if {![llength $sizes]} {
-            error "$what has kind $kind, which has no leaf"
-        }
-        error "$what has w = $w um and l = $l um, but no $kind leaf is drawn at that size\
-            (drawn: [join $sizes {, }])"
-    }
-    if {[llength $found] > 1} {
-        error "$what matches more than one leaf: [join $found {, }]"
-    }
-    return [lindex $found 0]
-}
-
-# Place a row of fingers and return its geometry
-#
-# Neighbouring fingers are mirrored so that they share a contact column.
-# With first = source the columns run S D S D ..., with first = drain
-# D S D S .... The gate contact stands 0.19 um off an n-channel finger and
-# 0.235 um off a p-channel one, as the leaves draw it.
-proc ::tile::row {leaf count w l x y {first source}} {
-    set gap [expr {[string match nfet* $leaf] ? 0.19 : 0.235}]
-    set step [expr {$l + 0.28}]
-    set width [expr {$l + 0.56}]
-    for {set k 0} {$k < $count} {incr k} {
-        set left [expr {$x + $k * $step}]
-        if {($k % 2 == 0) == ($first eq "source")} {
-            place $leaf 0 $left $y
-        } else {
-            place $leaf h [expr {$left + $width}] $y
-        }
-    }
-
-    # Columns and their kinds
-    set columns {}
-    for {set j 0} {$j <= $count} {incr j} {
-        set kind [expr {($j % 2 == 0) == ($first eq "source") ? "S" : "D"}]
-        lappend columns [list [expr {$x + $j * $step + 0.14}] $kind]
-    }
-    set gates {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend gates [expr {$x + $k * $step + 0.28 + $l / 2.0}]
-    }
-
-    # Pad bands, gate strip and poly pad
-    set bands [dict create S [list $y [expr {$y + 0.38}]] \
-        D [list [expr {$y + $w - 0.38}] [expr {$y + $w}]]]
-    set strip [list [expr {$y + $w + $gap}] [expr {$y + $w + $gap + 0.17}]]
-    set pad [list [expr {$y + $w + $gap - 0.08}] [expr {$y + $w + $gap + 0.25}]]
-    set geometry [dict create x0 $x x1 [expr {$x + $count * $step + 0.28}] \
-        y0 $y y1 [expr {$y + $w}] columns $columns gates $gates bands $bands \
-        strip $strip pad $pad count $count]
-
-    # Join the gates with a poly bar and an li1 strip
-    set first_gate [lindex $gates 0]
-    set last_gate [lindex $gates end]
-    rect poly [expr {$first_gate - 0.215}] [lindex $pad 0] [expr {$last_gate + 0.215}] [lindex $pad 1]
-    rect locali [expr {$first_gate - 0.215}] [lindex $strip 0] \
-        [expr {$last_gate + 0.215}] [lindex $strip 1]
-    return $geometry
-}
-
-# Return the x of the columns of one kind
-proc ::tile::columns {geometry kind} {
-    set found {}
-    foreach column [dict get $geometry columns] {
-        lassign $column x type
-        if {$type eq $kind} {
-            lappend found $x
-        }
-    }
-    return $found
-}
-
-# Return the bottom, top or centre of a row's pad band
-proc ::tile::band {geometry kind {which centre}} {
-    lassign [dict get $geometry bands $kind] bottom top
-    switch -- $which {
-        bottom { return $bottom }
-        top { return $top }
-        default { return [expr {($bottom + $top) / 2.0}] }
-    }
-}
-
-# Return the centre of a row's gate strip
-proc ::tile::strip_centre {geometry} {
-    lassign [dict get $geometry strip] bottom top
-    return [expr {($bottom + $top) / 2.0}]
-}
-
-# Strap the columns of one kind with metal1, from x0 to x1 at least
-proc ::tile::strap {geometry kind {x0 ""} {x1 ""}} {
-    set xs [columns $geometry $kind]
-    set left [expr {[lindex $xs 0] - 0.115}]
-    set right [expr {[lindex $xs end] + 0.115}]
-    if {$x0 ne ""} { set left [expr {min($left, $x0)}] }
-    if {$x1 ne ""} { set right [expr {max($right, $x1)}] }
-    rect metal1 $left [band $geometry $kind bottom] $right [band $geometry $kind top]
-}
-
-# Pick the column of the other kind nearest one end of a strap
-#
-# A via there sits clear of the strap's own mcons.
-proc ::tile::via_column {geometry kind side} {
-    set other [expr {$kind eq "S" ? "D" : "S"}]
-    set xs [columns $geometry $other]
-    return [lindex $xs [expr {$side eq "left" ? 0 : "end"}]]
-}
-
-# Bring a row's gate strip out past one end to an mcon and a via1
-#
-# The contact stands distance um past the row's end, so that its pads
-# clear the row's own straps. Return the via's centre.
-proc ::tile::gate_contact {geometry side distance} {
-    lassign [dict get $geometry strip] bottom top
-    set y [expr {($bottom + $top) / 2.0}]
-    if {$side eq "right"} {
-        set x [expr {[dict get $geometry x1] + $distance}]
-        rect locali [lindex [dict get $geometry gates] end] $bottom [expr {$x + 0.145}] $top
-    } else {
-        set x [expr {[dict get $geometry x0] - $distance}]
-        rect locali [expr {$x - 0.145}] $bottom [lindex [dict get $geometry gates] 0] $top
-    }
-    mcon $x $y
-    via $x $y y
-    return [list $x $y]
-}
-
-# Strap the columns of one kind outside their row, from x0 to x1 at least
-#
-# The source and drain pads of a 0.42 um finger overlap in height, so a
-# strap along the pads would short them. Each source column runs down to
-# a strap 0.1 um below the diffusion, and each drain column up to a strap
-# 0.1 um above it, which passes under the gate strip's li1. Return the
-# strap's centre.
-proc ::tile::strap_out {geometry kind {x0 ""} {x1 ""}} {
-    set y0 [dict get $geometry y0]
-    set y1 [dict get $geometry y1]
-    if {$kind eq "S"} {
-        set bottom [expr {$y0 - 0.46}]
-        set top [expr {$y0 - 0.10}]
-        lassign [list $bottom [expr {$y0 + 0.38}]] reach_bottom reach_top
-    } else {
-        set bottom [expr {$y1 + 0.10}]
-        set top [expr {$y1 + 0.40}]
-        lassign [list [expr {$y1 - 0.38}] $top] reach_bottom reach_top
-    }
-    set xs [columns $geometry $kind]
-    foreach x $xs {
-        rect metal1 [expr {$x - 0.115}] $reach_bottom [expr {$x + 0.115}] $reach_top
-    }
-    set left [expr {[lindex $xs 0] - 0.115}]
-    set right [expr {[lindex $xs end] + 0.115}]
-    if {$x0 ne ""} { set left [expr {min($left, $x0)}] }
-    if {$x1 ne ""} { set right [expr {max($right, $x1)}] }
-    rect metal1 $left $bottom $right $top
-    return [expr {($bottom + $top) / 2.0}]
 }
 
 # Plan one row per limiter stage from the bottom up, MP3's below MP4's
@@ -384,13 +51,11 @@ proc ::tile::plan_limiters {fingers stages y} {
 
 # Build the cell
 proc ::tile::build {record_path out} {
-    variable pitch
     variable root
-    variable leaves
     variable structure
     variable single
     variable expected_first
-    set P $pitch
+    set P $::primitives::pitch
 
     # Read the record
     if {![file exists $record_path]} {
@@ -446,7 +111,7 @@ proc ::tile::build {record_path out} {
     }
 
     # Start the top cell
-    addpath $leaves
+    addpath $::primitives::leaves
     load $cell -silent
     select top cell
     erase *
@@ -850,23 +515,6 @@ proc ::tile::build {record_path out} {
     set width [expr {($x1 - $x0) / 200.0}]
     set height [expr {($y1 - $y0) / 200.0}]
     puts [format "tile: wrote %s.mag, %.2f x %.2f um, %.1f um2" $path $width $height [expr {$width * $height}]]
-}
-
-# Drop the folder from every use line, so the search path finds the leaves
-proc ::tile::Unpath {path} {
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set kept {}
-    foreach line $lines {
-        if {[regexp {^use (\S+) +(\S+)} $line -> leaf instance]} {
-            set line "use $leaf $instance"
-        }
-        lappend kept $line
-    }
-    set channel [open $path w]
-    puts -nonewline $channel [join $kept \n]
-    close $channel
 }
 
 # Run, and exit non-zero on any error
