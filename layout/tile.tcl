@@ -126,7 +126,11 @@ proc ::tile::build {record_path out} {
     #
     # MO1's gate contact stands 0.4 um past its right end, and the MP3 bus
     # at x_bus keeps 0.14 um from it. MP1's source column lies under the bus.
-    set y_row 1.94
+    # The pocket holds two rows, MI2 low and the pull-downs MN1 and MN2 side
+    # by side above it, so that lift raises the band above MI2's row.
+    set y_low 1.94
+    set lift [expr {$P * ceil(($w(MI2) + 0.78) / $P - 1e-9)}]
+    set y_row [expr {$y_low + $lift}]
     set x_mo1 0.80
     set x_bus [expr {$x_mo1 + $span(MO1) + 0.85}]
     set x_mp1 [expr {$x_bus - 0.14}]
@@ -134,15 +138,36 @@ proc ::tile::build {record_path out} {
     set pocket_left [expr {$end_mp1 + 0.40}]
     set ring_x0 [expr {$pocket_left + 0.13}]
     set ring_y0 1.16
-    set ring_rows 6
-    set x_mn1 [expr {$ring_x0 + $P + 0.30}]
-    set end_mn1 [expr {$x_mn1 + $span(MN1)}]
-    set x_mi2 [expr {$end_mn1 + 0.60}]
-    set end_mi2 [expr {$x_mi2 + $span(MI2)}]
-    set x_mn2 [expr {$end_mi2 + 0.40}]
+    set ring_rows [expr {6 + int(round($lift / $P))}]
+
+    # Plan the pocket's columns from the ground drop on the left
+    #
+    # A and abar drop between MN1 and MN2, A at x_a and abar at x_abar.
+    # MI2 is centred under them, shifted so that x_abar meets one of its
+    # source columns, where a via on its drain strap clears the strap's mcons.
+    # The ground drop stands on the VSS rail's grid, left of everything.
+    set x_rail0 [expr {-0.80 - $span(MO2) - 1.00 - $P}]
+    set x_ground [expr {$x_rail0 + $P * ceil(($ring_x0 + $P + 0.45 - $x_rail0) / $P - 1e-9)}]
+    set x_mn1 0.0
+    set end_mn1 $span(MN1)
+    set x_a [expr {$end_mn1 + 0.40}]
+    set x_abar [expr {$x_a + 0.60}]
+    set x_mn2 [expr {$x_abar + 0.40}]
     set end_mn2 [expr {$x_mn2 + $span(MN2)}]
+    set step [expr {$l(MI2) + 0.28}]
+    set centred [expr {($x_a + $x_abar - $span(MI2)) / 2.0}]
+    set pair [expr {int(round(($x_abar - $centred - 0.14) / (2 * $step)))}]
+    set pair [expr {max(0, min($pair, $n(MI2) / 2))}]
+    set x_mi2 [expr {$x_abar - 0.14 - 2 * $pair * $step}]
+    set end_mi2 [expr {$x_mi2 + $span(MI2)}]
+    set shift [expr {$x_ground + 0.45 - min($x_mn1, $x_mi2)}]
+    foreach name {x_mn1 end_mn1 x_a x_abar x_mn2 end_mn2 x_mi2 end_mi2} {
+        set $name [expr {[set $name] + $shift}]
+    }
+
     set margin [expr {$n(MN2) > 1 ? 0.30 : 0.50}]
-    set ring_columns [expr {int(ceil(($end_mn2 + $margin + $P - $ring_x0) / $P - 1e-9))}]
+    set right_end [expr {max($end_mn2 + $margin, $end_mi2 + 0.30)}]
+    set ring_columns [expr {int(ceil(($right_end + $P - $ring_x0) / $P - 1e-9))}]
     set ring_x1 [expr {$ring_x0 + $ring_columns * $P}]
     set ring_y1 [expr {$ring_y0 + $ring_rows * $P}]
     set pocket_right [expr {$ring_x1 + 0.13}]
@@ -153,7 +178,7 @@ proc ::tile::build {record_path out} {
 
     # Drop the MP4 bus right of MP2, where it picks up MP2's source
     set x_drop [expr {$end_mp2 + 0.44}]
-    set y_jog 4.80
+    set y_jog [expr {4.80 + $lift}]
 
     # Plan the limiters above the pocket band
     #
@@ -165,7 +190,7 @@ proc ::tile::build {record_path out} {
     set x_right_column [expr {$x_limiter + $l(MP3) + 0.42}]
     set x_bus4 [expr {$x_right_column + 0.40}]
     set x_gate_line [expr {$x_limiter + 0.28 + $l(MP3) / 2.0}]
-    set y_limiters 5.20
+    set y_limiters [expr {5.20 + $lift}]
     set limiter_rows [plan_limiters [dict create MP3 $n(MP3) MP4 $n(MP4)] \
         [dict create MP3 $s(MP3) MP4 $s(MP4)] $y_limiters]
     set limiter_top [expr {[lindex $limiter_rows end end] + $w(MP3) + 0.235 + 0.25}]
@@ -225,16 +250,16 @@ proc ::tile::build {record_path out} {
     set mo1 [row $leaf_name(MO1) $n(MO1) $w(MO1) $l(MO1) $x_mo1 $y_row $first_of(MO1)]
     set mp1 [row $leaf_name(MP1) $n(MP1) $w(MP1) $l(MP1) $x_mp1 $y_row $first_of(MP1)]
     set mn1 [row $leaf_name(MN1) $n(MN1) $w(MN1) $l(MN1) $x_mn1 $y_row $first_of(MN1)]
-    set mi2 [row $leaf_name(MI2) $n(MI2) $w(MI2) $l(MI2) $x_mi2 $y_row $first_of(MI2)]
+    set mi2 [row $leaf_name(MI2) $n(MI2) $w(MI2) $l(MI2) $x_mi2 $y_low $first_of(MI2)]
     set mn2 [row $leaf_name(MN2) $n(MN2) $w(MN2) $l(MN2) $x_mn2 $y_row $first_of(MN2)]
     set mp2 [row $leaf_name(MP2) $n(MP2) $w(MP2) $l(MP2) $x_mp2 $y_row $first_of(MP2)]
 
-    # Strap the pull-down row
-    set strip_row [strip_centre $mn1]
-    set columns_mn2 [columns $mn2 D]
-    set x_ground [lindex $columns_mn2 [expr {[llength $columns_mn2] / 2}]]
-    rect metal1 [expr {[lindex [columns $mn1 S] 0] - 0.115}] [band $mn1 S bottom] \
-        [expr {max([lindex [columns $mn2 S] end] + 0.115, $x_ground + 0.16)}] [band $mn1 S top]
+    # Strap the pull-down row and MI2's sources, and drop both at x_ground
+    rect metal1 [expr {$x_ground - 0.16}] [band $mn1 S bottom] \
+        [expr {[lindex [columns $mn2 S] end] + 0.115}] [band $mn1 S top]
+    strap $mi2 S [expr {$x_ground - 0.16}]
+    via $x_ground [band $mn1 S] x
+    via $x_ground [band $mi2 S] x
     set x_left [via_column $mn1 D left]
     strap $mn1 D [expr {$x_left - 0.16}]
     # A single MN2 finger has no source right of its drain, so its via
@@ -246,27 +271,22 @@ proc ::tile::build {record_path out} {
     }
     strap $mn2 D "" [expr {$x_right + 0.16}]
 
-    # Join the gates on A and reach them from below
-    rect locali [expr {[lindex [dict get $mn1 gates] end] + 0.215}] [lindex [dict get $mn1 strip] 0] \
-        [expr {[lindex [dict get $mi2 gates] 0] - 0.215}] [lindex [dict get $mn1 strip] 1]
-    set x_a [expr {($end_mn1 + $x_mi2) / 2.0}]
-    rect mcon [expr {$x_a - 0.085}] [expr {$strip_row - 0.085}] [expr {$x_a + 0.085}] [expr {$strip_row + 0.085}]
-    rect metal1 [expr {$x_a - 0.16}] [expr {$y_row + $w(MN1) - 0.22}] [expr {$x_a + 0.16}] [expr {$strip_row + 0.115}]
-    set y_a_via [expr {$y_row + $w(MN1) - 0.09}]
-    via $x_a $y_a_via y
+    # Join MN1's gates to MI2's on A, between the pull-downs
+    set y_a_gate [lindex [gate_contact $mn1 right 0.40] 1]
+    set strip_mi2 [strip_centre $mi2]
+    rect locali [expr {min($x_a - 0.145, [lindex [dict get $mi2 gates] 0] - 0.215)}] [lindex [dict get $mi2 strip] 0] \
+        [expr {max($x_a + 0.145, [lindex [dict get $mi2 gates] end] + 0.215)}] [lindex [dict get $mi2 strip] 1]
+    mcon $x_a $strip_mi2
+    via $x_a $strip_mi2 x
+    set y_a_via $strip_mi2
+    wire2 $x_a $y_a_gate $x_a $y_a_via
 
     # Tie abar from MI2's drains to MN2's gates
-    set x_abar_mcon [expr {[lindex [dict get $mi2 gates] end] + 0.215 + 0.17 + 0.085}]
-    rect locali [expr {$x_abar_mcon - 0.085}] [lindex [dict get $mn2 strip] 0] \
-        [expr {[lindex [dict get $mn2 gates] 0] - 0.215}] [lindex [dict get $mn2 strip] 1]
-    rect mcon [expr {$x_abar_mcon - 0.085}] [expr {$strip_row - 0.085}] \
-        [expr {$x_abar_mcon + 0.085}] [expr {$strip_row + 0.085}]
-    set x_abar [expr {$end_mi2 + 0.10}]
-    strap $mi2 D "" [expr {$x_abar + 0.16}]
-    rect metal1 [expr {[lindex [columns $mi2 D] end] - 0.115}] [band $mi2 D bottom] \
-        [expr {max($x_abar + 0.16, $x_abar_mcon + 0.145)}] [expr {$strip_row + 0.115}]
-    set y_abar_via [expr {[band $mi2 D bottom] + 0.17}]
+    set y_abar_gate [lindex [gate_contact $mn2 left 0.40] 1]
+    strap $mi2 D [expr {$x_abar - 0.16}] [expr {$x_abar + 0.16}]
+    set y_abar_via [band $mi2 D]
     via $x_abar $y_abar_via x
+    wire2 $x_abar $y_abar_gate $x_abar $y_abar_via
 
     # Tie the left drains to MP1
     set y_bridge [band $mn1 D]
@@ -298,7 +318,7 @@ proc ::tile::build {record_path out} {
     # Place the output NMOS in the substrate left of the deep n-well
     set end_mo2 -0.80
     set x_mo2 [expr {$end_mo2 - $span(MO2)}]
-    set mo2 [row $leaf_name(MO2) $n(MO2) $w(MO2) $l(MO2) $x_mo2 0.90 $first_of(MO2)]
+    set mo2 [row $leaf_name(MO2) $n(MO2) $w(MO2) $l(MO2) $x_mo2 [expr {0.90 + $lift}] $first_of(MO2)]
 
     # Reach the output inverter's gates past the outer ends of its rows
     set gate_mo1 [gate_contact $mo1 right 0.40]
@@ -309,13 +329,13 @@ proc ::tile::build {record_path out} {
     # One metal2 vertical rises from MN1's drains. At y_left a metal3 track
     # takes it left over MP1 and MO1 to MO2, so that Y can pass under it on
     # metal2. At y_over it runs right above the pocket to MP2 on metal2.
-    set y_left 3.68
-    set y_over 4.82
+    set y_left [expr {3.68 + $lift}]
+    set y_over [expr {4.82 + $lift}]
     wire2 $x_left $y_bridge $x_left $y_over $x_mp2_gate $y_over $x_mp2_gate $strip_pmos
     track $y_left [list $x_left $y_left $x_mp1_drain $y_bridge {*}$gate_mo1 {*}$gate_mo2]
 
     # Run the right net across on metal1 above the pocket
-    set y_cross 4.34
+    set y_cross [expr {4.34 + $lift}]
     wire2 $x_right $y_bridge $x_right $y_cross
     via $x_right $y_cross x
     rect metal1 [expr {$gate_mp1 - 0.145}] [expr {$y_cross - 0.16}] [expr {$x_right + 0.16}] [expr {$y_cross + 0.16}]
@@ -407,10 +427,8 @@ proc ::tile::build {record_path out} {
     set x_source_mo2 [lindex [columns $mo2 S] 0]
     rect metal1 [expr {$x_source_mo2 - 0.115}] [expr {$rail_bottom + $P}] \
         [expr {$x_source_mo2 + 0.115}] $y_mo2_source
-    set x_ground_rail [expr {$x_rail0 + $P * round(($x_ground - $x_rail0) / $P)}]
-    via $x_ground [band $mn1 S] x
-    wire2 $x_ground [band $mn1 S] $x_ground $y_rail $x_ground_rail $y_rail
-    via $x_ground_rail $y_rail y
+    wire2 $x_ground [band $mn1 S] $x_ground $y_rail
+    via $x_ground $y_rail y
 
     # Place the VDDL inverter's PMOS in its own n-well under the pocket
     #
