@@ -13,11 +13,14 @@ JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
 .PHONY: all netlist layout characterisation sizing test signoff clean
 
+# Remove a report or view whose command failed, so the next make runs it again
+.DELETE_ON_ERROR:
+
 all: characterisation sizing netlist layout
 
 netlist: $(BUILD)/$(CELL).spice
 
-layout: $(BUILD)/$(CELL).mag
+layout: $(BUILD)/$(CELL).mag doc/node_capacitance.md
 
 # Sweep the ID tables and the Monte Carlo pairs, then write the report
 $(CHARACTERISE)/tables.done: $(TARGET) $(CHARACTERISER)
@@ -53,6 +56,10 @@ $(BUILD)/$(CELL).spice: $(RECORD) $(PACKAGE)
 
 $(BUILD)/$(CELL).mag: $(RECORD) $(PACKAGE) layout/tile.tcl layout/primitives.tcl $(LEAVES)
 	$(TCLSH) bin/drainshift layout $(RECORD)
+
+# Extract the drawn cell and set each node's wiring beside the sizer's estimate
+doc/node_capacitance.md: $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(CHARACTERISE)/tables.done $(RECORD) $(PACKAGE) signoff/$(CELL).toml
+	$(TCLSH) bin/drainshift capacitance $(RECORD) -report $@
 
 # The model and sizer tests read the tables, the samples and the record,
 # and the junction and tap-ring tests the drawn cell

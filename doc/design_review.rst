@@ -69,7 +69,7 @@ First review
      - The 0.40 V stretch row needs W of at least 22 um at fs, 0 C, VDDH 1.98 V, which breaks the 5 nA static row.
      - low
      - The pull-down is not widened for a stretch row, which stays printed with its best figure.
-     - The ``vddl_min`` stretch row, printed by every sign-off run.
+     - The ``vddl_min`` stretch row, which CI prints after the sign-off with its cause. For the chosen cell the bound is the falling delay after extraction, not the static current (sizing attempts, the stretch row).
    * - DR12
      - With the plain long-channel limiter, no pull-down width and limiter length both converts at fs, 0 C, VDDL 0.45 V, VDDH 1.98 V and meets 40 ns at sf, 0 C, VDDL 0.5 V, VDDH 1.62 V.
      - high
@@ -84,7 +84,7 @@ First review
      - After extraction the falling delay at ss, 0 C, VDDH 1.62 V grows from 41.2 ns to 60.3 ns, because the floorplan runs about 12 um of metal2 from the latch to the output inverter.
      - high
      - The output inverter and the loads next to the pull-downs, and the tiler's report of each node's extracted capacitance beside the sizer's estimate.
-     - The compact floorplan and the node-capacitance report are the floorplan issue's part and are not built yet. The delay rows after extraction are printed by every CI run, and the rows still missed stay in ``signoff/pending``.
+     - The compact floorplan puts both loads and the output inverter beside the pull-downs, and the extracted falling delay is 27.65 ns at sf, 0 C, VDDH 1.62 V. ``doc/node_capacitance.md``, which ``make layout`` writes, sets each node's extracted wiring beside the sizer's estimate, and ``capacitance-default`` holds every node within its band. The delay rows after extraction are printed by every CI run.
    * - DR15
      - At fs, 85 C, VDDL 0.45 V the input inverter leaves ``abar`` at 0.37 to 0.44 V with A high, because the off ``pfet_01v8_lvt`` leaks about as much as the input NMOS conducts. A bypassed probe chattered there.
      - high

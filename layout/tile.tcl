@@ -27,7 +27,7 @@ namespace eval ::tile {
     # The output inverter is strapped outside its rows and the limiters are
     # turned stage by stage, so their rows may start with either column.
     variable expected_first {
-        MI1 source MI2 source MN1 source MN2 source MP1 source MP2 drain
+        MI1 source MI2 source MN1 source MN2 source MP1 source MP2 source
     }
 }
 
@@ -122,10 +122,11 @@ proc ::tile::build {record_path out} {
         set span($name) [expr {$n($name) * ($l($name) + 0.28) + 0.28}]
     }
 
-    # Place the devices in the pocket band, MO1 and MP1 left of the pocket
+    # Place the devices in the pocket band, MO1, MP1 and MP2 left of the pocket
     #
     # MO1's gate contact stands 0.4 um past its right end, and the MP3 bus
     # at x_bus keeps 0.14 um from it. MP1's source column lies under the bus.
+    # The MP4 bus drops at x_drop between MP1 and MP2, onto MP2's source.
     # The pocket holds two rows, MI2 low and the pull-downs MN1 and MN2 side
     # by side above it, so that lift raises the band above MI2's row.
     set y_low 1.94
@@ -135,7 +136,10 @@ proc ::tile::build {record_path out} {
     set x_bus [expr {$x_mo1 + $span(MO1) + 0.85}]
     set x_mp1 [expr {$x_bus - 0.14}]
     set end_mp1 [expr {$x_mp1 + $span(MP1)}]
-    set pocket_left [expr {$end_mp1 + 0.40}]
+    set x_drop [expr {$end_mp1 + 0.65}]
+    set x_mp2 [expr {$x_drop + 0.45}]
+    set end_mp2 [expr {$x_mp2 + $span(MP2)}]
+    set pocket_left [expr {$end_mp2 + 0.40}]
     set ring_x0 [expr {$pocket_left + 0.13}]
     set ring_y0 1.16
     set ring_rows [expr {6 + int(round($lift / $P))}]
@@ -165,19 +169,13 @@ proc ::tile::build {record_path out} {
         set $name [expr {[set $name] + $shift}]
     }
 
-    set margin [expr {$n(MN2) > 1 ? 0.30 : 0.50}]
-    set right_end [expr {max($end_mn2 + $margin, $end_mi2 + 0.30)}]
+    set right_end [expr {max($end_mn2, $end_mi2) + 0.30}]
     set ring_columns [expr {int(ceil(($right_end + $P - $ring_x0) / $P - 1e-9))}]
     set ring_x1 [expr {$ring_x0 + $ring_columns * $P}]
     set ring_y1 [expr {$ring_y0 + $ring_rows * $P}]
     set pocket_right [expr {$ring_x1 + 0.13}]
     set pocket_bottom [expr {$ring_y0 - 0.13}]
     set pocket_top [expr {$ring_y1 + 0.13}]
-    set x_mp2 [expr {$pocket_right + 0.43}]
-    set end_mp2 [expr {$x_mp2 + $span(MP2)}]
-
-    # Drop the MP4 bus right of MP2, where it picks up MP2's source
-    set x_drop [expr {$end_mp2 + 0.44}]
     set y_jog [expr {4.80 + $lift}]
 
     # Plan the limiters above the pocket band
@@ -202,7 +200,7 @@ proc ::tile::build {record_path out} {
     set x_tap_column [expr {$P * ceil(($x_bus4 + 0.40) / $P - 1e-9)}]
 
     # Size the deep n-well
-    set right_edge [expr {max($x_tap_column + $P, $x_drop + 0.40)}]
+    set right_edge [expr {max($x_tap_column + $P, $pocket_right + 0.55)}]
     set columns_dnw [expr {int(ceil(($right_edge + $P) / $P - 1e-9))}]
     set rows_dnw [expr {int(ceil(($limiter_top + 0.30 + $P) / $P - 1e-9))}]
     set width_dnw [expr {$columns_dnw * $P}]
@@ -262,14 +260,8 @@ proc ::tile::build {record_path out} {
     via $x_ground [band $mi2 S] x
     set x_left [via_column $mn1 D left]
     strap $mn1 D [expr {$x_left - 0.16}]
-    # A single MN2 finger has no source right of its drain, so its via
-    # goes past the row's end, where the ring stands off further.
-    if {$n(MN2) > 1} {
-        set x_right [via_column $mn2 D right]
-    } else {
-        set x_right [expr {$end_mn2 + 0.16}]
-    }
-    strap $mn2 D "" [expr {$x_right + 0.16}]
+    set x_right [via_column $mn2 D left]
+    strap $mn2 D [expr {$x_right - 0.16}]
 
     # Join MN1's gates to MI2's on A, between the pull-downs
     set y_a_gate [lindex [gate_contact $mn1 right 0.40] 1]
@@ -295,12 +287,9 @@ proc ::tile::build {record_path out} {
     strap $mp1 D "" [expr {$x_mp1_drain + 0.16}]
     via $x_mp1_drain $y_bridge x
 
-    # Tie the right drains to MP2
-    via $x_right $y_bridge x
-    set x_mp2_drain [via_column $mp2 D right]
-    strap $mp2 D "" [expr {$x_mp2_drain + 0.16}]
-    via $x_mp2_drain $y_bridge x
-    wire2 $x_right $y_bridge $x_mp2_drain $y_bridge
+    # Reach MP2's drain past its right end
+    set x_mp2_drain [expr {$end_mp2 + 0.16}]
+    strap $mp2 D "" [expr {$x_mp2_drain + 0.115}]
 
     # Reach the gates of MP1 and MP2
     set strip_pmos [strip_centre $mp1]
@@ -311,8 +300,8 @@ proc ::tile::build {record_path out} {
 
     set gate_mp2 [lindex [dict get $mp2 gates] 0]
     mcon $gate_mp2 $strip_pmos
-    set x_mp2_gate [expr {$gate_mp2 + 0.345}]
-    rect metal1 $gate_mp2 [expr {$strip_pmos - 0.13}] [expr {$x_mp2_gate + 0.16}] [expr {$strip_pmos + 0.13}]
+    set x_mp2_gate [expr {$gate_mp2 - 0.345}]
+    rect metal1 [expr {$x_mp2_gate - 0.16}] [expr {$strip_pmos - 0.13}] $gate_mp2 [expr {$strip_pmos + 0.13}]
     via $x_mp2_gate $strip_pmos x
 
     # Place the output NMOS in the substrate left of the deep n-well
@@ -324,22 +313,21 @@ proc ::tile::build {record_path out} {
     set gate_mo1 [gate_contact $mo1 right 0.40]
     set gate_mo2 [gate_contact $mo2 left 0.40]
 
-    # Run the left net across
+    # Run the left net to the loads and the output inverter
     #
-    # One metal2 vertical rises from MN1's drains. At y_left a metal3 track
-    # takes it left over MP1 and MO1 to MO2, so that Y can pass under it on
-    # metal2. At y_over it runs right above the pocket to MP2 on metal2.
+    # A metal3 track at y_left takes MN1's drains left over MP2, MP1 and MO1
+    # to MO2, so that Y can pass under it on metal2.
     set y_left [expr {3.68 + $lift}]
-    set y_over [expr {4.82 + $lift}]
-    wire2 $x_left $y_bridge $x_left $y_over $x_mp2_gate $y_over $x_mp2_gate $strip_pmos
-    track $y_left [list $x_left $y_left $x_mp1_drain $y_bridge {*}$gate_mo1 {*}$gate_mo2]
+    track $y_left [list $x_left $y_bridge $x_mp1_drain $y_bridge $x_mp2_gate $strip_pmos {*}$gate_mo1 {*}$gate_mo2]
 
-    # Run the right net across on metal1 above the pocket
+    # Run the right net left on metal1 above the pocket, to MP2's drain and MP1's gate
     set y_cross [expr {4.34 + $lift}]
+    via $x_right $y_bridge x
     wire2 $x_right $y_bridge $x_right $y_cross
     via $x_right $y_cross x
     rect metal1 [expr {$gate_mp1 - 0.145}] [expr {$y_cross - 0.16}] [expr {$x_right + 0.16}] [expr {$y_cross + 0.16}]
     rect metal1 [expr {$gate_mp1 - 0.145}] [expr {$strip_pmos - 0.115}] [expr {$gate_mp1 + 0.145}] [expr {$y_cross + 0.16}]
+    rect metal1 [expr {$x_mp2_drain - 0.115}] [band $mp2 D bottom] [expr {$x_mp2_drain + 0.115}] [expr {$y_cross + 0.16}]
 
     # Tie MO1's sources to the ring and the output drains on Y
     strap_out $mo1 S 0.40
@@ -351,9 +339,11 @@ proc ::tile::build {record_path out} {
     via $x_mo2_drain $y_output y
     wire2 $x_mo1_drain $y_mo1_drain $x_mo1_drain $y_output $x_mo2_drain $y_output
 
-    # Tie MP2's source to the MP4 bus's drop
-    set source_mp2 [lindex [columns $mp2 S] end]
-    rect metal1 [expr {$source_mp2 - 0.115}] [band $mp2 S bottom] [expr {$x_drop + 0.115}] [band $mp2 S top]
+    # Tie MP2's source to the MP4 bus's drop, which passes the right net on metal2
+    strap $mp2 S [expr {$x_drop - 0.16}]
+    via $x_drop [band $mp2 S] x
+    via $x_drop $y_jog y
+    wire2 $x_drop [band $mp2 S] $x_drop $y_jog
 
     # Draw the limiter rows
     set drains {MP3 {} MP4 {}}
@@ -398,7 +388,6 @@ proc ::tile::build {record_path out} {
         [tcl::mathfunc::max {*}[dict get $drains MP4]]
     rect metal1 [expr {min($x_bus4, $x_drop) - 0.115}] [expr {$y_jog - 0.115}] \
         [expr {max($x_bus4, $x_drop) + 0.115}] [expr {$y_jog + 0.115}]
-    rect metal1 [expr {$x_drop - 0.115}] [band $mp2 S bottom] [expr {$x_drop + 0.115}] [expr {$y_jog + 0.115}]
 
     # Join the limiter gates on li1 and take them to VSS past the top left
     set strips [lsort -real $strips]
@@ -452,7 +441,9 @@ proc ::tile::build {record_path out} {
     strap $mi1 D "" [expr {$x_mi1_drain + 0.16}]
     set y_mi1_drain [band $mi1 D]
     via $x_mi1_drain $y_mi1_drain x
-    set y_abar_jog [expr {$strip_mi1 + 0.60}]
+    # abar turns as soon as it leaves the pocket, so that it runs down
+    # apart from A, which it would otherwise couple to over its whole drop.
+    set y_abar_jog [expr {($pocket_bottom + $P) / 2.0}]
     wire2 $x_abar $y_abar_via $x_abar $y_abar_jog $x_mi1_drain $y_abar_jog $x_mi1_drain $y_mi1_drain
 
     # Tie MI1's source and well to VDDL taps

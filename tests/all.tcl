@@ -1,8 +1,9 @@
 # drainshift test runner
 #
-# Runs every tests/*.test file in its own tclsh and adds up the tcltest
-# totals. A test listed in tests/misses.txt is a known miss: it is
-# reported but does not fail the run.
+# Runs every tests/*.test file, or those that -file PATTERN names, in its
+# own tclsh and adds up the tcltest totals. A test listed in
+# tests/misses.txt is a known miss: it is reported but does not fail the
+# run.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -28,8 +29,20 @@ set skipped 0
 set missed {}
 set broken {}
 
+# Select the files
+set pattern *.test
+set index [lsearch -exact $argv -file]
+if {$index >= 0} {
+    set pattern [lindex $argv $index+1]
+}
+set paths [lsort [glob -nocomplain -directory $here $pattern]]
+if {![llength $paths]} {
+    puts "no test file matches $pattern"
+    exit 1
+}
+
 # Run each file
-foreach path [lsort [glob -directory $here *.test]] {
+foreach path $paths {
     set name [file tail $path]
     puts "running $name"
     set status [catch {exec [info nameofexecutable] $path -verbose e 2>@1} output]

@@ -483,6 +483,39 @@ test sizer-output-share-second-simulation "the output stage's energy from MO1's 
     list $count [expr {abs($share / $own - 1) < 0.03}]
 } -result [list [dict get $record devices MO1 fingers] 1]
 
+# Output stage in an extracted netlist
+proc extracted_cell {name lines} {
+    set path [file join [scratch $name] shifter.spice]
+    set channel [open $path w]
+    puts $channel [join [list "* $name" ".subckt shifter A Y VDDL VDDH VBB VSS" {*}$lines ".ends shifter"] \n]
+    close $channel
+    return $path
+}
+
+test sizer-output-extracted "MO1 is found in an extracted netlist with its drain and source either way round" -body {
+    set path [extracted_cell sizer-output-extracted [list \
+        "X4 VDDH left Y VDDH sky130_fd_pr__pfet_01v8 ad=0.1176 pd=1.4 as=0.1176 ps=1.4 w=0.42 l=0.15" \
+        "X8 right_source left right VDDH sky130_fd_pr__pfet_01v8 ad=0.28 pd=2.56 as=0.28 ps=2.56 w=1 l=0.15" \
+        "X9 Y left VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1176 pd=1.4 as=0.1176 ps=1.4 w=0.42 l=0.15"]]
+    set single $record
+    dict set single devices MO1 fingers 1
+    ::drainshift::check::output_fingers $single $path
+} -result X4
+
+test sizer-output-extracted-count "an extracted netlist with more MO1 devices than MO1 has fingers fails" -body {
+    set path [extracted_cell sizer-output-extracted-count [list \
+        "X4 VDDH left Y VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15" \
+        "X5 Y left VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"]]
+    set single $record
+    dict set single devices MO1 fingers 1
+    ::drainshift::check::output_fingers $single $path
+} -returnCodes error -result {shifter.spice holds 2 pfet_01v8 devices on Y left VDDH VDDH, but MO1 has 1 fingers}
+
+test sizer-output-extracted-missing "an energy run on a missing extracted netlist fails" -body {
+    ::drainshift::check::energy $record [file join $root signoff shifter.limits.toml] \
+        [scratch sizer-output-extracted-missing] 1 [file join $cases no_such_extraction.spice]
+} -returnCodes error -match glob -result {no extracted netlist *no_such_extraction.spice}
+
 # Delay-check band
 test sizer-band-wide "a ratio just inside each end of the wide band passes and just past fails" -body {
     lassign $::drainshift::sizer::delay_band low high

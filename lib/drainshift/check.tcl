@@ -48,8 +48,8 @@ proc ::drainshift::check::energy_deck {record folder temperature parameters} {
     set text [bench energy $folder tt $temperature $parameters]
     set vectors {}
     set kind [dict get $record devices MO1 kind]
-    for {set finger 1} {$finger <= [dict get $record devices MO1 fingers]} {incr finger} {
-        lappend vectors "@m.xdut.xmo1_$finger.msky130_fd_pr__$kind\[id\]"
+    foreach instance [output_fingers $record [file join $folder build shifter shifter.spice]] {
+        lappend vectors "@m.xdut.[string tolower $instance].msky130_fd_pr__$kind\[id\]"
     }
     set lines {}
     set saved 0
@@ -73,17 +73,57 @@ proc ::drainshift::check::energy_deck {record folder temperature parameters} {
     return [join $lines \n]
 }
 
+# Return the instances of MO1's fingers in a cell netlist
+# A schematic names them XMO1_1 and so on. An extracted netlist numbers its
+# devices and may swap drain and source, so they are found by MO1's kind,
+# gate, body and pair of ends, and their count must equal MO1's fingers.
+proc ::drainshift::check::output_fingers {record path} {
+    if {![file exists $path]} {
+        error "no cell netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach {name kind terminals first} [::drainshift::netlist::devices $record] {
+        if {$name eq "MO1"} {
+            break
+        }
+    }
+    lassign $terminals drain gate source body
+    set ends [lsort [list $drain $source]]
+    set found {}
+    foreach {line instance one two three four} [regexp -all -inline -line \
+        "^(X\\S+) (\\S+) (\\S+) (\\S+) (\\S+) sky130_fd_pr__$kind " $text] {
+        if {[lsort [list $one $three]] eq $ends && $two eq $gate && $four eq $body} {
+            lappend found $instance
+        }
+    }
+    set fingers [dict get $record devices MO1 fingers]
+    if {[llength $found] != $fingers} {
+        error "[file tail $path] holds [llength $found] $kind devices on [join $terminals { }], but MO1 has $fingers fingers"
+    }
+    return $found
+}
+
 # Simulate the energy bench at tt over the energy row's temperatures
-# Returns, for each temperature, the pair's energy and the output stage's
-# share in fJ.
-proc ::drainshift::check::energy {record limits folder jobs} {
+# The cell is the record's schematic, or an extracted netlist when one is
+# given. Returns, for each temperature, the pair's energy and the output
+# stage's share in fJ.
+proc ::drainshift::check::energy {record limits folder jobs {extracted ""}} {
     variable energy_temperatures
     set vddl [lindex [::drainshift::sizer::delay_row $limits] 1]
     set corners [::drainshift::sizer::corners $limits]
     set typical [lindex [lsearch -index 0 -inline $corners tt] 3]
     set folder [file normalize $folder]
     file delete -force $folder
+    # Write the schematic and its operating point, and put an extracted cell in its place
     ::drainshift::netlist::write $record [file join $folder build shifter]
+    if {$extracted ne ""} {
+        if {![file exists $extracted]} {
+            error "no extracted netlist $extracted"
+        }
+        file copy -force $extracted [file join $folder build shifter shifter.spice]
+    }
     set runs {}
     foreach temperature $energy_temperatures {
         set run [file join $folder energy_$temperature]

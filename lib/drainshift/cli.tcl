@@ -23,8 +23,12 @@ Commands:
   check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]
                                  simulate the sized cell's delays and energy beside the predictions,
                                  and run the tap-ring rule on its layout (default build/CELL/CELL.mag)
-  energy RECORD [-jobs N]        simulate the energy bench at tt, 0, 27 and 85 C on the record's schematic,
-                                 with the output stage's share
+  capacitance RECORD [-extracted FILE] [-tables FOLDER] [-report FILE]
+                                 extract the drawn cell and set each switching node's wiring beside
+                                 the sizer's estimate (default report doc/node_capacitance.md)
+  energy RECORD [-jobs N] [-extracted FILE]
+                                 simulate the energy bench at tt, 0, 27 and 85 C on the record's schematic,
+                                 or on an extracted netlist, with the output stage's share
   tap-ring LAYOUT [-out FOLDER]  run the deep n-well tap-ring rule on a .mag layout (default build/tap_ring)
   help                           print this text}
 }
@@ -262,12 +266,50 @@ proc ::drainshift::cli::main {arguments} {
                 error "the tap-ring rule failed on $layout"
             }
         }
+        capacitance {
+            lassign [Options $arguments {-extracted -tables -report}] positional options
+            set record [Record $positional]
+            set cell [dict get $record cell]
+            set tables [Option $options -tables [file join build characterise tables]]
+            if {[dict exists $options -extracted]} {
+                set extracted [dict get $options -extracted]
+            } else {
+                variable root
+                puts "extracting $cell with signoff extract"
+                set extracted [::drainshift::capacitance::extract $root $cell]
+            }
+            puts "reading the wiring from $extracted"
+            set wiring [::drainshift::capacitance::wiring $extracted]
+            lassign $::drainshift::capacitance::point section temperature
+            puts "estimating the devices at $section, $temperature C from $tables"
+            set rows [::drainshift::capacitance::report [::drainshift::capacitance::estimate $record $tables] $wiring]
+            puts [format "%-14s %12s %10s %10s %6s %8s" node estimate_ff wiring_ff total_ff ratio in_band]
+            foreach row $rows {
+                puts [format "%-14s %12s %10s %10s %6s %8s" [dict get $row node] \
+                    {*}[::drainshift::capacitance::figures $row] [expr {[dict get $row within] ? "yes" : "no"}]]
+            }
+            set report [Option $options -report [file join doc node_capacitance.md]]
+            puts "wrote [::drainshift::characterise::Publish $report [::drainshift::capacitance::lines $record $rows]]"
+
+            # Fail on every node outside the band
+            set outside {}
+            foreach row $rows {
+                if {![dict get $row within]} {
+                    lappend outside [format "%s (%.2f)" [dict get $row node] [dict get $row ratio]]
+                }
+            }
+            if {[llength $outside]} {
+                error [format "%s outside the band %s to %s of (estimate + wiring) / estimate" \
+                    [join $outside {, }] {*}$::drainshift::capacitance::band]
+            }
+        }
         energy {
-            lassign [Options $arguments {-jobs}] positional options
+            lassign [Options $arguments {-jobs -extracted}] positional options
             set record [Record $positional]
             variable root
             set energies [::drainshift::check::energy $record [file join $root signoff shifter.limits.toml] \
-                [file join build [dict get $record cell] energy] [Option $options -jobs 2]]
+                [file join build [dict get $record cell] energy] [Option $options -jobs 2] \
+                [Option $options -extracted ""]]
             puts [format "%-16s %10s %18s %6s" temperature pair_fj output_stage_fj share]
             dict for {temperature figures} $energies {
                 lassign $figures pair output

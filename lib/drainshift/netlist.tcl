@@ -13,7 +13,7 @@ namespace eval ::drainshift::netlist {
         MN1 nfet_01v8_lvt {left A VSS pwell} source
         MN2 nfet_01v8_lvt {right abar VSS pwell} source
         MP1 pfet_01v8 {left right left_source VDDH} source
-        MP2 pfet_01v8 {right left right_source VDDH} drain
+        MP2 pfet_01v8 {right left right_source VDDH} source
         MP3 pfet_01v8 {left_source VSS VDDH VDDH} drain
         MP4 pfet_01v8 {right_source VSS VDDH VDDH} drain
         MO1 pfet_01v8 {Y left VDDH VDDH} drain

@@ -30,9 +30,9 @@ make          # device tables, sizing, netlist and layout under build/shifter an
 make test     # unit tests, ending in "N passed, N failed"
 ```
 
-`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, and lists and draws the cell from that record. It also writes `doc/characterisation.md`, `doc/sizing.md` and `doc/delay_check.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
+`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, and lists and draws the cell from that record. It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md` and `doc/node_capacitance.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
 
-`make signoff` then runs `signoff run signoff/shifter.toml` on the built cell. `.ci/run` does all of this from a clean tree, installs what it uses, and prints the open items.
+`make signoff` then runs `signoff run signoff/shifter.toml` on the built cell. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
 
 ## Sizing records
 
@@ -87,7 +87,8 @@ tclsh bin/drainshift tap-ring build/shifter/shifter.mag
 | `drainshift size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N]` | sizes the cell from its target, prints the sizing report and writes the sized record (default `build/CELL/record.tcl`) |
 | `drainshift size RECORD --grid [-tables FOLDER] [-report FILE] [-jobs N]` | predicts and simulates conversion and falling delay over the plain limiter's grid of pull-down widths and limiter lengths, with the sized record's other devices as they stand |
 | `drainshift check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner and its energy at tt, sets them beside the predictions, runs the tap-ring rule on the layout (default `build/CELL/CELL.mag`), and fails when a delay ratio leaves its band or the rule fails |
-| `drainshift energy RECORD [-jobs N]` | simulates the energy bench at tt, 0, 27 and 85 C on the record's schematic and prints the output stage's share, the energy that MO1's channel draws from VDDH |
+| `drainshift capacitance RECORD [-extracted FILE] [-tables FOLDER] [-report FILE]` | extracts the drawn cell with `signoff extract`, or reads the extracted netlist that you give, sets each switching node's wiring beside the sizer's device estimate at tt, 27 C, writes `doc/node_capacitance.md`, and fails when a node's ratio of estimate plus wiring to estimate leaves the floorplan's band |
+| `drainshift energy RECORD [-jobs N] [-extracted FILE]` | simulates the energy bench at tt, 0, 27 and 85 C on the record's schematic, or on the extracted netlist that you give, and prints the output stage's share, the energy that MO1's channel draws from VDDH |
 | `drainshift tap-ring LAYOUT [-out FOLDER]` | runs the tap-ring rule on a `.mag` layout, with its scratch files in `build/tap_ring` |
 
 Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
@@ -104,4 +105,4 @@ Run the command as `tclsh bin/drainshift`. The default output folder is `build/C
 | `benches/` | the ngspice benches that the sign-off runs |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `doc/` | the design-review table, the characterisation, sizing and delay-check reports, the sizing attempts, the limiter grid and the crossing runs |
+| `doc/` | the design-review table, the characterisation, sizing, delay-check and node capacitance reports, the sizing attempts, the limiter grid and the crossing runs |

@@ -6,21 +6,21 @@ This record follows the load and input-stage study of the one-bit cell. The stud
 
 The chosen cell keeps the plain limiter and changes three sizes. The pull-downs and the input NMOS are `nfet_01v8_lvt` of L = 0.5 um instead of 0.15 um. In this kit such a finger carries 210 nA at fs, 0 C, VGS 0.45 V and VBS 0.4 V against 46 nA at L = 0.15 um, for the same drain capacitance, so five fingers beat a limiter strong enough to lift the limited node in nanoseconds. Each limiter is a stack of two 0.42 x 8 um stages, and the output inverter is drawn at its minimum width. The bypasses keyed by the output phase, which the plan proposed, chattered on slow input edges and were dropped.
 
-On the schematic the chosen cell meets every binding row and the study's own rows at every point. The extracted figures come from `signoff run signoff/shifter.toml` in CI.
+On the schematic the chosen cell meets every binding row and the study's own rows at every point. The extracted figures come from `signoff run signoff/shifter.toml` on the compact floorplan that the last section describes, as CI runs it.
 
 | row | schematic | at | extracted | at |
 | --- | --- | --- | --- | --- |
 | conversion | 0 errors in 40 runs | every point | 0 errors in 40 runs | every point |
-| delay_rise | 7.75 ns | fs, 0 C, 1.98 V | 11.65 ns | fs, 0 C, 1.98 V |
-| delay_fall | 16.04 ns | sf, 0 C, 1.62 V | 33.78 ns | ss, 0 C, 1.62 V |
+| delay_rise | 7.75 ns | fs, 0 C, 1.98 V | 10.32 ns | fs, 0 C, 1.98 V |
+| delay_fall | 16.04 ns | sf, 0 C, 1.62 V | 27.65 ns | sf, 0 C, 1.62 V |
 | static_vddh_low, static_vddh_high | 0.446 nA, 0.432 nA | tt, 27 C | 0.446 nA, 0.432 nA | tt, 27 C |
 | body_current_low, body_current_high | 2.01 nA, 2.69 nA | tt, 27 C | 2.01 nA, 2.69 nA | tt, 27 C |
-| energy | 174.8 fJ | tt, 85 C | 315.6 fJ | tt, 85 C |
+| energy | 174.8 fJ | tt, 85 C | 263.9 fJ | tt, 85 C |
 | mismatch | 0 errors in 160 runs | ss, 0.45 V | 0 errors in 160 runs | ss, 0.45 V |
 | no_oscillation | 0 in 24 runs | tt, sf, fs | 0 in 24 runs | tt, sf, fs |
 | input_low | 3.20 % | fs, 85 C, 0.45 V | 3.20 % | fs, 85 C, 0.45 V |
 
-The capacitance-only extraction leaves the DC figures as they are, because the netlist already gives every finger its drawn junctions (DR16). The wiring of the present floorplan adds 19.2 ns to the falling delay at ss, 0 C, VDDH 1.62 V, where the schematic falls in 14.59 ns, and 141 fJ to the energy. That leaves 6.2 ns and 84 fJ of margin for the compact floorplan to widen.
+The capacitance-only extraction leaves the DC figures as they are, because the netlist already gives every finger its drawn junctions (DR16). The wiring of the compact floorplan adds 11.6 ns to the falling delay at sf, 0 C, VDDH 1.62 V and 89 fJ to the energy at tt, 85 C, which leaves 12.3 ns and 136 fJ of margin. The lowest working VDDL, a stretch row, stays at 0.434 V after extraction against 0.40 V, for the cause that the stretch row's section gives.
 
 ## How the figures were made
 
@@ -29,23 +29,28 @@ Each attempt is a record under `targets/attempts/`, except the chosen one, which
 | step | command |
 | --- | --- |
 | netlist | `tclsh bin/drainshift netlist targets/attempts/NAME.tcl -out build/attempts/NAME` |
-| skewed corners | `signoff sim signoff/shifter.toml convert delay energy ramp --schematic --corner sf,fs --samples 0 -j 4 -D netlists=build/attempts/NAME --out build/attempts/NAME/skewed` |
-| every corner | `signoff sim signoff/shifter.toml convert delay static energy ramp vmin --schematic --samples 0 -j 4 -D netlists=build/attempts/NAME --out build/attempts/NAME/all` |
-| mismatch | `signoff sim signoff/shifter.toml convert --schematic --corner ss --samples 40 -j 4 -D netlists=build/attempts/NAME --out build/attempts/NAME/mismatch` |
+| skewed corners | `signoff sim signoff/shifter.toml convert delay energy ramp --schematic --corner sf,fs --samples 0 -j 4 -D views=build/attempts/NAME --out build/attempts/NAME/skewed` |
+| every corner | `signoff sim signoff/shifter.toml convert delay static energy ramp vmin --schematic --samples 0 -j 4 -D views=build/attempts/NAME --out build/attempts/NAME/all` |
+| mismatch | `signoff sim signoff/shifter.toml convert --schematic --corner ss --samples 40 -j 4 -D views=build/attempts/NAME --out build/attempts/NAME/mismatch` |
 | output stage | `tclsh bin/drainshift energy targets/attempts/NAME.tcl -jobs 3` |
+| layout | `tclsh bin/drainshift layout targets/attempts/NAME.tcl -out build/attempts/NAME` |
+| extracted | `signoff sim signoff/shifter.toml delay energy vmin static --samples 0 -j 4 -D views=build/attempts/NAME --out build/attempts/NAME/extracted` |
+| extracted output stage | `tclsh bin/drainshift energy RECORD -extracted build/extracted/shifter.spice -jobs 3`, after `signoff extract` of the layout |
+| node capacitance | `tclsh bin/drainshift capacitance RECORD -extracted build/extracted/shifter.spice -report FILE` |
 
-The skewed corners ran first for every attempt, and every attempt then ran at every corner, so the tables give the every-corner run. The input stage's levels are the ramp bench's `abar_low_pct`, with the input held high, and `abar_high_pct`, with the input held low, at fs, 85 C, VDDL 0.45 V and VDDH 1.62 V; VDDH 1.98 V gives the same within 0.1 %. The output stage's share is the energy that MO1's channel draws from VDDH over the energy bench's window at tt, 85 C, as a share of the bench's figure. The slow-ramp column counts the points of the `no_oscillation` row, tt, sf and fs at 0 and 85 C over both ends of VDDH and VDDL, whose output crossed more than once on an input edge.
+The skewed corners ran first for every attempt, and every attempt then ran at every corner, so the tables give the every-corner run. The input stage's levels are the ramp bench's `abar_low_pct`, with the input held high, and `abar_high_pct`, with the input held low, at fs, 85 C, VDDL 0.45 V and VDDH 1.62 V; VDDH 1.98 V gives the same within 0.1 %. The output stage's share is the energy that MO1's channel draws from VDDH over the energy bench's window at tt, as a share of the bench's figure at the same temperature. The slow-ramp column counts the points of the `no_oscillation` row, tt, sf and fs at 0 and 85 C over both ends of VDDH and VDDL, whose output crossed more than once on an input edge.
 
 ## Summary
 
-| attempt | record | structure | worst rise (ns) | worst fall (ns) | energy at tt, 85 C (fJ) | output stage | abar, input high / low | slow ramps | kept |
+| attempt | record | structure | worst rise (ns) | worst fall (ns) | energy at tt, 0 / 27 / 85 C (fJ) | output stage at 0 / 27 / 85 C | abar, input high / low | slow ramps | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | `first_cell.tcl` | plain limiter, short pull-downs | 9.62 | 33.27 | 704.7 | 71 % | 97.2 % / 0.0000 % | 0 of 24 fail | no |
-| 2 | `keyed_probe.tcl` | keyed bypasses, the plan's probe | 20.18 | 32.22 | 298.3 | 47 % | 3.78 % / 0.0007 % | 12 of 24 fail, 1 not measured | no |
-| 3 | `keyed_long.tcl` | keyed bypasses, long pull-downs | 9.14 | 13.48 | 246.1 | 40 % | 55.1 % / 0.0002 % | 10 of 24 fail | no |
-| 4 | `limited_long.tcl` | plain limiter, long pull-downs | 9.41 | 15.63 | 222.8 | 54 % | 4.10 % / 0.0007 % | 1 of 24 fails | no |
-| 5 | `limited_small_output.tcl` | attempt 4, minimum output inverter | 8.56 | 15.40 | 168.4 | 43 % | 4.10 % / 0.0007 % | 1 of 24 fails | no |
-| 6 | `targets/shifter.tcl`, sized | plain limiter of two stages, sized by the tool | 7.75 | 16.04 | 174.8 | 46 % | 3.20 % / 0.0010 % | 0 of 24 fail | yes |
+| 1 | `first_cell.tcl` | plain limiter, short pull-downs | 9.62 | 33.27 | 415.6 / 480.9 / 704.7 | 52 / 60 / 71 % | 97.2 % / 0.0000 % | 0 of 24 fail | no |
+| 2 | `keyed_probe.tcl` | keyed bypasses, the plan's probe | 20.18 | 32.22 | 284.4 / 282.5 / 298.3 | 45 / 45 / 47 % | 3.78 % / 0.0007 % | 12 of 24 fail, 1 not measured | no |
+| 3 | `keyed_long.tcl` | keyed bypasses, long pull-downs | 9.14 | 13.48 | 227.8 / 227.1 / 246.1 | 41 / 42 / 40 % | 55.1 % / 0.0002 % | 10 of 24 fail | no |
+| 4 | `limited_long.tcl` | plain limiter, long pull-downs | 9.41 | 15.63 | 176.4 / 181.1 / 222.8 | 47 / 49 / 54 % | 4.10 % / 0.0007 % | 1 of 24 fails | no |
+| 5 | `limited_small_output.tcl` | attempt 4, minimum output inverter | 8.56 | 15.40 | 155.0 / 155.8 / 168.4 | 45 / 45 / 43 % | 4.10 % / 0.0007 % | 1 of 24 fails | no |
+| 6 | `targets/shifter.tcl`, sized | plain limiter of two stages, sized by the tool | 7.75 | 16.04 | 152.4 / 153.2 / 174.8 | 46 / 48 / 46 % | 3.20 % / 0.0010 % | 0 of 24 fail | yes |
+| 6, extracted | the same, compact floorplan | after extraction | 10.32 | 27.65 | 213.5 / 220.6 / 263.9 | 39 / 42 / 45 % | 3.20 % / 0.0010 % | 0 of 24 fail | yes |
 
 Every attempt converted at all 40 points of the conversion row on the schematic, and every attempt passed the 160 mismatch runs at ss, VDDL 0.45 V, with no error.
 
@@ -95,13 +100,35 @@ Dropped, because of the extra crossings.
 
 The target `targets/shifter.tcl` names the plain limiter as a stack of two 0.42 x 8 um stages, and `drainshift size` sets the counts. It gives the pull-downs five fingers of 1 x 0.5 um, set by fs with k = 3.6, the input PMOS four fingers, the input NMOS nine fingers of 1 x 0.5 um, the output inverter one 0.42 um finger each, and RBB one segment (`doc/sizing.md`). With the stack and the fifth pull-down finger no slow-ramp point fails. Its extracted figures are in the first table.
 
-Kept. The falling delay after extraction, 33.78 ns, leaves the least margin, and the compact floorplan of the next issue is meant to win back most of the 19.2 ns that the wiring adds.
+Kept. With the load study's floorplan its falling delay after extraction, 33.78 ns, left the least margin. The compact floorplan brings it to 27.65 ns.
 
-The stack of two stages was tried only in this attempt, so the study does not separate its effect on the slow ramps from that of the fifth finger, and the slow-ramp margin was not measured beyond the 24 points of the row. The lowest working VDDL, a stretch row, is 0.428 V on the schematic, at fs, 0 C, VDDH 1.98 V, against 0.40 V, for the cause that DR11 gives.
+The stack of two stages was tried only in this attempt, so the study does not separate its effect on the slow ramps from that of the fifth finger, and the slow-ramp margin was not measured beyond the 24 points of the row. The lowest working VDDL, a stretch row, is 0.428 V on the schematic, at fs, 0 C, VDDH 1.98 V, against 0.40 V.
 
 ## After the review
 
 A review that had no part in the study worked cases through the chosen cell, and the design-review table keeps its six findings as RV1 to RV6 with their answers. Two of them limit the cell outside what the specification holds. With VDDH up and VDDL off, the node that the latch held low floats, and VDDH draws microamperes (RV1). Input edges of 5 to 10 us cross the output three times at sf, 85 C, VDDL 0.6 V, by the mechanism of attempt 4 (RV2). Both stay in `make test` as listed misses.
 
-For RV1 the study tried weak NMOS keepers cross-coupled on `left` and `right`, 0.42 um wide and 2, 4 and 8 um long, added to the chosen netlist and run with `signoff sim signoff/shifter.toml convert delay energy ramp --schematic --samples 0 -j 6 -D netlists=FOLDER`. Each missed conversion with 4 errors at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V, the 4 um pair drew 440.3 fJ at tt, 85 C, and the 8 um pair fell in 65.5 ns at ss, 0 C, VDDH 1.62 V, because their gates load the two nodes. They held the floating node, with 0.62 nA from VDDH 200 us after VDDL went off, but were not kept.
+For RV1 the study tried weak NMOS keepers cross-coupled on `left` and `right`, 0.42 um wide and 2, 4 and 8 um long, added to the chosen netlist and run with `signoff sim signoff/shifter.toml convert delay energy ramp --schematic --samples 0 -j 6 -D views=FOLDER`. Each missed conversion with 4 errors at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V, the 4 um pair drew 440.3 fJ at tt, 85 C, and the 8 um pair fell in 65.5 ns at ss, 0 C, VDDH 1.62 V, because their gates load the two nodes. They held the floating node, with 0.62 nA from VDDH 200 us after VDDL went off, but were not kept.
 
+
+## The floorplan
+
+The load study drew the chosen cell in one band, with MI2 between MN1 and MN2 in the pocket, MP1 and the output inverter left of it and MP2 right of it. Both latch nets crossed the whole pocket, left on metal2 to MP2's gate and right on metal1 to MP1's gate. The floorplan was then drawn twice more from the same sized record. Each layout is extracted with `signoff extract`, and its figures come from `signoff sim signoff/shifter.toml delay energy --samples 0 -j 6` on that layout, `drainshift energy ... -extracted` and `drainshift capacitance ... -extracted`, with the commands of the table above. The wiring is the extracted capacitance on each net, and the ratio is the node capacitance report's, estimate plus wiring over estimate.
+
+| floorplan | tiler | wiring on left / right / abar (fF) | ratio on left / right | worst rise (ns) | worst fall (ns) | energy at tt, 0 / 27 / 85 C (fJ) | output stage at 85 C | area (um2) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1, one band | commit 4260942 | 7.03 / 6.82 / 6.51 | 2.73 / 2.94 | 11.65 at fs, 0 C, 1.98 V | 33.78 at ss, 0 C, 1.62 V | 245.1 / 257.7 / 315.6 | 46 % | 562.0 |
+| 2, two rows in the pocket | commit f30464f | 6.21 / 5.20 / 6.82 | 2.53 / 2.48 | 11.20 at fs, 0 C, 1.98 V | 31.14 at ss, 0 C, 1.62 V | 231.0 / 241.6 / 294.1 | 46 % | 608.1 |
+| 3, both loads left of the pocket | `layout/tile.tcl` | 4.84 / 4.84 / 6.78 | 2.19 / 2.38 | 10.32 at fs, 0 C, 1.98 V | 27.65 at sf, 0 C, 1.62 V | 213.5 / 220.6 / 263.9 | 45 % | 647.2 |
+
+The second floorplan puts MN1 and MN2 side by side in the pocket's upper row and MI2 under them, so that A and abar drop between the pull-downs and the latch nets cross half as far. It wins 2.6 ns, because left still runs across the pocket to MP2's gate. The third puts MP2 beside MP1 left of the pocket. Left then reaches every gate that it drives within the band, right crosses only MN1, and MP4's bus jogs left above the pocket instead. abar also turns right as soon as it leaves the pocket, so that it no longer runs beside A down to MI1, which took 0.12 ns off the falling edge. The cell grows by 85 um2 over the first floorplan, because the pocket is taller while RBB's segment of 17.5 um still sets the width.
+
+At sf, 0 C, VDDH 1.62 V, removing the wiring of one net at a time from the extracted netlist gives that net's share of the falling edge. On the third floorplan before abar's turn, left's wiring costs 5.8 ns, abar's 4.6 ns and right's 3.3 ns, against 27.77 ns with all of it and 16.04 ns with none. Left is still the largest, because the limiter, the weakest device on the path, lifts it. These runs edited the delay bench's `cells.spice` by hand and are not kept.
+
+On the third floorplan the `no_oscillation` row passes all 24 points after extraction, and abar holds within 3.20 % of VSS at fs, 85 C, VDDL 0.45 V, as on the schematic.
+
+## The stretch row
+
+The `vddl_min` stretch row asks for conversion down to VDDL 0.40 V. The chosen cell works down to 0.428 V on the schematic and 0.434 V after extraction, both at fs, 0 C, VDDH 1.98 V. There MN1 at VGS 0.42 V pulls left down only to 1.68 V within the bit, so the pull-down loses to the limiter.
+
+The probe `targets/attempts/wide_pulldowns.tcl` is the sized record with twelve pull-down fingers in place of five. It reaches 0.394 V on the schematic, at ss, 0 C, VDDH 1.98 V, and falls in 27.43 ns at sf, 0 C, VDDH 1.62 V. After extraction it reaches 0.400 V but falls in 45.40 ns at sf, 0 C, VDDH 1.62 V, past the 40 ns row, and draws 397.8 fJ at tt, 85 C. The same record with twenty-four fingers missed both rows on the schematic, with 0.406 V and 51.65 ns. Its static currents, 0.60 nA from VDDH and 3.4 to 4.1 nA from VBB, stay far inside their rows, so static current, which DR11 named for the first cell's shorter fingers, no longer sets the bound. The pull-downs keep five fingers, as DR11 holds for a stretch row, and CI prints the row's figure with this cause after every sign-off.

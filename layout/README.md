@@ -2,13 +2,17 @@
 
 The one-bit shifter is tiled in Magic from hand-drawn leaf cells. The tiler reads the sizing record, places one leaf instance per finger, per stage of a stacked finger and per resistor segment, routes the nets and labels the ports. The netlist that LVS compares is written separately by `drainshift netlist` from the same record. The tiler draws the limited load structure, in which each cross-coupled load MP1 and MP2 draws its current through a limiter, MP3 or MP4, whose gate is tied to VSS.
 
+The tiler is two files. `layout/primitives.tcl` holds the drawing primitives, which paint rectangles, contacts and wires, place leaves, and draw and strap rows of mirrored fingers. `layout/tile.tcl` holds the floorplan of the one-bit cell and sources the primitives, so another floorplan, such as a tile of several bits, can reuse them.
+
 ## The cell
 
-The cell's upper part is a deep n-well tied to VDDH. A closed ring of n-taps runs along its edge, and the n-well covers everything inside it except one pocket of isolated p-well. The pocket holds MN1, MI2 and MN2 in one row and is closed by a ring of p-taps that carries the net `pwell`. The output PMOS MO1 and the load MP1 stand left of the pocket in the same band, and the load MP2 stands right of it, so the left and right nets run only a few microns from the pull-downs to the loads and the output inverter.
+The cell's upper part is a deep n-well tied to VDDH. A closed ring of n-taps runs along its edge, and the n-well covers everything inside it except one pocket of isolated p-well, which a ring of p-taps on the net `pwell` closes. The pocket holds two rows. The pull-downs MN1 and MN2 stand side by side in the upper row, and the input NMOS MI2 lies under them in the lower row. The output PMOS MO1 and both loads, MP1 and MP2, stand left of the pocket in the pull-downs' band, in that order from the left, so that the left net reaches every gate that it drives within the band and the right net crosses only MN1 to reach its load and MP1's gate.
 
-The limiters fill the deep n-well above that band, MP3 below MP4. The netlist lists every finger and every stage of a limiter as a device of its own, and the tiler draws each on its own row, so a limiter of four fingers of three stages takes twelve rows. The stages of a finger lie in neighbouring rows. Each stage is turned the other way from the one before, so that a short li1 link at one end joins its source to the next stage's drain, and no two stages share a contact column. The first stage's drain joins a metal1 bus. MP3's bus runs down the left side and drops straight onto MP1's source. MP4's bus runs down the right side, jogs right above the pocket and drops beside MP2 onto its source. The limiter gates are joined by an li1 line that crosses every row at the middle of its gate and is tied to VSS at the top left. The last stage's source reaches the n-tap ring on li1, under the buses. A column of n-taps right of the MP4 bus keeps the right ends of long rows within 15 um of a tap (LU.3).
+A and abar drop between MN1 and MN2. A joins MN1's gates to MI2's, and abar joins MI2's drains to MN2's gates, each on a metal2 wire a few microns long. One metal2 drop at the pocket's left edge ties the sources of both rows to the VSS rail. The left net runs on a metal3 track over MP2, MP1 and MO1 to MO2, and the right net runs on metal1 above the pocket to MP2's drain and MP1's gate. The node capacitance report gives what each switching node carries after extraction.
 
-Outside the deep n-well, the output NMOS MO2 stands in the substrate at its left edge, beside MO1. A row of p-taps under the deep n-well is the VSS rail that ties the substrate. MI1 sits in its own n-well on VDDL straight under the pocket, 4.5 um below the deep n-well (nwell.7), so that A and abar drop to it directly. RBB lies under MI1 as a serpentine of xhigh_po segments. The head of its first segment lies under the lower left corner of the p-tap ring, so the only wires that reach the resistor are the `pwell` wire from the ring and VBB.
+The limiters fill the deep n-well above that band, MP3 below MP4. The netlist lists every finger and every stage of a limiter as a device of its own, and the tiler draws each on its own row, so a limiter of four fingers of three stages takes twelve rows. The stages of a finger lie in neighbouring rows. Each stage is turned the other way from the one before, so that a short li1 link at one end joins its source to the next stage's drain, and no two stages share a contact column. The first stage's drain joins a metal1 bus. MP3's bus runs down the left side and drops straight onto MP1's source. MP4's bus runs down the right side and jogs left above the pocket on metal1. It drops between MP1 and MP2 on metal2, under the right net's run, onto MP2's source. The limiter gates are joined by an li1 line that crosses every row at the middle of its gate and is tied to VSS at the top left. The last stage's source reaches the n-tap ring on li1, under the buses. A column of n-taps right of the MP4 bus keeps the right ends of long rows within 15 um of a tap (LU.3).
+
+Outside the deep n-well, the output NMOS MO2 stands in the substrate at its left edge, beside MO1. A row of p-taps under the deep n-well is the VSS rail that ties the substrate. MI1 sits in its own n-well on VDDL straight under the pocket, 4.5 um below the deep n-well (nwell.7), so that A drops to its gates directly. abar turns right as soon as it leaves the pocket and drops to MI1's drains a few microns apart from A. RBB lies under MI1 as a serpentine of xhigh_po segments. The head of its first segment lies under the lower left corner of the p-tap ring, so the only wires that reach the resistor are the `pwell` wire from the ring and VBB.
 
 Neighbouring fingers of a device are mirrored so that they share their source and drain contacts, and each row starts with the contact column that the netlist writer's device table names. The drain and source areas that the netlist gives each finger are therefore the ones drawn. Sources are strapped on metal1 low in the row and drains high in the row. The source and drain pads of a 0.42 um finger overlap in height, so the output inverter's rows are strapped outside the row instead, the sources below it and the drains above it, and each row's gate is contacted past its outer end. Everything that leaves the pocket or crosses a tap ring runs on metal2 or metal3. The left net reaches MO1 and MO2 on a metal3 track and MP2 on metal2, and the right net crosses above the pocket on metal1. Y runs on metal2 from MO1's drains down to MO2's.
 
@@ -63,7 +67,7 @@ To run it in Magic directly, start it from the repository's root.
 
 `DRAINSHIFT_RECORD` names the sizing record and defaults to `targets/shifter.tcl`. `DRAINSHIFT_OUT` names the output folder and defaults to `build/shifter`. The tiler writes `shifter.mag` there and prints the width, height and area of its drawn layers. It reads the record with `lib/drainshift/record.tcl` and each row's first contact column from the device table in `lib/drainshift/netlist.tcl`.
 
-The tiler places any finger count of MN1, MN2, MI1, MI2, MO1 and MO2, any number of fingers and of stages for the limiters, and any number of resistor segments. It was checked clean in DRC, LVS and the tap-ring rule at the ends of these ranges.
+The tiler places any finger count of MN1, MN2, MI1, MI2, MO1 and MO2, any number of fingers and of stages for the limiters, and any number of resistor segments. The present floorplan was checked clean in DRC and LVS (`signoff run --only drc,lvs` on a configuration per record) and in the tap-ring rule on five records at the ends of these ranges. One has every count at its least, one every count at its greatest, and the other three mix them, a wide MN1 against one MN2 finger, the reverse, and wide input devices beside narrow pull-downs.
 
 | device | fingers checked |
 | --- | --- |
@@ -111,9 +115,17 @@ For the sized record that these commands were last run on, the results were as f
 
 | check | result |
 | --- | --- |
-| cell size, drawn layers | 28.32 x 19.21 um, 544.0 um2 |
+| cell size, drawn layers | 29.65 x 21.13 um, 626.5 um2 |
 | DRC | no violation |
 | LVS | 32 devices and 6 ports match |
 | tap-ring rule | 19 forward-biased NMOS judged, pass |
+
+## Node capacitance
+
+`make layout` extracts the drawn cell with `signoff extract` and writes `doc/node_capacitance.md`, which sets each switching node's extracted wiring beside the devices' capacitance that the sizer's delay model puts on it. You can run it on its own with
+
+    tclsh bin/drainshift capacitance build/shifter/record.tcl
+
+The floorplan holds every node's ratio of estimate plus wiring to estimate within the band that the report states, and the command fails when a node leaves it. The floorplan before this one reached 2.73 on left and 2.94 on right, because both nets crossed the whole pocket (sizing attempts, the floorplan section).
 
 The planted faults `tests/faults/tap_ring_removed.patch`, `tests/faults/body_tap_open.patch` and `tests/faults/deep_nwell_deleted.patch` patch the tiler and the ring leaves. When you change the lines that they touch, regenerate them so that each still applies to a clean copy and plants its bug.
