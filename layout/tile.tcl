@@ -144,19 +144,26 @@ proc ::tile::build {record_path out} {
     set ring_y0 1.16
     set ring_rows [expr {6 + int(round($lift / $P))}]
 
+    # Place MO2 left of the deep n-well, and the VSS rail's first unit left of it
+    set end_mo2 -0.80
+    set x_mo2 [expr {$end_mo2 - $span(MO2)}]
+    set x_vss [expr {$x_mo2 - 1.00}]
+    set x_rail0 [expr {$x_vss - $P}]
+
     # Plan the pocket's columns from the ground drop on the left
     #
-    # A and abar drop between MN1 and MN2, A at x_a and abar at x_abar.
-    # MI2 is centred under them, shifted so that x_abar meets one of its
-    # source columns, where a via on its drain strap clears the strap's mcons.
-    # The ground drop stands on the VSS rail's grid, left of everything.
-    set x_rail0 [expr {-0.80 - $span(MO2) - 1.00 - $P}]
+    # A and abar drop between MN1 and MN2, A at x_a and abar at x_abar, where
+    # the gate contacts of MN1 and MN2 stand off their rows. MI2 is centred
+    # under them, shifted so that x_abar meets one of its source columns,
+    # where a via on its drain strap clears the strap's mcons. The ground
+    # drop stands on the VSS rail's grid, left of everything.
+    set standoff 0.40
     set x_ground [expr {$x_rail0 + $P * ceil(($ring_x0 + $P + 0.45 - $x_rail0) / $P - 1e-9)}]
     set x_mn1 0.0
     set end_mn1 $span(MN1)
-    set x_a [expr {$end_mn1 + 0.40}]
+    set x_a [expr {$end_mn1 + $standoff}]
     set x_abar [expr {$x_a + 0.60}]
-    set x_mn2 [expr {$x_abar + 0.40}]
+    set x_mn2 [expr {$x_abar + $standoff}]
     set end_mn2 [expr {$x_mn2 + $span(MN2)}]
     set step [expr {$l(MI2) + 0.28}]
     set centred [expr {($x_a + $x_abar - $span(MI2)) / 2.0}]
@@ -264,7 +271,7 @@ proc ::tile::build {record_path out} {
     strap $mn2 D [expr {$x_right - 0.16}]
 
     # Join MN1's gates to MI2's on A, between the pull-downs
-    set y_a_gate [lindex [gate_contact $mn1 right 0.40] 1]
+    set y_a_gate [lindex [gate_contact $mn1 right $standoff] 1]
     set strip_mi2 [strip_centre $mi2]
     rect locali [expr {min($x_a - 0.145, [lindex [dict get $mi2 gates] 0] - 0.215)}] [lindex [dict get $mi2 strip] 0] \
         [expr {max($x_a + 0.145, [lindex [dict get $mi2 gates] end] + 0.215)}] [lindex [dict get $mi2 strip] 1]
@@ -274,7 +281,7 @@ proc ::tile::build {record_path out} {
     wire2 $x_a $y_a_gate $x_a $y_a_via
 
     # Tie abar from MI2's drains to MN2's gates
-    set y_abar_gate [lindex [gate_contact $mn2 left 0.40] 1]
+    set y_abar_gate [lindex [gate_contact $mn2 left $standoff] 1]
     strap $mi2 D [expr {$x_abar - 0.16}] [expr {$x_abar + 0.16}]
     set y_abar_via [band $mi2 D]
     via $x_abar $y_abar_via x
@@ -305,8 +312,6 @@ proc ::tile::build {record_path out} {
     via $x_mp2_gate $strip_pmos x
 
     # Place the output NMOS in the substrate left of the deep n-well
-    set end_mo2 -0.80
-    set x_mo2 [expr {$end_mo2 - $span(MO2)}]
     set mo2 [row $leaf_name(MO2) $n(MO2) $w(MO2) $l(MO2) $x_mo2 [expr {0.90 + $lift}] $first_of(MO2)]
 
     # Reach the output inverter's gates past the outer ends of its rows
@@ -400,9 +405,7 @@ proc ::tile::build {record_path out} {
     via $x_limiter_gate $y_limiter_gate x
 
     # Lay the VSS rail of p-taps below the deep n-well
-    set x_vss [expr {$x_mo2 - 1.00}]
     set rail_bottom [expr {-0.40 - 0.18 - $P}]
-    set x_rail0 [expr {$x_vss - $P}]
     set rail_units [expr {int(ceil(($width_dnw + 0.40 - $x_rail0) / $P))}]
     for {set i 0} {$i < $rail_units} {incr i} {
         place ptap_strip 0 [expr {$x_rail0 + $i * $P}] $rail_bottom

@@ -160,8 +160,11 @@ test capacitance-outside "a node outside the band makes the command exit 1, nami
 } -result {1 1 1}
 
 test capacitance-default "every switching node of the default cell lies within the band" -body {
+    if {$status} {
+        error "signoff extract failed: $extracted"
+    }
     set folder [scratch capacitance-default]
-    lassign [drainshift capacitance $sized -report [file join $folder x.md]] code output
+    lassign [drainshift capacitance $sized -extracted $copy -report [file join $folder x.md]] code output
     foreach line [split $output \n] {
         puts "  $line"
     }

@@ -78,12 +78,7 @@ proc ::drainshift::check::energy_deck {record folder temperature parameters} {
 # devices and may swap drain and source, so they are found by MO1's kind,
 # gate, body and pair of ends, and their count must equal MO1's fingers.
 proc ::drainshift::check::output_fingers {record path} {
-    if {![file exists $path]} {
-        error "no cell netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::drainshift::sizer::Text $path "cell netlist"]
     foreach {name kind terminals first} [::drainshift::netlist::devices $record] {
         if {$name eq "MO1"} {
             break
