@@ -25,14 +25,16 @@ Va A 0 PWL(0 0 400n 0 401n {vddl} 600n {vddl} 601n 0 800n 0 801n {vddl}
 * from point to point, and in one run of the bypassed cell at sf, 85 C a
 * single step threw the p-well to -73 V, after which the latch settled in a
 * false state.
-.options method=gear
+* Tighten the step control too. With ngspice's default tolerances and the
+* 0.5 ns ceiling below, the extracted cell's rise at tt, 27 C read 3.005 ns
+* against 3.231 ns with a 0.05 ns ceiling. These read 3.225 ns.
+.options method=gear reltol=1e-4 trtol=0.3
 
 .control
 set num_threads=1
 save v(a) v(y) v(vddh) v(vddl)
 
 * Simulate two rises and two falls
-* A 1 ns step ceiling read the slowest fall 0.2 % short of a 0.05 ns one.
 tran 0.1n 1200n 0 0.5n
 write delay.raw v(a) v(y)
 

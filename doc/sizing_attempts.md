@@ -11,8 +11,8 @@ On the schematic the chosen cell meets every binding row and the study's own row
 | row | schematic | at | extracted | at |
 | --- | --- | --- | --- | --- |
 | conversion | 0 errors in 40 runs | every point | 0 errors in 40 runs | every point |
-| delay_rise | 7.75 ns | fs, 0 C, 1.98 V | 10.32 ns | fs, 0 C, 1.98 V |
-| delay_fall | 16.04 ns | sf, 0 C, 1.62 V | 27.65 ns | sf, 0 C, 1.62 V |
+| delay_rise | 8.14 ns | fs, 0 C, 1.98 V | 10.61 ns | fs, 0 C, 1.98 V |
+| delay_fall | 16.27 ns | sf, 0 C, 1.62 V | 27.86 ns | sf, 0 C, 1.62 V |
 | static_vddh_low, static_vddh_high | 0.446 nA, 0.432 nA | tt, 27 C | 0.446 nA, 0.432 nA | tt, 27 C |
 | body_current_low, body_current_high | 2.01 nA, 2.69 nA | tt, 27 C | 2.01 nA, 2.69 nA | tt, 27 C |
 | energy | 174.8 fJ | tt, 85 C | 263.9 fJ | tt, 85 C |
@@ -20,7 +20,9 @@ On the schematic the chosen cell meets every binding row and the study's own row
 | no_oscillation | 0 in 24 runs | tt, sf, fs | 0 in 24 runs | tt, sf, fs |
 | input_low | 3.20 % | fs, 85 C, 0.45 V | 3.20 % | fs, 85 C, 0.45 V |
 
-The capacitance-only extraction leaves the DC figures as they are, because the netlist already gives every finger its drawn junctions (DR16). The wiring of the compact floorplan adds 11.6 ns to the falling delay at sf, 0 C, VDDH 1.62 V and 89 fJ to the energy at tt, 85 C, which leaves 12.3 ns and 136 fJ of margin. The lowest working VDDL, a stretch row, stays at 0.434 V after extraction against 0.40 V, for the cause that the stretch row's section gives.
+The capacitance-only extraction leaves the DC figures as they are, because the netlist already gives every finger its drawn junctions (DR16). The wiring of the compact floorplan adds 11.6 ns to the falling delay at sf, 0 C, VDDH 1.62 V and 89 fJ to the energy at tt, 85 C, which leaves 12.1 ns and 136 fJ of margin.
+
+The delay bench's step control was tightened together with the timing views, because with ngspice's default tolerances it read the extracted cell's rise at tt, 27 C 7 % short of a run with a 0.05 ns step ceiling. The chosen cell's delays in the table above and in the summary's rows for attempt 6 come from the tightened bench, the schematic's from `signoff sim signoff/shifter.toml delay --schematic --samples 0`. The delays of attempts 1 to 5 and of the floorplan records were simulated before, and read up to 8 % short. The lowest working VDDL, a stretch row, stays at 0.434 V after extraction against 0.40 V, for the cause that the stretch row's section gives.
 
 ## How the figures were made
 
@@ -49,8 +51,8 @@ The skewed corners ran first for every attempt, and every attempt then ran at ev
 | 3 | `keyed_long.tcl` | keyed bypasses, long pull-downs | 9.14 | 13.48 | 227.8 / 227.1 / 246.1 | 41 / 42 / 40 % | 55.1 % / 0.0002 % | 10 of 24 fail | no |
 | 4 | `limited_long.tcl` | plain limiter, long pull-downs | 9.41 | 15.63 | 176.4 / 181.1 / 222.8 | 47 / 49 / 54 % | 4.10 % / 0.0007 % | 1 of 24 fails | no |
 | 5 | `limited_small_output.tcl` | attempt 4, minimum output inverter | 8.56 | 15.40 | 155.0 / 155.8 / 168.4 | 45 / 45 / 43 % | 4.10 % / 0.0007 % | 1 of 24 fails | no |
-| 6 | `targets/shifter.tcl`, sized | plain limiter of two stages, sized by the tool | 7.75 | 16.04 | 152.4 / 153.2 / 174.8 | 46 / 48 / 46 % | 3.20 % / 0.0010 % | 0 of 24 fail | yes |
-| 6, extracted | the same, compact floorplan | after extraction | 10.32 | 27.65 | 213.5 / 220.6 / 263.9 | 39 / 42 / 45 % | 3.20 % / 0.0010 % | 0 of 24 fail | yes |
+| 6 | `targets/shifter.tcl`, sized | plain limiter of two stages, sized by the tool | 8.14 | 16.27 | 152.4 / 153.2 / 174.8 | 46 / 48 / 46 % | 3.20 % / 0.0010 % | 0 of 24 fail | yes |
+| 6, extracted | the same, compact floorplan | after extraction | 10.61 | 27.86 | 213.5 / 220.6 / 263.9 | 39 / 42 / 45 % | 3.20 % / 0.0010 % | 0 of 24 fail | yes |
 
 Every attempt converted at all 40 points of the conversion row on the schematic, and every attempt passed the 160 mismatch runs at ss, VDDL 0.45 V, with no error.
 
@@ -100,7 +102,7 @@ Dropped, because of the extra crossings.
 
 The target `targets/shifter.tcl` names the plain limiter as a stack of two 0.42 x 8 um stages, and `drainshift size` sets the counts. It gives the pull-downs five fingers of 1 x 0.5 um, set by fs with k = 3.6, the input PMOS four fingers, the input NMOS nine fingers of 1 x 0.5 um, the output inverter one 0.42 um finger each, and RBB one segment (`doc/sizing.md`). With the stack and the fifth pull-down finger no slow-ramp point fails. Its extracted figures are in the first table.
 
-Kept. With the load study's floorplan its falling delay after extraction, 33.78 ns, left the least margin. The compact floorplan brings it to 27.65 ns.
+Kept. With the load study's floorplan its falling delay after extraction, 33.78 ns, left the least margin. The compact floorplan brings it to 27.65 ns, and 27.86 ns with the tightened delay bench.
 
 The stack of two stages was tried only in this attempt, so the study does not separate its effect on the slow ramps from that of the fifth finger, and the slow-ramp margin was not measured beyond the 24 points of the row. The lowest working VDDL, a stretch row, is 0.428 V on the schematic, at fs, 0 C, VDDH 1.98 V, against 0.40 V.
 
