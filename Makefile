@@ -11,12 +11,17 @@ CHARACTERISER = $(addprefix lib/drainshift/,characterise.tcl runs.tcl record.tcl
 CHARACTERISE = build/characterise
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all netlist layout characterisation sizing test signoff clean
+# Corners of the timing views, as the locked limits name them
+LIBDIR = build/lib
+CORNERS = tt ss ff
+LIBERTY = $(foreach corner,$(CORNERS),$(LIBDIR)/$(corner)/$(CELL).lib)
+
+.PHONY: all netlist layout characterisation sizing views test signoff clean
 
 # Remove a report or view whose command failed, so the next make runs it again
 .DELETE_ON_ERROR:
 
-all: characterisation sizing netlist layout
+all: characterisation sizing netlist layout views
 
 netlist: $(BUILD)/$(CELL).spice
 
@@ -61,13 +66,21 @@ $(BUILD)/$(CELL).mag: $(RECORD) $(PACKAGE) layout/tile.tcl layout/primitives.tcl
 doc/node_capacitance.md: $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(CHARACTERISE)/tables.done $(RECORD) $(PACKAGE) signoff/$(CELL).toml
 	$(TCLSH) bin/drainshift capacitance $(RECORD) -report $@
 
+# Characterise the extracted cell at each corner of the timing views
+views: $(LIBERTY)
+
+$(LIBDIR)/%/$(CELL).lib: $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(RECORD) $(PACKAGE) layout/area.py signoff/$(CELL)_lib.toml signoff/$(CELL)_lib.limits.toml
+	$(TCLSH) bin/drainshift liberty $(RECORD) -corner $* -jobs $(JOBS)
+
 # The model and sizer tests read the tables, the samples and the record,
-# and the junction and tap-ring tests the drawn cell
-test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag
+# the junction and tap-ring tests the drawn cell, and the Liberty tests
+# the libraries
+test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY)
 	$(TCLSH) tests/all.tcl
 
 signoff: all
 	signoff run signoff/$(CELL).toml
+	signoff run signoff/$(CELL)_lib.toml
 
 clean:
 	rm -rf build

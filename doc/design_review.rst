@@ -84,7 +84,7 @@ First review
      - After extraction the falling delay at ss, 0 C, VDDH 1.62 V grows from 41.2 ns to 60.3 ns, because the floorplan runs about 12 um of metal2 from the latch to the output inverter.
      - high
      - The output inverter and the loads next to the pull-downs, and the tiler's report of each node's extracted capacitance beside the sizer's estimate.
-     - The compact floorplan puts both loads and the output inverter beside the pull-downs, and the extracted falling delay is 27.65 ns at sf, 0 C, VDDH 1.62 V. ``doc/node_capacitance.md``, which ``make layout`` writes, sets each node's extracted wiring beside the sizer's estimate, and ``capacitance-default`` holds every node within its band. The delay rows after extraction are printed by every CI run.
+     - The compact floorplan puts both loads and the output inverter beside the pull-downs, and the extracted falling delay is 27.86 ns at sf, 0 C, VDDH 1.62 V. ``doc/node_capacitance.md``, which ``make layout`` writes, sets each node's extracted wiring beside the sizer's estimate, and ``capacitance-default`` holds every node within its band. The delay rows after extraction are printed by every CI run.
    * - DR15
      - At fs, 85 C, VDDL 0.45 V the input inverter leaves ``abar`` at 0.37 to 0.44 V with A high, because the off ``pfet_01v8_lvt`` leaks about as much as the input NMOS conducts. A bypassed probe chattered there.
      - high
@@ -145,8 +145,8 @@ The load study changed the cell, so it had a review of its own. The review had n
    * - RV3
      - At the cold skewed corners the latch flips only near the rails of the input. With 1 us ramps the rising threshold is 99.4 % of VDDL at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V, and the falling one 14 % at sf, 0 C. At fs, 0 C an input high level 30 mV short of VDDL gives 4 errors, and 20 mV short fails 7 of 40 mismatch samples. The falling delay at sf, 0 C, VDDH 1.62 V grows from 16.0 ns with 1 ns input edges to 38.2 ns with 60 ns edges.
      - medium
-     - The specification sets neither the input's slew nor its high level. The datasheet is to state that A's high level lies within 10 mV of VDDL, and the Liberty views are to give the delay against the input's transition time.
-     - ``edges-input-short`` in ``tests/edges.test``, which converts at fs, 0 C with A 10 mV short of VDDL.
+     - The specification sets neither the input's slew nor its high level. The datasheet is to state that A's high level lies within 10 mV of VDDL. The Liberty views give both delays against the input's transition from 0.05 to 20 ns, A's ``max_transition``, beyond which the falling delay at ff, 85 C crosses zero (README, timing views).
+     - ``edges-input-short`` in ``tests/edges.test``, which converts at fs, 0 C with A 10 mV short of VDDL, and the timing views' arcs check at tt, ss and ff.
    * - RV4
      - The cell works within a window of VBB that neither the specification nor the record states. At fs, 0 C, VDDH 1.98 V, VDDL 0.45 V, VBB 0.30 V gives 5 errors and 0.31 V converts with a slowest edge of 185 ns. At tt 27 C the body current reaches 20.4 nA at VBB 0.47 V. VBB that arrives 5 us after the other supplies leaves Y at 1.50 V with 10 uA from VDDH until it does.
      - medium

@@ -16,16 +16,27 @@ namespace eval ::drainshift::capacitance {
 
 # Extract a cell through the sign-off, and return the extracted netlist's path
 # The sign-off reads its configuration from the repository root, so the
-# extraction runs there. The old netlist goes first, so a run that writes
+# extraction runs there, by default with the cell's own configuration into
+# build/extracted. The old netlist goes first, so a run that writes
 # nothing cannot pass with a stale one.
-proc ::drainshift::capacitance::extract {root cell} {
+proc ::drainshift::capacitance::extract {root cell {config ""} {folder ""}} {
     variable quoted
-    set path [file join $root build extracted $cell.spice]
+    if {$config eq ""} {
+        set config [file join signoff $cell.toml]
+    }
+    set options {}
+    if {$folder ne ""} {
+        set folder [file normalize $folder]
+        set options [list --to $folder --out [file join $folder signoff]]
+    } else {
+        set folder [file join $root build extracted]
+    }
+    set path [file join $folder $cell.spice]
     file delete $path
     set here [pwd]
     cd $root
     try {
-        set failed [catch {exec signoff extract [file join signoff $cell.toml] $cell 2>@1} output]
+        set failed [catch {exec signoff extract {*}$options $config $cell 2>@1} output]
     } finally {
         cd $here
     }

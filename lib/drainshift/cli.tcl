@@ -29,6 +29,12 @@ Commands:
   energy RECORD [-jobs N] [-extracted FILE]
                                  simulate the energy bench at tt, 0, 27 and 85 C on the record's schematic,
                                  or on an extracted netlist, with the output stage's share
+  liberty RECORD -corner NAME [-extracted FILE] [-out FILE] [-jobs N]
+          [-transitions LIST] [-loads LIST]
+                                 characterise the extracted cell at one corner of the timing views'
+                                 limits and write its Liberty library (default build/lib/NAME/CELL.lib),
+                                 with the runs beside it; the lists replace the grid's input
+                                 transitions in ns and loads in fF
   tap-ring LAYOUT [-out FOLDER]  run the deep n-well tap-ring rule on a .mag layout (default build/tap_ring)
   help                           print this text}
 }
@@ -315,6 +321,40 @@ proc ::drainshift::cli::main {arguments} {
                 lassign $figures pair output
                 puts [format "%-16s %10.1f %18.1f %5.0f%%" "tt $temperature C" $pair $output [expr {100.0 * $output / $pair}]]
             }
+        }
+        liberty {
+            lassign [Options $arguments {-corner -extracted -out -jobs -transitions -loads}] positional options
+            set record [Record $positional]
+            if {![dict exists $options -corner]} {
+                error "liberty needs -corner NAME"
+            }
+            variable root
+            set cell [dict get $record cell]
+            set limits [file join $root signoff ${cell}_lib.limits.toml]
+            set corner [::drainshift::liberty::corner [::drainshift::liberty::corners $limits] [dict get $options -corner]]
+            set out [Option $options -out [file join build lib [dict get $corner name] $cell.lib]]
+            set folder [file dirname $out]
+
+            # Extract the layout as the timing views' sign-off does, unless a netlist is given
+            if {[dict exists $options -extracted]} {
+                set extracted [dict get $options -extracted]
+            } else {
+                puts "extracting $cell with signoff extract and signoff/${cell}_lib.toml"
+                set extracted [::drainshift::capacitance::extract $root $cell \
+                    [file join signoff ${cell}_lib.toml] [file join $folder extracted]]
+            }
+            set area [::drainshift::liberty::area [file rootname $extracted].gds $cell]
+
+            # Characterise, then write the library only when the tables hold between points
+            set result [::drainshift::liberty::characterise $record $extracted $corner \
+                [file join $folder runs] [Option $options -jobs 2] \
+                [Option $options -transitions ""] [Option $options -loads ""]]
+            foreach line [::drainshift::liberty::summary $result] {
+                puts $line
+            }
+            ::drainshift::liberty::judge $result
+            file mkdir [file dirname $out]
+            puts "wrote [::drainshift::characterise::Publish $out [list [::drainshift::liberty::text $record $result $area]]]"
         }
         tap-ring {
             lassign [Options $arguments {-out}] positional options

@@ -26,13 +26,13 @@ You need a Linux machine with `tclsh` 8.6, `make`, Magic 8.3, ngspice, netgen an
 On a fresh machine, two commands build and test the default cell.
 
 ```
-make          # device tables, sizing, netlist and layout under build/shifter and build/characterise
+make          # device tables, sizing, netlist, layout and Liberty under build/shifter, build/characterise and build/lib
 make test     # unit tests, ending in "N passed, N failed"
 ```
 
-`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, and lists and draws the cell from that record. It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md` and `doc/node_capacitance.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
+`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, lists and draws the cell from that record, and characterises the drawn cell into one Liberty library per corner. It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md` and `doc/node_capacitance.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
 
-`make signoff` then runs `signoff run signoff/shifter.toml` on the built cell. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
+`make signoff` then runs `signoff run signoff/shifter.toml` on the built cell and `signoff run signoff/shifter_lib.toml` on its libraries. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
 
 ## Sizing records
 
@@ -72,6 +72,35 @@ The project's own layout rule, `layout/tap_ring.tcl`, loads a `.mag` layout in M
 tclsh bin/drainshift tap-ring build/shifter/shifter.mag
 ```
 
+## Timing views
+
+`make` characterises the drawn cell for static timing at each corner of the timing views' limits (tt, ss and ff, each with its own VDDH, VDDL and temperature) and writes one Liberty library per corner to `build/lib/CORNER/shifter.lib`. `drainshift liberty` writes each library from the sizing record, and its header says so. The command first extracts the layout with `signoff extract` and `signoff/shifter_lib.toml`, so it simulates the same netlist, with the wiring's capacitance, that the sign-off of the timing views simulates.
+
+Each library holds the arc from A to Y, with the delay and output transition of both edges and the internal energy of each edge over a grid of input transitions and output loads. It also holds A's capacitance and the leakage with A low and with A high. A is the level shifter's data pin on VDDL, Y is on VDDH, and VDDL, VDDH, VBB and VSS are pg_pins with their voltage map. Delays run from 50 % of VDDL on A to 50 % of VDDH on Y, and transitions from 20 to 80 % of the pin's swing.
+
+| quantity | how it is measured |
+| --- | --- |
+| cell_rise, cell_fall, rise_transition, fall_transition | one straight rise and one straight fall of A per grid point, each held for 300 ns |
+| rise_power, fall_power | the energy that VDDH, VDDL and VBB give over the edge's 300 ns, less each state's leakage over its part of that time, and for the rise less the load's C x VDDH^2 |
+| capacitance of A | the charge that each edge moves through A over the VDDL swing, at the fastest transition and the record's load |
+| leakage_power | the power of VDDH, VDDL and VBB at the DC operating point, with A low and with A high |
+
+Every grid point is one ngspice run on one thread in its own folder under `runs` beside the library, and the runs share the jobs that you give. The command also simulates the middle of each step of either axis. It fails, and writes no library, when a table read there is more than 5 % or 2 ps from ngspice, and it prints the worst such point. The grid's values are in `lib/drainshift/liberty.tcl`. You can give another grid with `-transitions` and `-loads`, as long as the loads hold the record's load.
+
+The grid's input transitions end at 20 ns, which is A's `max_transition`. Slower edges still convert, up to the 1 us that the design review allows (RV2), but their timing is not modelled. Your timing tool flags such an input as a transition violation. A wider grid at ff, 85 C, run as below, shows why. At 20 fF the falling delay crosses zero between 35 and 45 ns and again between 80 and 100 ns, and the falling transition peaks at 6.1 ns near 80 ns. Its tables read 30.8 % off ngspice at 70 ns, so the command refuses to write that library.
+
+```
+tclsh bin/drainshift liberty build/shifter/record.tcl -corner ff -transitions "2 10 20 27 35 45 60 80 100" -loads "10 20 40" -out build/lib/study/ff/shifter.lib
+```
+
+The internal energy includes what the supplies give after Y has switched, while the limiters recharge the latch's source nodes. The sign-off's arcs check reads the two edges' energy lower than that at tt and ff, and those two items stay open with a reason that starts with 'tool:'. The energy bench stands in for them in the tests below.
+
+| test in `tests/liberty.test` | what it compares at tt, 27 C and 20 fF |
+| --- | --- |
+| liberty-delay-bench | each edge's delay at 0.6 ns against the delay bench, whose 1 ns edges have that transition, within 5 % |
+| liberty-leakage-static | each state's leakage against VDDH, VDDL and VBB times their currents in the static bench, within 5 % |
+| liberty-energy-bench | both internal energies plus the load's C x VDDH^2 and 100 ns of each state's leakage against the energy bench's pair, within 5 % |
+
 ## Commands
 
 | command | what it does |
@@ -89,6 +118,7 @@ tclsh bin/drainshift tap-ring build/shifter/shifter.mag
 | `drainshift check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner and its energy at tt, sets them beside the predictions, runs the tap-ring rule on the layout (default `build/CELL/CELL.mag`), and fails when a delay ratio leaves its band or the rule fails |
 | `drainshift capacitance RECORD [-extracted FILE] [-tables FOLDER] [-report FILE]` | extracts the drawn cell with `signoff extract`, or reads the extracted netlist that you give, sets each switching node's wiring beside the sizer's device estimate at tt, 27 C, writes `doc/node_capacitance.md`, and fails when a node's ratio of estimate plus wiring to estimate leaves the floorplan's band |
 | `drainshift energy RECORD [-jobs N] [-extracted FILE]` | simulates the energy bench at tt, 0, 27 and 85 C on the record's schematic, or on the extracted netlist that you give, and prints the output stage's share, the energy that MO1's channel draws from VDDH |
+| `drainshift liberty RECORD -corner NAME [-extracted FILE] [-out FILE] [-jobs N] [-transitions LIST] [-loads LIST]` | extracts the drawn cell, or reads the extracted netlist that you give with its GDS beside it, characterises it at one corner of `signoff/shifter_lib.limits.toml` and writes its Liberty library (default `build/lib/NAME/CELL.lib`), with the area of the GDS's bounding box |
 | `drainshift tap-ring LAYOUT [-out FOLDER]` | runs the tap-ring rule on a `.mag` layout, with its scratch files in `build/tap_ring` |
 
 Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
@@ -98,7 +128,7 @@ Run the command as `tclsh bin/drainshift`. The default output folder is `build/C
 | path | contents |
 | --- | --- |
 | `bin/drainshift` | the command |
-| `lib/drainshift/` | the Tcl package: record reader, netlist writer, characterisation, sizing model and command line |
+| `lib/drainshift/` | the Tcl package: record reader, netlist writer, characterisation, sizing model, Liberty characteriser and command line |
 | `targets/` | sizing records, with the load study's records in `targets/attempts/` |
 | `layout/leaf/` | hand-drawn leaf cells |
 | `layout/` | the Magic Tcl tiler and the tap-ring rule |
