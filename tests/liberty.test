@@ -125,15 +125,37 @@ test liberty-garbled-output {a garbled figure fails and names the point} -body {
     ::drainshift::liberty::point $folder $typical 3 20 {1e-9 1e-9}
 } -returnCodes error -match glob -result {tt, transition 3 ns, load 20 fF: cell_fall reads *not a number*}
 
-test liberty-figure-missing {a run that stops short of a figure fails and names the point} -body {
-    set folder [scratch liberty_short]
+# Write the garbled case with its garbled figure mended and other changes made
+proc mended {name changes} {
+    global cases
+    set folder [scratch $name]
     set channel [open [file join $cases liberty_garbled.log] r]
-    set lines [lsearch -all -inline -not [split [read $channel] \n] {last = *}]
+    set text [string map [concat {1.05121e-0x8 1.05121e-08} $changes] [read $channel]]
     close $channel
     set channel [open [file join $folder run.log] w]
-    puts $channel [string map {1.05121e-0x8 1.05121e-08} [join $lines \n]]
+    puts -nonewline $channel $text
     close $channel
-    ::drainshift::liberty::point $folder $typical 3 20 {1e-9 1e-9}
+    return $folder
+}
+
+test liberty-level-short {an output just short of VDDH at the end of the rise fails} -body {
+    ::drainshift::liberty::point [mended liberty_level_short {{rise_level = 1.8} {rise_level = 1.619}}] \
+        $typical 3 20 {1e-9 1e-9}
+} -returnCodes error -result {tt, transition 3 ns, load 20 fF: Y is at 1.619 V at the end of the rise, not at VDDH}
+
+test liberty-level-within {an output just within 10 % of VDDH at the end of the rise passes} -body {
+    set figures [::drainshift::liberty::point [mended liberty_level_within {{rise_level = 1.8} {rise_level = 1.621}}] \
+        $typical 3 20 {1e-9 1e-9}]
+    format %.4f [dict get $figures cell_fall]
+} -result 10.5121
+
+test liberty-stopped-early {a transient that stops before the end fails} -body {
+    ::drainshift::liberty::point [mended liberty_stopped {{last = 6.2E-07} {last = 6.19E-07}}] \
+        $typical 3 20 {1e-9 1e-9}
+} -returnCodes error -match glob -result {tt, transition 3 ns, load 20 fF: the transient stopped at 6.19E-07 s*}
+
+test liberty-figure-missing {a run that stops short of a figure fails and names the point} -body {
+    ::drainshift::liberty::point [mended liberty_short {{last = 6.2E-07} {}}] $typical 3 20 {1e-9 1e-9}
 } -returnCodes error -match glob -result {tt, transition 3 ns, load 20 fF: the output never gives last *}
 
 test liberty-leakage-negative {supplies that give power back are no leakage} -body {
