@@ -66,11 +66,17 @@ $(BUILD)/$(CELL).mag: $(RECORD) $(PACKAGE) layout/tile.tcl layout/primitives.tcl
 doc/node_capacitance.md: $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(CHARACTERISE)/tables.done $(RECORD) $(PACKAGE) signoff/$(CELL).toml
 	$(TCLSH) bin/drainshift capacitance $(RECORD) -report $@
 
-# Characterise the extracted cell at each corner of the timing views
+# Extract the drawn cell once as the timing views' sign-off does, then
+# characterise it at each corner of the timing views
+EXTRACTED = $(LIBDIR)/extracted/$(CELL).spice
+
 views: $(LIBERTY)
 
-$(LIBDIR)/%/$(CELL).lib: $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(RECORD) $(PACKAGE) layout/area.py signoff/$(CELL)_lib.toml signoff/$(CELL)_lib.limits.toml
-	$(TCLSH) bin/drainshift liberty $(RECORD) -corner $* -jobs $(JOBS)
+$(EXTRACTED): $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice signoff/$(CELL)_lib.toml
+	signoff extract --to $(LIBDIR)/extracted --out $(LIBDIR)/extracted/signoff signoff/$(CELL)_lib.toml $(CELL)
+
+$(LIBDIR)/%/$(CELL).lib: $(EXTRACTED) $(RECORD) $(PACKAGE) layout/area.py signoff/$(CELL)_lib.toml signoff/$(CELL)_lib.limits.toml
+	$(TCLSH) bin/drainshift liberty $(RECORD) -corner $* -extracted $(EXTRACTED) -jobs $(JOBS)
 
 # The model and sizer tests read the tables, the samples and the record,
 # the junction and tap-ring tests the drawn cell, and the Liberty tests

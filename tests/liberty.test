@@ -37,8 +37,14 @@ proc standin_netlist {folder values} {
 
 # Run one grid point and the leakage decks on the stand-in, and return
 # the point's figures and the leakage
+# Tests that ask for the same point and values share one run.
 proc standin_point {name transition load values} {
-    global typical
+    global typical standin_runs
+    set key [list $transition $load $values]
+    if {[info exists standin_runs] && [dict exists $standin_runs $key]} {
+        puts "  $name: the stand-in's run at $transition ns, $load fF again"
+        return [dict get $standin_runs $key]
+    }
     set folder [scratch liberty_$name]
     set netlist [standin_netlist $folder $values]
     set order [::drainshift::liberty::Ports [::drainshift::sizer::Text $netlist netlist] shifter]
@@ -49,7 +55,9 @@ proc standin_point {name transition load values} {
     puts "  $name: ngspice on the stand-in at $transition ns, $load fF"
     ::drainshift::runs::parallel [list $point $leakage] 2 "  $name"
     set power [::drainshift::liberty::leakage $leakage $typical]
-    return [list [::drainshift::liberty::point $point $typical $transition $load $power] $power]
+    set result [list [::drainshift::liberty::point $point $typical $transition $load $power] $power]
+    dict set standin_runs $key $result
+    return $result
 }
 
 # Return whether a value lies within a share of the expected one
@@ -123,14 +131,14 @@ test liberty-garbled-output {a garbled figure fails and names the point} -body {
     set folder [scratch liberty_garbled]
     file copy [file join $cases liberty_garbled.log] [file join $folder run.log]
     ::drainshift::liberty::point $folder $typical 3 20 {1e-9 1e-9}
-} -returnCodes error -match glob -result {tt, transition 3 ns, load 20 fF: cell_fall reads *not a number*}
+} -returnCodes error -match glob -result {tt, transition 3 ns, load 20 fF: */run.log gives no figure cell_fall}
 
 # Write the garbled case with its garbled figure mended and other changes made
 proc mended {name changes} {
     global cases
     set folder [scratch $name]
     set channel [open [file join $cases liberty_garbled.log] r]
-    set text [string map [concat {1.05121e-0x8 1.05121e-08} $changes] [read $channel]]
+    set text [string map [concat {1.05121e-0x8 1.05121e-8} $changes] [read $channel]]
     close $channel
     set channel [open [file join $folder run.log] w]
     puts -nonewline $channel $text
@@ -156,7 +164,7 @@ test liberty-stopped-early {a transient that stops before the end fails} -body {
 
 test liberty-figure-missing {a run that stops short of a figure fails and names the point} -body {
     ::drainshift::liberty::point [mended liberty_short {{last = 6.2E-07} {}}] $typical 3 20 {1e-9 1e-9}
-} -returnCodes error -match glob -result {tt, transition 3 ns, load 20 fF: the output never gives last *}
+} -returnCodes error -match glob -result {tt, transition 3 ns, load 20 fF: */run.log gives no figure last}
 
 test liberty-leakage-negative {supplies that give power back are no leakage} -body {
     set folder [scratch liberty_negative]
@@ -276,7 +284,7 @@ test liberty-command-no-corner {the command needs a corner} -body {
 
 test liberty-command-no-load {the command refuses a grid without the record's load and writes nothing} -body {
     set folder [scratch liberty_command]
-    set result [drainshift liberty $sized -corner tt -extracted [file join $root build lib tt extracted shifter.spice] \
+    set result [drainshift liberty $sized -corner tt -extracted [file join $root build lib extracted shifter.spice] \
         -loads {2 10 40} -out [file join $folder tt.lib]]
     list [lindex $result 0] [lindex [split [lindex $result 1] \n] end] [file exists [file join $folder tt.lib]]
 } -result {1 {drainshift: the loads 2, 10, 40 fF do not hold the record's load of 2e-14 F} 0}
@@ -287,7 +295,7 @@ test liberty-area-missing {a missing GDS is refused} -body {
 } -returnCodes error -match glob -result {no GDS */liberty_area/shifter.gds beside the extracted netlist}
 
 test liberty-area-other-cell {a GDS whose top cell is another is refused} -body {
-    ::drainshift::liberty::area [file join $root build lib tt extracted shifter.gds] other
+    ::drainshift::liberty::area [file join $root build lib extracted shifter.gds] other
 } -returnCodes error -match glob -result {the top cell of * is shifter, not other}
 
 test liberty-area-garbled {a file that is no GDS is refused} -body {
@@ -313,7 +321,7 @@ test liberty-ports-missing {a netlist that lacks a port is refused} -body {
 # The delay, static and energy benches run on the netlist that the library
 # was characterised from, at the library's tt corner with a 20 fF load.
 set library [file join $root build lib tt shifter.lib]
-set extracted [file join $root build lib tt extracted shifter.spice]
+set extracted [file join $root build lib extracted shifter.spice]
 
 # Read one table of the built library
 proc library_table {name} {
@@ -344,11 +352,7 @@ proc bench_figures {} {
         return $bench_cache
     }
     set folder [file normalize [scratch liberty_benches]]
-    ::drainshift::netlist::write $record [file join $folder build shifter]
-    if {![file exists $extracted]} {
-        error "no extracted netlist $extracted; make builds it with the libraries"
-    }
-    file copy -force $extracted [file join $folder build shifter shifter.spice]
+    ::drainshift::check::cell $record $folder $extracted
     set runs {}
     foreach name {delay static energy} {
         lappend runs [::drainshift::characterise::Deck [file join $folder $name] \

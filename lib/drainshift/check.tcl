@@ -100,6 +100,19 @@ proc ::drainshift::check::output_fingers {record path} {
     return $found
 }
 
+# Write the cell that the benches include into a folder
+# The folder takes the record's schematic and operating point, and an
+# extracted netlist, when one is given, in the schematic's place.
+proc ::drainshift::check::cell {record folder {extracted ""}} {
+    ::drainshift::netlist::write $record [file join $folder build shifter]
+    if {$extracted ne ""} {
+        if {![file exists $extracted]} {
+            error "no extracted netlist $extracted"
+        }
+        file copy -force $extracted [file join $folder build shifter shifter.spice]
+    }
+}
+
 # Simulate the energy bench at tt over the energy row's temperatures
 # The cell is the record's schematic, or an extracted netlist when one is
 # given. Returns, for each temperature, the pair's energy and the output
@@ -111,14 +124,7 @@ proc ::drainshift::check::energy {record limits folder jobs {extracted ""}} {
     set typical [lindex [lsearch -index 0 -inline $corners tt] 3]
     set folder [file normalize $folder]
     file delete -force $folder
-    # Write the schematic and its operating point, and put an extracted cell in its place
-    ::drainshift::netlist::write $record [file join $folder build shifter]
-    if {$extracted ne ""} {
-        if {![file exists $extracted]} {
-            error "no extracted netlist $extracted"
-        }
-        file copy -force $extracted [file join $folder build shifter shifter.spice]
-    }
+    cell $record $folder $extracted
     set runs {}
     foreach temperature $energy_temperatures {
         set run [file join $folder energy_$temperature]
@@ -173,7 +179,7 @@ proc ::drainshift::check::run {record tables limits folder jobs} {
     # Write the netlist where the benches look for it
     set folder [file normalize $folder]
     file delete -force $folder
-    ::drainshift::netlist::write $record [file join $folder build shifter]
+    cell $record $folder
 
     # Write one delay deck per corner and supply
     set runs {}

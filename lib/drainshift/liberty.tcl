@@ -143,6 +143,9 @@ proc ::drainshift::liberty::deck {netlist cell order corner transition load} {
         "meas tran cell_fall trig v(a) val=$half_in fall=1 targ v(y) val=$half_out fall=1" \
         "meas tran rise_transition trig v(y) val=$low rise=1 targ v(y) val=$high rise=1" \
         "meas tran fall_transition trig v(y) val=$high fall=1 targ v(y) val=$low fall=1" \
+        {*}[lmap name {input_rise input_fall cell_rise cell_fall rise_transition fall_transition} {
+            string cat "echo \"$name = \$&$name\""
+        }] \
         "" \
         "* Integrate the supplies' energy and the input's charge over each half" \
         "* Breakpoints land a rounding error off their times, hence the 1 ps margin." \
@@ -210,19 +213,8 @@ proc ::drainshift::liberty::leakage_deck {netlist cell order corner} {
 # Read the named figures of one run, failing with the point named
 # A measure that finds no crossing logs an error, which names the edge.
 proc ::drainshift::liberty::figures {folder names what} {
-    if {[catch {::drainshift::runs::log $folder} text]} {
-        error "$what: $text"
-    }
-    set path [file join $folder run.log]
-    set found {}
-    foreach name $names {
-        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value]} {
-            error "$what: the output never gives $name (see $path)"
-        }
-        if {![string is double -strict $value]} {
-            error "$what: $name reads '$value', which is not a number (see $path)"
-        }
-        dict set found $name $value
+    if {[catch {::drainshift::check::figures $folder $names} found]} {
+        error "$what: $found"
     }
     return $found
 }

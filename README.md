@@ -74,7 +74,7 @@ tclsh bin/drainshift tap-ring build/shifter/shifter.mag
 
 ## Timing views
 
-`make` characterises the drawn cell for static timing at each corner of the timing views' limits (tt, ss and ff, each with its own VDDH, VDDL and temperature) and writes one Liberty library per corner to `build/lib/CORNER/shifter.lib`. `drainshift liberty` writes each library from the sizing record, and its header says so. The command first extracts the layout with `signoff extract` and `signoff/shifter_lib.toml`, so it simulates the same netlist, with the wiring's capacitance, that the sign-off of the timing views simulates.
+`make` characterises the drawn cell for static timing at each corner of the timing views' limits (tt, ss and ff, each with its own VDDH, VDDL and temperature) and writes one Liberty library per corner to `build/lib/CORNER/shifter.lib`. `drainshift liberty` writes each library from the sizing record, and its header says so. `make` first extracts the layout once into `build/lib/extracted` with `signoff extract` and `signoff/shifter_lib.toml`, so each corner simulates the same netlist, with the wiring's capacitance, that the sign-off of the timing views simulates. Run on its own, `drainshift liberty` makes that extraction itself.
 
 Each library holds the arc from A to Y, with the delay and output transition of both edges and the internal energy of each edge over a grid of input transitions and output loads. It also holds A's capacitance and the leakage with A low and with A high. A is the level shifter's data pin on VDDL, Y is on VDDH, and VDDL, VDDH, VBB and VSS are pg_pins with their voltage map. Delays run from 50 % of VDDL on A to 50 % of VDDH on Y, and transitions from 20 to 80 % of the pin's swing.
 
