@@ -134,6 +134,49 @@ test bench-delay-fall-earlier-slower "the slower first fall is printed" -body {
     list [near $found tplh_ns 10 0.01] [near $found tphl_ns 30 0.01]
 } -result {ok ok}
 
+# Node-by-node split of the falling edge
+# The delay check's split deck runs on a stand-in whose inner nodes follow
+# the input through their own delays. Each node's level is set at the
+# middle of its swing, so each share is the difference of two delays.
+proc split_run {case args} {
+    global root cases defaults
+    set folder [file normalize [scratch bench_$case]]
+    set parameters [dict merge $defaults {abar_delay 3n right_delay 11n left_delay 14n left_gain 1} \
+        {rise_delay 10n fall_delay 20n late_rise_delay 10n late_fall_delay 20n} $args]
+    file mkdir [file join $folder build shifter]
+    set channel [open [file join $folder build shifter shifter.spice] w]
+    foreach file {standin_follower.sp standin_split.sp} {
+        set source [open [file join $cases $file] r]
+        puts $channel [read $source]
+        close $source
+    }
+    close $channel
+    set channel [open [file join $folder build shifter operating_point.spice] w]
+    puts $channel ".param vbb = 0.4"
+    close $channel
+    set deck [::drainshift::check::split_deck $folder tt 27 $parameters 0.25 0.9]
+    ::drainshift::characterise::Deck [file join $folder run] $deck
+    puts "  $case: ngspice on the split deck with standin_split.sp"
+    ::drainshift::runs::parallel [list [file join $folder run]] 1 split
+    return [file join $folder run]
+}
+
+test bench-split-shares "the split deck gives each node's share as the stand-in's delays set it, within 1 %" -body {
+    set figures [::drainshift::check::figures [split_run split_shares] {abar_ns right_ns left_ns y_ns}]
+    puts "    $figures"
+    list [near $figures abar_ns 3 0.01] [near $figures right_ns 8 0.01] [near $figures left_ns 3 0.01] [near $figures y_ns 6 0.01]
+} -result {ok ok ok ok}
+
+test bench-split-order "shares of unequal size in the other order come out in that order" -body {
+    set figures [::drainshift::check::figures [split_run split_order abar_delay 6n right_delay 8n left_delay 17n] {abar_ns right_ns left_ns y_ns}]
+    puts "    $figures"
+    list [near $figures abar_ns 6 0.01] [near $figures right_ns 2 0.01] [near $figures left_ns 9 0.01] [near $figures y_ns 3 0.01]
+} -result {ok ok ok ok}
+
+test bench-split-no-crossing "a node that never crosses its level fails the run, naming the node" -body {
+    ::drainshift::check::figures [split_run split_stuck left_gain 0] {abar_ns right_ns left_ns y_ns}
+} -returnCodes error -match glob -result {ngspice reported 'Error: measure  node_left *}
+
 # The output rises at 410.5 ns, dips below VDDH/2 from 415.5 ns and comes
 # back at 421.5 ns, so the first rise is timed from 400.5 ns to 421.5 ns.
 test bench-delay-last-crossing "an edge that switches, falls back and switches again is timed to its last crossing" -body {

@@ -483,6 +483,48 @@ test sizer-output-share-second-simulation "the output stage's energy from MO1's 
     list $count [expr {abs($share / $own - 1) < 0.03}]
 } -result [list [dict get $record devices MO1 fingers] 1]
 
+test sizer-extend-save "a bench with no save line or with two fails, naming the bench" -body {
+    list [catch {::drainshift::check::extend "* bench\n.control\n.endc" delay {v(a)} {}} message] $message \
+        [catch {::drainshift::check::extend "* bench\n.control\nsave v(a)\nsave v(y)\n.endc" energy {v(b)} {}} message] $message
+} -result {1 {the delay bench has 0 save lines, not one} 1 {the energy bench has 2 save lines, not one}}
+
+# Second simulation of the source nodes' recharge
+# All the charge that left, right and their source nodes take from VDDH
+# comes through the limiters' top stages. Over one input rise and fall it
+# is each node's charge, the recharge of each source node and the fight.
+# The recharge is about half of that sum, so a factor of 2 in it moves the
+# sum by a third.
+test sizer-recharge-second-simulation "the limiters' energy in the energy bench agrees with the nodes' charge, the recharge and the fight within 20 % at tt 27 C" -body {
+    set folder [file normalize [scratch sizer-recharge]]
+    ::drainshift::netlist::write $record [file join $folder build shifter]
+    set parameters {vdd 1.8 vddl 0.5 cload 20e-15}
+    set text [::drainshift::sizer::Text [file join $folder build shifter shifter.spice] "cell netlist"]
+    set vectors [lmap {line instance} [regexp -all -inline -line {^(XMP[34]_\S+) \S+ VSS VDDH VDDH } $text] {
+        string cat "@m.xdut.[string tolower $instance].msky130_fd_pr__pfet_01v8\[id\]"
+    }]
+    if {[llength $vectors] != [dict get $record devices MP3 fingers] + [dict get $record devices MP4 fingers]} {
+        error "found [llength $vectors] top stages of the limiters in the netlist"
+    }
+    set deck [::drainshift::check::extend [::drainshift::check::bench energy $folder tt 27 $parameters] energy $vectors [list \
+        "let limiter_power = v(vddh)*([join $vectors { + }])" \
+        "let limiter_slices = (limiter_power\[0,n-2\] + limiter_power\[1,n-1\])/2 * (t1 - t0) * window" \
+        "let limiter_fj = mean(limiter_slices)*length(limiter_slices)*1e15" {echo "limiter_fj = $&limiter_fj"}]]
+    puts "  energy bench at tt 27 C with the limiters' top stages integrated"
+    set output [spice $folder [split $deck \n] limiter.sp]
+    if {![regexp -line {^limiter_fj = (\S+)} $output -> simulated] || ![string is double -strict $simulated]} {
+        error "the energy deck printed no limiter_fj"
+    }
+
+    # Add up the model's share of the limiters
+    set context [::drainshift::sizer::context $record $tables tt 27 0.5 1.8]
+    set parts [::drainshift::sizer::energy $context $bit 0]
+    set nodes [expr {1.8 * 1.8 * ([::drainshift::sizer::node $context left] + [::drainshift::sizer::node $context right])}]
+    set predicted [expr {($nodes + [dict get $parts recharge] + [dict get $parts fight]) * 1e15}]
+    puts [format "  limiters: %.1f fJ simulated, %.1f fJ predicted, %.1f fJ of it recharge" \
+        $simulated $predicted [expr {[dict get $parts recharge] * 1e15}]]
+    expr {abs($simulated / $predicted - 1) < 0.2}
+} -result 1
+
 # Output stage in an extracted netlist
 proc extracted_cell {name lines} {
     set path [file join [scratch $name] shifter.spice]
@@ -517,6 +559,10 @@ test sizer-output-extracted-missing "an energy run on a missing extracted netlis
 } -returnCodes error -match glob -result {no extracted netlist *no_such_extraction.spice}
 
 # Delay-check band
+test sizer-band-values "the delay check holds its bands at 0.4 to 2.0 and, at the sizing corner, 0.75 to 1.33" -body {
+    list $::drainshift::sizer::delay_band $::drainshift::sizer::sizing_band
+} -result {{0.4 2.0} {0.75 1.33}}
+
 test sizer-band-wide "a ratio just inside each end of the wide band passes and just past fails" -body {
     lassign $::drainshift::sizer::delay_band low high
     lmap ratio [list [expr {$low * 0.99}] [expr {$low * 1.01}] [expr {$high * 0.99}] [expr {$high * 1.01}]] {
@@ -527,10 +573,10 @@ test sizer-band-wide "a ratio just inside each end of the wide band passes and j
 test sizer-band-narrow "at the sizing corner the rising edge holds the narrow band, and a factor of 2 fails" -body {
     lassign $::drainshift::sizer::sizing_band low high
     lassign $::drainshift::sizer::sizing_point section temperature vddh
-    lmap ratio [list [expr {$low * 0.99}] [expr {$high * 0.99}] [expr {$high * 1.01}] 2.0 0.5] {
+    lmap ratio [list [expr {$low * 0.99}] [expr {$low * 1.01}] [expr {$high * 0.99}] [expr {$high * 1.01}] 2.0 0.5] {
         catch {::drainshift::check::band $ratio $section $temperature $vddh tplh here}
     }
-} -result {1 0 1 1 1}
+} -result {1 0 0 1 1 1}
 
 test sizer-band-narrow-fall "at the sizing corner the falling edge holds the wide band" -body {
     lassign $::drainshift::sizer::delay_band low high
@@ -544,6 +590,30 @@ test sizer-band-garbled "a ratio that is not a number fails" -body {
     ::drainshift::check::band nan tt 27 1.8 tplh here
 } -returnCodes error -match glob -result {here: simulated over predicted delay nan lies outside *}
 
+# Judging the check's rows
+proc delay_row {ratio {section tt} {vddh 1.62}} {
+    dict create kind delay section $section temperature 27 vddh $vddh edge tphl predicted 1.0 simulated $ratio ratio $ratio
+}
+
+test sizer-judge-inside "rows whose ratios lie just inside the band pass, and each is judged" -body {
+    lassign $::drainshift::sizer::delay_band low high
+    ::drainshift::check::judge [list [delay_row [expr {$low * 1.01}]] [delay_row [expr {$high * 0.99}] ss]]
+} -result 2
+
+test sizer-judge-past-last "a ratio just past the band in the last row fails and is named" -body {
+    lassign $::drainshift::sizer::delay_band low high
+    ::drainshift::check::judge [list [delay_row 1.0] [delay_row [expr {$high * 1.01}] ff]]
+} -returnCodes error -match glob -result {tphl at ff, 27 C, VDDH 1.62 V: simulated over predicted delay 2.02 lies outside the band 0.4 to 2.0}
+
+test sizer-judge-past-first "a ratio just past the band in the first row fails and is named" -body {
+    lassign $::drainshift::sizer::delay_band low high
+    ::drainshift::check::judge [list [delay_row [expr {$high * 1.01}] ff] [delay_row 1.0]]
+} -returnCodes error -match glob -result {tphl at ff, 27 C, VDDH 1.62 V: simulated over predicted delay 2.02 lies outside the band 0.4 to 2.0}
+
+test sizer-judge-none "a check without delay rows fails" -body {
+    ::drainshift::check::judge [list [dict create kind energy ratio 1.0]]
+} -returnCodes error -result {the delay check holds no delay ratio to judge}
+
 # Delay prediction against a hand calculation
 # With the stack's and the tables' currents given, one stage is V x C / (2 x I).
 test sizer-swing-hand "one stage's delay is V x C / (2 x I), and no current gives no delay" -body {
@@ -555,18 +625,203 @@ test sizer-delay-edges "the falling input's path is the slower at the weak-PMOS 
     expr {[dict get $delays tphl] > [dict get $delays tplh]}
 } -result 1
 
+# Falling edge node by node, against each node simulated alone
+# Each deck holds one node of the sized cell with the devices on it, driven
+# from ideal sources the way the model drives it, at the delay check's split
+# point. The model's share must lie within a factor of 1.5 of the deck's,
+# which a factor of 2 in any term would break.
+lassign $::drainshift::check::split_point split_section split_temperature split_vddh
+set split_vddl [lindex [::drainshift::sizer::delay_row $limits] 1]
+set split [::drainshift::sizer::delays [::drainshift::sizer::context $record $tables \
+    $split_section $split_temperature $split_vddl $split_vddh]]
+
+# Return the first lines of a deck at the split point
+proc alone_deck {title} {
+    global split_section split_temperature split_vddh split_vddl record
+    return [list "* $title" \
+        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $split_section" ".temp $split_temperature" \
+        ".options method=gear reltol=1e-4 trtol=0.3" "Vvddh vddh 0 $split_vddh" "Vvddl vddl 0 $split_vddl" \
+        "Vpwell pwell 0 [dict get $record vbb]"]
+}
+
+# Return every finger of a record's device on the same terminals
+proc alone_fingers {name terminals} {
+    global record
+    set device [dict get $record devices $name]
+    set lines {}
+    for {set index 1} {$index <= [dict get $device fingers]} {incr index} {
+        lappend lines [finger X${name}_$index $terminals $device]
+    }
+    return $lines
+}
+
+# Return a limiter's stack of stages from VDDH down to a node
+proc alone_stack {name node} {
+    global record
+    set device [dict get $record devices $name]
+    set lines {}
+    set top $node
+    for {set stage 1} {$stage <= [dict get $device series]} {incr stage} {
+        set bottom [expr {$stage == [dict get $device series] ? "vddh" : "${name}_$stage"}]
+        lappend lines [finger X${name}_$stage "$top 0 $bottom vddh" $device]
+        set top $bottom
+    }
+    return $lines
+}
+
+# Run a deck and return the values that it prints
+proc alone_run {name deck names} {
+    puts "  $name: ngspice at the split point"
+    set output [spice [scratch $name] $deck]
+    set values {}
+    foreach figure $names {
+        if {![regexp -line "^$figure = (\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "the deck $name printed no $figure"
+        }
+        dict set values $figure [expr {$value * 1e9}]
+    }
+    return $values
+}
+
+# Judge a share against the deck's within a factor of 1.5
+proc alone_judge {what predicted simulated} {
+    set ratio [expr {$simulated / $predicted}]
+    puts [format "  %s: predicted %.2f ns, alone %.2f ns, ratio %.3f" $what $predicted $simulated $ratio]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+}
+
+test sizer-split-abar-alone "abar's share of the falling edge agrees with the input inverter alone within a factor of 1.5" -body {
+    set deck [alone_deck "input inverter alone"]
+    lappend deck "Va a 0 PWL(0 $split_vddl 10n $split_vddl [expr {10 + $::drainshift::sizer::input_edge * 1e9}]n 0)" \
+        {*}[alone_fingers MI1 "abar a vddl vddl"] {*}[alone_fingers MI2 "abar a 0 pwell"] \
+        {*}[alone_fingers MN2 "vddh abar 0 pwell"] \
+        ".control" "set num_threads=1" "tran 0.01n 40n 0 0.05n" \
+        "meas tran input when v(a)=[expr {$split_vddl / 2.0}] fall=1" \
+        "meas tran output when v(abar)=[dict get $split abar_level] rise=1" \
+        "let share = output - input" "print share" ".endc" ".end"
+    set values [alone_run sizer-split-abar $deck share]
+    alone_judge abar [expr {[dict get $split abar_rise] * 1e9}] [dict get $values share]
+} -result 1
+
+# MN2's gate steps to the top of the step at which the model lets it take
+# over, where the model drives it, and left, on MP2's gate, stays at VSS.
+# MP1 hangs its gate on right between two fixed rails.
+test sizer-split-right-alone "right's share of the falling edge agrees with right alone within a factor of 1.5" -body {
+    set deck [alone_deck "right alone"]
+    lappend deck "Vabar abar 0 PWL(0 0 10n 0 10.1n [dict get $split abar_drive])" "Vleft left 0 0" \
+        {*}[alone_fingers MN2 "right abar 0 pwell"] {*}[alone_fingers MP2 "right left right_source vddh"] \
+        {*}[alone_stack MP4 right_source] {*}[alone_fingers MP1 "0 right vddh vddh"] \
+        ".control" "set num_threads=1" "tran 0.01n 60n 0 0.05n" \
+        "meas tran input when v(abar)=[expr {[dict get $split abar_drive] / 2.0}] rise=1" \
+        "meas tran output when v(right)=[expr {$split_vddh / 2.0}] fall=1" \
+        "let share = output - input" "print share" ".endc" ".end"
+    set values [alone_run sizer-split-right $deck share]
+    alone_judge right [expr {[dict get $split right_fall] * 1e9}] [dict get $values share]
+} -result 1
+
+# Return the deck of left and the output inverter alone
+# The input falls first, so left starts from where MN1's gate leaves it.
+# right then falls as the model has it, to half of VDDH over right's share
+# and on to VSS over the time that MP1 takes to turn on.
+proc left_deck {} {
+    global split split_vddl split_vddh record
+    set start 12.0
+    set middle [expr {$start + [dict get $split right_fall] * 1e9}]
+    set end [expr {$middle + [dict get $split rest] * 1e9}]
+    set deck [alone_deck "left and the output inverter alone"]
+    lappend deck "Va a 0 PWL(0 $split_vddl 10n $split_vddl [expr {10 + $::drainshift::sizer::input_edge * 1e9}]n 0)" \
+        "Vright right 0 PWL(0 $split_vddh ${start}n $split_vddh ${middle}n [expr {$split_vddh / 2.0}] ${end}n 0)" \
+        {*}[alone_fingers MN1 "left a 0 pwell"] {*}[alone_fingers MP1 "left right left_source vddh"] \
+        {*}[alone_stack MP3 left_source] {*}[alone_fingers MP2 "right left right vddh"] \
+        {*}[alone_fingers MO1 "y left vddh vddh"] {*}[alone_fingers MO2 "y left 0 0"] \
+        "Cload y 0 [dict get $record load]" \
+        ".control" "set num_threads=1" "tran 0.01n [expr {round($end) + 40}]n 0 0.05n" \
+        "meas tran input when v(right)=[expr {$split_vddh / 2.0}] fall=1" \
+        "meas tran switched when v(left)=[dict get $split switching] rise=1" \
+        "meas tran output when v(y)=[expr {$split_vddh / 2.0}] fall=1" \
+        "let left_share = switched - input" "let both = output - input" "print left_share both" ".endc" ".end"
+    return $deck
+}
+
+# The boundary between left's share and Y's is where left crosses the
+# output inverter's switching level. At VDDH 1.62 V left climbs slowly
+# there, so a small error in left's plateau moves that boundary a long
+# way. The two shares are judged together, and left's alone below.
+test sizer-split-left-alone "left's and Y's shares of the falling edge together agree with left and the output inverter alone within a factor of 1.5" -body {
+    set values [alone_run sizer-split-left [left_deck] {left_share both}]
+    alone_judge "left and Y" [expr {([dict get $split left_rise] + [dict get $split y_fall]) * 1e9}] [dict get $values both]
+} -result 1
+
+# A listed miss: the model's plateau leaves out left's start below VSS,
+# where MN1's gate couples it as the input falls, and the drag that right's
+# fall puts on left through MP1 and MP2.
+test sizer-split-left-share "left's own share agrees with left alone within a factor of 1.5" -body {
+    set values [alone_run sizer-split-left-share [left_deck] {left_share both}]
+    alone_judge left [expr {[dict get $split left_rise] * 1e9}] [dict get $values left_share]
+} -result 1
+
+# The output inverter's switching level against a DC sweep
+test sizer-switching-dc "the output inverter's switching level agrees with an ngspice DC sweep within 20 mV at the split point" -body {
+    set deck [alone_deck "output inverter transfer"]
+    lappend deck "Vleft left 0 0" {*}[alone_fingers MO1 "y left vddh vddh"] {*}[alone_fingers MO2 "y left 0 0"] \
+        ".control" "set num_threads=1" "dc vleft 0 $split_vddh 0.001" \
+        "meas dc level when v(y)=[expr {$split_vddh / 2.0}]" "print level" ".endc" ".end"
+    puts "  switching level: ngspice DC sweep"
+    set output [spice [scratch sizer-switching] $deck]
+    if {![regexp -line {^level = (\S+)} $output -> level]} {
+        error "the DC sweep printed no switching level"
+    }
+    puts [format "  switching level: %.4f V by DC sweep, %.4f V predicted" $level [dict get $split switching]]
+    expr {abs($level - [dict get $split switching]) < 0.02}
+} -result 1
+
+# Both ways of splitting left's share from Y's
+# With the sized limiter the plateau lies above the switching level, so
+# left crosses it while it shares charge. With a tenth of the limiter's
+# channel the plateau lies below it, and left's share takes in the climb.
+test sizer-fall-left-plateau "left crosses the switching level within right's fall when the plateau lies above it, and after it when below" -body {
+    set context [::drainshift::sizer::context $record $tables $split_section $split_temperature $split_vddl $split_vddh]
+    set above [::drainshift::sizer::fall_left $context]
+    dict set context gate MP3 [expr {[dict get $context gate MP3] / 10.0}]
+    set below [::drainshift::sizer::fall_left $context]
+    foreach {name result} [list above $above below $below] {
+        puts [format "  %s: plateau %.3f V, switching %.3f V, right's rest %.2f ns, left %.2f ns, Y %.2f ns" $name \
+            [dict get $result plateau] [dict get $result switching] [expr {[dict get $result rest] * 1e9}] \
+            [expr {[dict get $result left_rise] * 1e9}] [expr {[dict get $result y_fall] * 1e9}]]
+    }
+    list [expr {[dict get $above plateau] > [dict get $above switching]}] \
+        [expr {[dict get $above left_rise] < [dict get $above rest]}] \
+        [expr {[dict get $below plateau] < [dict get $below switching]}] \
+        [expr {[dict get $below left_rise] > [dict get $below rest]}] \
+        [expr {[dict get $below y_fall] > 0}]
+} -result {1 1 1 1 1}
+
+test sizer-fall-left-none "an output inverter without MO2 never pulls Y down, and the falling edge has no end" -body {
+    set context [::drainshift::sizer::context $record $tables $split_section $split_temperature $split_vddl $split_vddh]
+    dict set context fingers MO2 0
+    set result [::drainshift::sizer::fall_left $context]
+    list [dict get $result left_rise] [dict get $result y_fall] [dict get [::drainshift::sizer::delays $context] tphl]
+} -result {Inf Inf Inf}
+
 # DR2: energy from the bench beside the prediction
 # A listed miss while the prediction falls more than a factor of 2 short.
 test sizer-dr2-energy "the energy prediction lies within a factor of 2 of the bench at tt 0, 27 and 85 C (DR2)" -body {
     set channel [open [file join $root doc delay_check.md] r]
     set text [read $channel]
     close $channel
+    if {![regexp -line {^\| temperature \(C\) \|(.*)\|$} $text -> header]} {
+        error "the delay check report has no energy table"
+    }
+    set column [lsearch -exact [lmap cell [split $header |] {string trim $cell}] ratio]
+    if {$column < 0} {
+        error "the delay check report's energy table has no ratio column"
+    }
     set ratios {}
     foreach temperature {0 27 85} {
         if {![regexp -line "^\\| $temperature \\|(.*)\\|\$" $text -> cells]} {
             error "the delay check report has no energy row at $temperature C"
         }
-        set ratio [string trim [lindex [split $cells |] 6]]
+        set ratio [string trim [lindex [split $cells |] $column]]
         if {![string is double -strict $ratio]} {
             error "the energy row at $temperature C holds no ratio: $cells"
         }

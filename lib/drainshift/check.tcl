@@ -3,6 +3,10 @@
 namespace eval ::drainshift::check {
     # Temperatures of the energy row
     variable energy_temperatures {0 27 85}
+
+    # Point at which the falling edge is split node by node: section,
+    # temperature and VDDH, at the delay rows' VDDL
+    variable split_point {fs 0 1.62}
 }
 
 # Run the p-well decks at tt and return each temperature's levels
@@ -40,17 +44,9 @@ proc ::drainshift::check::bench {name folder section temperature parameters} {
         {*}[lrange $lines 1 end]] \n]
 }
 
-# Return an energy deck that also integrates the output stage's share
-# The output stage's energy is VDDH times the channel current of MO1's
-# fingers, integrated over the bench's measured window. That is the energy
-# that moving MO1 onto a supply of its own would show (DR13).
-proc ::drainshift::check::energy_deck {record folder temperature parameters} {
-    set text [bench energy $folder tt $temperature $parameters]
-    set vectors {}
-    set kind [dict get $record devices MO1 kind]
-    foreach instance [output_fingers $record [file join $folder build shifter shifter.spice]] {
-        lappend vectors "@m.xdut.[string tolower $instance].msky130_fd_pr__$kind\[id\]"
-    }
+# Add vectors to a bench's save line and lines at the end of its control
+# A bench with other than one save line fails, naming the bench.
+proc ::drainshift::check::extend {text name vectors extra} {
     set lines {}
     set saved 0
     foreach line [split $text \n] {
@@ -59,18 +55,51 @@ proc ::drainshift::check::energy_deck {record folder temperature parameters} {
             incr saved
         }
         if {$line eq ".endc"} {
-            lappend lines "* Integrate the output stage's share over the same window" \
-                "let output_power = v(vddh)*([join $vectors { + }])" \
-                "let output_slices = (output_power\[0,n-2\] + output_power\[1,n-1\])/2 * (t1 - t0) * window" \
-                "let output_fj = mean(output_slices)*length(output_slices)*1e15" \
-                {echo "output_fj = $&output_fj"}
+            lappend lines {*}$extra
         }
         lappend lines $line
     }
     if {$saved != 1} {
-        error "the energy bench has $saved save lines, not one"
+        error "the $name bench has $saved save lines, not one"
     }
     return [join $lines \n]
+}
+
+# Return an energy deck that also integrates the output stage's share
+# The output stage's energy is VDDH times the channel current of MO1's
+# fingers, integrated over the bench's measured window. That is the energy
+# that moving MO1 onto a supply of its own would show (DR13).
+proc ::drainshift::check::energy_deck {record folder temperature parameters} {
+    set vectors {}
+    set kind [dict get $record devices MO1 kind]
+    foreach instance [output_fingers $record [file join $folder build shifter shifter.spice]] {
+        lappend vectors "@m.xdut.[string tolower $instance].msky130_fd_pr__$kind\[id\]"
+    }
+    return [extend [bench energy $folder tt $temperature $parameters] energy $vectors [list \
+        "* Integrate the output stage's share over the same window" \
+        "let output_power = v(vddh)*([join $vectors { + }])" \
+        "let output_slices = (output_power\[0,n-2\] + output_power\[1,n-1\])/2 * (t1 - t0) * window" \
+        "let output_fj = mean(output_slices)*length(output_slices)*1e15" \
+        {echo "output_fj = $&output_fj"}]]
+}
+
+# Return a delay deck that also times each node of the falling path
+# After the input's first fall it reads when abar reaches its takeover
+# level, right crosses half of VDDH, left crosses the output inverter's
+# switching level and Y crosses half of VDDH, and prints each node's share.
+proc ::drainshift::check::split_deck {folder section temperature parameters abar_level switching} {
+    set extra [list "* Time each node of the falling path after the input's first fall" \
+        "let abar_level = $abar_level" "let switch_level = $switching" \
+        "meas tran node_a when v(a)=vl/2 fall=1" \
+        {meas tran node_abar when v(xdut.abar)=abar_level rise=1 td=$&node_a} \
+        {meas tran node_right when v(xdut.right)=vh/2 fall=1 td=$&node_a} \
+        {meas tran node_left when v(xdut.left)=switch_level rise=1 td=$&node_a} \
+        {meas tran node_y when v(y)=vh/2 fall=1 td=$&node_a}]
+    foreach {name from to} {abar node_a node_abar right node_abar node_right left node_right node_left y node_left node_y} {
+        lappend extra "let ${name}_ns = ($to - $from)*1e9" "echo \"${name}_ns = \$&${name}_ns\""
+    }
+    return [extend [bench delay $folder $section $temperature $parameters] delay \
+        {v(xdut.abar) v(xdut.right) v(xdut.left)} $extra]
 }
 
 # Return the instances of MO1's fingers in a cell netlist
@@ -167,6 +196,31 @@ proc ::drainshift::check::band {ratio section temperature vddh edge what} {
     return $ratio
 }
 
+# Judge every delay row's ratio against its band
+# Each ratio outside its band is named, whichever row it sits in.
+proc ::drainshift::check::judge {rows} {
+    set outside {}
+    set judged 0
+    foreach row $rows {
+        if {[dict get $row kind] ne "delay"} {
+            continue
+        }
+        incr judged
+        dict with row {
+            if {[catch {band $ratio $section $temperature $vddh $edge "$edge at $section, $temperature C, VDDH $vddh V"} message]} {
+                lappend outside $message
+            }
+        }
+    }
+    if {!$judged} {
+        error "the delay check holds no delay ratio to judge"
+    }
+    if {[llength $outside]} {
+        error [join $outside "\n"]
+    }
+    return $judged
+}
+
 # Simulate the record's delays and energy and set them beside the predictions
 # The delay bench runs at each corner of the specification with both ends
 # of VDDH at the delay rows' VDDL. The energy bench runs at tt over the
@@ -192,8 +246,18 @@ proc ::drainshift::check::run {record tables limits folder jobs} {
             lappend runs [list $run $section $temperature $vddh]
         }
     }
+
+    # Write the deck that splits the falling edge at one point
+    variable split_point
+    lassign $split_point split_section split_temperature split_vddh
+    set split_model [::drainshift::sizer::delays \
+        [::drainshift::sizer::context $record $tables $split_section $split_temperature $vddl $split_vddh]]
+    set split_run [file join $folder split_${split_section}_$split_vddh]
+    ::drainshift::characterise::Deck $split_run [split_deck $folder $split_section $split_temperature \
+        [list vdd $split_vddh vddl $vddl cload $load] [dict get $split_model abar_level] [dict get $split_model switching]]
+
     set levels [body $record [file join $folder body] $jobs]
-    ::drainshift::runs::parallel [lmap item $runs {lindex $item 0}] $jobs check
+    ::drainshift::runs::parallel [concat [lmap item $runs {lindex $item 0}] [list $split_run]] $jobs check
     set energies [energy $record $limits [file join $folder energy] $jobs]
 
     # Set each simulated delay beside its prediction
@@ -209,6 +273,16 @@ proc ::drainshift::check::run {record tables limits folder jobs} {
             lappend rows [dict create kind delay section $section temperature $temperature vddh $vddh \
                 edge $edge predicted $model simulated $measured ratio [expr {$measured / $model}]]
         }
+    }
+
+    # Set each node's simulated share of the falling edge beside its prediction
+    set simulated [figures $split_run {abar_ns right_ns left_ns y_ns}]
+    foreach {node part level} [list abar abar_rise [dict get $split_model abar_level] right right_fall [expr {$split_vddh / 2.0}] \
+        left left_rise [dict get $split_model switching] Y y_fall [expr {$split_vddh / 2.0}]] {
+        set model [expr {[dict get $split_model $part] * 1e9}]
+        set measured [dict get $simulated [string tolower $node]_ns]
+        lappend rows [dict create kind split node $node section $split_section temperature $split_temperature \
+            vddh $split_vddh level $level predicted $model simulated $measured ratio [expr {$measured / $model}]]
     }
 
     # Set each simulated energy beside its prediction
@@ -363,7 +437,7 @@ proc ::drainshift::check::check_lines {record rows} {
     lassign $::drainshift::sizer::delay_band low high
     set lines [list "# Delay check of the [dict get $record cell] cell" "" \
         "Written by drainshift check from the sized record and its drawn layout. Do not edit; run make to renew it." \
-        "The predictions use td = VDDH x C / (2 x ID) on each node of the path, with C from the device tables and no wiring. The simulations run the schematic netlist in the project's benches." \
+        "The predictions use td = VDDH x C / (2 x ID) on each node of the path, with C from the device tables and no wiring, and sum the output's fall over steps of left while the limiter lifts it. The simulations run the schematic netlist in the project's benches." \
         "" "## Delay" "" \
         [format "A ratio is the simulated delay over the predicted one. The check fails when a ratio leaves %s to %s, or when the rising edge leaves %s to %s at %s, %s C and VDDH %s V, where the sizer sets the pull-down against its stack." \
             $low $high {*}$::drainshift::sizer::sizing_band {*}$::drainshift::sizer::sizing_point] "" \
@@ -376,15 +450,37 @@ proc ::drainshift::check::check_lines {record rows} {
                 [dict get $row simulated] [dict get $row ratio]]
         }
     }
+
+    # Split the falling edge node by node
+    set split {}
+    foreach row $rows {
+        if {[dict get $row kind] eq "split"} {
+            lappend split $row
+        }
+    }
+    if {![llength $split]} {
+        error "the delay check holds no node-by-node split of the falling edge"
+    }
+    set first [lindex $split 0]
+    lappend lines "" "## Falling edge node by node" "" \
+        [format "At %s, %s C and VDDH %s V the falling edge is split at the level that ends each node's share. abar's share runs from the input's midpoint until abar reaches the level at which MN2 takes over from its stack, right's until right crosses half of VDDH, left's until left crosses the output inverter's switching level, and Y's until Y crosses half of VDDH. The simulation is the delay bench with each node's crossing read after the input's first fall." \
+            [dict get $first section] [dict get $first temperature] [dict get $first vddh]] "" \
+        "| node | share ends at (V) | predicted (ns) | simulated (ns) | ratio |" "| --- | --- | --- | --- | --- |"
+    foreach row $split {
+        lappend lines [format "| %s | %.3f | %.2f | %.2f | %.3f |" [dict get $row node] [dict get $row level] \
+            [dict get $row predicted] [dict get $row simulated] [dict get $row ratio]]
+    }
+
     lappend lines "" "## Energy" "" \
-        "The prediction adds each node's charge from its rail, the pull-downs' fight with their stacks, the output inverter's crowbar while left rises, and the leakage of the held states and the p-well over one window. The energy bench simulates one input rise and fall at tt, VDDH 1.8 V. The output stage's share is the energy that the channel of MO1 draws from VDDH in the same window, as a share of the bench's figure (DR13)." "" \
-        "| temperature (C) | charge (fJ) | fight (fJ) | crowbar (fJ) | leakage (fJ) | predicted (fJ) | simulated (fJ) | ratio | output stage (fJ) | share |" \
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+        "The prediction adds each node's charge from its rail, the pull-downs' fight with their stacks, the limiters' recharge of the source nodes from half of VDDH, the output inverter's crowbar while left rises, and the leakage of the held states and the p-well over one window. The energy bench simulates one input rise and fall at tt, VDDH 1.8 V. The output stage's share is the energy that the channel of MO1 draws from VDDH in the same window, as a share of the bench's figure (DR13)." "" \
+        "| temperature (C) | charge (fJ) | fight (fJ) | recharge (fJ) | crowbar (fJ) | leakage (fJ) | predicted (fJ) | simulated (fJ) | ratio | output stage (fJ) | share |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     foreach row $rows {
         if {[dict get $row kind] eq "energy"} {
             set parts [dict get $row parts]
-            lappend lines [format "| %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.3f | %.1f | %.0f %% |" [dict get $row temperature] \
+            lappend lines [format "| %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.3f | %.1f | %.0f %% |" [dict get $row temperature] \
                 [expr {[dict get $parts charge] * 1e15}] [expr {[dict get $parts fight] * 1e15}] \
+                [expr {[dict get $parts recharge] * 1e15}] \
                 [expr {[dict get $parts crowbar] * 1e15}] [expr {[dict get $parts leakage] * 1e15}] \
                 [dict get $row predicted] [dict get $row simulated] [dict get $row ratio] \
                 [dict get $row output] [expr {100.0 * [dict get $row output] / [dict get $row simulated]}]]

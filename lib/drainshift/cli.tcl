@@ -21,8 +21,9 @@ Commands:
                                  size the cell and write its record (default build/CELL/record.tcl);
                                  --grid sweeps the plain limiter's grid around a sized record instead
   check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]
-                                 simulate the sized cell's delays and energy beside the predictions,
-                                 and run the tap-ring rule on its layout (default build/CELL/CELL.mag)
+                                 simulate the sized cell's delays, the falling edge node by node and
+                                 its energy beside the predictions, and run the tap-ring rule on its
+                                 layout (default build/CELL/CELL.mag)
   capacitance RECORD [-extracted FILE] [-tables FOLDER] [-report FILE]
                                  extract the drawn cell and set each switching node's wiring beside
                                  the sizer's estimate (default report doc/node_capacitance.md)
@@ -259,15 +260,8 @@ proc ::drainshift::cli::main {arguments} {
                 puts "wrote [::drainshift::characterise::Publish [dict get $options -report] $lines]"
             }
 
-            # Fail on the first delay ratio outside the band
-            foreach row $rows {
-                if {[dict get $row kind] eq "delay"} {
-                    dict with row {
-                        ::drainshift::check::band $ratio $section $temperature $vddh $edge \
-                            "$edge at $section, $temperature C, VDDH $vddh V"
-                    }
-                }
-            }
+            # Fail on any delay ratio outside its band
+            ::drainshift::check::judge $rows
             if {![dict get $rings passed]} {
                 error "the tap-ring rule failed on $layout"
             }

@@ -4,9 +4,10 @@ namespace eval ::drainshift::sizer {
     # Widest pull-down that the search tries, in fingers
     variable search_limit 64
 
-    # Halvings of every bisection, and steps of the sum that times abar
+    # Halvings of every bisection, and steps of the sums that time abar and Y
     variable halvings 32
     variable abar_steps 20
+    variable output_steps 40
 
     # Tables already read, by path
     variable cache {}
@@ -44,12 +45,9 @@ namespace eval ::drainshift::sizer {
     # Delay check: simulated over predicted delay must lie in the wide band
     # at every corner. The rising edge at the sizing corner, which is the
     # pull-down's own fight with its stack, must lie in the narrow band,
-    # where a factor of 2 would show. The bands' upper ends were 2.0 and
-    # 1.33 until the delay bench's step control was tightened, which raised
-    # the simulated delays by up to 8 % and the two highest ratios to 2.04
-    # and 1.33.
-    variable delay_band {0.4 2.2}
-    variable sizing_band {0.75 1.4}
+    # where a factor of 2 would show.
+    variable delay_band {0.4 2.0}
+    variable sizing_band {0.75 1.33}
     variable sizing_point {fs 0 1.98}
     variable sizing_edge tplh
 
@@ -159,14 +157,20 @@ proc ::drainshift::sizer::node {context node} {
 }
 
 # Return the capacitance of a side's source node, between its load and limiter
-# The limiter's gate sits at VSS, so its channel stays inverted, and half of
-# the top stage's channel hangs on this node. While the load conducts, the
-# node moves with the limited node, so a pull-down discharges both, and
-# when the load turns on, the node's charge lifts the limited node at once.
-proc ::drainshift::sizer::source_node {context side} {
+# The limiter's gate sits at VSS, so its channel stays inverted and holds
+# about twice the table's gate capacitance, which is the mean of the gate
+# off and at 1 V. While the load conducts, the node moves with the limited
+# node, and over a pull-down's fight of a few ns it draws on half of the
+# channel of the stage next to it. When the load turns on, the node shares
+# its charge with the limited node within a ns or two, too fast for the
+# channel behind it, so only about a quarter of that stage follows.
+proc ::drainshift::sizer::source_node {context side {share 0}} {
     lassign [dict get {left {MP3 MP1} right {MP4 MP2}} $side] limiter load
     dict with context {}
-    set channel [expr {[dict get $gate $limiter] / [dict get $series $limiter] / 2.0}]
+    set channel [expr {[dict get $gate $limiter] / [dict get $series $limiter]}]
+    if {$share} {
+        set channel [expr {$channel / 2.0}]
+    }
     return [expr {[dict get $fingers $load] * [dict get $drain $load] \
         + [dict get $fingers $limiter] * ([dict get $drain $limiter] + $channel)}]
 }
@@ -178,7 +182,8 @@ proc ::drainshift::sizer::source_node {context side} {
 # sinks the stack's current, of the time for MI1 to lift abar to that level
 # plus the time for MN2 at that level to pull right through half of VDDH.
 # MI1's current falls as abar nears VDDL, so abar's time is summed over
-# steps.
+# steps. Returns the two times, and abar's level in the middle and at the
+# top of the step at which MN2 takes over.
 proc ::drainshift::sizer::fall_right {context} {
     variable abar_steps
     dict with context {}
@@ -202,33 +207,104 @@ proc ::drainshift::sizer::fall_right {context} {
             set total [expr {$charged + [swing $vddh $right $pull]}]
             if {$total < $best} {
                 set best $total
-                set split [list $charged [expr {$total - $charged}]]
+                set split [list $charged [expr {$total - $charged}] $level $top]
             }
         }
     }
     if {$best eq "Inf"} {
-        return [list Inf Inf]
+        return [list Inf Inf $vddl $vddl]
     }
     return $split
 }
 
-# Return the time for a limited node to rise from 0 V through half of VDDH
-# Its source node, charged to VDDH while the load was off, first shares its
-# charge with it, and the load stack supplies the rest.
-proc ::drainshift::sizer::rise {context side} {
+# Return the output inverter's current out of Y with left at a level and Y
+# at half of VDDH: MO2's current less MO1's
+proc ::drainshift::sizer::output_current {context level} {
     set vddh [dict get $context vddh]
     set mid [expr {$vddh / 2.0}]
-    set own [node $context $side]
-    set source [source_node $context $side]
-    set shared [expr {$vddh * $source / ($source + $own)}]
-    if {$shared >= $mid} {
-        return 0.0
+    return [expr {[through $context MO2 $level $mid] - [through $context MO1 [expr {$vddh - $level}] $mid]}]
+}
+
+# Return the output inverter's switching level, where its current is none
+proc ::drainshift::sizer::switching {context} {
+    variable halvings
+    set low 0.0
+    set high [dict get $context vddh]
+    for {set step 0} {$step < $halvings} {incr step} {
+        set level [expr {($low + $high) / 2.0}]
+        if {[output_current $context $level] > 0} {
+            set high $level
+        } else {
+            set low $level
+        }
     }
-    set current [side $context $side $mid 0]
-    if {$current <= 0} {
-        return Inf
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Return the times from right's midpoint to left's switching level, and on
+# to Y's midpoint
+# MP1 turns on while right falls on from half of VDDH to VSS, and over that
+# time left shares the source node's charge, rising to a plateau. The
+# limiter then lifts left and its source node from the plateau, and the
+# output inverter pulls Y down with its current at left's level, summed
+# over steps of left. Below the switching level that current is none, so
+# at VDDH 1.62 V, where the plateau lies near the switching level, the
+# limiter paces the output's fall.
+proc ::drainshift::sizer::fall_left {context} {
+    variable output_steps
+    dict with context {}
+    set mid [expr {$vddh / 2.0}]
+    set quarter [expr {$vddh / 4.0}]
+
+    # Time right's fall on to VSS, with MP2 turning off as left rises
+    set rest [swing $vddh [node $context right] \
+        [expr {[through $context MN2 $vddl $quarter $vbb] - [side $context right $quarter 0]}]]
+
+    # Share the source node's charge with left
+    set own [node $context left]
+    set shared [source_node $context left 1]
+    set plateau [expr {$vddh * $shared / ($shared + $own)}]
+    set level [switching $context]
+
+    # Sum Y's discharge while the limiter lifts left from the plateau
+    set load [expr {$own + [source_node $context left]}]
+    set need [expr {[node $context y] * $mid}]
+    set width [expr {($vddh - $plateau) / $output_steps}]
+    set time 0.0
+    set charge 0.0
+    set climb [expr {$plateau >= $level ? 0.0 : "Inf"}]
+    set fall Inf
+    for {set index 0} {$index < $output_steps} {incr index} {
+        set bottom [expr {$plateau + $index * $width}]
+        set lift [side $context left [expr {$bottom + $width / 2.0}] 0]
+        if {$lift <= 0} {
+            break
+        }
+        set step [expr {$load * $width / $lift}]
+        if {$climb eq "Inf" && $bottom + $width >= $level} {
+            set climb [expr {$time + $step * ($level - $bottom) / $width}]
+        }
+        set out [expr {max(0.0, [output_current $context [expr {$bottom + $width / 2.0}]])}]
+        if {$out > 0 && $charge + $out * $step >= $need} {
+            set fall [expr {$time + ($need - $charge) / $out}]
+            break
+        }
+        set charge [expr {$charge + $out * $step}]
+        set time [expr {$time + $step}]
     }
-    return [expr {($mid - $shared) * ($source + $own) / $current}]
+
+    # Split the time at left's switching level
+    if {$fall eq "Inf"} {
+        return [dict create left_rise Inf y_fall Inf rest $rest plateau $plateau switching $level]
+    }
+    if {$plateau >= $level} {
+        set left [expr {$rest * $level / $plateau}]
+        set output [expr {$rest - $left + $fall}]
+    } else {
+        set left [expr {$rest + $climb}]
+        set output [expr {$fall - $climb}]
+    }
+    return [dict create left_rise $left y_fall $output rest $rest plateau $plateau switching $level]
 }
 
 # Return the current of a device's fingers from its table
@@ -515,18 +591,18 @@ proc ::drainshift::sizer::delays {context} {
     set y_rise [swing $vddh [node $context y] [through $context MO1 $vddh $mid]]
 
     # Time the falling input's path
-    lassign [fall_right $context] abar_rise right_fall
+    lassign [fall_right $context] abar_rise right_fall abar_level abar_drive
     set abar_rise [expr {$input_edge / 2.0 + $abar_rise}]
-    set left_rise [rise $context left]
+    set output [fall_left $context]
 
     # Time the input inverter's own edge to half of VDDL, which sizes MI1
     set abar_edge [expr {$input_edge / 2.0 + [swing $vddl [node $context abar] [through $context MI1 $vddl [expr {$vddl / 2.0}]]]}]
-    set y_fall [swing $vddh [node $context y] [through $context MO2 $vddh $mid]]
 
-    return [dict create \
-        tplh [expr {$left_fall + $y_rise}] tphl [expr {$abar_rise + $right_fall + $left_rise + $y_fall}] \
-        left_fall $left_fall y_rise $y_rise abar_rise $abar_rise right_fall $right_fall \
-        left_rise $left_rise y_fall $y_fall abar_edge $abar_edge]
+    return [dict merge $output [dict create \
+        tplh [expr {$left_fall + $y_rise}] \
+        tphl [expr {$abar_rise + $right_fall + [dict get $output left_rise] + [dict get $output y_fall]}] \
+        left_fall $left_fall y_rise $y_rise abar_rise $abar_rise abar_level $abar_level abar_drive $abar_drive \
+        right_fall $right_fall abar_edge $abar_edge]]
 }
 
 # Return the points at which the delay rows are predicted
@@ -802,8 +878,11 @@ proc ::drainshift::sizer::resistor {levels vbb window energy_limit} {
 # Predict the energy of one input rise and fall at a corner (DR2)
 # Each node's charge is drawn once from its rail. The pull-down fights its
 # stack for its fall time, and the output inverter conducts from rail to
-# rail while left crosses between the output devices' thresholds. Leakage
-# of the held states and of the p-well runs over the window.
+# rail while left crosses between the output devices' thresholds. Each
+# source node follows its limited node down to about half of VDDH, where
+# the opposite node rises and turns the load off, and its limiter charges
+# it back to VDDH after the edge. Leakage of the held states and of the
+# p-well runs over the window.
 proc ::drainshift::sizer::energy {context window body_current} {
     dict with context {}
     set mid [expr {$vddh / 2.0}]
@@ -815,6 +894,9 @@ proc ::drainshift::sizer::energy {context window body_current} {
 
     # Add the fight of each pull-down with its stack
     set fight [expr {$vddh * [side $context left $mid 0] * ([dict get $delays left_fall] + [dict get $delays right_fall])}]
+
+    # Add the source nodes' recharge
+    set recharge [expr {$vddh * $mid * ([source_node $context left] + [source_node $context right])}]
 
     # Add the output inverter's crowbar while left rises
     set low [::drainshift::model::threshold [dict get $tables MO2] $::drainshift::characterise::threshold_vds 0]
@@ -829,8 +911,8 @@ proc ::drainshift::sizer::energy {context window body_current} {
     set off_low [expr {[through $context MN1 0 $vddh $vbb] + [through $context MO1 0 $vddh]}]
     set leakage [expr {($vddh * ($off_high + $off_low) / 2.0 + $vbb * $body_current) * $window}]
 
-    return [dict create total [expr {$charge + $fight + $crowbar + $leakage}] \
-        charge $charge fight $fight crowbar $crowbar leakage $leakage]
+    return [dict create total [expr {$charge + $fight + $recharge + $crowbar + $leakage}] \
+        charge $charge fight $fight recharge $recharge crowbar $crowbar leakage $leakage]
 }
 
 # Size the whole cell from a target record

@@ -59,10 +59,10 @@ drainshift refuses a record with an unknown word or option, a value outside thes
 1. It checks that the pull-down's drive per micron beats what its own drain capacitance needs for the delay limit at every section, 0 C, VDDL low and VDDH high.
 2. It sizes the pull-down for conversion at every section at the same point. The pull-down's current, k sigma down, must beat the load stack's current with the pulled-down node at the trip level. The trip level is the highest level at which the opposite load flips its node within half a bit. The widest need sets the pull-down, and k is 3.6, set for the eight-bit tile.
 3. It gives the input inverter's PMOS the fewest fingers that keep its edge within 15 % of the delay limit, and the input NMOS the fewest that hold abar within the bound of the sign-off's `input_low` row at every section at 85 C, each device k sigma the wrong way. The two are sized in turn until neither changes. The output inverter takes the fewest fingers that keep its edges within a tenth of the delay limit.
-4. It predicts both edges at every delay point from the node equation td = VDDH x C / (2 x ID). The falling edge waits for abar to reach the level at which MN2 overcomes its stack, and the limited node's rise starts with the charge that the limiter's source node holds. It puts more limiter fingers in parallel until the delays meet the limit. When no option does, it keeps the weakest and reports the shortfall.
+4. It predicts both edges at every delay point from the node equation td = VDDH x C / (2 x ID). Each limited node carries its source node, which holds half of the adjacent limiter stage's inverted channel. The falling edge waits for abar to reach the level at which MN2 overcomes its stack. left then shares the source node's charge while right finishes its fall, and the output falls only as fast as the limiter lifts left past the output inverter's switching level, so Y's discharge is summed over steps of left. It puts more limiter fingers in parallel until the delays meet the limit. When no option does, it keeps the weakest and reports the shortfall.
 5. It sizes RBB at tt 85 C from an ngspice run of the p-well.
 
-`drainshift check` then simulates the sized netlist in the delay and energy benches and prints each ratio of simulated to predicted delay. The bands that it holds are in `doc/delay_check.md`. It also runs the tap-ring rule on the drawn cell. `make` fails when a ratio leaves its band or the rule fails.
+`drainshift check` then simulates the sized netlist in the delay and energy benches and prints each ratio of simulated to predicted delay. The bands that it holds are in `doc/delay_check.md`. At fs, 0 C and VDDH 1.62 V it also splits the falling edge node by node and sets each node's simulated share beside the predicted one, and it adds the limiters' recharge of the source nodes to the energy prediction. It also runs the tap-ring rule on the drawn cell. `make` fails when a ratio leaves its band or the rule fails.
 
 ## Tap-ring rule
 
@@ -115,7 +115,7 @@ The internal energy includes what the supplies give after Y has switched, while 
 | `drainshift report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]` | writes `doc/characterisation.md` |
 | `drainshift size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N]` | sizes the cell from its target, prints the sizing report and writes the sized record (default `build/CELL/record.tcl`) |
 | `drainshift size RECORD --grid [-tables FOLDER] [-report FILE] [-jobs N]` | predicts and simulates conversion and falling delay over the plain limiter's grid of pull-down widths and limiter lengths, with the sized record's other devices as they stand |
-| `drainshift check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner and its energy at tt, sets them beside the predictions, runs the tap-ring rule on the layout (default `build/CELL/CELL.mag`), and fails when a delay ratio leaves its band or the rule fails |
+| `drainshift check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner, the falling edge's nodes at fs, 0 C, VDDH 1.62 V and its energy at tt, sets them beside the predictions, runs the tap-ring rule on the layout (default `build/CELL/CELL.mag`), and fails when a delay ratio leaves its band or the rule fails |
 | `drainshift capacitance RECORD [-extracted FILE] [-tables FOLDER] [-report FILE]` | extracts the drawn cell with `signoff extract`, or reads the extracted netlist that you give, sets each switching node's wiring beside the sizer's device estimate at tt, 27 C, writes `doc/node_capacitance.md`, and fails when a node's ratio of estimate plus wiring to estimate leaves the floorplan's band |
 | `drainshift energy RECORD [-jobs N] [-extracted FILE]` | simulates the energy bench at tt, 0, 27 and 85 C on the record's schematic, or on the extracted netlist that you give, and prints the output stage's share, the energy that MO1's channel draws from VDDH |
 | `drainshift liberty RECORD -corner NAME [-extracted FILE] [-out FILE] [-jobs N] [-transitions LIST] [-loads LIST]` | extracts the drawn cell, or reads the extracted netlist that you give with its GDS beside it, characterises it at one corner of `signoff/shifter_lib.limits.toml` and writes its Liberty library (default `build/lib/NAME/CELL.lib`), with the area of the GDS's bounding box |

@@ -10,5 +10,5 @@ The estimate adds the drains and gates on each node from the device tables at tt
 | right | 3.51 | 4.84 | 8.35 | 2.38 | yes |
 | abar | 15.92 | 6.78 | 22.70 | 1.43 | yes |
 | Y | 20.37 | 0.91 | 21.28 | 1.04 | yes |
-| left_source | 6.60 | 0.78 | 7.39 | 1.12 | yes |
-| right_source | 6.60 | 2.70 | 9.31 | 1.41 | yes |
+| left_source | 12.75 | 0.78 | 13.53 | 1.06 | yes |
+| right_source | 12.75 | 2.70 | 15.45 | 1.21 | yes |

@@ -30,7 +30,7 @@ Each option puts more drawn limiter fingers in parallel, and the pull-down is si
 
 | limiter fingers | pull-down fingers | rise (ns) | at | fall (ns) | at |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 5 | 6.1 | fs 0 0.5 1.98 | 11.6 | sf 0 0.5 1.98 |
+| 1 | 5 | 9.2 | fs 0 0.5 1.98 | 14.5 | ss 0 0.5 1.98 |
 
 The record takes the option of 1, the weakest that meets 40 ns.
 

@@ -129,6 +129,26 @@ At sf, 0 C, VDDH 1.62 V, removing the wiring of one net at a time from the extra
 
 On the third floorplan the `no_oscillation` row passes all 24 points after extraction, and abar holds within 3.20 % of VSS at fs, 85 C, VDDL 0.45 V, as on the schematic.
 
+## The delay model at VDDH 1.62 V
+
+`drainshift check` sets the sizer's predicted delays beside the delay bench on the schematic, and `doc/delay_check.md` holds its table. Once the delay bench's step control was tightened, that table read the falling edge 1.96 to 2.04 times short at VDDH 1.62 V at tt, ff and fs, against 1.31 to 1.50 at VDDH 1.98 V, and the rising edge at fs, 0 C, VDDH 1.98 V 1.331 times short. The check's bands had been widened to let that pass. They are back at 0.4 to 2.0, and 0.75 to 1.33 for that rising edge, and the model was mended instead.
+
+The delay bench at fs, 0 C, VDDL 0.5 V, with abar, right, left and the source node saved, showed where the time goes. From right's midpoint to Y's midpoint the falling edge took 3.6 ns at VDDH 1.62 V and 1.1 ns at 1.98 V, where the model gave 0.15 and 0.11 ns. When MP1 turns on, left shares the source node's charge and sits on a plateau near 0.9 V at 1.62 V, just above the output inverter's switching level of 0.884 V, which an ngspice DC sweep of MO1 and MO2 gives. The output then falls only as fast as the limiter lifts left further. At 1.98 V the plateau lies about 0.35 V above the switching level, and the output falls at once. The model had let the output fall from left's midpoint with MO2 unopposed. It now sums Y's discharge, MO2's current less MO1's, over steps of left as the limiter lifts it from the plateau, after right has finished its fall.
+
+right's own share was about 1.6 times short at both supplies, and left's fall on the rising edge about 1.4 times. The limiter's gate sits at VSS, so its channel stays inverted and gives charge to the source node whenever it moves. An ngspice AC run of the two-stage stack at fs, 0 C, VDDH 1.98 V, with its drain at 1.5 V, shows 16.5 fF at its drain at low frequency, 13.8 fF at 40 MHz and 8.6 fF at 1 GHz. The old estimate took the table's gate capacitance, which is the mean of the gate off and at 1 V, for the whole channel, and hung 6.6 fF on the source node. Over a pull-down's fight of a few ns the source node now takes half of the adjacent stage's inverted channel, 12.75 fF with the drains at tt, 27 C. The charge sharing, which is over within a ns or two, keeps the old figure.
+
+The same source-node charge leaves a recharge out of the energy prediction. Each source node follows its limited node down to about half of VDDH, where the opposite node turns the load off, and the limiter charges it back to VDDH after the edge. That term adds 41 fJ per pair at tt.
+
+| ratios in `doc/delay_check.md` | before | after |
+| --- | --- | --- |
+| falling edge at VDDH 1.62 V | 1.456 to 2.041, worst at fs, 0 C | 1.014 to 1.350, worst at ff, 85 C |
+| falling edge at VDDH 1.98 V | 1.312 to 1.500 | 0.803 to 1.197 |
+| rising edge at both ends of VDDH | 1.037 to 1.508 | 0.847 to 1.028 |
+| rising edge at fs, 0 C, VDDH 1.98 V | 1.331 | 0.885 |
+| energy at tt, 0, 27 and 85 C | 1.360 to 1.478 | 1.026 to 1.038 |
+
+The record that `drainshift size` writes did not change. `doc/delay_check.md` also splits the falling edge node by node at fs, 0 C, VDDH 1.62 V. There left's share reads 1.76 times short, because the model starts left at VSS while MN1's gate couples it about 0.2 V below, and leaves out the drag that right's fall puts on left through MP1 and MP2. The shares of left and Y together agree with a deck of left and the output inverter alone within 7 %. The probes above ran on decks edited by hand and are not kept. `tests/sizer.test` runs each node alone at the split point, the DC sweep of the switching level, and the limiters' energy against the recharge.
+
 ## The stretch row
 
 The `vddl_min` stretch row asks for conversion down to VDDL 0.40 V. The chosen cell works down to 0.428 V on the schematic and 0.434 V after extraction, both at fs, 0 C, VDDH 1.98 V. There MN1 at VGS 0.42 V pulls left down only to 1.68 V within the bit, so the pull-down loses to the limiter.
