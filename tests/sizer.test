@@ -779,7 +779,7 @@ test sizer-switching-dc "the output inverter's switching level agrees with an ng
 # With the sized limiter the plateau lies above the switching level, so
 # left crosses it while it shares charge. With a tenth of the limiter's
 # channel the plateau lies below it, and left's share takes in the climb.
-test sizer-fall-left-plateau "left crosses the switching level within right's fall when the plateau lies above it, and after it when below" -body {
+test sizer-fall-left-plateau "left crosses the switching level within right's fall when the plateau lies above it, and after it when below, and Y's own fall leaves out right's part" -body {
     set context [::drainshift::sizer::context $record $tables $split_section $split_temperature $split_vddl $split_vddh]
     set above [::drainshift::sizer::fall_left $context]
     dict set context gate MP3 [expr {[dict get $context gate MP3] / 10.0}]
@@ -791,17 +791,18 @@ test sizer-fall-left-plateau "left crosses the switching level within right's fa
     }
     list [expr {[dict get $above plateau] > [dict get $above switching]}] \
         [expr {[dict get $above left_rise] < [dict get $above rest]}] \
+        [expr {[dict get $above y_own] < [dict get $above y_fall]}] \
         [expr {[dict get $below plateau] < [dict get $below switching]}] \
         [expr {[dict get $below left_rise] > [dict get $below rest]}] \
-        [expr {[dict get $below y_fall] > 0}]
-} -result {1 1 1 1 1}
+        [expr {[dict get $below y_own] == [dict get $below y_fall] && [dict get $below y_fall] > 0}]
+} -result {1 1 1 1 1 1}
 
 test sizer-fall-left-none "an output inverter without MO2 never pulls Y down, and the falling edge has no end" -body {
     set context [::drainshift::sizer::context $record $tables $split_section $split_temperature $split_vddl $split_vddh]
     dict set context fingers MO2 0
     set result [::drainshift::sizer::fall_left $context]
-    list [dict get $result left_rise] [dict get $result y_fall] [dict get [::drainshift::sizer::delays $context] tphl]
-} -result {Inf Inf Inf}
+    list [dict get $result left_rise] [dict get $result y_fall] [dict get $result y_own] [dict get [::drainshift::sizer::delays $context] tphl]
+} -result {Inf Inf Inf Inf}
 
 # DR2: energy from the bench beside the prediction
 # A listed miss while the prediction falls more than a factor of 2 short.

@@ -391,7 +391,7 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
         lappend lines "" [format "No option meets %.0f ns. The best predicts %.1f ns, %.1f ns over the limit, so the record keeps the weakest limiter." \
             [expr {$limit * 1e9}] [expr {$best * 1e9}] [expr {($best - $limit) * 1e9}]]
     }
-    lappend lines "" [format "The output inverter takes %d PMOS and %d NMOS fingers, the fewest whose edges into %s fF stay within %.0f %% of the delay limit." \
+    lappend lines "" [format "The output inverter takes %d PMOS and %d NMOS fingers, the fewest whose own edges into %s fF stay within %.0f %% of the delay limit. The falling edge's own part starts once left has passed the output inverter's switching level and ended its charge sharing." \
         [dict get $record devices MO1 fingers] [dict get $record devices MO2 fingers] \
         [::drainshift::netlist::Size [expr {[dict get $record load] * 1e15}]] [expr {$::drainshift::sizer::output_share * 100}]] ""
 

@@ -294,17 +294,22 @@ proc ::drainshift::sizer::fall_left {context} {
     }
 
     # Split the time at left's switching level
+    # Y's own fall, which MO2 sets, starts at the plateau or at the
+    # switching level, whichever is higher. Above the switching level Y's
+    # share also holds the rest of the charge sharing, which right sets.
     if {$fall eq "Inf"} {
-        return [dict create left_rise Inf y_fall Inf rest $rest plateau $plateau switching $level]
+        return [dict create left_rise Inf y_fall Inf y_own Inf rest $rest plateau $plateau switching $level]
     }
     if {$plateau >= $level} {
         set left [expr {$rest * $level / $plateau}]
-        set output [expr {$rest - $left + $fall}]
+        set discharge $fall
+        set output [expr {$rest - $left + $discharge}]
     } else {
         set left [expr {$rest + $climb}]
-        set output [expr {$fall - $climb}]
+        set discharge [expr {$fall - $climb}]
+        set output $discharge
     }
-    return [dict create left_rise $left y_fall $output rest $rest plateau $plateau switching $level]
+    return [dict create left_rise $left y_fall $output y_own $discharge rest $rest plateau $plateau switching $level]
 }
 
 # Return the current of a device's fingers from its table
@@ -773,7 +778,7 @@ proc ::drainshift::sizer::output {record folder limit vddl fits bounds} {
     if {!$settled} {
         error "the input stage did not settle in $input_passes passes of MI1 and MI2"
     }
-    return [edges $record $folder $limit $vddl [list MO1 y_rise $output_share MO2 y_fall $output_share]]
+    return [edges $record $folder $limit $vddl [list MO1 y_rise $output_share MO2 y_own $output_share]]
 }
 
 # Give each named device the fewest fingers whose edge keeps its share of the delay limit

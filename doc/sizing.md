@@ -34,7 +34,7 @@ Each option puts more drawn limiter fingers in parallel, and the pull-down is si
 
 The record takes the option of 1, the weakest that meets 40 ns.
 
-The output inverter takes 1 PMOS and 1 NMOS fingers, the fewest whose edges into 20 fF stay within 10 % of the delay limit.
+The output inverter takes 1 PMOS and 1 NMOS fingers, the fewest whose own edges into 20 fF stay within 10 % of the delay limit. The falling edge's own part starts once left has passed the output inverter's switching level and ended its charge sharing.
 
 ## Input stage
 
