@@ -358,7 +358,7 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
         [format "The pull-down takes %d fingers, set by %s. Its threshold sigma is %.2f mV at %s um2, so k = %s allows %.1f mV of mismatch (DR8). Without that margin its current at the trip level is %.2f times the stack's." \
             $count [dict get $pulldown worst] [expr {$sigma * 1e3}] [::drainshift::netlist::Size $area] \
             [dict get $pulldown k] [expr {[dict get $pulldown k] * $sigma * 1e3}] [expr {$current / $fight}]] \
-        [format "Without the margin the criterion predicts failure at ss up to %d fingers, which is the width of the planted fault pulldown_predicted_fail." [dict get $pulldown failing]] ""
+        [format "Without the margin the criterion predicts failure at ss up to %d fingers with this limiter. The planted fault pulldown_predicted_fail sizes the pull-down at the failing width of each limiter option that it tries, so its cell takes more limiter fingers when that width misses the delay limit." [dict get $pulldown failing]] ""
 
     # Limiter options
     set stages [dict get $record devices MP3 series]

@@ -22,7 +22,7 @@ The pull-down is sized at 0 C, VDDL 0.45 V and VDDH 1.98 V with k = 3.6. The tri
 | fs | 1.287 | 1.564 | 782.5 | 4 | 5 |
 
 The pull-down takes 5 fingers, set by fs. Its threshold sigma is 3.32 mV at 2.5 um2, so k = 3.6 allows 12.0 mV of mismatch (DR8). Without that margin its current at the trip level is 1.51 times the stack's.
-Without the margin the criterion predicts failure at ss up to 2 fingers, which is the width of the planted fault pulldown_predicted_fail.
+Without the margin the criterion predicts failure at ss up to 2 fingers with this limiter. The planted fault pulldown_predicted_fail sizes the pull-down at the failing width of each limiter option that it tries, so its cell takes more limiter fingers when that width misses the delay limit.
 
 ## Limiter
 

@@ -147,7 +147,7 @@ The same source-node charge leaves a recharge out of the energy prediction. Each
 | rising edge at fs, 0 C, VDDH 1.98 V | 1.331 | 0.885 |
 | energy at tt, 0, 27 and 85 C | 1.360 to 1.478 | 1.026 to 1.038 |
 
-The record that `drainshift size` writes did not change. `doc/delay_check.md` also splits the falling edge node by node at fs, 0 C, VDDH 1.62 V. There left's share reads 1.76 times short, because the model starts left at VSS while MN1's gate couples it about 0.2 V below, and leaves out the drag that right's fall puts on left through MP1 and MP2. The shares of left and Y together agree with a deck of left and the output inverter alone within 7 %. The probes above ran on one-off decks outside the tool, which are not kept. `tests/sizer.test` runs each node alone at the split point, the DC sweep of the switching level, and the limiters' energy against the recharge.
+The record that `drainshift size` writes did not change. The planted fault pulldown_predicted_fail did. With the larger source node the sizer predicts 40.3 ns for its option of two limiter fingers, so its build takes three limiter fingers and eight pull-down fingers. On the schematic that cell converts at ss but gives 5 errors at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V (`signoff sim signoff/shifter.toml convert --schematic --samples 0`), and the sign-off still catches it. MO2 is now sized by Y's own fall, because Y's share also holds the end of the charge sharing, which right sets and MO2 cannot shorten. `doc/delay_check.md` also splits the falling edge node by node at fs, 0 C, VDDH 1.62 V. There left's share reads 1.76 times short, because the model starts left at VSS while MN1's gate couples it about 0.2 V below, and leaves out the drag that right's fall puts on left through MP1 and MP2. The shares of left and Y together agree with a deck of left and the output inverter alone within 7 %. The probes above ran on one-off decks outside the tool, which are not kept. `tests/sizer.test` runs each node alone at the split point, the DC sweep of the switching level, and the limiters' energy against the recharge.
 
 ## The stretch row
 
