@@ -16,7 +16,7 @@ LIBDIR = build/lib
 CORNERS = tt ss ff
 LIBERTY = $(foreach corner,$(CORNERS),$(LIBDIR)/$(corner)/$(CELL).lib)
 
-.PHONY: all netlist layout characterisation sizing views test signoff clean
+.PHONY: all netlist layout characterisation sizing views datasheet test signoff clean
 
 # Remove a report or view whose command failed, so the next make runs it again
 .DELETE_ON_ERROR:
@@ -67,10 +67,24 @@ doc/node_capacitance.md: $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(CHARACTER
 	$(TCLSH) bin/drainshift capacitance $(RECORD) -report $@
 
 # Extract the drawn cell once as the timing views' sign-off does, then
-# characterise it at each corner of the timing views
+# characterise it at each corner of the timing views. The symbol and the
+# LEF abstract come from the drawn cell, and the Verilog model takes its
+# delays from the libraries.
 EXTRACTED = $(LIBDIR)/extracted/$(CELL).spice
+SYMBOL = $(BUILD)/$(CELL).sym
+ABSTRACT = $(BUILD)/$(CELL).lef
+MODEL = $(BUILD)/$(CELL).v
 
-views: $(LIBERTY)
+views: $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL)
+
+$(SYMBOL): $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(RECORD) $(PACKAGE) layout/symbol.tcl
+	$(TCLSH) bin/drainshift symbol $(RECORD)
+
+$(ABSTRACT): $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(RECORD) $(PACKAGE) layout/lef.tcl layout/area.py
+	$(TCLSH) bin/drainshift lef $(RECORD)
+
+$(MODEL): $(LIBERTY) $(RECORD) $(PACKAGE)
+	$(TCLSH) bin/drainshift verilog $(RECORD)
 
 $(EXTRACTED): $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice signoff/$(CELL)_lib.toml
 	signoff extract --to $(LIBDIR)/extracted --out $(LIBDIR)/extracted/signoff signoff/$(CELL)_lib.toml $(CELL)
@@ -87,6 +101,11 @@ test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD
 signoff: all
 	signoff run signoff/$(CELL).toml
 	signoff run signoff/$(CELL)_lib.toml
+
+# Write the datasheet from the record, the libraries and the last sign-off
+# run of the cell, which make does not track
+datasheet: $(RECORD) $(LIBERTY)
+	$(TCLSH) bin/drainshift datasheet $(RECORD)
 
 clean:
 	rm -rf build

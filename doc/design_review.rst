@@ -44,7 +44,7 @@ First review
      - A Verilog supply check on VDDL or VBB reads as X in the sign-off's logic check, and an input driven to VDDH would not match Liberty characterised at VDDL swing.
      - medium
      - Planned as a model that checks VDDH and VSS only. The second reading below shows that this hides a stuck output, so the Verilog view will check VDDL too.
-     - Not built yet. See case SR2.
+     - ``drainshift verilog`` writes the view, which checks VDDL and VBB as well as VDDH and VSS (case SR2). ``signoff/shifter_lib.toml`` sets ``levels`` for A and ``bias`` for VDDL and VBB, and the Liberty function passes the logic check at tt, ss and ff. The logic check's Verilog items stay in ``signoff/pending`` with a reason that starts with 'tool:', and the ``views-verilog`` tests in ``tests/views.test`` stand in for them.
    * - DR7
      - Fitting a pair's sigma(dVth) as the device coefficient makes A sqrt(2) too large and widens the pull-down by 27 %.
      - medium
@@ -112,7 +112,7 @@ These cases came from a second reading of the plan and the specification. Each w
    * - SR2
      - The planned Verilog model ignores VDDL. With VDDH on and the core switched off, the cross-coupled pair holds its last state while the model reports Y = 0, so a chip's power-down simulation passes while the I/O signal stays high.
      - Holds for microseconds. The deck ``tests/cases/core_power_down.sp`` raises A, then takes VDDL and A to 0 V at tt 27 C on the schematic. Y reads 1.80 V before and 1.80 V 1.9 us after the core goes off. ``make test`` runs the deck in ``tests/power_down.test`` and fails when Y drops below 90 % of VDDH. Over 200 us the node that the latch held low floats instead, as RV1 below shows.
-     - The Verilog view drives Y to X when VDDL is off, and the project's own test checks it with VDDL on and off. The sign-off's logic check reads a bias port as high only above VDDH/2, so that check will carry a pending row whose reason starts with 'tool:'. The view is not built yet and its row in ``signoff/pending`` holds this rule.
+     - The Verilog view drives Y to X when VDDL is off, and the project's own test checks it with VDDL on and off. The sign-off's logic check reads a bias port as high only above VDDH/2, so that check carries a pending row whose reason starts with 'tool:'. ``drainshift verilog`` writes the view, and the tests ``views-verilog-vddl-off``, ``views-verilog-power-up`` and ``views-verilog-vddh-first`` run it in iverilog.
    * - SR3
      - An output that switches, falls back and switches again passes a convert bench that looks only at the end of each bit and a delay bench that takes the first crossing.
      - Holds for the plan's bench table as written.
@@ -135,22 +135,22 @@ The load study changed the cell, so it had a review of its own. The review had n
    * - RV1
      - With VDDH up and VDDL at 0 V, neither pull-down conducts, and the node that the latch held low floats to where the leakages of its devices balance. At tt 27 C and VDDH 1.98 V, 200 us after VDDL goes off, ``left`` sits at 0.746 V, VDDH draws 3.9 uA per bit through the output inverter, and Y still reads 1.91 V. At ff 0 C Y flips to 0.04 V with 10 uA. VDDH up before VDDL gives the same state. The specification holds VDDL at 0.45 to 0.6 V only.
      - high
-     - The cell needs VDDL whenever VDDH is up. The datasheet is to state it, and the Verilog view drives Y to X with VDDL off (SR2). Cross-coupled NMOS keepers of 0.42 x 2, 4 and 8 um on ``left`` and ``right``, tried on a copy of the chosen netlist, held the node, with 0.62 nA from VDDH and Y at 1.98 V after 200 us at tt 27 C. They missed conversion with 4 errors at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V at every length, at 4 um they also missed the energy, and at 8 um the falling delay as well, because their gates load ``left`` and ``right``, so they were not kept. A hold that needs no VDDL is not built.
+     - The cell needs VDDL whenever VDDH is up. The datasheet states it, and the Verilog view drives Y to X with VDDL off (SR2). Cross-coupled NMOS keepers of 0.42 x 2, 4 and 8 um on ``left`` and ``right``, tried on a copy of the chosen netlist, held the node, with 0.62 nA from VDDH and Y at 1.98 V after 200 us at tt 27 C. They missed conversion with 4 errors at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V at every length, at 4 um they also missed the energy, and at 8 um the falling delay as well, because their gates load ``left`` and ``right``, so they were not kept. A hold that needs no VDDL is not built.
      - ``power-down-hold-current`` and ``power-down-hold-level`` in ``tests/power_down.test``, listed misses, which run the case at tt 27 C and ff 0 C.
    * - RV2
      - Input edges of 5 to 10 us at sf, 85 C, VDDH 1.62 V, VDDL 0.6 V cross the output three times on the falling edge. The node between the limiter and the load lifts ``left`` past the output inverter's threshold when the latch flips, and MN1, still partly on at the input's threshold, pulls it back. With mismatch 11 of 20 samples fail at 10 us and 8 of 20 at 5 us. Edges of 1 to 3 us and of 20 to 100 us do not fail.
      - high
-     - The ``no_oscillation`` row holds 1 us edges, and the datasheet is to state 1 us as the input's longest transition. An input stage with hysteresis would lift the limit and is not built.
+     - The ``no_oscillation`` row holds 1 us edges, and the datasheet states 1 us as the input's longest transition. An input stage with hysteresis would lift the limit and is not built.
      - ``edges-1us`` and ``edges-10us`` in ``tests/edges.test``, the second a listed miss.
    * - RV3
      - At the cold skewed corners the latch flips only near the rails of the input. With 1 us ramps the rising threshold is 99.4 % of VDDL at fs, 0 C, VDDH 1.98 V, VDDL 0.45 V, and the falling one 14 % at sf, 0 C. At fs, 0 C an input high level 30 mV short of VDDL gives 4 errors, and 20 mV short fails 7 of 40 mismatch samples. The falling delay at sf, 0 C, VDDH 1.62 V grows from 16.0 ns with 1 ns input edges to 38.2 ns with 60 ns edges.
      - medium
-     - The specification sets neither the input's slew nor its high level. The datasheet is to state that A's high level lies within 10 mV of VDDL. The Liberty views give both delays against the input's transition from 0.05 to 20 ns, A's ``max_transition``, beyond which the falling delay at ff, 85 C crosses zero (README, timing views).
+     - The specification sets neither the input's slew nor its high level. The datasheet states that A's high level lies within 10 mV of VDDL. The Liberty views give both delays against the input's transition from 0.05 to 20 ns, A's ``max_transition``, beyond which the falling delay at ff, 85 C crosses zero (README, timing views).
      - ``edges-input-short`` in ``tests/edges.test``, which converts at fs, 0 C with A 10 mV short of VDDL, and the timing views' arcs check at tt, ss and ff.
    * - RV4
      - The cell works within a window of VBB that neither the specification nor the record states. At fs, 0 C, VDDH 1.98 V, VDDL 0.45 V, VBB 0.30 V gives 5 errors and 0.31 V converts with a slowest edge of 185 ns. At tt 27 C the body current reaches 20.4 nA at VBB 0.47 V. VBB that arrives 5 us after the other supplies leaves Y at 1.50 V with 10 uA from VDDH until it does.
      - medium
-     - The usable window is 0.31 to 0.46 V, and VBB must be up with VDDL. The datasheet is to state both. The accepted bias steps in ``doc/sizing.md`` say which biases a new sizing accepts, not the sized cell's tolerance.
+     - The usable window is 0.31 to 0.46 V, and VBB must be up with VDDL. The datasheet states both, with the window's reach below and above the signed-off bias. The accepted bias steps in ``doc/sizing.md`` say which biases a new sizing accepts, not the sized cell's tolerance.
      - ``edges-body-low`` in ``tests/edges.test``, which converts at fs, 0 C with VBB at 0.35 V.
    * - RV5
      - The benches ramp the supplies over 10 ns, which the limiters' 8 um channels cannot follow, and the model then drives the node between two limiter stages to -13.8 V at fs, 0 C. The ramp deck's power-up with the input high therefore started from a state that the chip cannot reach. Over 1 us the node reaches -1.07 V, and over 10 us it stays at 0 V.
@@ -160,6 +160,6 @@ The load study changed the cell, so it had a review of its own. The review had n
    * - RV6
      - No row holds the VDDL current. With the input held high it is 4.89 nA at tt 27 C, 99 nA at tt 85 C and 1.53 uA per bit at fs 85 C, the input PMOS's leakage that the input NMOS holds down.
      - low
-     - The static deck prints ``iddl_low_na`` and ``iddl_high_na``, and the datasheet is to state them. The specification holds no VDDL row, so no figure gates.
+     - The static deck prints ``iddl_low_na`` and ``iddl_high_na``, and the datasheet states them beside the review's figures. The specification holds no VDDL row, so no figure gates.
      - ``bench-static-core`` in ``tests/benches.test`` on the deck's VDDL figures, and the static deck in every sign-off run.
 

@@ -20,6 +20,7 @@ if len(tops) != 1:
     print(f"area: {gds} has {len(tops)} top cells, not one")
     sys.exit(1)
 
-# Print the top cell's size in um
+# Print the top cell's size and corners in um
 box = tops[0].dbbox()
 print(f"area: {tops[0].name} {box.width():.4f} {box.height():.4f} {box.width() * box.height():.5f}")
+print(f"bbox: {tops[0].name} {box.left:.4f} {box.bottom:.4f} {box.right:.4f} {box.top:.4f}")

@@ -326,13 +326,7 @@ set extracted [file join $root build lib extracted shifter.spice]
 # Read one table of the built library
 proc library_table {name} {
     global library
-    set text [::drainshift::sizer::Text $library library]
-    set pattern "$name \\(\\w+\\) \\x7b\\s*index_1 \\(\"(\[^\"\]*)\"\\);\\s*index_2 \\(\"(\[^\"\]*)\"\\);\\s*values \\((\[^;\]*)\\);"
-    if {![regexp $pattern $text -> first second values]} {
-        error "$library holds no table $name"
-    }
-    set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {lmap x [split [string trim $row \"] ,] {string trim $x}}]
-    return [list [lmap x [split $first ,] {string trim $x}] [lmap x [split $second ,] {string trim $x}] $rows]
+    return [::drainshift::liberty::read_table [::drainshift::sizer::Text $library library] $name]
 }
 
 # Read the leakage of one state of the built library in W

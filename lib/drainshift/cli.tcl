@@ -37,6 +37,19 @@ Commands:
                                  with the runs beside it; the lists replace the grid's input
                                  transitions in ns and loads in fF
   tap-ring LAYOUT [-out FOLDER]  run the deep n-well tap-ring rule on a .mag layout (default build/tap_ring)
+  symbol RECORD [-layout FILE] [-netlist FILE] [-out FILE]
+                                 write the xschem symbol from the layout's port labels, with its pins
+                                 checked against the netlist's port order (default build/CELL/CELL.sym)
+  lef RECORD [-layout FILE] [-netlist FILE] [-out FILE]
+                                 write the LEF abstract of the layout in Magic, with its pins checked
+                                 the same way (default build/CELL/CELL.lef)
+  verilog RECORD [-liberty FOLDER] [-out FILE]
+                                 write the behavioural Verilog model, with delays from the timing
+                                 views' libraries (defaults build/lib and build/CELL/CELL.v)
+  datasheet RECORD [-values FILE] [-config FILE] [-liberty FOLDER] [-out FILE]
+                                 write the datasheet from the record and a sign-off run's figures
+                                 (defaults build/signoff/CELL/spec/values.csv, signoff/CELL.toml,
+                                 build/lib and doc/datasheet.md)
   help                           print this text}
 }
 
@@ -366,6 +379,49 @@ proc ::drainshift::cli::main {arguments} {
                 error "the tap-ring rule failed on $layout"
             }
             puts "tap_ring: pass"
+        }
+        symbol - lef {
+            lassign [Options $arguments {-layout -netlist -out}] positional options
+            set record [Record $positional]
+            set cell [dict get $record cell]
+            set folder [file join build $cell]
+            set layout [Option $options -layout [file join $folder $cell.mag]]
+            set netlist [Option $options -netlist [file join $folder $cell.spice]]
+            set suffix [dict get {symbol sym lef lef} $command]
+            set path [Option $options -out [file join $folder $cell.$suffix]]
+            set pins [::drainshift::views::$command $layout $netlist $cell $path]
+            puts "$command: pins [join $pins] in the port order of $netlist"
+            puts "wrote $path"
+        }
+        verilog {
+            lassign [Options $arguments {-liberty -out}] positional options
+            set record [Record $positional]
+            set cell [dict get $record cell]
+            variable root
+            set corners [lmap corner [::drainshift::liberty::corners [file join $root signoff ${cell}_lib.limits.toml]] {
+                dict get $corner name
+            }]
+            set delays [::drainshift::views::delays $record [Option $options -liberty [file join build lib]] $corners]
+            dict for {quantity values} $delays {
+                puts [format "%s: %s ns least, typical and greatest" $quantity [join [lmap value $values {format %.3f $value}] {, }]]
+            }
+            set path [Option $options -out [file join build $cell $cell.v]]
+            file mkdir [file dirname $path]
+            puts "wrote [::drainshift::characterise::Publish $path [::drainshift::views::verilog $record $delays]]"
+        }
+        datasheet {
+            lassign [Options $arguments {-values -config -liberty -out}] positional options
+            set record [Record $positional]
+            set cell [dict get $record cell]
+            set sheet [::drainshift::datasheet::read $record \
+                [Option $options -values [file join build signoff $cell spec values.csv]] \
+                [Option $options -config [file join signoff $cell.toml]] \
+                [Option $options -liberty [file join build lib]]]
+            foreach line [::drainshift::datasheet::summary $sheet] {
+                puts $line
+            }
+            set path [Option $options -out [file join doc datasheet.md]]
+            puts "wrote [::drainshift::characterise::Publish $path [::drainshift::datasheet::lines $sheet]]"
         }
         report {
             lassign [Options $arguments {-tables -pelgrom -out}] positional options

@@ -65,10 +65,7 @@ proc ::drainshift::liberty::corner {corners name} {
 # Return the port order of a cell's netlist, checked against the library's pins
 proc ::drainshift::liberty::Ports {text cell} {
     variable ports
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> order]} {
-        error "the netlist holds no subcircuit $cell"
-    }
-    set order [regexp -all -inline {\S+} $order]
+    set order [::drainshift::netlist::order $text $cell]
     if {[lsort $order] ne [lsort $ports]} {
         error "the subcircuit $cell has ports [join $order], not [join $ports]"
     }
@@ -640,6 +637,18 @@ proc ::drainshift::liberty::text {record result area} {
     }
     lappend lines "            \}" "        \}" "    \}" "\}"
     return [join $lines \n]
+}
+
+# Read one table of a library's text by its group name
+# Returns the transitions, the loads and one row of values per transition,
+# as table builds them.
+proc ::drainshift::liberty::read_table {text name} {
+    set pattern "$name \\(\\w+\\) \\x7b\\s*index_1 \\(\"(\[^\"\]*)\"\\);\\s*index_2 \\(\"(\[^\"\]*)\"\\);\\s*values \\((\[^;\]*)\\);"
+    if {![regexp $pattern $text -> first second values]} {
+        error "the library holds no table $name"
+    }
+    set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {lmap x [split [string trim $row \"] ,] {string trim $x}}]
+    return [list [lmap x [split $first ,] {string trim $x}] [lmap x [split $second ,] {string trim $x}] $rows]
 }
 
 # Return the area in um2 of a cell's GDS from its bounding box

@@ -206,6 +206,14 @@ proc ::drainshift::netlist::spice {record} {
     return [join $lines \n]
 }
 
+# Return the ports of a cell's .subckt line in a netlist's text
+proc ::drainshift::netlist::order {text cell} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> order]} {
+        error "the netlist holds no subcircuit $cell"
+    }
+    return [regexp -all -inline {\S+} $order]
+}
+
 # Return the operating-point text that the benches include
 proc ::drainshift::netlist::operating_point {record} {
     set source [file tail [dict get $record source]]

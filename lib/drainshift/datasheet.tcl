@@ -1,0 +1,393 @@
+# Datasheet from the sizing record and a sign-off run's figures
+
+namespace eval ::drainshift::datasheet {
+    # Columns of the sign-off's spec/values.csv
+    variable header {row where value unit netlist}
+
+    # Corner of the timing views whose pin capacitance the ports table gives
+    variable typical tt
+
+    # Ports: direction, domain and function
+    variable ports {
+        A    {input  VDDL "data in, from VSS to VDDL"}
+        Y    {output VDDH "data out, equal to A, from VSS to VDDH"}
+        VDDL {supply ""   "core supply"}
+        VDDH {supply ""   "I/O supply, which also ties the deep n-well"}
+        VBB  {bias   ""   "forward bias of the isolated p-well, fed through RBB"}
+        VSS  {ground ""   "ground and substrate"}
+    }
+
+    # Usable VBB window in V that the load study's review found (design
+    # review, RV4)
+    variable vbb_window {0.31 0.46}
+
+    # Other operating limits that the review set outside the specification,
+    # each with its finding
+    variable review {
+        {"VDDL while VDDH is up" "on" RV1}
+        {"VBB while VDDL is up" "on" RV4}
+        {"A's transition, 0 to 100 %" "at most 1 us" RV2}
+        {"A's high level" "within 10 mV of VDDL" RV3}
+    }
+
+    # VDDL current per bit with A high that the review simulated, beyond
+    # the sign-off's typical corner (design review, RV6)
+    variable core_current {
+        {"tt, 85 C" "99 nA"}
+        {"fs, 85 C" "1.53 uA"}
+    }
+}
+
+# Read a sign-off run's spec/values.csv
+# Returns one dict per line with the header's keys. A missing file, a
+# wrong header, a line with another count of fields, an empty row name or
+# a value that is not a number fails.
+proc ::drainshift::datasheet::values {path} {
+    variable header
+    package require csv
+    set lines [split [string trimright [::drainshift::sizer::Text $path "sign-off figures"] \n] \n]
+    set found [csv::split [string trimright [lindex $lines 0] \r]]
+    if {$found ne $header} {
+        error "$path starts with '[join $found ,]', not '[join $header ,]'"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split [string trimright $line \r]]
+        if {[llength $fields] != [llength $header]} {
+            error "line $number of $path has [llength $fields] fields, not [llength $header]"
+        }
+        set value [dict create]
+        foreach key $header field $fields {
+            dict set value $key $field
+        }
+        if {[dict get $value row] eq ""} {
+            error "line $number of $path names no row"
+        }
+        if {![string is double -strict [dict get $value value]] || [string match -nocase *n* [dict get $value value]]} {
+            error "line $number of $path gives '[dict get $value value]', which is not a number"
+        }
+        lappend values $value
+    }
+    if {![llength $values]} {
+        error "$path holds no figures"
+    }
+    return $values
+}
+
+# Read the specification's rows from a configuration and the file it includes
+# Returns one dict per row with name, about, unit, stretch, and max or min
+# where the row has a limit.
+proc ::drainshift::datasheet::rows {config} {
+    set text [::drainshift::sizer::Text $config "sign-off configuration"]
+    set texts {}
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> include]} {
+        lappend texts [::drainshift::sizer::Text $include "included limits file"]
+    }
+    lappend texts $text
+    set rows {}
+    foreach text $texts {
+        foreach block [::drainshift::sizer::Blocks $text spec] {
+            set row [dict create unit "" stretch 0]
+            foreach key {name about unit} {
+                if {[regexp -line "^$key\\s*=\\s*\"(\[^\"\]*)\"" $block -> value]} {
+                    dict set row $key $value
+                }
+            }
+            foreach key {max min} {
+                if {[regexp -line "^$key\\s*=\\s*(\\S+)" $block -> value]} {
+                    if {![string is double -strict $value]} {
+                        error "a row of $config or its limits gives $key = $value, which is not a number"
+                    }
+                    dict set row $key $value
+                }
+            }
+            if {[regexp -line {^stretch\s*=\s*true\s*$} $block]} {
+                dict set row stretch 1
+            }
+            if {![dict exists $row name] || ![dict exists $row about]} {
+                error "a row of $config or its limits lacks its name or about"
+            }
+            lappend rows $row
+        }
+    }
+    if {![llength $rows]} {
+        error "$config and its limits hold no row"
+    }
+    return $rows
+}
+
+# Judge each row by its worst figure
+# A row with a max takes its greatest value, a row with a min its least,
+# and a row with neither its greatest, which is only measured. The first
+# of equal values is kept. Every row needs a figure, every figure a row,
+# and a figure's unit must be its row's.
+proc ::drainshift::datasheet::judge {rows values} {
+    set names [lmap row $rows {dict get $row name}]
+    foreach value $values {
+        if {[dict get $value row] ni $names} {
+            error "the sign-off's figures hold the row [dict get $value row], which the specification does not have"
+        }
+    }
+    set judged {}
+    foreach row $rows {
+        set name [dict get $row name]
+        set sense [expr {[dict exists $row max] ? "max" : [dict exists $row min] ? "min" : "none"}]
+        set worst ""
+        set count 0
+        foreach value $values {
+            if {[dict get $value row] ne $name} {
+                continue
+            }
+            if {[dict get $value unit] ne [dict get $row unit]} {
+                error "the row $name has a figure in '[dict get $value unit]', where the specification gives '[dict get $row unit]'"
+            }
+            incr count
+            set figure [dict get $value value]
+            if {$worst eq "" || ($sense eq "min" ? $figure < [dict get $worst value] : $figure > [dict get $worst value])} {
+                set worst $value
+            }
+        }
+        if {!$count} {
+            error "the sign-off's figures hold no value of the row $name"
+        }
+        set result [dict merge $row [dict create sense $sense count $count \
+            worst [dict get $worst value] where [dict get $worst where] netlist [dict get $worst netlist]]]
+
+        # Set the margin and the status
+        if {$sense eq "none"} {
+            dict set result status measured
+        } else {
+            set limit [dict get $row $sense]
+            set margin [expr {$sense eq "max" ? $limit - [dict get $worst value] : [dict get $worst value] - $limit}]
+            dict set result limit $limit
+            dict set result margin $margin
+            dict set result status [expr {$margin >= 0 ? "met" : "missed"}]
+        }
+        lappend judged $result
+    }
+    return $judged
+}
+
+# Read one figure of a pin from a library's text
+proc ::drainshift::datasheet::pin_figure {text pin name} {
+    if {![regexp "pin \\($pin\\) \\x7b\[^\\x7d\]*?\\s$name : (\[^;\]+);" $text -> value] || ![string is double -strict $value]} {
+        error "the library gives no $name of pin $pin"
+    }
+    return $value
+}
+
+# Read the VDDL currents from the sign-off's static bench log
+proc ::drainshift::datasheet::core_current {log} {
+    set text [::drainshift::sizer::Text $log "static bench log"]
+    set currents {}
+    foreach state {low high} {
+        if {![regexp -line "^iddl_${state}_na = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+            error "$log gives no iddl_${state}_na"
+        }
+        dict set currents $state $value
+    }
+    return $currents
+}
+
+# Gather what the datasheet prints
+proc ::drainshift::datasheet::read {record values config liberty} {
+    variable typical
+    set cell [dict get $record cell]
+    set figures [values $values]
+    set judged [judge [rows $config] $figures]
+
+    # Gather the temperatures at which the sign-off measured
+    set temperatures {}
+    foreach figure $figures {
+        if {[regexp {temp=(-?[0-9.]+)} [dict get $figure where] -> temperature]} {
+            lappend temperatures $temperature
+        }
+    }
+
+    # Read the timing views' pin figures at every corner
+    set libraries {}
+    foreach path [lsort [glob -nocomplain -directory $liberty */$cell.lib]] {
+        set corner [file tail [file dirname $path]]
+        set text [::drainshift::sizer::Text $path "library of $corner"]
+        dict set libraries $corner [dict create \
+            capacitance [pin_figure $text A capacitance] \
+            max_transition [pin_figure $text A max_transition] \
+            max_capacitance [pin_figure $text Y max_capacitance]]
+    }
+    if {![dict exists $libraries $typical]} {
+        error "$liberty holds no $typical library of $cell"
+    }
+
+    # Read the core current at the static bench's corner
+    set static [file join [file dirname $values] static $typical run.log]
+    return [dict create record $record judged $judged libraries $libraries temperatures $temperatures \
+        core [core_current $static] values $values config $config liberty $liberty]
+}
+
+# Format a figure to four significant digits
+proc ::drainshift::datasheet::Figure {value} {
+    return [format %.4g $value]
+}
+
+# Return the lines that the command prints
+proc ::drainshift::datasheet::summary {sheet} {
+    set lines {}
+    foreach row [dict get $sheet judged] {
+        lappend lines [format "%-18s %12s %-4s at %-34s %s" [dict get $row name] [Figure [dict get $row worst]] \
+            [dict get $row unit] [dict get $row where] [dict get $row status]]
+    }
+    return $lines
+}
+
+# Return the title and the design section
+proc ::drainshift::datasheet::Design {sheet} {
+    set record [dict get $sheet record]
+    set cell [dict get $record cell]
+    set lines [list "# $cell datasheet" "" \
+        "This file is generated by `drainshift datasheet [dict get $record source]` from the sizing record and from the figures of the last `signoff run [dict get $sheet config]`. Do not edit it. Run `make datasheet` after the sign-off to write it again. Each figure names the run that made it, and the runs are listed at the end." \
+        "" "## Design" "" \
+        "`$cell` carries a one-bit signal from the core supply VDDL up to the I/O supply VDDH. A VDDL inverter makes the complement of A, and A and its complement drive two forward-biased `nfet_01v8_lvt` pull-downs in an isolated p-well inside deep n-well. A cross-coupled PMOS pair with long-channel limiters in series holds the opposite node, and a VDDH inverter drives Y. VBB reaches the p-well through the resistor RBB." \
+        "" "| device | kind | w (um) | l (um) | fingers or segments | stages in series | run |" "| --- | --- | --- | --- | --- | --- | --- |"]
+    dict for {name device} [dict get $record devices] {
+        lappend lines "| $name | `[dict get $device kind]` | [dict get $device w] | [dict get $device l] | [dict get $device fingers] | [dict get $device series] | sizing |"
+    }
+    dict for {name resistor} [dict get $record resistors] {
+        lappend lines "| $name | `[dict get $resistor kind]` | | [dict get $resistor l] | [dict get $resistor segments] | | sizing |"
+    }
+    return $lines
+}
+
+# Return the ports section with A's load at each corner
+proc ::drainshift::datasheet::Ports {sheet} {
+    variable ports
+    set record [dict get $sheet record]
+    set lines [list "" "## Ports" "" \
+        "The ports are listed in the order of the netlist, the symbol and the LEF pins." \
+        "" "| port | direction | domain | function |" "| --- | --- | --- | --- |"]
+    dict for {port about} $ports {
+        lassign $about direction domain function
+        lappend lines "| $port | $direction | $domain | $function |"
+    }
+
+    # Add up the gate area on A
+    set gate 0.0
+    foreach {name kind terminals first} [::drainshift::netlist::devices $record] {
+        if {[lindex $terminals 1] eq "A"} {
+            set device [dict get $record devices $name]
+            set gate [expr {$gate + [dict get $device w] * [dict get $device l] * [dict get $device fingers] * [dict get $device series]}]
+        }
+    }
+    lappend lines "" \
+        "A drives the gates of the input inverter and of one pull-down, [Figure $gate] um2 of gate in all (sizing), which is a heavy load for a core gate. Size A's driver for the capacitance that the timing views give at each corner." \
+        "" "| corner | A's capacitance (fF) | A's largest transition (ns) | Y's largest load (fF) | run |" "| --- | --- | --- | --- | --- |"
+    dict for {corner figures} [dict get $sheet libraries] {
+        lappend lines "| $corner | [Figure [dict get $figures capacitance]] | [Figure [dict get $figures max_transition]] | [Figure [dict get $figures max_capacitance]] | timing views, $corner |"
+    }
+    return $lines
+}
+
+# Return the operating range section
+proc ::drainshift::datasheet::Range {sheet} {
+    set record [dict get $sheet record]
+    lassign [dict get $record vddl] vddl_low vddl_high
+    lassign [dict get $record vddh] vddh_low vddh_high
+    set load [Figure [expr {[dict get $record load] * 1e15}]]
+    set vbb [dict get $record vbb]
+    set lines [list "" "## Operating range" "" \
+        "The specification holds the cell over these ranges, at every process corner of its rows. The sizing record gives the supplies, the load and the body bias that the cell was sized for." \
+        "" "| quantity | least | greatest | run |" "| --- | --- | --- | --- |" \
+        "| VDDL | $vddl_low V | $vddl_high V | sizing |" \
+        "| VDDH | $vddh_low V | $vddh_high V | sizing |" \
+        "| VBB, sized and signed off | $vbb V | $vbb V | sizing |" \
+        "| Y's load | $load fF | $load fF | sizing |"]
+    set temperatures [dict get $sheet temperatures]
+    if {[llength $temperatures]} {
+        lappend lines [format "| temperature | %s C | %s C | sign-off |" \
+            [tcl::mathfunc::min {*}$temperatures] [tcl::mathfunc::max {*}$temperatures]]
+    }
+    return $lines
+}
+
+# Return the operating limits that the review set, with the VDDL current
+proc ::drainshift::datasheet::Limits {sheet} {
+    variable review
+    variable vbb_window
+    variable core_current
+    set lines [list "" "## Operating limits" "" \
+        "The load study's review found limits that the specification does not hold. Keep the cell within them. VDDL must be up whenever VDDH is, because with VDDL off the node that the latch held low floats and VDDH draws microamperes. VBB must lie within its usable window and come up with VDDL. Slower input edges can cross the output more than once, and an input high level short of VDDL can fail to flip the latch at the cold skewed corners. The figures are the review's, from its runs at the worst corners on the schematic." \
+        "" "| condition | limit | run |" "| --- | --- | --- |"]
+    lassign $vbb_window vbb_low vbb_high
+    lappend lines "| VBB, usable window | $vbb_low to $vbb_high V | review, RV4 |"
+    foreach limit $review {
+        lassign $limit condition value finding
+        lappend lines "| $condition | $value | review, $finding |"
+    }
+
+    # Set the window beside the signed-off bias
+    set vbb [dict get $sheet record vbb]
+    lappend lines "" \
+        [format "The usable VBB window reaches %.0f mV below and %.0f mV above the %s V at which the cell was sized and signed off (review, RV4, and sizing). Below the window the pull-downs lose conversion at the weak-NMOS corner, cold, and above it the body current grows past the specification's row." \
+            [expr {($vbb - $vbb_low) * 1e3}] [expr {($vbb_high - $vbb) * 1e3}] $vbb] \
+        "" "The specification holds no row for the VDDL current. It is mostly the input PMOS's leakage, which the input NMOS holds down while A is high." \
+        "" "| VDDL current per bit | A low | A high | run |" "| --- | --- | --- | --- |" \
+        [format "| tt, 27 C | %s nA | %s nA | sign-off, static bench |" [Figure [dict get $sheet core low]] [Figure [dict get $sheet core high]]]
+    foreach current $core_current {
+        lassign $current where value
+        lappend lines "| $where | | $value | review, RV6 |"
+    }
+    return $lines
+}
+
+# Return the specification's rows with their worst figures and the area
+proc ::drainshift::datasheet::Specification {sheet} {
+    set lines [list "" "## Specification" "" \
+        "Each row of the specification is given with its worst figure over the corners, supplies and samples at which the sign-off measured it, on the netlist that the last column names. The margin is the distance from the worst figure to the limit. A stretch row is a goal beyond the binding rows, and a row with no limit is only measured." \
+        "" "| row | figure | limit | worst | unit | where | margin | status | run |" "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    set area {}
+    foreach row [dict get $sheet judged] {
+        set status [dict get $row status]
+        if {[dict get $row stretch]} {
+            append status " (stretch)"
+        }
+        set sense [dict get $row sense]
+        if {$sense eq "none"} {
+            set limit "none"
+            set margin ""
+        } else {
+            set bound [dict get $row $sense]
+            set limit "[expr {$sense eq "max" ? "at most" : "at least"}] $bound"
+            set margin [Figure [dict get $row margin]]
+            if {$bound != 0} {
+                append margin [format " (%.0f %%)" [expr {100.0 * [dict get $row margin] / abs($bound)}]]
+            }
+        }
+        lappend lines "| [dict get $row name] | [dict get $row about] | $limit | [Figure [dict get $row worst]] | [dict get $row unit] | [dict get $row where] | $margin | $status | sign-off, [dict get $row netlist] |"
+        if {[dict get $row unit] eq "um2"} {
+            lappend area "" "## Area" "" \
+                "The cell's bounding box, with the implants that the GDS grows around it, covers [Figure [dict get $row worst]] um2 (sign-off, the row [dict get $row name])."
+        }
+    }
+    return [concat $lines $area]
+}
+
+# Return the table of runs that the figures name
+proc ::drainshift::datasheet::Runs {sheet} {
+    set record [dict get $sheet record]
+    set source [dict get $record source]
+    return [list "" "## Runs" "" "| run | command | what it simulated or read |" "| --- | --- | --- |" \
+        "| sizing | `drainshift size` | the target sized from the device tables into the record `$source` |" \
+        "| sign-off | `signoff run [dict get $sheet config]` | its spec check, whose figures are read from `[dict get $sheet values]` and the static bench's log beside them |" \
+        "| timing views, CORNER | `drainshift liberty $source -corner CORNER` | the extracted cell at that corner of the timing views, read from [dict get $sheet liberty]/CORNER/[dict get $record cell].lib |" \
+        "| review, RVn | the load study's review | schematic runs at the worst corners, recorded as RV1 to RV6 in the design-review table |"]
+}
+
+# Return the datasheet's Markdown lines
+proc ::drainshift::datasheet::lines {sheet} {
+    set lines {}
+    foreach section {Design Ports Range Limits Specification Runs} {
+        lappend lines {*}[$section $sheet]
+    }
+    return $lines
+}

@@ -19,7 +19,7 @@ The load study in `doc/sizing_attempts.md` chose this structure. An `nfet_01v8_l
 
 ## What you need
 
-You need a Linux machine with `tclsh` 8.6, `make`, Magic 8.3, ngspice, netgen and KLayout on the path, and the SKY130 kit as `$PDK_ROOT/sky130A`. The sign-off is the `signoff` command, which the project needs but does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
+You need a Linux machine with `tclsh` 8.6 and tcllib, `make`, Magic 8.3, ngspice, netgen, KLayout, xschem and Icarus Verilog on the path, and the SKY130 kit as `$PDK_ROOT/sky130A`. The sign-off is the `signoff` command, which the project needs but does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
 
 ## Quick start
 
@@ -30,9 +30,9 @@ make          # device tables, sizing, netlist, layout and Liberty under build/s
 make test     # unit tests, ending in "N passed, N failed"
 ```
 
-`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, lists and draws the cell from that record, and characterises the drawn cell into one Liberty library per corner. It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md` and `doc/node_capacitance.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
+`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, lists and draws the cell from that record, and characterises the drawn cell into one Liberty library per corner. It then writes the cell's symbol, LEF abstract and Verilog model. It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md` and `doc/node_capacitance.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
 
-`make signoff` then runs `signoff run signoff/shifter.toml` on the built cell and `signoff run signoff/shifter_lib.toml` on its libraries. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
+`make signoff` then runs `signoff run signoff/shifter.toml` on the built cell and `signoff run signoff/shifter_lib.toml` on its libraries. `make datasheet` writes `doc/datasheet.md` from that sign-off's figures. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
 
 ## Sizing records
 
@@ -101,6 +101,25 @@ The internal energy includes what the supplies give after Y has switched, while 
 | liberty-leakage-static | each state's leakage against VDDH, VDDL and VBB times their currents in the static bench, within 5 % |
 | liberty-energy-bench | both internal energies plus the load's C x VDDH^2 and 100 ns of each state's leakage against the energy bench's pair, within 5 % |
 
+## Integration views
+
+`make` also writes three views of the drawn cell beside its layout, so that you can place it, draw it into a schematic and simulate it at gate level. After a sign-off, `make datasheet` writes `doc/datasheet.md`.
+
+| view | file | written by | read by |
+| --- | --- | --- | --- |
+| symbol | `build/shifter/shifter.sym` | `drainshift symbol`, through `layout/symbol.tcl` in Magic | xschem, in `tests/views.test` |
+| LEF abstract | `build/shifter/shifter.lef` | `drainshift lef`, through `layout/lef.tcl` in Magic | the sign-off's lef check on `signoff/shifter.toml`, and its liberty check on `signoff/shifter_lib.toml` |
+| Verilog model | `build/shifter/shifter.v` | `drainshift verilog` | iverilog, in `tests/views.test`, and the sign-off's liberty check |
+| datasheet | `doc/datasheet.md` | `drainshift datasheet` | `tests/datasheet.test`, and `.ci/run`, which compares it with a fresh one |
+
+The symbol's pins come from the layout's port labels in their port order. Inputs sit on the left, outputs on the right, power on top, and ground and VBB at the bottom. Both the symbol and the LEF command fail, and leave no file, when the pins differ from the `.subckt` line of the netlist, so a layout that lost a port label gives no view.
+
+The LEF abstract has one pin per port on the metal of its label, and all other geometry is obstruction. Its size is the bounding box of the GDS that Magic writes, which holds the implants that grow around the body-bias resistor, so a neighbouring cell clears them.
+
+The Verilog model drives Y to A while VDDH, VDDL and VBB are 1 and VSS is 0, and to X otherwise. In a chip's gate-level simulation, drive VDDL and VBB as 1 only while the core supply and the body bias lie within the datasheet's operating limits. With VDDL off the latch keeps its last state only for microseconds (design review, SR2 and RV1). The model's delays are the least, typical and greatest over the timing views' corners, read at an input transition of 0.6 ns and the record's load. Compile it with `iverilog -gspecify` to use them. The sign-off's logic check reads the 0.5 V of VDDL as 0, so its Verilog items stay open with a reason that starts with 'tool:', and the bench `tests/cases/verilog_bench.v` stands in for them.
+
+The datasheet gives the ports, the operating range, the review's operating limits with the usable VBB window, every row of the specification with its limit, worst figure, corner and margin, and the area. It reads the sizing record, the libraries, and the sign-off's `build/signoff/shifter/spec/values.csv` with the static bench's log beside it. Every figure names the run that made it.
+
 ## Commands
 
 | command | what it does |
@@ -120,6 +139,10 @@ The internal energy includes what the supplies give after Y has switched, while 
 | `drainshift energy RECORD [-jobs N] [-extracted FILE]` | simulates the energy bench at tt, 0, 27 and 85 C on the record's schematic, or on the extracted netlist that you give, and prints the output stage's share, the energy that MO1's channel draws from VDDH |
 | `drainshift liberty RECORD -corner NAME [-extracted FILE] [-out FILE] [-jobs N] [-transitions LIST] [-loads LIST]` | extracts the drawn cell, or reads the extracted netlist that you give with its GDS beside it, characterises it at one corner of `signoff/shifter_lib.limits.toml` and writes its Liberty library (default `build/lib/NAME/CELL.lib`), with the area of the GDS's bounding box |
 | `drainshift tap-ring LAYOUT [-out FOLDER]` | runs the tap-ring rule on a `.mag` layout, with its scratch files in `build/tap_ring` |
+| `drainshift symbol RECORD [-layout FILE] [-netlist FILE] [-out FILE]` | writes the xschem symbol from the layout's port labels (default `build/CELL/CELL.sym`), and fails when its pins differ from the netlist's port order |
+| `drainshift lef RECORD [-layout FILE] [-netlist FILE] [-out FILE]` | writes the LEF abstract in Magic (default `build/CELL/CELL.lef`), with the same check of its pins |
+| `drainshift verilog RECORD [-liberty FOLDER] [-out FILE]` | writes the behavioural Verilog model with the libraries' delays (default `build/CELL/CELL.v`) |
+| `drainshift datasheet RECORD [-values FILE] [-config FILE] [-liberty FOLDER] [-out FILE]` | writes the datasheet from the record, the libraries and a sign-off run's figures (default `doc/datasheet.md`), and fails on a missing or garbled input |
 
 Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
 
@@ -131,8 +154,8 @@ Run the command as `tclsh bin/drainshift`. The default output folder is `build/C
 | `lib/drainshift/` | the Tcl package: record reader, netlist writer, characterisation, sizing model, Liberty characteriser and command line |
 | `targets/` | sizing records, with the load study's records in `targets/attempts/` |
 | `layout/leaf/` | hand-drawn leaf cells |
-| `layout/` | the Magic Tcl tiler and the tap-ring rule |
+| `layout/` | the Magic Tcl tiler, the tap-ring rule and the symbol and LEF writers |
 | `benches/` | the ngspice benches that the sign-off runs |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `doc/` | the design-review table, the characterisation, sizing, delay-check and node capacitance reports, the sizing attempts, the limiter grid and the crossing runs |
+| `doc/` | the datasheet, the design-review table, the characterisation, sizing, delay-check and node capacitance reports, the sizing attempts, the limiter grid and the crossing runs |
