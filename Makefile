@@ -93,9 +93,9 @@ $(LIBDIR)/%/$(CELL).lib: $(EXTRACTED) $(RECORD) $(PACKAGE) layout/area.py signof
 	$(TCLSH) bin/drainshift liberty $(RECORD) -corner $* -extracted $(EXTRACTED) -jobs $(JOBS)
 
 # The model and sizer tests read the tables, the samples and the record,
-# the junction and tap-ring tests the drawn cell, and the Liberty tests
-# the libraries
-test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY)
+# the junction and tap-ring tests the drawn cell, and the Liberty and view
+# tests the libraries and the views
+test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL)
 	$(TCLSH) tests/all.tcl
 
 signoff: all

@@ -140,6 +140,17 @@ test datasheet-worst-first "the greatest delay is the worst when it comes first"
     lrange [spec_row $folder delay_rise] 3 5
 } -result {31 ns {tt temp=27 vdd=1.8 vddl=0.5}}
 
+test datasheet-gate-area "A's gate area from the record equals the one that Magic extracts into the LEF" -body {
+    set folder [scratch datasheet-gate]
+    set abstract [file join $folder shifter.lef]
+    drainshift lef $record -out $abstract
+    set text [::drainshift::sizer::Text $abstract LEF]
+    regexp {PIN A\s+DIRECTION INPUT ;\s+USE SIGNAL ;\s+ANTENNAGATEAREA (\S+) ;} $text -> drawn
+    set sized [::drainshift::datasheet::gate_area [::drainshift::record::read $record] A]
+    puts "  A's gate area: record [format %.3f $sized] um2, LEF $drawn um2"
+    expr {abs($sized - $drawn) / $drawn < 0.01}
+} -result 1
+
 test datasheet-least "a row with a lower limit takes its least figure, in either order" -body {
     set rows {{name level about "a level" unit V stretch 0 min 1.5}}
     lmap figures {{2.0 1.6} {1.6 2.0}} {

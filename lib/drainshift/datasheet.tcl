@@ -241,6 +241,18 @@ proc ::drainshift::datasheet::summary {sheet} {
     return $lines
 }
 
+# Return the gate area in um2 that a port drives, from the record's devices
+proc ::drainshift::datasheet::gate_area {record port} {
+    set gate 0.0
+    foreach {name kind terminals first} [::drainshift::netlist::devices $record] {
+        if {[lindex $terminals 1] eq $port} {
+            set device [dict get $record devices $name]
+            set gate [expr {$gate + [dict get $device w] * [dict get $device l] * [dict get $device fingers] * [dict get $device series]}]
+        }
+    }
+    return $gate
+}
+
 # Return the title and the design section
 proc ::drainshift::datasheet::Design {sheet} {
     set record [dict get $sheet record]
@@ -271,16 +283,8 @@ proc ::drainshift::datasheet::Ports {sheet} {
         lappend lines "| $port | $direction | $domain | $function |"
     }
 
-    # Add up the gate area on A
-    set gate 0.0
-    foreach {name kind terminals first} [::drainshift::netlist::devices $record] {
-        if {[lindex $terminals 1] eq "A"} {
-            set device [dict get $record devices $name]
-            set gate [expr {$gate + [dict get $device w] * [dict get $device l] * [dict get $device fingers] * [dict get $device series]}]
-        }
-    }
     lappend lines "" \
-        "A drives the gates of the input inverter and of one pull-down, [Figure $gate] um2 of gate in all (sizing), which is a heavy load for a core gate. Size A's driver for the capacitance that the timing views give at each corner." \
+        "A drives the gates of the input inverter and of one pull-down, [Figure [gate_area $record A]] um2 of gate in all (sizing), which is a heavy load for a core gate. Size A's driver for the capacitance that the timing views give at each corner." \
         "" "| corner | A's capacitance (fF) | A's largest transition (ns) | Y's largest load (fF) | run |" "| --- | --- | --- | --- | --- |"
     dict for {corner figures} [dict get $sheet libraries] {
         lappend lines "| $corner | [Figure [dict get $figures capacitance]] | [Figure [dict get $figures max_transition]] | [Figure [dict get $figures max_capacitance]] | timing views, $corner |"
