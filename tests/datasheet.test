@@ -25,13 +25,13 @@ proc case_copy {name changes} {
 }
 
 # Write a datasheet from a folder's figures, from the repository's root
-proc sheet {folder} {
+proc sheet {folder args} {
     global root record config
     set here [pwd]
     cd $root
     try {
         return [drainshift datasheet $record -values [file join $folder values.csv] -config $config \
-            -out [file join $folder datasheet.md]]
+            -out [file join $folder datasheet.md] {*}$args]
     } finally {
         cd $here
     }
@@ -225,15 +225,11 @@ test datasheet-refuses-static "a static bench log without the VDDL current fails
     list $code [regexp {gives no iddl_high_na} $output] [file exists [file join $folder datasheet.md]]
 } -result {1 1 0}
 
-test datasheet-refuses-libraries "a folder without the typical library fails" -body {
-    global root record config
+test datasheet-refuses-libraries "a folder without the timing views' libraries fails and writes nothing" -body {
     set folder [case_copy libraries {}]
-    set here [pwd]
-    cd $root
-    lassign [drainshift datasheet $record -values [file join $folder values.csv] -config $config \
-        -liberty [file join $folder none] -out [file join $folder datasheet.md]] code output
-    cd $here
-    list $code [regexp {holds no tt library of shifter} $output]
-} -result {1 1}
+    lassign [sheet $folder -liberty [file join $folder none]] code output
+    list $code [regexp {the library of tt \S+/none/tt/shifter.lib does not exist} $output] \
+        [file exists [file join $folder datasheet.md]]
+} -result {1 1 0}
 
 cleanupTests

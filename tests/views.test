@@ -179,11 +179,20 @@ test views-delays-missing "a missing library and a missing typical corner fail" 
         [catch {::drainshift::views::delays $record_dict $folder {ff ss}} second] $second
 } -result {1 1 {the corners ff, ss hold no tt corner for the typical delay}}
 
+# Return the typical rising and falling delay of a model's specify block
+proc typical_delays {model} {
+    set text [::drainshift::sizer::Text $model model]
+    if {![regexp -line {\(A => Y\) = \(\S+?:(\S+?):\S+?, \S+?:(\S+?):\S+?\);} $text -> rise fall]} {
+        error "$model gives no typical delays"
+    }
+    return [list $rise $fall]
+}
+
 test views-verilog-table-entry "the model's typical delays are the tt tables at 0.6 ns and the record's load" -body {
     set folder [scratch views-verilog-entry]
     set model [file join $folder shifter.v]
     lassign [drainshift verilog $record -out $model] code output
-    regexp -line {\(A => Y\) = \(\S+?:(\S+?):\S+?, \S+?:(\S+?):\S+?\);} [::drainshift::sizer::Text $model model] -> rise fall
+    lassign [typical_delays $model] rise fall
     set text [::drainshift::sizer::Text [file join $root build lib tt shifter.lib] library]
     set load [expr {[dict get [::drainshift::record::read $record] load] * 1e15}]
     set table_rise [::drainshift::liberty::lookup [::drainshift::liberty::read_table $text cell_rise] 0.6 $load]
@@ -195,10 +204,7 @@ test views-verilog-table-entry "the model's typical delays are the tt tables at 
 # Run the Verilog bench on a model and return its steps as name and Y
 proc verilog_steps {folder model} {
     global cases
-    set text [::drainshift::sizer::Text $model model]
-    if {![regexp -line {\(A => Y\) = \(\S+?:(\S+?):\S+?, \S+?:(\S+?):\S+?\);} $text -> rise fall]} {
-        error "$model gives no typical delays"
-    }
+    lassign [typical_delays $model] rise fall
     set program [file join $folder bench.vvp]
     exec iverilog -g2005 -gspecify -o $program [file join $cases verilog_bench.v] $model 2>@1
     set output [exec vvp -n $program +rise=$rise +fall=$fall]

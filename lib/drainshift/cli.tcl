@@ -91,6 +91,14 @@ proc ::drainshift::cli::Folder {record options} {
     return [file join build [dict get $record cell]]
 }
 
+# Return the corner names of a cell's timing views, as their limits give them
+proc ::drainshift::cli::Corners {cell} {
+    variable root
+    return [lmap corner [::drainshift::liberty::corners [file join $root signoff ${cell}_lib.limits.toml]] {
+        dict get $corner name
+    }]
+}
+
 # Return an option's value or its default
 proc ::drainshift::cli::Option {options name default} {
     if {[dict exists $options $name]} {
@@ -397,11 +405,7 @@ proc ::drainshift::cli::main {arguments} {
             lassign [Options $arguments {-liberty -out}] positional options
             set record [Record $positional]
             set cell [dict get $record cell]
-            variable root
-            set corners [lmap corner [::drainshift::liberty::corners [file join $root signoff ${cell}_lib.limits.toml]] {
-                dict get $corner name
-            }]
-            set delays [::drainshift::views::delays $record [Option $options -liberty [file join build lib]] $corners]
+            set delays [::drainshift::views::delays $record [Option $options -liberty [file join build lib]] [Corners $cell]]
             dict for {quantity values} $delays {
                 puts [format "%s: %s ns least, typical and greatest" $quantity [join [lmap value $values {format %.3f $value}] {, }]]
             }
@@ -416,7 +420,7 @@ proc ::drainshift::cli::main {arguments} {
             set sheet [::drainshift::datasheet::read $record \
                 [Option $options -values [file join build signoff $cell spec values.csv]] \
                 [Option $options -config [file join signoff $cell.toml]] \
-                [Option $options -liberty [file join build lib]]]
+                [Option $options -liberty [file join build lib]] [Corners $cell]]
             foreach line [::drainshift::datasheet::summary $sheet] {
                 puts $line
             }

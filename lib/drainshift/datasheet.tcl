@@ -4,8 +4,9 @@ namespace eval ::drainshift::datasheet {
     # Columns of the sign-off's spec/values.csv
     variable header {row where value unit netlist}
 
-    # Corner of the timing views whose pin capacitance the ports table gives
-    variable typical tt
+    # Corner of the sign-off's static bench, the only one at which the
+    # specification holds static current
+    variable static_corner tt
 
     # Ports: direction, domain and function
     variable ports {
@@ -192,8 +193,8 @@ proc ::drainshift::datasheet::core_current {log} {
 }
 
 # Gather what the datasheet prints
-proc ::drainshift::datasheet::read {record values config liberty} {
-    variable typical
+proc ::drainshift::datasheet::read {record values config liberty corners} {
+    variable static_corner
     set cell [dict get $record cell]
     set figures [values $values]
     set judged [judge [rows $config] $figures]
@@ -208,20 +209,16 @@ proc ::drainshift::datasheet::read {record values config liberty} {
 
     # Read the timing views' pin figures at every corner
     set libraries {}
-    foreach path [lsort [glob -nocomplain -directory $liberty */$cell.lib]] {
-        set corner [file tail [file dirname $path]]
-        set text [::drainshift::sizer::Text $path "library of $corner"]
+    foreach corner $corners {
+        set text [::drainshift::sizer::Text [file join $liberty $corner $cell.lib] "library of $corner"]
         dict set libraries $corner [dict create \
             capacitance [pin_figure $text A capacitance] \
             max_transition [pin_figure $text A max_transition] \
             max_capacitance [pin_figure $text Y max_capacitance]]
     }
-    if {![dict exists $libraries $typical]} {
-        error "$liberty holds no $typical library of $cell"
-    }
 
     # Read the core current at the static bench's corner
-    set static [file join [file dirname $values] static $typical run.log]
+    set static [file join [file dirname $values] static $static_corner run.log]
     return [dict create record $record judged $judged libraries $libraries temperatures $temperatures \
         core [core_current $static] values $values config $config liberty $liberty]
 }

@@ -37,9 +37,9 @@ A drives the gates of the input inverter and of one pull-down, 8.4 um2 of gate i
 
 | corner | A's capacitance (fF) | A's largest transition (ns) | Y's largest load (fF) | run |
 | --- | --- | --- | --- | --- |
-| ff | 65.46 | 20 | 80 | timing views, ff |
-| ss | 52.08 | 20 | 80 | timing views, ss |
 | tt | 57.22 | 20 | 80 | timing views, tt |
+| ss | 52.08 | 20 | 80 | timing views, ss |
+| ff | 65.46 | 20 | 80 | timing views, ff |
 
 ## Operating range
 
