@@ -20,7 +20,8 @@ namespace eval ::primitives {
     variable pitch 0.48
 
     namespace export unit rect clear place mcon via via2 wire2 track label_on drawn check_size \
-        find_leaf row columns band strip_centre strap via_column gate_contact strap_out Unpath
+        find_leaf row columns band strip_centre strap via_column gate_contact strap_out \
+        limiter_rows limiters Unpath
 }
 
 # Convert um to internal units (5 nm)
@@ -345,6 +346,81 @@ proc ::primitives::strap_out {geometry kind {x0 ""} {x1 ""}} {
     if {$x1 ne ""} { set right [expr {max($right, $x1)}] }
     rect metal1 $left $bottom $right $top
     return [expr {($bottom + $top) / 2.0}]
+}
+
+# Plan one row per limiter stage from the bottom up, MP3's below MP4's
+#
+# Every finger and every stage of a limiter is drawn on its own, as the
+# netlist writer lists it, so a limiter of f fingers of s stages takes
+# f x s rows. The stages of a finger lie in neighbouring rows, 1.3 um apart.
+proc ::primitives::limiter_rows {fingers stages y} {
+    set rows {}
+    foreach name {MP3 MP4} {
+        for {set finger 1} {$finger <= [dict get $fingers $name]} {incr finger} {
+            for {set stage 1} {$stage <= [dict get $stages $name]} {incr stage} {
+                lappend rows [list $name $finger $stage $y]
+                set y [expr {$y + 1.30}]
+            }
+        }
+    }
+    return $rows
+}
+
+# Draw the limiter rows planned by limiter_rows, and join their gates
+#
+# Each stage is turned the other way from the one before, so that a short
+# li1 link at one end joins its source to the next stage's drain. The first
+# stage's drain joins its bus at x_bus (MP3) or x_bus4 (MP4) on metal1, and
+# the last stage's source runs on li1 to an n-tap at x_left_link or
+# x_right_link, whichever side it ends on. An li1 line at the gates'
+# middle joins every row's gate strip. The leaves, widths, lengths and
+# stage counts are the caller's arrays. Return the top of each bus's
+# drain ties, the gate strips' bottoms and the gate line's x.
+proc ::primitives::limiters {rows leaf_array w_array l_array s_array x_limiter x_bus x_bus4 x_left_link x_right_link} {
+    upvar 1 $leaf_array leaf_name $w_array w $l_array l $s_array s
+    set x_left_column [expr {$x_limiter + 0.14}]
+    set x_right_column [expr {$x_limiter + $l(MP3) + 0.42}]
+    set x_gate_line [expr {$x_limiter + 0.28 + $l(MP3) / 2.0}]
+    set drains {MP3 {} MP4 {}}
+    set strips {}
+    set count [llength $rows]
+    for {set r 0} {$r < $count} {incr r} {
+        lassign [lindex $rows $r] name finger stage y
+        set y_next [lindex $rows [expr {$r + 1}] end]
+        set x_bus_of [expr {$name eq "MP3" ? $x_bus : $x_bus4}]
+        lappend strips [expr {$y + $w($name) + 0.235}]
+
+        # Turn each stage so that its drain faces the last stage's source
+        set drain_left [expr {($stage % 2 == 1) == ($name eq "MP3")}]
+        set geometry [row $leaf_name($name) 1 $w($name) $l($name) $x_limiter $y \
+            [expr {$drain_left ? "drain" : "source"}]]
+        set x_drain [expr {$drain_left ? $x_left_column : $x_right_column}]
+        set x_source [expr {$drain_left ? $x_right_column : $x_left_column}]
+
+        # Tie the first stage's drain to its bus
+        if {$stage == 1} {
+            rect metal1 [expr {min($x_drain, $x_bus_of) - 0.115}] [expr {$y + 0.04}] \
+                [expr {max($x_drain, $x_bus_of) + 0.115}] [expr {$y + 0.42}]
+            dict lappend drains $name [expr {$y + 0.42}]
+        }
+
+        # Link each stage's source to the next stage's drain, and the last to a tap
+        if {$stage < $s($name)} {
+            rect locali [expr {$x_source - 0.085}] [expr {$y + 0.40}] [expr {$x_source + 0.085}] [expr {$y_next + 0.02}]
+        } elseif {$x_source < $x_gate_line} {
+            rect locali $x_left_link [expr {$y + 0.06}] [expr {$x_source + 0.085}] [expr {$y + 0.36}]
+        } else {
+            rect locali [expr {$x_source - 0.085}] [expr {$y + 0.06}] $x_right_link [expr {$y + 0.36}]
+        }
+    }
+
+    # Join the gates on li1
+    set strips [lsort -real $strips]
+    rect locali [expr {$x_gate_line - 0.085}] [lindex $strips 0] \
+        [expr {$x_gate_line + 0.085}] [expr {[lindex $strips end] + 0.17}]
+    return [dict create top_mp3 [tcl::mathfunc::max {*}[dict get $drains MP3]] \
+        top_mp4 [tcl::mathfunc::max {*}[dict get $drains MP4]] strips $strips x_gate_line $x_gate_line \
+        y_gate [expr {[lindex $strips end] + 0.085}]]
 }
 
 

@@ -31,24 +31,6 @@ namespace eval ::tile {
     }
 }
 
-# Plan one row per limiter stage from the bottom up, MP3's below MP4's
-#
-# Every finger and every stage of a limiter is drawn on its own, as the
-# netlist writer lists it, so a limiter of f fingers of s stages takes
-# f x s rows. The stages of a finger lie in neighbouring rows, 1.3 um apart.
-proc ::tile::plan_limiters {fingers stages y} {
-    set rows {}
-    foreach name {MP3 MP4} {
-        for {set finger 1} {$finger <= [dict get $fingers $name]} {incr finger} {
-            for {set stage 1} {$stage <= [dict get $stages $name]} {incr stage} {
-                lappend rows [list $name $finger $stage $y]
-                set y [expr {$y + 1.30}]
-            }
-        }
-    }
-    return $rows
-}
-
 # Build the cell
 proc ::tile::build {record_path out} {
     variable root
@@ -191,12 +173,11 @@ proc ::tile::build {record_path out} {
     # right of their right column, clear of the rows' pads. The lowest row
     # clears the right net's metal1 run at y_cross.
     set x_limiter [expr {$x_bus + 0.26}]
-    set x_left_column [expr {$x_limiter + 0.14}]
     set x_right_column [expr {$x_limiter + $l(MP3) + 0.42}]
     set x_bus4 [expr {$x_right_column + 0.40}]
     set x_gate_line [expr {$x_limiter + 0.28 + $l(MP3) / 2.0}]
     set y_limiters [expr {5.20 + $lift}]
-    set limiter_rows [plan_limiters [dict create MP3 $n(MP3) MP4 $n(MP4)] \
+    set limiter_rows [limiter_rows [dict create MP3 $n(MP3) MP4 $n(MP4)] \
         [dict create MP3 $s(MP3) MP4 $s(MP4)] $y_limiters]
     set limiter_top [expr {[lindex $limiter_rows end end] + $w(MP3) + 0.235 + 0.25}]
 
@@ -350,55 +331,23 @@ proc ::tile::build {record_path out} {
     via $x_drop $y_jog y
     wire2 $x_drop [band $mp2 S] $x_drop $y_jog
 
-    # Draw the limiter rows
-    set drains {MP3 {} MP4 {}}
-    set strips {}
-    set count [llength $limiter_rows]
-    for {set r 0} {$r < $count} {incr r} {
-        lassign [lindex $limiter_rows $r] name finger stage y
-        set y_next [lindex $limiter_rows [expr {$r + 1}] end]
-        set x_bus_of [expr {$name eq "MP3" ? $x_bus : $x_bus4}]
-        lappend strips [expr {$y + $w($name) + 0.235}]
-
-        # Turn each stage so that its drain faces the last stage's source
-        set drain_left [expr {($stage % 2 == 1) == ($name eq "MP3")}]
-        set geometry [row $leaf_name($name) 1 $w($name) $l($name) $x_limiter $y \
-            [expr {$drain_left ? "drain" : "source"}]]
-        set x_drain [expr {$drain_left ? $x_left_column : $x_right_column}]
-        set x_source [expr {$drain_left ? $x_right_column : $x_left_column}]
-
-        # Tie the first stage's drain to its bus
-        if {$stage == 1} {
-            rect metal1 [expr {min($x_drain, $x_bus_of) - 0.115}] [expr {$y + 0.04}] \
-                [expr {max($x_drain, $x_bus_of) + 0.115}] [expr {$y + 0.42}]
-            dict lappend drains $name [expr {$y + 0.42}]
-        }
-
-        # Link each stage's source to the next stage's drain, and the last to a ring
-        if {$stage < $s($name)} {
-            rect locali [expr {$x_source - 0.085}] [expr {$y + 0.40}] [expr {$x_source + 0.085}] [expr {$y_next + 0.02}]
-        } elseif {$x_source < $x_gate_line} {
-            rect locali [expr {$P - 0.10}] [expr {$y + 0.06}] [expr {$x_source + 0.085}] [expr {$y + 0.36}]
-        } else {
-            rect locali [expr {$x_source - 0.085}] [expr {$y + 0.06}] [expr {$ring_inner_right + 0.10}] [expr {$y + 0.36}]
-        }
-    }
+    # Draw the limiter rows, each last stage's source running to the ring
+    set limiter [limiters $limiter_rows leaf_name w l s $x_limiter $x_bus $x_bus4 \
+        [expr {$P - 0.10}] [expr {$ring_inner_right + 0.10}]]
 
     # Run the two buses down to the pocket band
     #
     # The MP3 bus drops straight onto MP1's source. The MP4 bus drops to
     # y_jog, above the right net's run, and crosses to x_drop.
-    rect metal1 [expr {$x_bus - 0.115}] $y_row [expr {$x_bus + 0.115}] [tcl::mathfunc::max {*}[dict get $drains MP3]]
+    rect metal1 [expr {$x_bus - 0.115}] $y_row [expr {$x_bus + 0.115}] [dict get $limiter top_mp3]
     rect metal1 [expr {$x_bus4 - 0.115}] [expr {$y_jog - 0.115}] [expr {$x_bus4 + 0.115}] \
-        [tcl::mathfunc::max {*}[dict get $drains MP4]]
+        [dict get $limiter top_mp4]
     rect metal1 [expr {min($x_bus4, $x_drop) - 0.115}] [expr {$y_jog - 0.115}] \
         [expr {max($x_bus4, $x_drop) + 0.115}] [expr {$y_jog + 0.115}]
 
-    # Join the limiter gates on li1 and take them to VSS past the top left
-    set strips [lsort -real $strips]
-    rect locali [expr {$x_gate_line - 0.085}] [lindex $strips 0] \
-        [expr {$x_gate_line + 0.085}] [expr {[lindex $strips end] + 0.17}]
-    set y_limiter_gate [expr {[lindex $strips end] + 0.085}]
+    # Take the limiter gates to VSS past the top left
+    set strips [dict get $limiter strips]
+    set y_limiter_gate [dict get $limiter y_gate]
     set x_limiter_gate [expr {$x_bus - 0.45}]
     rect locali [expr {$x_limiter_gate - 0.145}] [lindex $strips end] $x_gate_line [expr {[lindex $strips end] + 0.17}]
     mcon $x_limiter_gate $y_limiter_gate
