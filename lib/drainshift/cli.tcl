@@ -75,6 +75,27 @@ proc ::drainshift::cli::Options {words allowed} {
     return [list $positional $options]
 }
 
+# Return each command's lines of the usage text, keyed by the command
+# A line indented by two spaces starts a command, and deeper lines continue it.
+proc ::drainshift::cli::Commands {} {
+    variable usage
+    set commands {}
+    set command ""
+    foreach line [split $usage \n] {
+        if {[regexp {^  (\S+)} $line -> command]} {
+            dict set commands $command [list $line]
+        } elseif {$command ne "" && [string match "   *" $line]} {
+            dict lappend commands $command $line
+        }
+    }
+    return $commands
+}
+
+# Return the usage of one command
+proc ::drainshift::cli::Usage {command} {
+    return [join [concat [list "usage: drainshift"] [dict get [Commands] $command]] \n]
+}
+
 proc ::drainshift::cli::Record {positional} {
     if {[llength $positional] != 1} {
         error "give exactly one sizing record"
@@ -111,6 +132,13 @@ proc ::drainshift::cli::Option {options name default} {
 proc ::drainshift::cli::main {arguments} {
     variable usage
     set arguments [lassign $arguments command]
+
+    # Answer -h or --help anywhere among a known command's words
+    if {[dict exists [Commands] $command] && ("-h" in $arguments || "--help" in $arguments)} {
+        puts [Usage $command]
+        return 0
+    }
+
     switch -- $command {
         "" - help - -h - --help {
             puts $usage

@@ -144,7 +144,7 @@ The datasheet gives the ports, the operating range, the review's operating limit
 | `drainshift verilog RECORD [-liberty FOLDER] [-out FILE]` | writes the behavioural Verilog model with the libraries' delays (default `build/CELL/CELL.v`) |
 | `drainshift datasheet RECORD [-values FILE] [-config FILE] [-liberty FOLDER] [-out FILE]` | writes the datasheet from the record, the libraries and a sign-off run's figures (default `doc/datasheet.md`), and fails on a missing or garbled input |
 
-Run the command as `tclsh bin/drainshift`. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
+Run the command as `tclsh bin/drainshift`. `drainshift help` prints the usage of every command, and `-h` or `--help` anywhere among a command's words prints that command's usage alone and exits 0 without running it. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
 
 ## Repository
 
