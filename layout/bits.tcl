@@ -26,7 +26,7 @@ namespace eval ::bits {
     # MP2 is drawn with its drain on the left, so that its source lies
     # under the MP4 bus. A single finger has the same areas either way.
     variable expected_first {
-        MI1 source MI2 source MN1 source MN2 source MP1 source
+        MI1 source MI2 source MN1 source MN2 source MP1 source MO1 drain MO2 source
     }
 
     # Most bits that the floorplan is drawn and checked for
@@ -38,17 +38,25 @@ namespace eval ::bits {
 # The pull-downs' drains lie under the loads that they pull: MN1 under MP1
 # on the left, MN2 under MP2 on the right. The left net rises at x_left,
 # MN1's first source column, which is also where MP1's drain strap ends.
+# The slice reaches from left_edge to right_edge, each with half the
+# spacing that its outermost shapes need, so slices a pitch apart clear.
 proc ::bits::plan {x_bus n w l span} {
     set P $::primitives::pitch
     upvar 1 $n count
     upvar 1 $span width
     upvar 1 $l length
 
-    set slice [dict create x_bus $x_bus]
     set x_left [expr {$x_bus + 0.73}]
     set x_mn1 [expr {$x_left - 0.14}]
     set end_mn1 [expr {$x_mn1 + $width(MN1)}]
-    set x_a [expr {$end_mn1 + 0.40}]
+
+    # Place MO2 with its gate contact under x_left, and find its last drain column
+    set x_mo2 [expr {$x_left + 0.40}]
+    set last [expr {$count(MO2) % 2 ? $count(MO2) : $count(MO2) - 1}]
+    set x_mo2_drain [expr {$x_mo2 + 0.14 + $last * ($length(MO2) + 0.28)}]
+
+    # Drop A right of MN1's gates and clear of Y's via on MO2's drain
+    set x_a [expr {max($end_mn1 + 0.40, $x_mo2_drain + 0.42, $x_left + 1.05)}]
     set x_abar [expr {$x_a + 0.60}]
     set x_mn2 [expr {$x_abar + 0.40}]
     set end_mn2 [expr {$x_mn2 + $width(MN2)}]
@@ -67,18 +75,28 @@ proc ::bits::plan {x_bus n w l span} {
     set x_right_column [expr {$x_limiter + $length(MP3) + 0.42}]
     set x_bus4 [expr {$x_right_column + 0.40}]
     set x_mp2_gate [expr {$x_bus4 + 0.42}]
+    set x_mp2_drain [expr {$x_bus4 - 0.43}]
 
     # Keep a column of n-taps right of the MP2 gate contact, on the ring's grid
     set x_tap_column [expr {$P * ceil(($x_mp2_gate + 0.29 + 0.14) / $P - 1e-9)}]
 
-    # Keep the output pair under MP1's drain, clear of the left net
-    set x_y [expr {$x_left + 0.97}]
+    # Drop Y between the left net's riser and A's gate contact
+    set x_y [expr {min($x_left + 0.97, $x_a - 0.45)}]
 
+    # Place MI1 with its first gate just right of A, and its VDDL taps left of it
+    set x_mi1 [expr {$x_a + 0.345 - 0.28 - $length(MI1) / 2.0}]
+    set x_mi1_drain [expr {$x_mi1 + $width(MI1) + 0.16}]
+    set x_vddl [expr {$x_mi1 - 0.30 - 2 * $P}]
+
+    set slice [dict create x_bus $x_bus]
     foreach name {x_left x_mn1 end_mn1 x_a x_abar x_mn2 end_mn2 x_mi2 end_mi2 x_ground
-        x_limiter x_right_column x_bus4 x_mp2_gate x_tap_column x_y} {
+        x_limiter x_right_column x_bus4 x_mp2_gate x_mp2_drain x_tap_column x_y x_mi1 x_mi1_drain
+        x_vddl x_mo2 x_mo2_drain} {
         dict set slice $name [set $name]
     }
-    dict set slice right_end [expr {max($end_mn2, $end_mi2, $x_tap_column + $P)}]
+    dict set slice left_edge [expr {min($x_bus - 0.74, $x_ground - 0.45, $x_vddl - 0.30)}]
+    dict set slice right_edge [expr {max($x_tap_column + $P, $end_mn2 + 0.30, $end_mi2 + 0.30,
+        $x_mi1_drain + 0.45, $x_mo2 + $width(MO2) + 0.30)}]
     return $slice
 }
 
@@ -162,18 +180,17 @@ proc ::bits::build {record_path out} {
 
     # Plan the slices from the left
     #
-    # Each slice's MP3 bus keeps clear of the n-tap column before it and
-    # of the limiter gates' contact at its own top left. The first slice
-    # also leaves room for the pwell wire down the ring's left column.
+    # The first slice keeps clear of the deep n-well ring and of the pwell
+    # wire, which drops from the p-tap ring's left column to RBB. The pitch
+    # is the widest slice's reach, on the ring's grid.
     set ring_x0 1.16
     set x_pwell [expr {$ring_x0 + $P / 2.0}]
-    set first_bus [expr {max($P + 0.74, $x_pwell + 0.60 + 0.59 - 0.73 + 0.14)}]
-    set probe [plan $first_bus n w l span]
-    set offset [expr {[dict get $probe x_ground] - $first_bus}]
-    set first_bus [expr {max($first_bus, $x_pwell + 0.75 - $offset)}]
-    set probe [plan $first_bus n w l span]
-    set pitch [expr {$P * ceil(([dict get $probe right_end] + 0.74 - $first_bus) / $P - 1e-9)}]
-    set pitch [expr {max($pitch, $P * ceil(([dict get $probe x_tap_column] + $P + 0.74 - $first_bus) / $P - 1e-9))}]
+    set probe [plan 0.0 n w l span]
+    if {[dict get $probe x_y] < [dict get $probe x_left] + 0.60} {
+        error "MN1 of $n(MN1) fingers leaves no room for Y between the left net and A"
+    }
+    set first_bus [expr {max($P, $x_pwell + 0.30) - [dict get $probe left_edge]}]
+    set pitch [expr {$P * ceil(([dict get $probe right_edge] - [dict get $probe left_edge]) / $P - 1e-9)}]
     set slices {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend slices [plan [expr {$first_bus + $bit * $pitch}] n w l span]
@@ -292,7 +309,7 @@ proc ::bits::build {record_path out} {
         via $x_right $y_bridge x
 
         # Join MN1's gates to MI2's on A, between the pull-downs
-        set y_a_gate [lindex [gate_contact $mn1 right 0.40] 1]
+        set y_a_gate [lindex [gate_contact $mn1 right [expr {$x_a - $end_mn1}]] 1]
         set strip_mi2 [strip_centre $mi2]
         rect locali [expr {min($x_a - 0.145, [lindex [dict get $mi2 gates] 0] - 0.215)}] [lindex [dict get $mi2 strip] 0] \
             [expr {max($x_a + 0.145, [lindex [dict get $mi2 gates] end] + 0.215)}] [lindex [dict get $mi2 strip] 1]
@@ -325,7 +342,6 @@ proc ::bits::build {record_path out} {
             [expr {$gate_mp1 + 0.145}] [expr {$y_cross + 0.16}]
 
         # Tie MP2's drain to the right net, and bring its gate out past the MP4 bus
-        set x_mp2_drain [lindex [columns $mp2 D] 0]
         rect metal1 [expr {$x_mp2_drain - 0.115}] [band $mp2 D bottom] \
             [expr {$x_mp2_drain + 0.115}] [expr {$y_cross + 0.16}]
         rect locali [lindex [dict get $mp2 gates] 0] [lindex [dict get $mp2 strip] 0] \
@@ -333,11 +349,6 @@ proc ::bits::build {record_path out} {
         mcon $x_mp2_gate $strip_pmos
         via $x_mp2_gate $strip_pmos y
 
-        # Run the right net on metal1 above the band, from MN2 up
-        rect metal1 [expr {$gate_mp1 - 0.145}] [expr {$y_cross - 0.16}] \
-            [expr {$x_mp2_drain + 0.115}] [expr {$y_cross + 0.16}]
-        wire2 $x_right $y_bridge $x_right $y_cross
-        via $x_right $y_cross x
 
         # Tie MO1's drain down to Y, and its source to the slice's n-tap column on metal3
         set y_mo1_source [strap_out $mo1 S]
@@ -355,11 +366,26 @@ proc ::bits::build {record_path out} {
         via $x_column $y_supply y
         rect metal3 [expr {$x_mo1_source - 0.17}] [expr {$y_supply - 0.17}] [expr {$x_column + 0.17}] [expr {$y_supply + 0.17}]
 
+        # Run the right net on metal1 above the band, from MN2 up
+        #
+        # The riser jogs on metal2 over the p-tap ring where MN2's first
+        # source lies under MO1's vias, or right of MP2's drain, since the
+        # line cannot pass the MP4 bus.
+        rect metal1 [expr {$gate_mp1 - 0.145}] [expr {$y_cross - 0.16}] \
+            [expr {$x_mp2_drain + 0.115}] [expr {$y_cross + 0.16}]
+        set x_rise [expr {max($x_right, [lindex $gate_mo1 0] + 0.45, $x_mo1_source + 0.45)}]
+        set x_rise [expr {min($x_rise, $x_mp2_drain - 0.30)}]
+        if {$x_rise < [lindex $gate_mo1 0] + 0.45 || $x_rise < $x_mo1_source + 0.45} {
+            error "MO1 of $n(MO1) fingers leaves no room for the right net's riser left of MP2's drain"
+        }
+        set y_jog [expr {$ring_y1 - $P / 2.0}]
+        wire2 $x_right $y_bridge $x_right $y_jog $x_rise $y_jog $x_rise $y_cross
+        via $x_rise $y_cross x
+
         # Run the left net on a metal3 track, and down on metal3 to MO2
         track $y_track [list $x_left $y_bridge {*}$gate_mo1 $x_mp2_gate $strip_pmos]
 
         # Place the output NMOS under the slice, with its gate contact under x_left
-        set x_mo2 [expr {$x_left + 0.40}]
         set mo2 [row $leaf_name(MO2) $n(MO2) $w(MO2) $l(MO2) $x_mo2 $y_mo2 $first_of(MO2)]
         set gate_mo2 [gate_contact $mo2 left 0.40]
         set y_drop [expr {[lindex $gate_mo2 1] + 0.55}]
@@ -369,7 +395,6 @@ proc ::bits::build {record_path out} {
 
         # Tie MO2's drain to Y, and its source to the rail
         set y_output [strap_out $mo2 D]
-        set x_mo2_drain [lindex [columns $mo2 D] end]
         via $x_mo2_drain $y_output y
         wire2 $x_y $y_mo1_drain $x_y $y_output $x_mo2_drain $y_output
         set y_mo2_source [strap_out $mo2 S]
@@ -403,10 +428,7 @@ proc ::bits::build {record_path out} {
         }
 
         # Place the VDDL inverter's PMOS under the slice, A dropping to its gate
-        set gate_offset [expr {0.28 + $l(MI1) / 2.0}]
-        set x_mi1 [expr {$x_a + 0.345 - $gate_offset}]
         set mi1 [row $leaf_name(MI1) $n(MI1) $w(MI1) $l(MI1) $x_mi1 $y_mi1 $first_of(MI1)]
-        set end_mi1 [dict get $mi1 x1]
         set strip_mi1 [strip_centre $mi1]
         set gate_mi1 [lindex [dict get $mi1 gates] 0]
         mcon $gate_mi1 $strip_mi1
@@ -415,7 +437,6 @@ proc ::bits::build {record_path out} {
         wire2 $x_a $strip_mi2 $x_a $strip_mi1
 
         # Tie MI1's drain to abar, which turns right as it leaves the pocket
-        set x_mi1_drain [expr {$end_mi1 + 0.16}]
         strap $mi1 D "" [expr {$x_mi1_drain + 0.16}]
         set y_mi1_drain [band $mi1 D]
         via $x_mi1_drain $y_mi1_drain x
@@ -423,7 +444,6 @@ proc ::bits::build {record_path out} {
         wire2 $x_abar $y_abar_via $x_abar $y_abar_jog $x_mi1_drain $y_abar_jog $x_mi1_drain $y_mi1_drain
 
         # Tie MI1's sources and well to two VDDL taps left of it
-        set x_vddl [expr {$x_mi1 - 0.30 - 2 * $P}]
         for {set i 0} {$i < 2} {incr i} {
             place ntap_strip 0 [expr {$x_vddl + $i * $P}] $y_mi1
         }
