@@ -1,8 +1,23 @@
-# drainshift: size, build and test the default cell
+# drainshift: size, build and test the default cell and the eight-bit tile
 
 TCLSH ?= tclsh
 TARGET ?= targets/shifter.tcl
-CELL ?= shifter
+
+# Read a word's value from a target
+target_word = $(shell sed -n 's/^$(1)[[:space:]][[:space:]]*\([A-Za-z0-9_]*\).*/\1/p' $(2) | head -n 1)
+
+# Take the one-bit cell from the target, or from the slice that a tile's
+# target names, whose target is targets/SLICE.tcl
+SLICE := $(call target_word,slice,$(TARGET))
+ifeq ($(SLICE),)
+BIT_TARGET = $(TARGET)
+TILE_TARGET = targets/shifter8.tcl
+else
+BIT_TARGET = targets/$(SLICE).tcl
+TILE_TARGET = $(TARGET)
+endif
+CELL ?= $(call target_word,cell,$(BIT_TARGET))
+TILE := $(call target_word,cell,$(TILE_TARGET))
 BUILD = build/$(CELL)
 RECORD = $(BUILD)/record.tcl
 LEAVES = $(wildcard layout/leaf/*.mag)
@@ -16,20 +31,26 @@ LIBDIR = build/lib
 CORNERS = tt ss ff
 LIBERTY = $(foreach corner,$(CORNERS),$(LIBDIR)/$(corner)/$(CELL).lib)
 
-.PHONY: all netlist layout characterisation sizing views datasheet test signoff clean
+.PHONY: all netlist layout characterisation sizing views tile datasheet test signoff clean
 
 # Remove a report or view whose command failed, so the next make runs it again
 .DELETE_ON_ERROR:
 
-all: characterisation sizing netlist layout views
+# A tile's target builds the tile and the bit that it needs, any other
+# target its cell and the tile
+ifeq ($(SLICE),)
+all: characterisation sizing netlist layout views tile
+else
+all: tile
+endif
 
 netlist: $(BUILD)/$(CELL).spice
 
 layout: $(BUILD)/$(CELL).mag doc/node_capacitance.md
 
 # Sweep the ID tables and the Monte Carlo pairs, then write the report
-$(CHARACTERISE)/tables.done: $(TARGET) $(CHARACTERISER)
-	$(TCLSH) bin/drainshift characterise $(TARGET) -jobs $(JOBS)
+$(CHARACTERISE)/tables.done: $(BIT_TARGET) $(CHARACTERISER)
+	$(TCLSH) bin/drainshift characterise $(BIT_TARGET) -jobs $(JOBS)
 	touch $@
 
 $(CHARACTERISE)/pelgrom.done: $(CHARACTERISER)
@@ -39,16 +60,16 @@ $(CHARACTERISE)/pelgrom.done: $(CHARACTERISER)
 characterisation: doc/characterisation.md
 
 doc/characterisation.md: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(PACKAGE)
-	$(TCLSH) bin/drainshift vth $(TARGET)
-	$(TCLSH) bin/drainshift drive $(TARGET)
-	$(TCLSH) bin/drainshift report $(TARGET)
+	$(TCLSH) bin/drainshift vth $(BIT_TARGET)
+	$(TCLSH) bin/drainshift drive $(BIT_TARGET)
+	$(TCLSH) bin/drainshift report $(BIT_TARGET)
 
 # Size the cell from its targets, then check the delays by simulation and
 # the drawn cell's tap rings
 sizing: doc/sizing.md doc/delay_check.md
 
-$(RECORD): $(TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml signoff/shifter.toml $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
-	$(TCLSH) bin/drainshift size $(TARGET) -out $(RECORD) -report doc/sizing.md -jobs $(JOBS)
+$(RECORD): $(BIT_TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml signoff/shifter.toml $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
+	$(TCLSH) bin/drainshift size $(BIT_TARGET) -out $(RECORD) -report doc/sizing.md -jobs $(JOBS)
 
 doc/sizing.md: $(RECORD)
 
@@ -61,6 +82,25 @@ $(BUILD)/$(CELL).spice: $(RECORD) $(PACKAGE)
 
 $(BUILD)/$(CELL).mag: $(RECORD) $(PACKAGE) layout/tile.tcl layout/primitives.tcl $(LEAVES)
 	$(TCLSH) bin/drainshift layout $(RECORD)
+
+# Size the tile's RBB from the bit's record, then list and draw the tile
+# layout/bits.tcl draws a tile, as drainshift layout picks it by the
+# record's bit count.
+TILE_BUILD = build/$(TILE)
+TILE_RECORD = $(TILE_BUILD)/record.tcl
+
+tile: $(TILE_RECORD) $(TILE_BUILD)/$(TILE).spice $(TILE_BUILD)/$(TILE).mag
+
+$(TILE_RECORD): $(TILE_TARGET) $(RECORD) $(PACKAGE) signoff/$(CELL).limits.toml signoff/$(TILE).limits.toml
+	$(TCLSH) bin/drainshift size $(TILE_TARGET) -bit $(RECORD) -out $(TILE_RECORD) -report doc/tile_sizing.md -jobs $(JOBS)
+
+doc/tile_sizing.md: $(TILE_RECORD)
+
+$(TILE_BUILD)/$(TILE).spice: $(TILE_RECORD) $(PACKAGE)
+	$(TCLSH) bin/drainshift netlist $(TILE_RECORD)
+
+$(TILE_BUILD)/$(TILE).mag: $(TILE_RECORD) $(PACKAGE) layout/bits.tcl layout/primitives.tcl $(LEAVES)
+	$(TCLSH) bin/drainshift layout $(TILE_RECORD)
 
 # Extract the drawn cell and set each node's wiring beside the sizer's estimate
 doc/node_capacitance.md: $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(CHARACTERISE)/tables.done $(RECORD) $(PACKAGE) signoff/$(CELL).toml
@@ -93,9 +133,10 @@ $(LIBDIR)/%/$(CELL).lib: $(EXTRACTED) $(RECORD) $(PACKAGE) layout/area.py signof
 	$(TCLSH) bin/drainshift liberty $(RECORD) -corner $* -extracted $(EXTRACTED) -jobs $(JOBS)
 
 # The model and sizer tests read the tables, the samples and the record,
-# the junction and tap-ring tests the drawn cell, and the Liberty and view
-# tests the libraries and the views
-test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL)
+# the junction and tap-ring tests the drawn cell, the Liberty and view
+# tests the libraries and the views, and the tile tests the tile's record
+# and netlist
+test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL) $(TILE_RECORD) $(TILE_BUILD)/$(TILE).spice
 	$(TCLSH) tests/all.tcl
 
 signoff: all

@@ -142,6 +142,124 @@ test netlist-command-messages "refusals say why" -body {
     join $messages \n
 } -result "drainshift: device MN1 must be nfet_01v8_lvt, not nfet_01v8\ndrainshift: record lacks device MI1"
 
+# The eight-bit tile
+# The tile's record is the default target with the tile's words, so these
+# tests need no build.
+proc tile_record {} {
+    global default
+    set record [::drainshift::record::read $default]
+    dict set record cell shifter8
+    dict set record bits 8
+    dict set record resistors RBB [dict create kind res_xhigh_po_0p35 l 2.21 segments 1]
+    return $record
+}
+
+# Return the lines of one subcircuit in a SPICE text
+proc subcircuit {text cell} {
+    set inside 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\.subckt $cell " $line]} {
+            set inside 1
+            continue
+        }
+        if {$line eq ".ends $cell"} {
+            return $lines
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    error "no whole subcircuit $cell in the text"
+}
+
+test netlist-tile-ports "the tile's subcircuit has its ports in order, and the bit's its own" -body {
+    set text [::drainshift::netlist::spice [tile_record]]
+    list [::drainshift::netlist::order $text shifter8] [::drainshift::netlist::order $text shifter8_bit]
+} -result {{A0 A1 A2 A3 A4 A5 A6 A7 Y0 Y1 Y2 Y3 Y4 Y5 Y6 Y7 VDDL VDDH VBB VSS} {A Y VDDL VDDH VSS pwell}}
+
+test netlist-tile-bits "the tile holds eight bit instances with distinct A and Y nets on one p-well" -body {
+    set inputs {}
+    set outputs {}
+    set shared {}
+    foreach line [subcircuit [::drainshift::netlist::spice [tile_record]] shifter8] {
+        if {[regexp {^Xbit(\d+) (\S+) (\S+) (\S+ \S+ \S+ \S+) (\S+)$} $line -> bit a y rest cell]} {
+            lappend inputs $a
+            lappend outputs $y
+            lappend shared "$rest $cell"
+        }
+    }
+    list [llength $inputs] [llength [lsort -unique $inputs]] [llength [lsort -unique $outputs]] \
+        [lsort -unique $shared] [expr {[llength [lsort -unique [concat $inputs $outputs]]] == 16}]
+} -result {8 8 8 {{VDDL VDDH VSS pwell shifter8_bit}} 1}
+
+test netlist-tile-resistor "the tile holds one RBB of one segment from VBB to the p-well" -body {
+    set found {}
+    foreach line [subcircuit [::drainshift::netlist::spice [tile_record]] shifter8] {
+        if {[string match *sky130_fd_pr__res* $line]} {
+            lappend found $line
+        }
+    }
+    set found
+} -result {{XRBB_1 VBB pwell VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.21}}
+
+test netlist-tile-pwell "the tile has one p-well net, which every bit and the resistor share" -body {
+    set nets {}
+    foreach line [subcircuit [::drainshift::netlist::spice [tile_record]] shifter8] {
+        if {[regexp {^Xbit\d+ .* (\S+) shifter8_bit$} $line -> net]} {
+            lappend nets $net
+        }
+        if {[regexp {^XRBB_\d+ \S+ (\S+) } $line -> net]} {
+            lappend nets $net
+        }
+    }
+    list [llength $nets] [lsort -unique $nets]
+} -result {9 pwell}
+
+test netlist-tile-no-multiplier "no instance of the tile carries m=" -body {
+    regexp -line -nocase {\sm=} [::drainshift::netlist::spice [tile_record]]
+} -result 0
+
+test netlist-tile-bit-devices "the bit's subcircuit holds the one-bit netlist's devices less RBB" -body {
+    set one [lsearch -all -inline -not -glob [subcircuit [::drainshift::netlist::spice \
+        [::drainshift::record::read $default]] shifter] XRBB_*]
+    set bit [subcircuit [::drainshift::netlist::spice [tile_record]] shifter8_bit]
+    list [llength $bit] [expr {$bit eq $one}]
+} -result {18 1}
+
+test netlist-tile-built "the built tile's bit holds the built one-bit cell's devices less RBB" -body {
+    set one [lsearch -all -inline -not -glob [subcircuit [::drainshift::netlist::spice \
+        [::drainshift::record::read [file join $root build shifter record.tcl]]] shifter] XRBB_*]
+    set bit [subcircuit [::drainshift::netlist::spice \
+        [::drainshift::record::read [file join $root build shifter8 record.tcl]]] shifter8_bit]
+    expr {[llength $bit] > 0 && $bit eq $one}
+} -result 1
+
+test netlist-one-bit-unchanged "a record that gives bits 1 lists the same netlist as one without bits" -body {
+    set folder [scratch netlist-bits-one]
+    set channel [open $default r]
+    set text [read $channel]
+    close $channel
+    set path [file join $folder shifter.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"kit sky130\n" "kit sky130\nbits 1\n"} $text]
+    close $channel
+    set with [::drainshift::record::read $path]
+    list [dict get $with bits] [expr {[::drainshift::netlist::spice $with] eq [::drainshift::netlist::spice [::drainshift::record::read $default]]}]
+} -result {1 1}
+
+test netlist-tile-command "the command writes the tile's netlist and operating point" -body {
+    set folder [scratch netlist-tile]
+    lassign [drainshift netlist [file join $root build shifter8 record.tcl] -out $folder] code output
+    list $code [lsort [glob -tails -directory $folder *]]
+} -result {0 {operating_point.spice shifter8.spice}}
+
+test netlist-tile-target "the tile's target is refused until it is sized, and nothing is written" -body {
+    set folder [scratch netlist-tile-target]
+    lassign [drainshift netlist [file join $root targets shifter8.tcl] -out $folder] code output
+    list $code $output [llength [glob -nocomplain -directory $folder *]]
+} -match glob -result {1 {drainshift: *shifter8.tcl is a tile's target, which takes its devices from its slice; size it first} 0}
+
 test netlist-command-unknown-option "an unknown option is refused" -body {
     drainshift netlist $default -outdir x
 } -result {1 {drainshift: unknown option -outdir}}

@@ -6,7 +6,8 @@ namespace eval ::drainshift::cli {
 
 Commands:
   netlist RECORD [-out FOLDER]   write the schematic and operating point (default build/CELL)
-  layout RECORD [-out FOLDER]    tile the layout in Magic (default build/CELL)
+  layout RECORD [-out FOLDER]    tile the layout in Magic (default build/CELL), with layout/bits.tcl
+                                 for a record of more than one bit
   record RECORD                  read and check a sizing record, and print it
   characterise RECORD [-out FOLDER] [-jobs N]
                                  sweep the ID tables of the record's fingers (default build/characterise)
@@ -20,6 +21,9 @@ Commands:
   size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N] [--grid]
                                  size the cell and write its record (default build/CELL/record.tcl);
                                  --grid sweeps the plain limiter's grid around a sized record instead
+  size TILE [-bit RECORD] [-out RECORD] [-report FILE] [-jobs N]
+                                 size a tile's RBB from its bit's sized record (default build/SLICE/record.tcl)
+                                 and write the tile's record
   check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]
                                  simulate the sized cell's delays, the falling edge node by node and
                                  its energy beside the predictions, and run the tap-ring rule on its
@@ -80,6 +84,9 @@ proc ::drainshift::cli::Record {positional} {
         error "give exactly one sizing record"
     }
     set record [::drainshift::record::read [lindex $positional 0]]
+    if {[dict exists $record slice]} {
+        error "[lindex $positional 0] is a tile's target, which takes its devices from its slice; size it first"
+    }
     ::drainshift::netlist::match $record
     return $record
 }
@@ -135,8 +142,10 @@ proc ::drainshift::cli::main {arguments} {
             file delete $layout
 
             # Run Magic with its chatter in a log, and check the file too
-            set log [file join $folder tile.log]
-            lassign [::drainshift::runs::magic [file join $root layout tile.tcl] $log tile] failed lines
+            # A tile of more than one bit is drawn by its own tiler.
+            set tiler [expr {[::drainshift::tile::bits $record] > 1 ? "bits" : "tile"}]
+            set log [file join $folder $tiler.log]
+            lassign [::drainshift::runs::magic [file join $root layout $tiler.tcl] $log $tiler] failed lines
             if {$failed || ![file exists $layout]} {
                 if {![llength $lines]} {
                     set lines [list "the tiler wrote no $layout"]
@@ -224,8 +233,20 @@ proc ::drainshift::cli::main {arguments} {
         size {
             set grid [expr {"--grid" in $arguments}]
             set arguments [lsearch -all -inline -not -exact $arguments --grid]
-            lassign [Options $arguments {-tables -pelgrom -out -report -jobs}] positional options
+            lassign [Options $arguments {-tables -pelgrom -out -report -jobs -bit}] positional options
             set target [lindex $positional 0]
+
+            # Size a tile from its bit's sized record
+            if {[llength $positional] == 1 && [::drainshift::tile::bits [::drainshift::record::read $target]] > 1} {
+                if {$grid} {
+                    error "--grid sweeps a one-bit cell, not a tile"
+                }
+                ::drainshift::tile::command $target $options
+                return 0
+            }
+            if {[dict exists $options -bit]} {
+                error "-bit names the bit of a tile, but $target has one bit"
+            }
             set record [Record $positional]
             set tables [Option $options -tables [file join build characterise tables]]
             set fits [::drainshift::report::pelgrom [Option $options -pelgrom [file join build characterise pelgrom]]]

@@ -150,24 +150,9 @@ proc ::drainshift::netlist::areas {sides} {
     return [format "ad=%s as=%s pd=%s ps=%s" [Size $ad] [Size $as] [Size $pd] [Size $ps]]
 }
 
-# Return the cell's SPICE text
-proc ::drainshift::netlist::spice {record} {
-    variable ports
-    variable resistors
-    match $record
-
-    set cell [dict get $record cell]
-    set source [file tail [dict get $record source]]
-    set lines [list \
-        "* $cell: one-bit level shifter with [dict get $record loads] loads" \
-        "* Written by drainshift netlist from the sizing record $source. Do not edit." \
-        "* One instance per drawn finger and per resistor segment, so the netlist holds what the layout draws." \
-        "* Each finger carries the drain and source areas and perimeters that the tiler draws." \
-        "* The isolated p-well (pwell) lies in deep n-well tied to VDDH inside the cell." \
-        "" \
-        ".subckt $cell [join $ports]"]
-
-    # Write each transistor finger, or each stage of a stacked finger
+# Return one instance line per transistor finger, or per stage of a stacked finger
+proc ::drainshift::netlist::transistors {record} {
+    set lines {}
     foreach {name kind terminals first} [devices $record] {
         set device [dict get $record devices $name]
         lassign $terminals drain gate source body
@@ -188,8 +173,13 @@ proc ::drainshift::netlist::spice {record} {
             }
         }
     }
+    return $lines
+}
 
-    # Write each resistor as a chain of segments
+# Return one instance line per resistor segment, each resistor a chain
+proc ::drainshift::netlist::chains {record} {
+    variable resistors
+    set lines {}
     foreach {name kind from to body} $resistors {
         set resistor [dict get $record resistors $name]
         set count [dict get $resistor segments]
@@ -201,8 +191,29 @@ proc ::drainshift::netlist::spice {record} {
             set previous $next
         }
     }
+    return $lines
+}
 
-    lappend lines ".ends $cell" ""
+# Return the cell's SPICE text, or a tile's when the record has more than one bit
+proc ::drainshift::netlist::spice {record} {
+    variable ports
+    if {[dict exists $record bits] && [dict get $record bits] > 1} {
+        return [::drainshift::tile::spice $record]
+    }
+    match $record
+
+    set cell [dict get $record cell]
+    set source [file tail [dict get $record source]]
+    set lines [list \
+        "* $cell: one-bit level shifter with [dict get $record loads] loads" \
+        "* Written by drainshift netlist from the sizing record $source. Do not edit." \
+        "* One instance per drawn finger and per resistor segment, so the netlist holds what the layout draws." \
+        "* Each finger carries the drain and source areas and perimeters that the tiler draws." \
+        "* The isolated p-well (pwell) lies in deep n-well tied to VDDH inside the cell." \
+        "" \
+        ".subckt $cell [join $ports]"]
+
+    lappend lines {*}[transistors $record] {*}[chains $record] ".ends $cell" ""
     return [join $lines \n]
 }
 

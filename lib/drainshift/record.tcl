@@ -12,6 +12,9 @@ namespace eval ::drainshift::record {
 
     variable kits {sky130}
 
+    # Bits of a tile, as far as the tiler draws and checks them
+    variable bits {1 8}
+
     # Load structures: plain limiters, or limiters bypassed by the output phase
     variable structures {limited bypassed}
 
@@ -42,7 +45,7 @@ proc ::drainshift::record::read {path} {
     foreach command [$interpreter eval {info commands}] {
         $interpreter hide $command
     }
-    foreach word {cell kit vddl vddh load vbb loads device resistor} {
+    foreach word {cell kit bits slice vddl vddh load vbb loads device resistor} {
         $interpreter alias $word ::drainshift::record::Word $word
     }
     # Run one whole command at a time, so an error names its line
@@ -74,9 +77,12 @@ proc ::drainshift::record::read {path} {
         error "record $path, line $first: $message"
     }
 
-    # Take plain limiters when the record names no load structure
+    # Take plain limiters and one bit when the record names neither
     if {![dict exists $record loads]} {
         dict set record loads limited
+    }
+    if {![dict exists $record bits]} {
+        dict set record bits 1
     }
 
     validate $record
@@ -87,10 +93,19 @@ proc ::drainshift::record::read {path} {
 proc ::drainshift::record::Word {word args} {
     variable record
     switch -- $word {
-        cell - kit {
+        cell - kit - slice {
             Expect $word $args 1
             Once $word
             dict set record $word [lindex $args 0]
+        }
+        bits {
+            Expect $word $args 1
+            Once $word
+            set value [lindex $args 0]
+            if {![regexp {^[0-9]+$} $value]} {
+                error "bits is not a whole number: $value"
+            }
+            dict set record bits [Bits [scan $value %d]]
         }
         loads {
             Expect $word $args 1
@@ -153,6 +168,16 @@ proc ::drainshift::record::Once {word} {
     }
 }
 
+# Check a tile's bit count against the range that the tiler draws
+proc ::drainshift::record::Bits {count} {
+    variable bits
+    lassign $bits least most
+    if {$count < $least || $count > $most} {
+        error "bits $count lies outside $least to $most"
+    }
+    return $count
+}
+
 proc ::drainshift::record::Number {what value} {
     if {![string is double -strict $value] || [string match -nocase *n* $value]} {
         error "$what is not a number: $value"
@@ -209,6 +234,20 @@ proc ::drainshift::record::validate {record} {
     }
     if {[dict get $record loads] ni $structures} {
         error "loads [dict get $record loads] is not a load structure (known: [join $structures {, }])"
+    }
+
+    # A tile's target names its bit and gives no devices of its own
+    set bits [expr {[dict exists $record bits] ? [Bits [dict get $record bits]] : 1}]
+    if {[dict exists $record slice]} {
+        if {$bits == 1} {
+            error "slice names the bit of a tile, but the record has one bit"
+        }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $record slice]]} {
+            error "slice [dict get $record slice] is not a plain identifier"
+        }
+        if {[dict size [dict get $record devices]] || [dict size [dict get $record resistors]]} {
+            error "a tile's target takes its devices from its slice [dict get $record slice] and gives none"
+        }
     }
 
     # Supplies within the specification

@@ -812,11 +812,7 @@ proc ::drainshift::sizer::edges {record folder limit vddl names} {
 proc ::drainshift::sizer::body_deck {record temperature} {
     variable segment_limit
     set resistor [dict get $record resistors RBB]
-    set lines [list "* p-well through RBB at tt, $temperature C" \
-        ".lib [::drainshift::characterise::library] tt" ".temp $temperature" \
-        "Vvbb vbb 0 [dict get $record vbb]" "Vvddh vddh 0 [lindex [dict get $record vddh] 0]" \
-        "Vvddl vddl 0 [lindex [dict get $record vddl] 1]" ""]
-    set terminals {MN1 {vddh 0 0} MN2 {0 vddl 0} MI2 {vddl 0 0}}
+    set lines [list "* p-well through RBB at tt, $temperature C" {*}[body_supplies $record $temperature] ""]
     set saves {}
     for {set count 1} {$count <= $segment_limit} {incr count} {
         set previous vbb
@@ -827,20 +823,35 @@ proc ::drainshift::sizer::body_deck {record temperature} {
                 $count $segment [dict get $resistor kind] [::drainshift::netlist::Size [dict get $resistor l]]]
             set previous chain${count}_$segment
         }
-        dict for {name pins} $terminals {
-            set device [dict get $record devices $name]
-            set finger 0
-            foreach sides [::drainshift::netlist::sides $record $name] {
-                incr finger
-                lappend lines [format "X%s_%d_%d %s %s sky130_fd_pr__%s w=%s l=%s %s" $name $count $finger \
-                    [join $pins] $previous [dict get $device kind] [::drainshift::netlist::Size [dict get $device w]] \
-                    [::drainshift::netlist::Size [dict get $device l]] [::drainshift::netlist::areas $sides]]
-            }
-        }
+        lappend lines {*}[body_devices $record $count $previous]
         lappend saves "echo \"body $count \$&v($previous) \$&i(vsense$count)\""
     }
     lappend lines "" ".control" "set num_threads=1" "op" {*}$saves ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# Return the kit, temperature and supplies of a p-well run at tt
+proc ::drainshift::sizer::body_supplies {record temperature} {
+    return [list ".lib [::drainshift::characterise::library] tt" ".temp $temperature" \
+        "Vvbb vbb 0 [dict get $record vbb]" "Vvddh vddh 0 [lindex [dict get $record vddh] 0]" \
+        "Vvddl vddl 0 [lindex [dict get $record vddl] 1]"]
+}
+
+# Return one copy of the record's p-well devices on a body net, input low
+proc ::drainshift::sizer::body_devices {record copy body} {
+    set terminals {MN1 {vddh 0 0} MN2 {0 vddl 0} MI2 {vddl 0 0}}
+    set lines {}
+    dict for {name pins} $terminals {
+        set device [dict get $record devices $name]
+        set finger 0
+        foreach sides [::drainshift::netlist::sides $record $name] {
+            incr finger
+            lappend lines [format "X%s_%s_%d %s %s sky130_fd_pr__%s w=%s l=%s %s" $name $copy $finger \
+                [join $pins] $body [dict get $device kind] [::drainshift::netlist::Size [dict get $device w]] \
+                [::drainshift::netlist::Size [dict get $device l]] [::drainshift::netlist::areas $sides]]
+        }
+    }
+    return $lines
 }
 
 # Read the p-well levels and currents that a body run printed

@@ -30,7 +30,7 @@ make          # device tables, sizing, netlist, layout and Liberty under build/s
 make test     # unit tests, ending in "N passed, N failed"
 ```
 
-`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, lists and draws the cell from that record, and characterises the drawn cell into one Liberty library per corner. It then writes the cell's symbol, LEF abstract and Verilog model. It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md` and `doc/node_capacitance.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
+`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, lists and draws the cell from that record, and characterises the drawn cell into one Liberty library per corner. It then writes the cell's symbol, LEF abstract and Verilog model, and sizes, lists and draws the eight-bit tile (see below). It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md`, `doc/node_capacitance.md` and `doc/tile_sizing.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
 
 `make signoff` then runs `signoff run signoff/shifter.toml` on the built cell and `signoff run signoff/shifter_lib.toml` on its libraries. `make datasheet` writes `doc/datasheet.md` from that sign-off's figures. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
 
@@ -49,6 +49,8 @@ A target is one plain Tcl file under `targets/`. The default target is `targets/
 | `loads` | `limited` or `bypassed` | plain limiters, the default, or limiters bypassed through keying inverters by the output phase, which only the study's records use and the tiler does not draw |
 | `device` | name kind `-w` `-l` `-fingers` [`-series`] | one device as a row of identical fingers, w and l per finger in um. A limiter (MP3, MP4) may give `-series N`, and each of its fingers is then a stack of N stages |
 | `resistor` | name kind `-l` `-segments` | a resistor as a chain of identical segments, l per segment in um |
+| `bits` | 1 to 8 | the number of bits of a tile, one whole number. A record without it has one bit |
+| `slice` | name | in a tile's target only, the one-bit cell whose sized record gives the tile's bit. Such a target gives no devices |
 
 drainshift refuses a record with an unknown word or option, a value outside these ranges, or a device that the cell does not use. It then exits non-zero and writes nothing.
 
@@ -63,6 +65,24 @@ drainshift refuses a record with an unknown word or option, a value outside thes
 5. It sizes RBB at tt 85 C from an ngspice run of the p-well.
 
 `drainshift check` then simulates the sized netlist in the delay and energy benches and prints each ratio of simulated to predicted delay. The bands that it holds are in `doc/delay_check.md`. At fs, 0 C and VDDH 1.62 V it also splits the falling edge node by node and sets each node's simulated share beside the predicted one, and it adds the limiters' recharge of the source nodes to the energy prediction. It also runs the tap-ring rule on the drawn cell. `make` fails when a ratio leaves its band or the rule fails.
+
+## Eight-bit tile
+
+The second chip's cell `shifter8` is eight one-bit slices in one shared deep n-well, with one p-tap ring and one body-bias resistor. Its target is `targets/shifter8.tcl`, which gives `bits 8` and `slice shifter` and no devices. One command sizes, lists and draws it.
+
+```
+make TARGET=targets/shifter8.tcl
+```
+
+The tile's rows hold the one-bit cell's ranges, so its bit is the one-bit cell as sized. `drainshift size` reads that cell's sized record, `build/shifter/record.tcl` unless you give `-bit RECORD`, and copies every device unchanged. It sizes only RBB, one segment for the whole tile. All eight bits' p-well junctions leak through it, so it is chosen at tt 85 C for the drop that one bit sees through its own RBB, about one eighth of the bit's resistance. The search measures lengths on a 0.01 um grid in ngspice. `doc/tile_sizing.md` gives the runs' figures and what differs from the one-bit cell.
+
+```
+tclsh bin/drainshift size targets/shifter8.tcl -out build/shifter8/record.tcl -report doc/tile_sizing.md
+tclsh bin/drainshift netlist build/shifter8/record.tcl
+tclsh bin/drainshift layout build/shifter8/record.tcl
+```
+
+The sized record is the bit's with `bits 8`, the tile's cell name and the tile's RBB. The netlist holds the bit as the subcircuit `shifter8_bit` (ports `A Y VDDL VDDH VSS pwell`), with the one-bit netlist's fingers and without RBB, and the tile `shifter8` as eight instances of it on one p-well net behind one `XRBB_1`. The tile's ports are `A0` to `A7`, `Y0` to `Y7`, `VDDL`, `VDDH`, `VBB` and `VSS`. `drainshift layout` draws a record of more than one bit with `layout/bits.tcl` instead of `layout/tile.tcl`. The tile has no views or libraries yet.
 
 ## Tap-ring rule
 
@@ -125,7 +145,7 @@ The datasheet gives the ports, the operating range, the review's operating limit
 | command | what it does |
 | --- | --- |
 | `drainshift netlist RECORD [-out FOLDER]` | writes `CELL.spice` and `operating_point.spice` (the body bias that the benches include) |
-| `drainshift layout RECORD [-out FOLDER]` | runs the Magic tiler and writes `CELL.mag` |
+| `drainshift layout RECORD [-out FOLDER]` | runs the Magic tiler, `layout/tile.tcl` for one bit and `layout/bits.tcl` for a tile, and writes `CELL.mag` |
 | `drainshift record RECORD` | reads and checks a record, and prints it |
 | `drainshift characterise RECORD [-out FOLDER] [-jobs N]` | sweeps the ID tables of every unit finger of the record at every corner (default `build/characterise`) |
 | `drainshift vth RECORD [-tables FOLDER]` | prints the threshold shift under forward body bias at every corner |
@@ -133,6 +153,7 @@ The datasheet gives the ports, the operating range, the review's operating limit
 | `drainshift drive RECORD [-tables FOLDER] [-pelgrom FOLDER]` | fits the pull-down's drive at the sizing point and checks it against the table |
 | `drainshift report RECORD [-tables FOLDER] [-pelgrom FOLDER] [-out FILE]` | writes `doc/characterisation.md` |
 | `drainshift size TARGET [-tables FOLDER] [-pelgrom FOLDER] [-out RECORD] [-report FILE] [-jobs N]` | sizes the cell from its target, prints the sizing report and writes the sized record (default `build/CELL/record.tcl`) |
+| `drainshift size TILE [-bit RECORD] [-out RECORD] [-report FILE] [-jobs N]` | sizes a tile's RBB from its bit's sized record (default `build/SLICE/record.tcl`), prints the tile's sizing report and writes the tile's record |
 | `drainshift size RECORD --grid [-tables FOLDER] [-report FILE] [-jobs N]` | predicts and simulates conversion and falling delay over the plain limiter's grid of pull-down widths and limiter lengths, with the sized record's other devices as they stand |
 | `drainshift check RECORD [-tables FOLDER] [-layout FILE] [-report FILE] [-jobs N]` | simulates the sized cell's delays at every corner, the falling edge's nodes at fs, 0 C, VDDH 1.62 V and its energy at tt, sets them beside the predictions, runs the tap-ring rule on the layout (default `build/CELL/CELL.mag`), and fails when a delay ratio leaves its band or the rule fails |
 | `drainshift capacitance RECORD [-extracted FILE] [-tables FOLDER] [-report FILE]` | extracts the drawn cell with `signoff extract`, or reads the extracted netlist that you give, sets each switching node's wiring beside the sizer's device estimate at tt, 27 C, writes `doc/node_capacitance.md`, and fails when a node's ratio of estimate plus wiring to estimate leaves the floorplan's band |
@@ -158,4 +179,4 @@ Run the command as `tclsh bin/drainshift`. The default output folder is `build/C
 | `benches/` | the ngspice benches that the sign-off runs |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
-| `doc/` | the datasheet, the design-review table, the characterisation, sizing, delay-check and node capacitance reports, the sizing attempts, the limiter grid and the crossing runs |
+| `doc/` | the datasheet, the design-review table, the characterisation, sizing, tile sizing, delay-check and node capacitance reports, the sizing attempts, the limiter grid and the crossing runs |
