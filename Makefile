@@ -99,8 +99,8 @@ doc/tile_sizing.md: $(TILE_RECORD)
 $(TILE_BUILD)/$(TILE).spice: $(TILE_RECORD) $(PACKAGE)
 	$(TCLSH) bin/drainshift netlist $(TILE_RECORD)
 
-$(TILE_BUILD)/$(TILE).mag: $(TILE_RECORD) $(PACKAGE) layout/bits.tcl layout/primitives.tcl $(LEAVES)
-	$(TCLSH) bin/drainshift layout $(TILE_RECORD)
+$(TILE_BUILD)/$(TILE).mag: $(TILE_RECORD) $(BUILD)/$(CELL).mag $(PACKAGE) layout/bits.tcl layout/primitives.tcl $(LEAVES)
+	$(TCLSH) bin/drainshift layout $(TILE_RECORD) -bit $(BUILD)/$(CELL).mag
 
 # Extract the drawn cell and set each node's wiring beside the sizer's estimate
 doc/node_capacitance.md: $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice $(CHARACTERISE)/tables.done $(RECORD) $(PACKAGE) signoff/$(CELL).toml

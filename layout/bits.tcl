@@ -516,12 +516,39 @@ proc ::bits::build {record_path out} {
     save $path
     Unpath $path.mag
 
+    set area [Area]
+    puts [format "bits: wrote %s.mag, %d bits, %.2f x %.2f um, %.1f um2, %.1f um2 per bit" \
+        $path $bits {*}[lrange $area 0 1] [lindex $area 2] [expr {[lindex $area 2] / $bits}]]
+
+    # Set the area per bit against the one-bit cell's
+    if {[info exists ::env(DRAINSHIFT_BIT_LAYOUT)]} {
+        set bit_layout $::env(DRAINSHIFT_BIT_LAYOUT)
+        if {![file readable $bit_layout]} {
+            error "the one-bit layout $bit_layout cannot be read"
+        }
+        set channel [open $bit_layout r]
+        set header [gets $channel]
+        close $channel
+        if {$header ne "magic"} {
+            error "the one-bit layout $bit_layout is not a Magic file"
+        }
+        load [file rootname $bit_layout] -silent
+        set single [lindex [Area] 2]
+        if {$single < 1.0} {
+            error "the one-bit layout $bit_layout draws less than 1 um2"
+        }
+        puts [format "bits: %.1f um2 per bit against %.1f um2 for the one-bit cell %s, %.2f of it" \
+            [expr {[lindex $area 2] / $bits}] $single [file tail $bit_layout] [expr {[lindex $area 2] / $bits / $single}]]
+    }
+}
+
+# Return the width, height and area of the loaded cell's drawn layers
+proc ::bits::Area {} {
+    select top cell
     lassign [select bbox] x0 y0 x1 y1
     set width [expr {($x1 - $x0) / 200.0}]
     set height [expr {($y1 - $y0) / 200.0}]
-    set area [expr {$width * $height}]
-    puts [format "bits: wrote %s.mag, %d bits, %.2f x %.2f um, %.1f um2, %.1f um2 per bit" \
-        $path $bits $width $height $area [expr {$area / $bits}]]
+    return [list $width $height [expr {$width * $height}]]
 }
 
 # Run, and exit non-zero on any error

@@ -44,4 +44,51 @@ test layout-bad-record "a bad record never reaches Magic" -body {
     list $code $output [glob -nocomplain -directory $folder *]
 } -result {1 {drainshift: vddh range 1.62 to 1.981 V lies outside the specification's 1.62 to 1.98 V} {}}
 
+# The eight-bit tile's area per bit, set against the one-bit cell's
+proc tile_area {bit_layout folder} {
+    global root
+    puts "  tiling shifter8 against [file tail $bit_layout]"
+    return [drainshift layout [file join $root build shifter8 record.tcl] -out $folder -bit $bit_layout]
+}
+
+test layout-tile-area-per-bit "the tiler prints the area per bit against the one-bit cell's own figure" -body {
+    set folder [scratch layout-tile-area]
+    lassign [tile_area [file join $root build shifter shifter.mag] $folder] code output
+    if {![regexp {bits: wrote \S+, 8 bits, \S+ x \S+ um, (\S+) um2, (\S+) um2 per bit} $output -> total per_bit]
+        || ![regexp {bits: (\S+) um2 per bit against (\S+) um2 for the one-bit cell shifter.mag, (\S+) of it} $output -> again single share]} {
+        error "the tiler printed no area lines: $output"
+    }
+
+    # Read the one-bit tiler's own figure for its cell
+    set channel [open [file join $root build shifter tile.log] r]
+    set log [read $channel]
+    close $channel
+    if {![regexp {tile: wrote \S+, \S+ x \S+ um, (\S+) um2} $log -> own]} {
+        error "build/shifter/tile.log gives no area"
+    }
+    list $code [expr {abs($total / 8.0 - $per_bit) < 0.1}] [expr {$again == $per_bit}] [expr {$single == $own}] \
+        [expr {abs($per_bit / $single - $share) < 0.01}] [expr {$per_bit < $single}]
+} -result {0 1 1 1 1 1}
+
+test layout-tile-bit-missing "a missing one-bit layout fails" -body {
+    lassign [tile_area [file join $cases no_such_layout.mag] [scratch layout-tile-missing]] code output
+    list $code $output
+} -match glob -result {1 {drainshift: the one-bit layout * cannot be read}}
+
+test layout-tile-bit-garbled "a one-bit layout that is not a Magic file fails" -body {
+    lassign [tile_area [file join $cases tap_ring_garbled.mag] [scratch layout-tile-garbled]] code output
+    list $code [regexp {the one-bit layout \S+ is not a Magic file} $output]
+} -result {1 1}
+
+test layout-tile-bit-empty "an empty one-bit layout fails" -body {
+    lassign [tile_area [file join $cases tap_ring_empty.mag] [scratch layout-tile-empty]] code output
+    list $code [regexp {the one-bit layout \S+ draws less than 1 um2} $output]
+} -result {1 1}
+
+test layout-bit-on-one-bit "-bit on a one-bit record is refused" -body {
+    set folder [scratch layout-bit-one]
+    lassign [drainshift layout [file join $root build shifter record.tcl] -out $folder -bit [file join $root build shifter shifter.mag]] code output
+    list $code [regexp {has one bit} $output] [glob -nocomplain -directory $folder *.mag]
+} -result {1 1 {}}
+
 cleanupTests

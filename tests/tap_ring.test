@@ -45,6 +45,87 @@ test tap-ring-default "the sized cell passes with every pocket device judged" -b
         [lindex $lines end]
 } -result {0 1 {tap_ring: pass}}
 
+# The eight-bit tile, drawn from its sized record
+proc tile_layout {} {
+    global root tile
+    if {![info exists tile]} {
+        set folder [scratch tap-ring-tile]
+        lassign [drainshift layout [file join $root build shifter8 record.tcl] -out $folder] code output
+        if {$code} {
+            error "the tile's tiler failed: $output"
+        }
+        set tile [file join $folder shifter8.mag]
+    }
+    return $tile
+}
+
+# Return the lvt fingers of a record's bit
+proc lvt_fingers {path} {
+    set count 0
+    dict for {name device} [dict get [::drainshift::record::read $path] devices] {
+        if {[dict get $device kind] eq "nfet_01v8_lvt"} {
+            incr count [dict get $device fingers]
+        }
+    }
+    return $count
+}
+
+test tap-ring-tile "the tile passes, judging eight times the one-bit cell's fingers" -body {
+    set layout [tile_layout]
+    set bit [lvt_fingers [file join $root build shifter record.tcl]]
+    lassign [rule $layout] code lines
+    list $code [expr {[lindex $lines 0] eq "tap_ring: judged [expr {8 * $bit}] forward-biased NMOS in $layout"}] \
+        [lindex $lines end]
+} -result {0 1 {tap_ring: pass}}
+
+# Open the shared p-tap ring by one grid step under the n-tap column
+# between the first two slices
+#
+# The columns stand between the slices, so the ring's top unit under the
+# first column lies at the first slices' boundary. Shifting that unit right
+# by one grid step leaves a gap of one step on its left.
+test tap-ring-tile-gap "a gap of one grid step in the shared p-tap ring between two slices fails" -body {
+    set layout [tile_layout]
+    set channel [open $layout r]
+    set text [read $channel]
+    close $channel
+
+    # Find the n-tap columns inside the deep n-well and the ring's top units
+    set columns {}
+    set ring {}
+    foreach {all leaf instance x y} [regexp -all -inline -line \
+        {^use (ntap_strip|ptap_strip) (\S+)\ntimestamp \d+\ntransform 1 0 (-?\d+) 0 1 (-?\d+)$} $text] {
+        if {$leaf eq "ntap_strip" && $y > 0} {
+            dict incr columns $x
+        } elseif {$leaf eq "ptap_strip" && $y > 0} {
+            dict lappend ring $y [list $x $instance]
+        }
+    }
+    set column [lindex [lsort -integer [dict keys [dict filter $columns script {x count} {expr {$count > 4}}]]] 0]
+    set top [lindex [lsort -integer [dict keys $ring]] end]
+    set unit ""
+    foreach pair [dict get $ring $top] {
+        lassign $pair x instance
+        if {$x <= $column + 48 && $column + 48 < $x + 96} {
+            set unit $pair
+        }
+    }
+    if {$unit eq ""} {
+        error "no unit of the ring's top edge lies under the n-tap column at $column"
+    }
+    lassign $unit x instance
+    set old "use ptap_strip $instance\ntimestamp"
+    set start [string first $old $text]
+    set line [string first "transform 1 0 $x 0 1 $top" $text $start]
+    set text [string replace $text $line [expr {$line + [string length "transform 1 0 $x 0 1 $top"] - 1}] \
+        "transform 1 0 [expr {$x + 1}] 0 1 $top"]
+    set path [file join [file dirname $layout] shifter8_gap.mag]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    rule $path
+} -match glob -result {1 {{tap_ring: judged * forward-biased NMOS *} {* is not inside a closed p-tap ring in the deep n-well} * {tap_ring: fail}}}
+
 # Inputs that cannot be judged
 test tap-ring-missing "a missing layout fails" -body {
     rule [file join $cases no_such_layout.mag]

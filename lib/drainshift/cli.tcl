@@ -6,8 +6,10 @@ namespace eval ::drainshift::cli {
 
 Commands:
   netlist RECORD [-out FOLDER]   write the schematic and operating point (default build/CELL)
-  layout RECORD [-out FOLDER]    tile the layout in Magic (default build/CELL), with layout/bits.tcl
-                                 for a record of more than one bit
+  layout RECORD [-out FOLDER] [-bit LAYOUT]
+                                 tile the layout in Magic (default build/CELL), with layout/bits.tcl
+                                 for a record of more than one bit, whose area per bit is then set
+                                 against the one-bit layout that -bit names
   record RECORD                  read and check a sizing record, and print it
   characterise RECORD [-out FOLDER] [-jobs N]
                                  sweep the ID tables of the record's fingers (default build/characterise)
@@ -159,11 +161,24 @@ proc ::drainshift::cli::main {arguments} {
             }
         }
         layout {
-            lassign [Options $arguments {-out}] positional options
+            lassign [Options $arguments {-out -bit}] positional options
             set record [Record $positional]
             set folder [Folder $record $options]
             variable root
             set layout [file join $folder [dict get $record cell].mag]
+            set tiler [expr {[::drainshift::tile::bits $record] > 1 ? "bits" : "tile"}]
+
+            # Name the one-bit cell's layout that a tile's area is set against
+            unset -nocomplain ::env(DRAINSHIFT_BIT_LAYOUT)
+            if {[dict exists $options -bit]} {
+                if {$tiler ne "bits"} {
+                    error "-bit names the one-bit layout that a tile is set against, but [dict get $record source] has one bit"
+                }
+                if {![file readable [dict get $options -bit]]} {
+                    error "the one-bit layout [dict get $options -bit] cannot be read"
+                }
+                set ::env(DRAINSHIFT_BIT_LAYOUT) [file normalize [dict get $options -bit]]
+            }
             set ::env(DRAINSHIFT_RECORD) [file normalize [dict get $record source]]
             set ::env(DRAINSHIFT_OUT) [file normalize $folder]
             file mkdir $folder
@@ -171,7 +186,6 @@ proc ::drainshift::cli::main {arguments} {
 
             # Run Magic with its chatter in a log, and check the file too
             # A tile of more than one bit is drawn by its own tiler.
-            set tiler [expr {[::drainshift::tile::bits $record] > 1 ? "bits" : "tile"}]
             set log [file join $folder $tiler.log]
             lassign [::drainshift::runs::magic [file join $root layout $tiler.tcl] $log $tiler] failed lines
             if {$failed || ![file exists $layout]} {
@@ -179,6 +193,11 @@ proc ::drainshift::cli::main {arguments} {
                     set lines [list "the tiler wrote no $layout"]
                 }
                 error "[join $lines \n] (Magic's output is in $log)"
+            }
+            if {$tiler eq "bits"} {
+                foreach line $lines {
+                    puts $line
+                }
             }
             puts "wrote $layout"
         }

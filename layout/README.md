@@ -2,7 +2,7 @@
 
 The one-bit shifter is tiled in Magic from hand-drawn leaf cells. The tiler reads the sizing record, places one leaf instance per finger, per stage of a stacked finger and per resistor segment, routes the nets and labels the ports. The netlist that LVS compares is written separately by `drainshift netlist` from the same record. The tiler draws the limited load structure, in which each cross-coupled load MP1 and MP2 draws its current through a limiter, MP3 or MP4, whose gate is tied to VSS.
 
-The tiler is two files. `layout/primitives.tcl` holds the drawing primitives, which paint rectangles, contacts and wires, place leaves, and draw and strap rows of mirrored fingers. `layout/tile.tcl` holds the floorplan of the one-bit cell and sources the primitives, so another floorplan, such as a tile of several bits, can reuse them.
+The tiler is three files. `layout/primitives.tcl` holds the drawing primitives, which paint rectangles, contacts and wires, place leaves, draw and strap rows of mirrored fingers, and draw the limiter rows. `layout/tile.tcl` holds the floorplan of the one-bit cell, and `layout/bits.tcl` the floorplan of a tile of several bits, such as the eight-bit tile `shifter8`. Both source the primitives. `drainshift layout` runs the second for a record whose `bits` is more than 1.
 
 ## The cell
 
@@ -84,6 +84,39 @@ The tiler stops with a one-line message on standard error and exit status 1 when
 A record with the bypassed load structure is refused too. The netlist writer keeps that structure only for the load study's records, which are never drawn.
 
 The top cell names its leaves without a folder. Whoever reads it, Magic or `signoff`, must have `layout/leaf` on the search path. The configuration `signoff/shifter.toml` gives it as `mag_path`.
+
+## The eight-bit tile
+
+The tile places its bits side by side as slices of one deep n-well, which one closed ring of n-taps on VDDH edges. One pocket of isolated p-well runs under every slice, and one ring of p-taps on the net `pwell` closes it. One resistor ties that ring to VBB, so every bit's p-well sits behind the same RBB.
+
+Each slice stacks its devices from the bottom up. In the pocket, MI2 lies in the lower row and MN1 and MN2 side by side above it, with A and abar dropping between them as in the one-bit cell. Above the pocket, a band of n-well holds MP1 over MN1, MP2 over MN2 and MO1 between them. MP2 is drawn with its drain on the left, so that its source lies under the MP4 bus. The limiter rows fill the deep n-well above the band. A column of n-taps between each slice and the next runs down from the top of the ring to the band. Each limiter's last stage reaches the column beside it on li1, and MO1's source reaches its slice's column on metal3.
+
+The left net rises from MN1's drains to MP1's drain, and a metal3 track at the top of the band takes it to MO1's and MP2's gates. A metal3 line drops from the track to MO2, below the deep n-well. The right net rises from MN2's drains and crosses the band on metal1 above the gate contacts, to MP1's gate and MP2's drain. Where MN2 starts under MO1's vias or right of MP2's drain, its riser jogs on metal2 over the p-tap ring. Y drops on metal2 from MO1's drains to MO2's, between the left net's riser and A.
+
+Outside the deep n-well, each slice's MO2 stands in the substrate above the VSS rail of p-taps, with its gate contact under the left net's riser. Every slice's MI1 sits in one n-well on VDDL, 4.5 um below the deep n-well (nwell.7), with two VDDL taps beside it. A metal1 rail joins MI1's sources and the taps from end to end. The sources of each pocket drop to the VSS rail on metal2 at the slice's left edge, and the limiter gates of every slice join on a metal2 line at the top that runs down to the rail left of the deep n-well. RBB lies under the first slice's MI1, and the `pwell` wire drops to its head from the p-tap ring's lower left corner.
+
+The tiler plans each slice from the reach of all of its parts: the band's buses and column, the pocket's rows and the input inverter and output NMOS below. The widest of these, on the ring's grid, sets the pitch, so a slice of any finger count clears the next. It prints the tile's width, height and area, and the area per bit. For the sized record the tile measures 97.44 x 23.53 um, 2292.8 um2, or 286.6 um2 per bit against the one-bit cell's 626.5 um2, both as Magic reads their drawn layers (`make` on the sized records of this commit).
+
+The floorplan was checked clean in DRC with the density rules and in LVS (`signoff run --only drc,lvs` on a configuration per record) and in the tap-ring rule on eight records: the sized record, a tile of two bits, and six records that set every count at its least, at its greatest, or mix wide and narrow devices.
+
+| device | fingers checked |
+| --- | --- |
+| MN1, MN2 | 1 to 24 |
+| MI1, MI2 | 1 to 16 |
+| MO1, MO2 | 1 to 4 |
+| MP3, MP4 | 1 to 4, each a stack of 1 to 3 stages |
+| bits | 2 and 8 |
+
+Besides what the one-bit tiler refuses, the tile's tiler stops when the record has fewer than 2 or more than 8 bits, when RBB has more than one segment or is too short for a body between its heads, when MN1 leaves no room for Y between the left net and A, and when MO1 leaves no room for the right net's riser.
+
+The tile's ports are labelled in the order of its subcircuit. A0 to A7 are on metal2 on each slice's A wire, just below the VSS rail. Y0 to Y7 are on metal2 on each MO2's drain via. VDDL is on the first slice's first VDDL tap, VDDH on the lower left corner of the n-tap ring, VBB on the free end of RBB and VSS on the rail's first unit. The net `pwell` is labelled on metal2 on its wire, level with the A labels.
+
+    tclsh bin/drainshift netlist build/shifter8/record.tcl
+    tclsh bin/drainshift layout build/shifter8/record.tcl
+    tclsh bin/drainshift tap-ring build/shifter8/shifter8.mag
+    signoff run signoff/shifter8.toml --only drc,lvs -v
+
+The tile's planted faults, `tests/faults/tile_body_tap_open.patch` and `tests/faults/tile_deep_nwell_deleted.patch`, patch `layout/bits.tcl` and the ring leaves in the same way as the one-bit cell's.
 
 ## Ports and labels
 
