@@ -31,7 +31,7 @@ LIBDIR = build/lib
 CORNERS = tt ss ff
 LIBERTY = $(foreach corner,$(CORNERS),$(LIBDIR)/$(corner)/$(CELL).lib)
 
-.PHONY: all netlist layout characterisation sizing views tile datasheet test signoff clean
+.PHONY: all netlist layout characterisation sizing views tile datasheet test budget signoff clean
 
 # Remove a report or view whose command failed, so the next make runs it again
 .DELETE_ON_ERROR:
@@ -138,6 +138,19 @@ $(LIBDIR)/%/$(CELL).lib: $(EXTRACTED) $(RECORD) $(PACKAGE) layout/area.py signof
 # and netlist
 test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL) $(TILE_RECORD) $(TILE_BUILD)/$(TILE).spice
 	$(TCLSH) tests/all.tcl
+
+# Time one extracted convert transient of each cell on one core at ss, 0 C,
+# VDDL 0.45 V, VDDH 1.98 V, for the CI budget (design review, DR18)
+TIMING = build/timing
+
+budget: $(BUILD)/$(CELL).mag $(TILE_BUILD)/$(TILE).mag
+	signoff extract --to $(TIMING)/extracted --out $(TIMING)/signoff signoff/$(CELL).toml $(CELL)
+	signoff extract --to $(TIMING)/extracted --out $(TIMING)/signoff signoff/$(TILE).toml $(TILE)
+	for cell in $(CELL) $(TILE); do \
+	    (cd $(TIMING) && ngspice -b ../../benches/timing/$$cell.sp > $$cell.log 2>&1) || exit 1; \
+	    grep -q '^Transient analysis time' $(TIMING)/$$cell.log || { echo "$(TIMING)/$$cell.log gives no transient time" >&2; exit 1; }; \
+	    echo "$$cell:"; grep -E '^(Total elapsed time|Netlist loading time|Transient analysis time)' $(TIMING)/$$cell.log; \
+	done
 
 signoff: all
 	signoff run signoff/$(CELL).toml
