@@ -29,7 +29,7 @@ First review
      - gm/ID = alpha/Veff with a fixed threshold gives a negative Veff at fs, 0 C, VDDL 0.45 V, so the k sigma margin would add current.
      - high
      - alpha and VT are fitted freely near the operating point, and the current factor is checked against the table.
-     - The test ``model-dr3-drive`` on the fs, 0 C table at VGS 0.45 V and VBS 0.4 V. The free fit gives Veff = 1.67 V and gm/ID within 0.5 % of the table's slope, where the constant-current threshold gives Veff = -0.17 V. The current factor at k = 3.6 lies within 0.2 % of the table's. ``doc/characterisation.md`` gives the figures.
+     - The test ``model-dr3-drive`` on the fs, 0 C table at VGS 0.45 V and VBS 0.4 V. The free fit gives Veff = 1.67 V and gm/ID within 0.5 % of the table's slope, where the constant-current threshold gives Veff = -0.17 V. The current factor at k = 3.77 lies within 0.5 % of the table's. ``doc/characterisation.md`` gives the figures.
    * - DR4
      - The planned leaf cells could not build the input inverter's PMOS, the output NMOS, the limiter or the resistor, and netgen merges parallel devices only.
      - medium
@@ -53,8 +53,8 @@ First review
    * - DR8
      - The tile's mismatch row makes 640 pull-down draws. k = 3.0 passes them all with 42 % odds only.
      - medium
-     - k = 3.6, set for the tile.
-     - ``doc/sizing.md`` states k = 3.6, the pull-down's threshold sigma and the mismatch that k allows (``sizer-dr8-report``). The one-bit mismatch row passed in all 160 runs on the sized cell after extraction. The tile's mismatch row is not built yet.
+     - k is set for the tile, from its count of draws of every device that sets an edge at VDDL 0.45 V (DR17).
+     - ``doc/sizing.md`` states k = 3.77, the pull-down's threshold sigma and the mismatch that k allows (``sizer-dr8-report``). The tests ``model-k-hand`` and ``model-k-step`` hold the solver at 640 draws, where it gives 3.591, and on both sides of 662.1 draws, where k crosses 3.6. The one-bit mismatch row passed in all 160 runs on the sized cell after extraction. The tile's mismatch row is not built yet.
    * - DR9
      - Some 760 ngspice runs at 2 s of model loading each would take 25 CPU-minutes before any transient.
      - medium
@@ -95,6 +95,11 @@ First review
      - low
      - The netlist gives each finger the areas and perimeters that the tiler draws. A row's end column belongs to one finger, a column between two mirrored fingers is shared half and half, and each finger and stage of a limiter stands alone.
      - The tests ``netlist-geometry-row`` and ``netlist-geometry-stack`` on the rule, and ``junctions-default``, which extracts the default cell with ``signoff extract`` and finds the netlist's area and perimeter on every net of every device kind within 1 % of the extracted ones.
+   * - DR17
+     - The k sigma margin covered only the pull-downs, but the input inverter's ``pfet_01v8_lvt`` sets the edge on ``abar`` at VDDL 0.45 V, with twice the lvt NMOS's mismatch parameter. At the tile's draw one input PMOS finger would take about 245 ns to lift ``abar``.
+     - high
+     - ``drainshift pelgrom`` fits ``pfet_01v8_lvt`` as well. ``drainshift size`` takes MI1, MI2, MN1 and MN2 k sigma toward off, each with its own kind's coefficient and gate area, and sets k from the tile's 4 x 8 x 40 = 1280 draws, which gives 3.77. Conversion is also judged with abar's edges, and a falling input fails when MI1 lifts ``abar`` too late, so MI1 takes more fingers. ``doc/sizing.md`` says why the load stack and the output inverter are left out.
+     - ``model-pelgrom-input-pmos`` and ``model-dr7-pair-value``: the fit gives 9.99 mV um for ``pfet_01v8_lvt``, 8.3 % below the kit's 10.89, and the pair value fails. ``margin-weak-input-pmos``: one finger of MI1 takes 226 ns to lift ``abar`` to MN2's takeover level at sf, 0 C, and fails. The fixed runs of ``tests/margin.test`` shift every finger of MI1, MI2 and MN2 by k sigma toward off on the schematic at ss, 0 C, VDDL 0.45 V, VDDH 1.62 and 1.98 V, and each converts. MI1 shifted 5k sigma fails, and 3k sigma still converts, a listed miss. The tile's mismatch row is not built yet.
 
 Second reading
 --------------

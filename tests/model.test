@@ -201,12 +201,13 @@ test model-kit-band "A 15 % from the kit passes just inside and fails just past"
         [catch {::drainshift::model::against_kit 4.64e-3 5.456e-3}] [catch {::drainshift::model::against_kit 4.63e-3 5.456e-3}]
 } -result {0 1 0 1}
 
-# DR7 on the Monte Carlo samples of make
-test model-dr7-pair-value "the pair's sigma taken as A fails against the kit and the device's passes (DR7)" -body {
+# DR7 on the Monte Carlo samples of make, for every kind that sets an edge
+# at VDDL 0.45 V and for the loads' kind
+test model-dr7-pair-value "the pair's sigma taken as A fails against the kit and the device's passes, for each kind (DR7)" -body {
     set results {}
-    foreach kind {nfet_01v8_lvt pfet_01v8} {
+    foreach kind {nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} {
         set sizes {}
-        foreach size $::drainshift::characterise::pelgrom_sizes {
+        foreach size [::drainshift::characterise::sizes $kind] {
             lassign $size w l
             set path [file join $samples [::drainshift::characterise::name [list $kind $w $l]].samples]
             set sigma [::drainshift::model::pair_sigma [dict get [::drainshift::model::samples $path] values]]
@@ -221,7 +222,52 @@ test model-dr7-pair-value "the pair's sigma taken as A fails against the kit and
             [catch {::drainshift::model::against_kit $pair $kit}]
     }
     set results
-} -result {0 1 0 1}
+} -result {0 1 0 1 0 1}
+
+test model-pelgrom-input-pmos "the input PMOS's kind is fitted at sizes from its own finger, 1 x 0.35 um, within 15 % of the kit (DR17)" -body {
+    set fit [dict get [::drainshift::report::pelgrom $samples] pfet_01v8_lvt]
+    set finger [::drainshift::characterise::finger [dict get [::drainshift::record::read $default] devices MI1]]
+    puts [format "  pfet_01v8_lvt: A %.3f mV um, kit %.3f mV um, %+.1f %%" [expr {[dict get $fit coefficient] * 1e3}] \
+        [expr {[dict get $fit kit] * 1e3}] [expr {[dict get $fit error] * 100}]]
+    list [lindex $finger 0] [expr {[lrange $finger 1 2] in [::drainshift::characterise::sizes pfet_01v8_lvt]}] \
+        [llength [dict get $fit rows]] [expr {abs([dict get $fit error]) <= $::drainshift::model::kit_band}]
+} -result {pfet_01v8_lvt 1 3 1}
+
+test model-pelgrom-no-sizes "a kind without Monte Carlo sizes fails" -body {
+    ::drainshift::characterise::sizes nokit_fet
+} -returnCodes error -result {the Monte Carlo pairs give no sizes for nokit_fet}
+
+# k from the tile's count of draws (DR8, DR17)
+# By hand: Q(3.6) = 1.5911e-4 from a normal table, so (1 - Q)^N = 0.9 at
+# N = ln(0.9) / ln(1 - 1.5911e-4) = 662.1. N = 640 needs Q = 1 - 0.9^(1/640)
+# = 1.6461e-4, which the table puts at k = 3.591.
+test model-tail-hand "the normal tail gives the table's values on both sides of the switch from series to fraction at k = 4" -body {
+    lmap k {0 1 3.6 3.999 4.001 6} {format %.5g [::drainshift::model::tail $k]}
+} -result {0.5 0.15866 0.00015911 3.1805e-05 3.1538e-05 9.8659e-10}
+
+test model-tail-garbled "a k that is not a number fails the tail" -body {
+    ::drainshift::model::tail 3.6V
+} -returnCodes error -result {k must be a number, not '3.6V'}
+
+test model-k-hand "640 draws give k = 3.591, as by hand, and the odds come back as 0.9" -body {
+    set k [::drainshift::model::sigma_multiple 640]
+    list [format %.3f $k] [format %.9f [expr {(1 - [::drainshift::model::tail $k]) ** 640}]]
+} -result {3.591 0.900000000}
+
+test model-k-step "662 draws give k just below 3.6 and 663 just above" -body {
+    list [expr {[::drainshift::model::sigma_multiple 662] < 3.6}] [expr {[::drainshift::model::sigma_multiple 663] > 3.6}]
+} -result {1 1}
+
+test model-k-garbled "a count of draws of zero, below zero, in part or not a number fails" -body {
+    lmap draws {0 -640 640.5 six {}} {
+        catch {::drainshift::model::sigma_multiple $draws} message
+        string match "the count of draws must be a whole number of at least 1, not '*'" $message
+    }
+} -result {1 1 1 1 1}
+
+test model-k-bound "a count whose k lies past the bisection's bound fails" -body {
+    ::drainshift::model::sigma_multiple 100000000000000000000000000
+} -returnCodes error -result {k for 100000000000000000000000000 draws at odds 0.9 lies outside 0.0 to 10.0}
 
 # Drive fit
 test model-power-fit-synthetic "the power-law fit gives back a known alpha and VT" -body {

@@ -9,6 +9,7 @@ set limits [file join $root signoff shifter.limits.toml]
 set record [::drainshift::record::read $sized]
 set fits [::drainshift::report::pelgrom [file join $root build characterise pelgrom]]
 set bit [::drainshift::sizer::bit [file join $root benches convert.sp]]
+set k [dict get [::drainshift::sizer::margin] k]
 
 # Return an instance line for one finger of a record's device, with the
 # inner finger's geometry that the tables use
@@ -59,14 +60,14 @@ test sizer-stack-range "a limited node at VDDH fails" -body {
 } -returnCodes error -result {the limited node must lie between 0 V and VDDH, not 1.98 V}
 
 test sizer-search-bound "a search bound at the needed width passes, and one finger short fails" -body {
-    set needed [::drainshift::sizer::fingers $analysis 3.6]
-    list [::drainshift::sizer::fingers $analysis 3.6 $needed] \
-        [catch {::drainshift::sizer::fingers $analysis 3.6 [expr {$needed - 1}]} message] \
+    set needed [::drainshift::sizer::fingers $analysis $k]
+    list [::drainshift::sizer::fingers $analysis $k $needed] \
+        [catch {::drainshift::sizer::fingers $analysis $k [expr {$needed - 1}]} message] \
         [string match "no pull-down of up to [expr {$needed - 1}] fingers converts at ss, 0 C*" $message]
-} -result [list [::drainshift::sizer::fingers $analysis 3.6] 1 1]
+} -result [list [::drainshift::sizer::fingers $analysis $k] 1 1]
 
 test sizer-margin-widens "k sigma asks for more fingers than no margin" -body {
-    expr {[::drainshift::sizer::fingers $analysis 3.6] > [::drainshift::sizer::fingers $analysis 0]}
+    expr {[::drainshift::sizer::fingers $analysis $k] > [::drainshift::sizer::fingers $analysis 0]}
 } -result 1
 
 test sizer-missing-tables "the sizer fails without the corner's tables" -body {
@@ -250,11 +251,11 @@ test sizer-record-text "a sized record's text reads back as the same record" -bo
 } -result 1
 
 # DR8: the margin in the sizing report
-test sizer-dr8-report "the sizing report states k and the mismatch it allows (DR8)" -body {
+test sizer-dr8-report "the sizing report states the tile's k and the mismatch it allows (DR8)" -body {
     set channel [open [file join $root doc sizing.md] r]
     set text [read $channel]
     close $channel
-    regexp {so k = 3.6 allows [0-9.]+ mV of mismatch} $text
+    regexp "so k = [format %.2f $k] allows \[0-9.\]+ mV of mismatch" $text
 } -result 1
 
 # Convert bench bit length
@@ -391,8 +392,8 @@ test sizer-input-bound-garbled "an input row whose max is not a number fails" -b
 test sizer-input-count "the sized MI2 holds abar within its bound, and one finger fewer does not" -body {
     set count [dict get $record devices MI2 fingers]
     set bound [dict get $bounds input_low]
-    lassign [::drainshift::sizer::input_worst $record $tables $fits high] level where
-    lassign [::drainshift::sizer::input_worst [::drainshift::sizer::set_fingers $record MI2 [expr {$count - 1}]] $tables $fits high] fewer
+    lassign [::drainshift::sizer::input_worst $record $tables $fits high $k] level where
+    lassign [::drainshift::sizer::input_worst [::drainshift::sizer::set_fingers $record MI2 [expr {$count - 1}]] $tables $fits high $k] fewer
     puts [format "  abar above VSS: %.1f %% with %d fingers, %.1f %% with %d, at %s" \
         [expr {$level * 100}] $count [expr {$fewer * 100}] [expr {$count - 1}] [join $where]]
     list [expr {$level <= $bound}] [expr {$fewer > $bound}]
@@ -401,7 +402,7 @@ test sizer-input-count "the sized MI2 holds abar within its bound, and one finge
 test sizer-input-search-bound "an input NMOS that no count up to the limit can make fails with the worst level named" -body {
     set saved $::drainshift::sizer::input_limit
     set ::drainshift::sizer::input_limit [expr {[dict get $record devices MI2 fingers] - 1}]
-    set status [catch {::drainshift::sizer::input_stage $record $tables $fits $bounds} message]
+    set status [catch {::drainshift::sizer::input_stage $record $tables $fits $bounds $k} message]
     set ::drainshift::sizer::input_limit $saved
     list $status [string match "no MI2 of up to * fingers holds abar within 10 % of VSS; the worst is * at *" $message]
 } -result {1 1}

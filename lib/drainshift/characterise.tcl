@@ -16,9 +16,14 @@ namespace eval ::drainshift::characterise {
     # Kinds whose body is forward-biased in the cell
     variable biased {nfet_01v8_lvt}
 
-    # Monte Carlo pairs: kinds, sizes (w l in um) and pairs per size
-    variable pelgrom_kinds {nfet_01v8_lvt pfet_01v8}
-    variable pelgrom_sizes {{1 0.15} {1 0.5} {2 1}}
+    # Monte Carlo pairs: kinds, each kind's sizes (w l in um) and pairs per size
+    # The kit draws pfet_01v8_lvt from L = 0.35 um, the input PMOS's length.
+    variable pelgrom_kinds {nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
+    variable pelgrom_sizes {
+        nfet_01v8_lvt {{1 0.15} {1 0.5} {2 1}}
+        pfet_01v8 {{1 0.15} {1 0.5} {2 1}}
+        pfet_01v8_lvt {{1 0.35} {1 0.5} {2 1}}
+    }
     variable pelgrom_pairs 500
     variable pelgrom_seed 17
 
@@ -369,6 +374,15 @@ proc ::drainshift::characterise::pelgrom_deck {kind w l pairs seed} {
     return [join $lines \n]
 }
 
+# Return the Monte Carlo sizes of one kind
+proc ::drainshift::characterise::sizes {kind} {
+    variable pelgrom_sizes
+    if {![dict exists $pelgrom_sizes $kind]} {
+        error "the Monte Carlo pairs give no sizes for $kind"
+    }
+    return [dict get $pelgrom_sizes $kind]
+}
+
 # Run every Monte Carlo size and write each device's threshold
 proc ::drainshift::characterise::pairs {out jobs} {
     variable pelgrom_kinds
@@ -380,7 +394,7 @@ proc ::drainshift::characterise::pairs {out jobs} {
     set seeds {}
     set seed $pelgrom_seed
     foreach kind $pelgrom_kinds {
-        foreach size $pelgrom_sizes {
+        foreach size [sizes $kind] {
             lassign $size w l
             set folder [Deck [file join $out runs [name [list $kind $w $l]]] \
                 [pelgrom_deck $kind $w $l $pelgrom_pairs $seed]]

@@ -304,10 +304,11 @@ proc ::drainshift::check::run {record tables limits folder jobs} {
 # A step is accepted when the drive ratio passes and the pull-down search
 # brackets a width at every section.
 proc ::drainshift::check::accepted {record tables fits limit bit} {
+    set k [dict get [::drainshift::sizer::margin] k]
     set accepted {}
     foreach step $::drainshift::characterise::body_steps {
         dict set record vbb $step
-        if {![catch {::drainshift::sizer::pulldown $record $tables $fits $limit $bit}]} {
+        if {![catch {::drainshift::sizer::pulldown $record $tables $fits $limit $bit $k}]} {
             lappend accepted $step
         }
     }
@@ -336,11 +337,15 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
             [expr {$need * 1e9}] [expr {$limit * 1e9}] $ratio] "" \
         "Of the body-bias steps [join $::drainshift::characterise::body_steps {, }] V, the sizer accepts [join $accepted {, }] V for these targets." ""
 
+    # Mismatch margin
+    lappend lines {*}[margin_lines $sizing]
+
     # Conversion at every section
+    set k [format %.2f [dict get $pulldown k]]
     lappend lines "## Conversion" "" \
-        [format "The pull-down is sized at 0 C, VDDL %s V and VDDH %s V with k = %s. The trip level is the highest level of the pulled-down node at which the opposite load flips its node through half of VDDH within half a %.0f ns bit. The threshold level is VDDH less the load's constant-current threshold." \
-            [dict get $pulldown vddl] [dict get $pulldown vddh] [dict get $pulldown k] [expr {[dict get $sizing bit] * 1e9}]] "" \
-        "| section | threshold level (V) | trip level (V) | stack at trip (nA) | fingers, k = 0 | fingers, k = [dict get $pulldown k] |" \
+        [format "The pull-down is sized at 0 C, VDDL %s V and VDDH %s V with k = %s. The trip level is the highest level of the pulled-down node at which the opposite load flips its node through half of VDDH within half a %.0f ns bit. The threshold level is VDDH less the load's constant-current threshold. This criterion takes abar at its rail at once." \
+            [dict get $pulldown vddl] [dict get $pulldown vddh] $k [expr {[dict get $sizing bit] * 1e9}]] "" \
+        "| section | threshold level (V) | trip level (V) | stack at trip (nA) | fingers, k = 0 | fingers, k = $k |" \
         "| --- | --- | --- | --- | --- | --- |"
     dict for {section analysis} [dict get $pulldown analyses] {
         set needed [dict get $pulldown needs $section]
@@ -355,10 +360,13 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
     set sigma [expr {[dict get $analysis coefficient] / sqrt($area)}]
     lassign [::drainshift::sizer::judge $analysis $count 0] pass level current fight
     lappend lines "" \
-        [format "The pull-down takes %d fingers, set by %s. Its threshold sigma is %.2f mV at %s um2, so k = %s allows %.1f mV of mismatch (DR8). Without that margin its current at the trip level is %.2f times the stack's." \
+        [format "The pull-down takes %d fingers, set by %s. Its threshold sigma is %.2f mV at %s um2, so k = %s allows %.1f mV of mismatch (DR8, DR17). Without that margin its current at the trip level is %.2f times the stack's." \
             $count [dict get $pulldown worst] [expr {$sigma * 1e3}] [::drainshift::netlist::Size $area] \
-            [dict get $pulldown k] [expr {[dict get $pulldown k] * $sigma * 1e3}] [expr {$current / $fight}]] \
+            $k [expr {[dict get $pulldown k] * $sigma * 1e3}] [expr {$current / $fight}]] \
         [format "Without the margin the criterion predicts failure at ss up to %d fingers with this limiter. The planted fault pulldown_predicted_fail sizes the pull-down at the failing width of each limiter option that it tries, so its cell takes more limiter fingers when that width misses the delay limit." [dict get $pulldown failing]] ""
+
+    # Conversion with abar's edges
+    lappend lines {*}[abar_lines $sizing]
 
     # Limiter options
     set stages [dict get $record devices MP3 series]
@@ -400,7 +408,7 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
     lassign [dict get $input low] low low_at
     lassign [dict get $input high] high high_at
     lappend lines "## Input stage" "" \
-        [format "The input inverter's PMOS takes %d fingers, the fewest whose edge on abar stays within %.0f %% of the delay limit. The input NMOS then takes %d fingers, the fewest that hold abar within %.0f %% of VDDL above VSS with the input high, against the PMOS's leakage, at every section at %d C and both ends of VDDL (DR15). Each device is taken k sigma the wrong way, and the NMOS's body at %s V, the body-bias step below the p-well's level at %d C. The two devices are sized in turn until neither changes." \
+        [format "The input inverter's PMOS takes %d fingers, the fewest whose edge on abar stays within %.0f %% of the delay limit and with which a falling input converts with abar's edge. The input NMOS then takes %d fingers, the fewest that hold abar within %.0f %% of VDDL above VSS with the input high, against the PMOS's leakage, at every section at %d C and both ends of VDDL (DR15), and with which a rising input converts. Each device is taken k sigma the wrong way, and the NMOS's body at %s V, the body-bias step below the p-well's level at %d C. The two devices are sized in turn until neither changes." \
             [dict get $record devices MI1 fingers] [expr {$::drainshift::sizer::input_share * 100}] \
             [dict get $record devices MI2 fingers] [expr {[dict get $input bounds input_low] * 100}] \
             $::drainshift::sizer::hot_temperature $::drainshift::sizer::hot_body $::drainshift::sizer::hot_temperature] "" \
@@ -430,6 +438,81 @@ proc ::drainshift::check::sizing_lines {target sizing accepted levels} {
     lappend lines [format "| RBB | %s | 0.35 | %s | %d segment%s | |" [dict get $record resistors RBB kind] \
         [::drainshift::netlist::Size [dict get $record resistors RBB l]] $segments [expr {$segments == 1 ? "" : "s"}]]
     return $lines
+}
+
+# Return the sizing report's section on the mismatch margin (DR17)
+proc ::drainshift::check::margin_lines {sizing} {
+    set margin [dict get $sizing margin]
+    set k [format %.2f [dict get $margin k]]
+    set count [llength [dict get $margin devices]]
+    set each [expr {[dict get $margin bits] * [dict get $margin samples]}]
+    set lines [list "## Mismatch margin" "" \
+        [format "The sizer takes k sigma of threshold mismatch toward off on every device whose current sets an edge at VDDL %s V (DR17). Each device's sigma is its kind's fitted Pelgrom coefficient over the square root of its gate area, fingers x W x L x stages in series." \
+            [lindex [dict get $sizing record vddl] 0]] \
+        [format "The eight-bit tile's mismatch row draws each of these %d devices once a bit in each of its %d samples, %d x %d = %d times, so the row makes %d draws at each of its points. k = %s is the solution of (1 - Q(k))^%d = %s, which keeps every draw within k sigma on its off side with %.0f %% odds." \
+            $count [dict get $margin samples] [dict get $margin bits] [dict get $margin samples] $each \
+            [dict get $margin draws] $k [dict get $margin draws] [dict get $margin odds] [expr {[dict get $margin odds] * 100}]] "" \
+        "| device | kind | A (mV um) | gate area (um2) | sigma (mV) | k | margin (mV) |" \
+        "| --- | --- | --- | --- | --- | --- | --- |"]
+    foreach row [dict get $sizing margins] {
+        lappend lines [format "| %s | %s | %.3f | %s | %.2f | %s | %.1f |" [dict get $row name] [dict get $row kind] \
+            [expr {[dict get $row coefficient] * 1e3}] [::drainshift::netlist::Size [dict get $row area]] \
+            [expr {[dict get $row sigma] * 1e3}] $k [expr {[dict get $row margin] * 1e3}]]
+    }
+
+    # Say why each device is in or out
+    set stack [dict get $sizing stack]
+    set limiter [dict get $stack limiter]
+    set load [dict get $stack load]
+    lappend lines "" "| device | margined | why |" "| --- | --- | --- |" \
+        "| MI1 | yes | It lifts abar on a falling input and runs in weak inversion at VDDL 0.45 V, so abar's time to the level at which MN2 takes over counts against half a bit. |" \
+        "| MI2 | yes | It pulls abar down on a rising input, and right cannot rise until MN2 lets go. |" \
+        "| MN1, MN2 | yes | Each pulls its node down against a load stack with VDDL on its gate, which decides conversion. |" \
+        [format "| MP3, MP4 | no | The limiters' gates sit at VSS, so they see all of VDDH and their current does not depend on VDDL. Their weak side only helps the pull-down, and their strong side, %.1f mV, raises the stack's current at the trip level by %.1f %% at %s. |" \
+            [expr {[dict get $limiter shift] * 1e3}] [expr {([dict get $limiter ratio] / [dict get $limiter strong] - 1) * 100}] [dict get $limiter section]] \
+        [format "| MP1, MP2 | no | The load that flips the opposite node has the pulled-down node on its gate, which the pull-down drives well below the trip level once it outdrives the limiter. Its weak side, %.1f mV, lowers the trip level by %.0f mV. |" \
+            [expr {[dict get $load shift] * 1e3}] [expr {[dict get $load drop] * 1e3}]] \
+        "| MO1, MO2 | no | The output inverter runs on VDDH and left drives its gates from rail to rail. |" "" \
+        [format "Taken k sigma strong, the limiter leaves the pull-down, k sigma weak, %.2f times the stack's current at %s, %s C, VDDL %s V, VDDH %s V, against %.2f without it. Taken k sigma weak, the opposite load leaves it %.2f times the stack at the lowered trip level at %s. A limiter k sigma weak keeps %.1f %% of its current at %s with half of VDDH across it, so the rise that it gives its node after the flip takes at most %.1f %% longer." \
+            [dict get $limiter strong] [dict get $limiter section] [dict get $stack temperature] [dict get $stack vddl] [dict get $stack vddh] \
+            [dict get $limiter ratio] [dict get $load weak] [dict get $load section] \
+            [expr {[dict get $limiter factor] * 100}] [dict get $limiter factor_section] \
+            [expr {(1.0 / [dict get $limiter factor] - 1) * 100}]] ""
+    return $lines
+}
+
+# Return the sizing report's table of conversion with abar's edges
+proc ::drainshift::check::abar_lines {sizing} {
+    set record [dict get $sizing record]
+    set lines [list "### Conversion with abar's edges" "" \
+        [format "With abar's edges, MI1 and MI2 are taken k sigma weak as well, at every section at %s C, VDDL %s V and both ends of VDDH, with the sized pull-down. On a rising input MI2 pulls abar through half of VDDL before right can rise, and the flip takes the rest of half a bit. On a falling input MI1 lifts abar to the level at which MN2, k sigma weak, sinks right's stack at the trip level, and left must flip in the rest of half a bit. abar's time and the trip level are settled in turn. As in the criterion above, the pulled-down node's own fall is not timed." \
+            $::drainshift::sizer::conversion_temperature [lindex [dict get $record vddl] 0]] "" \
+        "| section | VDDH (V) | rising: abar falls (ns) | rising: trip level (V) | rising | falling: abar rises (ns) | falling: MN2 takes over at abar (V) | falling: trip level (V) | falling |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    dict for {point entry} [dict get $sizing conversions] {
+        lassign $point section temperature vddl vddh
+        set rising [dict get $entry judgement rising]
+        set falling [dict get $entry judgement falling]
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" $section $vddh \
+            [Ns [dict get $rising abar]] [Level [dict get $rising level]] [Verdict $rising] \
+            [Ns [dict get $falling abar]] [Level [dict get $falling takeover]] [Level [dict get $falling level]] [Verdict $falling]]
+    }
+    lappend lines "" [format "With abar's edge alone, the falling input would ask for %d finger%s of MI1 and the rising input for %d of MI2. A weaker input PMOS fails the falling input, since abar then reaches MN2's takeover level too late for the flip." \
+        [dict get $sizing needs MI1] [expr {[dict get $sizing needs MI1] == 1 ? "" : "s"}] [dict get $sizing needs MI2]] ""
+    return $lines
+}
+
+# Format a level in V, or none
+proc ::drainshift::check::Level {value} {
+    if {$value eq ""} {
+        return none
+    }
+    return [format %.3f $value]
+}
+
+# Say whether one input's conversion passes
+proc ::drainshift::check::Verdict {judgement} {
+    return [expr {[dict get $judgement pass] ? "converts" : "fails"}]
 }
 
 # Return the delay check report's lines

@@ -219,7 +219,7 @@ proc ::drainshift::cli::main {arguments} {
             puts [format "drive of %s at %s %s C, VGS %s V, VBS %s V, VDS %s V" [join [dict get $drive finger]]                 [dict get $drive section] [dict get $drive temperature] [dict get $drive vgs] [dict get $drive vbs] [dict get $drive vds]]
             puts [format "fit: ID = %.4g (VGS - %.4f)^%.3f, RMS error of ln ID %.4f"                 [dict get $fit k] [dict get $fit vt] [dict get $fit alpha] [dict get $fit rms]]
             puts [format "gm/ID: fit %.2f /V, table %.2f /V (%+.1f %%); Veff %.1f mV, with a fixed threshold %.1f mV"                 [dict get $drive fit_gm] [dict get $drive table_gm] [expr {[dict get $drive gm_error] * 100}]                 [expr {[dict get $drive veff] * 1e3}] [expr {[dict get $drive fixed_veff] * 1e3}]]
-            puts [format "k sigma factor at k %s, sigma %.2f mV: fit %.4f, table %.4f (%+.1f %%)"                 [dict get $drive k] [expr {[dict get $drive sigma] * 1e3}] [dict get $drive fit_factor]                 [dict get $drive table_factor] [expr {[dict get $drive factor_error] * 100}]]
+            puts [format "k sigma factor at k %.2f, sigma %.2f mV: fit %.4f, table %.4f (%+.1f %%)"                 [dict get $drive k] [expr {[dict get $drive sigma] * 1e3}] [dict get $drive fit_factor]                 [dict get $drive table_factor] [expr {[dict get $drive factor_error] * 100}]]
         }
         size {
             set grid [expr {"--grid" in $arguments}]

@@ -21,8 +21,14 @@ namespace eval ::drainshift::model {
     variable fit_depth 3.0
     variable fit_step 0.001
 
-    # Sigma multiple for the pull-down, set for the eight-bit tile's 640 draws (DR8)
-    variable k 3.6
+    # Sigma multiple k: the odds that every draw of the tile stays within k
+    # sigma on its off side, and the bounds and halvings of k's bisection
+    variable odds 0.9
+    variable k_bounds {0.0 10.0}
+    variable k_halvings 60
+
+    # Most terms of the series that gives the normal tail
+    variable tail_terms 500
 }
 
 # Read a file's "# key value" header and its data lines
@@ -447,4 +453,83 @@ proc ::drainshift::model::drain_capacitance {table vbs} {
 # Return a table's gate capacitance at a VBS, in F
 proc ::drainshift::model::gate_capacitance {table vbs} {
     return [capacitance $table gate_capacitance $vbs]
+}
+
+# Return the upper tail of the standard normal, Q(k) = erfc(k / sqrt(2)) / 2
+# Up to k = 4 the series erf(x) = 2/sqrt(pi) exp(-x^2) sum of
+# x (2x^2)^n / (1 3 5 ... (2n+1)) serves, whose terms are all positive.
+# Beyond it 1 - erf(x) would lose its digits to the subtraction, so the
+# continued fraction of erfc(x), summed from a fixed depth, takes over.
+proc ::drainshift::model::tail {k} {
+    variable tail_terms
+    if {![string is double -strict $k]} {
+        error "k must be a number, not '$k'"
+    }
+    if {$k < 0} {
+        return [expr {1.0 - [tail [expr {-$k}]]}]
+    }
+    set x [expr {$k / sqrt(2.0)}]
+    set root [expr {sqrt(acos(-1.0))}]
+
+    # Sum the continued fraction from its far end
+    if {$k > 4} {
+        set fraction $x
+        for {set n $tail_terms} {$n >= 1} {incr n -1} {
+            set fraction [expr {$x + $n / 2.0 / $fraction}]
+        }
+        return [expr {exp(-$x * $x) / $root / $fraction / 2.0}]
+    }
+
+    # Sum the series until a term no longer counts
+    set term $x
+    set sum $x
+    for {set n 1} {$n <= $tail_terms} {incr n} {
+        set term [expr {$term * 2.0 * $x * $x / (2 * $n + 1)}]
+        set sum [expr {$sum + $term}]
+        if {$term <= 1e-17 * $sum} {
+            break
+        }
+    }
+    if {$n > $tail_terms} {
+        error "the normal tail at k = $k did not settle in $tail_terms terms"
+    }
+    return [expr {(1.0 - 2.0 / $root * exp(-$x * $x) * $sum) / 2.0}]
+}
+
+# Return ln(1 - Q(k)), exact for a tail too small to subtract from 1
+proc ::drainshift::model::Inside {k} {
+    set q [tail $k]
+    if {$q < 1e-6} {
+        return [expr {-$q - $q * $q / 2.0 - $q ** 3 / 3.0}]
+    }
+    return [expr {log(1.0 - $q)}]
+}
+
+# Solve (1 - Q(k))^N = odds for k, by bisection within the bounds
+# N is the count of draws that must all stay within k sigma on their off
+# side. A count that is not a whole number of at least 1 fails, and so
+# does one whose k lies beyond the bounds.
+proc ::drainshift::model::sigma_multiple {draws} {
+    variable odds
+    variable k_bounds
+    variable k_halvings
+    if {![string is entier -strict $draws] || $draws < 1} {
+        error "the count of draws must be a whole number of at least 1, not '$draws'"
+    }
+    set target [expr {log($odds)}]
+    lassign $k_bounds low high
+    set bottom [expr {$draws * [Inside $low] - $target}]
+    set top [expr {$draws * [Inside $high] - $target}]
+    if {!($bottom < 0 && $top > 0)} {
+        error [format "k for %s draws at odds %s lies outside %s to %s" $draws $odds $low $high]
+    }
+    for {set step 0} {$step < $k_halvings} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$draws * [Inside $middle] - $target < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
 }

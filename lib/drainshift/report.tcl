@@ -67,7 +67,7 @@ proc ::drainshift::report::pelgrom {folder} {
     foreach kind $::drainshift::characterise::pelgrom_kinds {
         set sizes {}
         set rows {}
-        foreach size $::drainshift::characterise::pelgrom_sizes {
+        foreach size [::drainshift::characterise::sizes $kind] {
             lassign $size w l
             set path [file join $folder [::drainshift::characterise::name [list $kind $w $l]].samples]
             if {![file exists $path]} {
@@ -114,7 +114,8 @@ proc ::drainshift::report::drive {record tables fits} {
     set width [expr {[dict get $device w] * [dict get $device fingers]}]
     set coefficient [dict get $fits $kind coefficient]
     set sigma [expr {$coefficient / sqrt($width * [dict get $device l])}]
-    set k $::drainshift::model::k
+    set margin [::drainshift::sizer::margin]
+    set k [dict get $margin k]
     set shift [expr {$k * $sigma}]
     set fit_factor [::drainshift::model::fit_factor $fit $vgs $shift]
     set table_factor [::drainshift::model::table_factor $curve $vgs $shift]
@@ -122,7 +123,7 @@ proc ::drainshift::report::drive {record tables fits} {
 
     return [dict create finger $finger section $section temperature $temperature vgs $vgs vbs $vbs \
         vds $vds window $window fit $fit veff $veff fit_gm $fit_gm table_gm $table_gm gm_error $gm_error \
-        fixed $fixed fixed_veff [expr {$vgs - $fixed}] width $width sigma $sigma k $k shift $shift \
+        fixed $fixed fixed_veff [expr {$vgs - $fixed}] width $width sigma $sigma k $k draws [dict get $margin draws] shift $shift \
         fit_factor $fit_factor table_factor $table_factor factor_error $factor_error \
         current [::drainshift::model::current $curve $vgs]]
 }
@@ -211,6 +212,7 @@ proc ::drainshift::report::write {record tables pelgrom_folder path} {
     set pairs $::drainshift::characterise::pelgrom_pairs
     lappend lines "## Pelgrom coefficient" "" \
         "`drainshift pelgrom` places $pairs pairs of identical devices of one size in one deck, at the kit's section tt_mm and 27 C. Each size has its own fixed seed, counted up from $::drainshift::characterise::pelgrom_seed, so the sizes draw independent samples. An ideal loop holds each device at the threshold current and VDS 0.1 V, so one operating point gives every threshold. Each device's coefficient is A = sigma(dVth) x sqrt(WL) / sqrt(2), with sigma(dVth) the standard deviation of the pair differences. This is the sigma(Vth) = A/sqrt(WL) of the 0.5 V analog circuits paper, Eq. (1). The fit minimises the squared relative error over the sizes, and the residual is the RMS relative error." ""
+    lappend lines "Each kind's sizes start at its shortest length in the kit, which is 0.35 um for `pfet_01v8_lvt`, the input inverter's PMOS." ""
     lappend lines "| device | W (um) | L (um) | pairs | sigma(dVth) (mV) | A from this size (mV um) |" \
         "| --- | --- | --- | --- | --- | --- |"
     dict for {kind fit} $fits {
@@ -251,12 +253,13 @@ proc ::drainshift::report::write {record tables pelgrom_folder path} {
         [format "| fixed threshold, by constant current at VDS 0.1 V | %.1f mV |" [expr {[dict get $drive fixed] * 1e3}]] \
         [format "| Veff with that fixed threshold | %.1f mV |" [expr {[dict get $drive fixed_veff] * 1e3}]] \
         [format "| sigma(Vth) of the pull-down, %s um x %s um | %.2f mV |" [::drainshift::netlist::Size [dict get $drive width]] $l [expr {[dict get $drive sigma] * 1e3}]] \
-        [format "| current factor at k = %s, ((Veff - k sigma)/Veff)^alpha | %.4f |" [dict get $drive k] [dict get $drive fit_factor]] \
+        [format "| current factor at k = %.2f, ((Veff - k sigma)/Veff)^alpha | %.4f |" [dict get $drive k] [dict get $drive fit_factor]] \
         [format "| current factor of the table at VGS - k sigma | %.4f (fit %+.1f %%) |" [dict get $drive table_factor] [expr {[dict get $drive factor_error] * 100}]] \
         "" \
         "In weak inversion the free fit puts VT far below the physical threshold and makes alpha large, so that alpha/Veff follows the table's exponential slope." "" \
-        [format "With the fixed threshold, Veff is negative at this point, so gm/ID = alpha/Veff and the k sigma factor would have no meaning (design review, DR3). The free fit keeps Veff positive. The tool fails when its gm/ID is more than %.0f %% from the table's slope or its current factor more than %.0f %% from the table's. sigma(Vth) is the fitted A of `%s` over sqrt(WL) of the whole pull-down, and k = %s is set for the eight-bit tile (design review, DR8)." \
-            [expr {$::drainshift::model::slope_band * 100}] [expr {$::drainshift::model::factor_band * 100}] $kind [dict get $drive k]] ""
+        [format "With the fixed threshold, Veff is negative at this point, so gm/ID = alpha/Veff and the k sigma factor would have no meaning (design review, DR3). The free fit keeps Veff positive. The tool fails when its gm/ID is more than %.0f %% from the table's slope or its current factor more than %.0f %% from the table's. sigma(Vth) is the fitted A of `%s` over sqrt(WL) of the whole pull-down. k = %.2f keeps all %d draws that the eight-bit tile's mismatch row makes of the margined devices within k sigma with %.0f %% odds (design review, DR8 and DR17). The sizing report lists those devices." \
+            [expr {$::drainshift::model::slope_band * 100}] [expr {$::drainshift::model::factor_band * 100}] $kind [dict get $drive k] [dict get $drive draws] \
+            [expr {$::drainshift::model::odds * 100}]] ""
 
     # Write through a temporary name
     file mkdir [file dirname $path]

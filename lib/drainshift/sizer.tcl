@@ -54,6 +54,25 @@ namespace eval ::drainshift::sizer {
     # Pull-down fingers of the plain limiter's grid, whose lengths are the
     # characterisation's limiter lengths
     variable grid_fingers {8 10 12 14 16}
+
+    # Devices whose current sets an edge at VDDL 0.45 V, each taken k sigma
+    # toward off (DR17). The eight-bit tile's mismatch row draws each of
+    # them once a bit in every sample, and its limits give the samples.
+    variable margined {MI1 MI2 MN1 MN2}
+    variable tile_bits 8
+    variable tile_limits shifter8.limits.toml
+
+    # Conversion points: temperature, and the passes that settle abar's
+    # time against the trip level on a falling input
+    variable conversion_temperature 0
+    variable settle_passes 8
+
+    # Time within which abar's time counts as settled, in s. The judgement
+    # allows the same, since the trip level is found for the time before.
+    variable settle_tolerance 1e-11
+
+    # Power-law fits of the pull-down, by table, VDS and VGS window
+    variable fits_cache {}
 }
 
 # Return one finger's table at one corner
@@ -82,11 +101,12 @@ proc ::drainshift::sizer::tables {record folder section temperature} {
 
 # Return the load stack's current with the limited node at a voltage
 # The limiter (gate at VSS, source on VDDH) and the load (gate at a given
-# voltage, source on the series node) carry one current. The series node
+# voltage, source on the series node) carry one current. A boost raises
+# the limiter's gate drive, as a threshold shift toward on. The series node
 # is found by halving, since the limiter's current rises and the load's
 # falls as it moves down from VDDH. Body effect in the load is left out,
 # which overstates its current and errs towards a wider pull-down.
-proc ::drainshift::sizer::stack {limiter limiter_fingers load load_fingers vddh node {gate 0}} {
+proc ::drainshift::sizer::stack {limiter limiter_fingers load load_fingers vddh node {gate 0} {boost 0}} {
     variable halvings
     if {$node >= $vddh || $node < 0} {
         error "the limited node must lie between 0 V and VDDH, not $node V"
@@ -95,7 +115,7 @@ proc ::drainshift::sizer::stack {limiter limiter_fingers load load_fingers vddh 
     set high [expr {$vddh - $node}]
     for {set step 0} {$step < $halvings} {incr step} {
         set drop [expr {($low + $high) / 2.0}]
-        set through_limiter [expr {$limiter_fingers * [::drainshift::model::table_current $limiter $vddh $drop 0]}]
+        set through_limiter [expr {$limiter_fingers * [::drainshift::model::table_current $limiter [expr {$vddh + $boost}] $drop 0]}]
         set vsg [expr {max(0.0, $vddh - $drop - $gate)}]
         set through_load [expr {$load_fingers * [::drainshift::model::table_current $load $vsg [expr {$vddh - $drop - $node}] 0]}]
         if {$through_limiter > $through_load} {
@@ -319,12 +339,12 @@ proc ::drainshift::sizer::through {context name vgs vds {vbs 0}} {
 }
 
 # Return a side's load stack current: left is MP3 and MP1, right MP4 and MP2
-proc ::drainshift::sizer::side {context side node gate} {
+proc ::drainshift::sizer::side {context side node gate {boost 0}} {
     lassign [dict get {left {MP3 MP1} right {MP4 MP2}} $side] limiter load
     set tables [dict get $context tables]
     set fingers [dict get $context fingers]
     lassign [stack [dict get $tables $limiter] [dict get $fingers $limiter] \
-        [dict get $tables $load] [dict get $fingers $load] [dict get $context vddh] $node $gate] current
+        [dict get $tables $load] [dict get $fingers $load] [dict get $context vddh] $node $gate $boost] current
     return $current
 }
 
@@ -342,6 +362,7 @@ proc ::drainshift::sizer::swing {rail capacitance current} {
 # of VDDH within half a bit (design review, DR1). The constant-current
 # threshold of the load gives the first estimate of that level.
 proc ::drainshift::sizer::conversion {record folder fits section temperature vddl vddh bit} {
+    variable margined
     set context [context $record $folder $section $temperature $vddl $vddh]
     set tables [dict get $context tables]
     set vds $::drainshift::characterise::threshold_vds
@@ -351,39 +372,84 @@ proc ::drainshift::sizer::conversion {record folder fits section temperature vdd
     set pulldown [dict get $tables MN1]
     set step [lindex $::drainshift::characterise::vds_sweep 2]
     set grid [expr {round($vddh / 2.0 / $step) * $step}]
-    set curve [::drainshift::model::curve $pulldown $grid [dict get $context vbb]]
     set window [dict get $::drainshift::report::drive_point window]
-    set fit [::drainshift::model::power_fit $curve [expr {$vddl - $window}] [expr {$vddl + $window}]]
+    set fit [Fit $pulldown $grid [dict get $context vbb] [expr {$vddl - $window}] [expr {$vddl + $window}]]
+
+    # Keep each margined device's coefficient and gate area per finger
+    set coefficients {}
+    set areas {}
+    foreach name $margined {
+        set device [dict get $record devices $name]
+        dict set coefficients $name [coefficient $fits [dict get $device kind]]
+        dict set areas $name [expr {[dict get $device w] * [dict get $device l] * [dict get $device series]}]
+    }
 
     set device [dict get $record devices MN1]
     return [dict merge $context [dict create threshold $threshold fit $fit bit $bit \
         w [dict get $device w] l [dict get $device l] \
-        coefficient [dict get $fits [dict get $device kind] coefficient]]]
+        coefficient [dict get $coefficients MN1] coefficients $coefficients areas $areas]]
+}
+
+# Return the power-law fit of a table's curve in a VGS window, once per table
+proc ::drainshift::sizer::Fit {table vds vbs low high} {
+    variable fits_cache
+    set key [list [dict get $table device] [dict get $table w] [dict get $table l] [dict get $table section] \
+        [dict get $table temperature] $vds $vbs $low $high]
+    if {![dict exists $fits_cache $key]} {
+        dict set fits_cache $key [::drainshift::model::power_fit [::drainshift::model::curve $table $vds $vbs] $low $high]
+    }
+    return [dict get $fits_cache $key]
+}
+
+# Return a kind's fitted Pelgrom coefficient
+proc ::drainshift::sizer::coefficient {fits kind} {
+    if {![dict exists $fits $kind coefficient]} {
+        error "no fitted Pelgrom coefficient for $kind; add it to the Monte Carlo pairs and run drainshift pelgrom"
+    }
+    return [dict get $fits $kind coefficient]
+}
+
+# Return a margined device's threshold sigma in an analysis, from its
+# kind's coefficient and the gate area of all its fingers
+proc ::drainshift::sizer::device_sigma {analysis name} {
+    set area [expr {[dict get $analysis fingers $name] * [dict get $analysis areas $name]}]
+    return [expr {[dict get $analysis coefficients $name] / sqrt($area)}]
 }
 
 # Return a number of pull-down fingers' current at a node voltage, k sigma down
 proc ::drainshift::sizer::drive {analysis count k node} {
+    dict set analysis fingers MN1 $count
     dict with analysis {}
-    set sigma [expr {$coefficient / sqrt($count * $w * $l)}]
+    set sigma [device_sigma $analysis MN1]
     set factor [expr {$k > 0 ? [::drainshift::model::fit_factor $fit $vddl [expr {$k * $sigma}]] : 1.0}]
     set unit [::drainshift::model::table_current [dict get $tables MN1] $vddl $node $vbb]
     return [expr {$count * $unit * $factor}]
 }
 
 # Return the opposite node's flip time with the pulled-down node at a level
-proc ::drainshift::sizer::flip {analysis count level} {
-    dict set analysis fingers MN2 $count
+# The opposite node is right when MN1 pulls left down, and left when MN2
+# pulls right down. Its load's gate sits at the level, plus an offset that
+# shifts the load toward off.
+proc ::drainshift::sizer::flip {analysis count level {opposite right} {offset 0}} {
+    set puller [dict get {right MN2 left MN1} $opposite]
+    dict set analysis fingers $puller $count
     set vddh [dict get $analysis vddh]
-    set current [side $analysis right [expr {$vddh / 2.0}] $level]
-    return [swing $vddh [node $analysis right] $current]
+    set current [side $analysis $opposite [expr {$vddh / 2.0}] [expr {$level + $offset}]]
+    return [swing $vddh [node $analysis $opposite] $current]
 }
 
 # Return the highest level of the pulled-down node that flips the latch in time
-proc ::drainshift::sizer::trip {analysis count} {
+# The opposite node must flip within half a bit less the time already
+# spent on abar. With no time spent, a load that cannot flip its node even
+# with its gate at 0 V fails. With time spent, that case returns no level.
+proc ::drainshift::sizer::trip {analysis count {opposite right} {spent 0} {offset 0}} {
     variable halvings
     dict with analysis {}
-    set half [expr {$bit / 2.0}]
-    if {[flip $analysis $count 0] > $half} {
+    set half [expr {$bit / 2.0 - $spent}]
+    if {[flip $analysis $count 0 $opposite $offset] > $half} {
+        if {$spent > 0} {
+            return ""
+        }
         error [format "the opposite load cannot flip its node within half a bit at %s, %s C, VDDH %s V, even with its gate at 0 V" \
             $section $temperature $vddh]
     }
@@ -391,7 +457,7 @@ proc ::drainshift::sizer::trip {analysis count} {
     set high [expr {$vddh - 0.001}]
     for {set step 0} {$step < $halvings} {incr step} {
         set level [expr {($low + $high) / 2.0}]
-        if {[flip $analysis $count $level] <= $half} {
+        if {[flip $analysis $count $level $opposite $offset] <= $half} {
             set low $level
         } else {
             set high $level
@@ -401,11 +467,151 @@ proc ::drainshift::sizer::trip {analysis count} {
 }
 
 # Judge a pull-down of some fingers: returns pass, trip level, drive and fight
+# This is the pull-down's own criterion, with abar at its rail at once.
 proc ::drainshift::sizer::judge {analysis count k} {
     set level [trip $analysis $count]
     set fight [side $analysis left $level 0]
     set current [drive $analysis $count $k $level]
     return [list [expr {$current >= $fight}] $level $current $fight]
+}
+
+# Return the time for MI1, k sigma weak, to lift abar from VSS to a level
+# MI1's current falls as abar nears VDDL, so the time is summed over steps.
+proc ::drainshift::sizer::abar_rise {analysis k level} {
+    variable abar_steps
+    dict with analysis {}
+    set shift [expr {$k * [device_sigma $analysis MI1]}]
+    set load [node $analysis abar]
+    set width [expr {$vddl / $abar_steps}]
+    set time 0.0
+    for {set index 0} {$index < $abar_steps} {incr index} {
+        set bottom [expr {$index * $width}]
+        if {$bottom >= $level} {
+            break
+        }
+        set top [expr {min(($index + 1) * $width, $level)}]
+        set current [through $analysis MI1 [expr {$vddl - $shift}] [expr {$vddl - ($bottom + $top) / 2.0}]]
+        if {$current <= 0} {
+            return Inf
+        }
+        set time [expr {$time + $load * ($top - $bottom) / $current}]
+    }
+    return $time
+}
+
+# Return the time for MI2, k sigma weak, to pull abar from VDDL through half of VDDL
+# At half of VDDL on its gate MN2 carries a few hundredths of its current
+# at VDDL, so right is free to rise.
+proc ::drainshift::sizer::abar_fall {analysis k} {
+    variable abar_steps
+    dict with analysis {}
+    set shift [expr {$k * [device_sigma $analysis MI2]}]
+    set load [node $analysis abar]
+    set width [expr {$vddl / $abar_steps}]
+    set time 0.0
+    for {set index 0} {$index < $abar_steps / 2} {incr index} {
+        set level [expr {$vddl - ($index + 0.5) * $width}]
+        set current [through $analysis MI2 [expr {$vddl - $shift}] $level $vbb]
+        if {$current <= 0} {
+            return Inf
+        }
+        set time [expr {$time + $load * $width / $current}]
+    }
+    return $time
+}
+
+# Return the lowest level of abar at which MN2, k sigma weak, sinks right's
+# stack with right at a level, or nothing when VDDL on its gate is too little
+# MN2's shift is read from its table at the shifted gate.
+proc ::drainshift::sizer::takeover {analysis count k level} {
+    variable halvings
+    dict set analysis fingers MN2 $count
+    dict with analysis {}
+    set shift [expr {$k * [device_sigma $analysis MN2]}]
+    set fight [side $analysis right $level 0]
+    if {[through $analysis MN2 [expr {$vddl - $shift}] $level $vbb] < $fight} {
+        return ""
+    }
+    set low $shift
+    set high $vddl
+    for {set step 0} {$step < $halvings} {incr step} {
+        set gate [expr {($low + $high) / 2.0}]
+        if {[through $analysis MN2 [expr {$gate - $shift}] $level $vbb] >= $fight} {
+            set high $gate
+        } else {
+            set low $gate
+        }
+    }
+    return $high
+}
+
+# Judge conversion with abar's edges, MI1 and MI2 taken k sigma weak (DR17)
+# Each input's result says whether the pull-down passes with abar at its
+# rail at once (ideal) and with abar's time (pass).
+proc ::drainshift::sizer::convert {analysis count k} {
+    return [dict create rising [rising $analysis $count $k] falling [falling $analysis $count $k]]
+}
+
+# Judge a rising input with abar's fall
+# MI2 pulls abar down through half of VDDL before right can rise, and the
+# flip takes the rest of half a bit.
+proc ::drainshift::sizer::rising {analysis count k} {
+    foreach name {MN1 MN2} {
+        dict set analysis fingers $name $count
+    }
+    set fall [abar_fall $analysis $k]
+    set ideal [lindex [judge $analysis $count $k] 0]
+    set level [trip $analysis $count right $fall]
+    set pass 0
+    set current 0.0
+    set fight 0.0
+    if {$level ne ""} {
+        set fight [side $analysis left $level 0]
+        set current [drive $analysis $count $k $level]
+        set pass [expr {$current >= $fight}]
+    }
+    return [dict create abar $fall level $level drive $current fight $fight ideal $ideal pass $pass]
+}
+
+# Judge a falling input with abar's rise
+# MI1 lifts abar to the level at which MN2 sinks right's stack at the trip
+# level, and left must flip in the rest of half a bit. The trip level and
+# abar's time depend on each other, so they are settled in turn. As in the
+# pull-down's own criterion, the pulled-down node's own fall is not timed.
+proc ::drainshift::sizer::falling {analysis count k} {
+    variable settle_passes
+    variable settle_tolerance
+    set half [expr {[dict get $analysis bit] / 2.0}]
+    foreach name {MN1 MN2} {
+        dict set analysis fingers $name $count
+    }
+
+    # Settle the trip level against abar's time
+    set level [trip $analysis $count left]
+    set gate [takeover $analysis $count $k $level]
+    set ideal [expr {$gate ne ""}]
+    set spent 0.0
+    set rise Inf
+    for {set step 0} {$step < $settle_passes && $gate ne ""} {incr step} {
+        set rise [abar_rise $analysis $k $gate]
+        if {$rise eq "Inf" || abs($rise - $spent) < $settle_tolerance} {
+            break
+        }
+        set spent $rise
+        set level [trip $analysis $count left $spent]
+        if {$level eq ""} {
+            break
+        }
+        set gate [takeover $analysis $count $k $level]
+    }
+
+    # Judge the last level with abar's time to its last takeover level
+    set pass 0
+    if {$gate ne "" && $level ne ""} {
+        set rise [abar_rise $analysis $k $gate]
+        set pass [expr {$rise ne "Inf" && $rise + [flip $analysis $count $level left] <= $half + $settle_tolerance}]
+    }
+    return [dict create abar $rise takeover $gate level $level ideal $ideal pass $pass]
 }
 
 # Return the fewest fingers whose current, k sigma down, flips the latch in time
@@ -558,12 +764,11 @@ proc ::drainshift::sizer::feasibility {record folder limit} {
 # Size the pull-down at every section and pick the widest need
 # Returns the analyses, the fingers needed with margin in each section,
 # the section that needs most, and the failure width without margin at ss.
-proc ::drainshift::sizer::pulldown {record folder fits limit bit} {
+proc ::drainshift::sizer::pulldown {record folder fits limit bit k} {
     set feasibility [feasibility $record $folder $limit]
     set temperature 0
     lassign [dict get $record vddl] vddl
     set vddh [lindex [dict get $record vddh] 1]
-    set k $::drainshift::model::k
     set analyses {}
     set needs {}
     foreach section $::drainshift::characterise::sections {
@@ -667,17 +872,101 @@ proc ::drainshift::sizer::input_bound {path} {
     return $bounds
 }
 
-# Return a device's threshold sigma from its fitted or the kit's coefficient
-proc ::drainshift::sizer::sigma {record fits name} {
+# Return a device's gate area over all its fingers, in um2
+proc ::drainshift::sizer::gate_area {record name} {
     set device [dict get $record devices $name]
-    set kind [dict get $device kind]
-    if {[dict exists $fits $kind coefficient]} {
-        set coefficient [dict get $fits $kind coefficient]
-    } else {
-        set coefficient [lindex [::drainshift::model::kit_coefficient $kind] 0]
+    return [expr {[dict get $device fingers] * [dict get $device w] * [dict get $device l] * [dict get $device series]}]
+}
+
+# Return a device's threshold sigma from its kind's fitted coefficient
+proc ::drainshift::sizer::sigma {record fits name} {
+    set kind [dict get $record devices $name kind]
+    return [expr {[coefficient $fits $kind] / sqrt([gate_area $record $name])}]
+}
+
+# Read the samples of the mismatch row in a limits file
+proc ::drainshift::sizer::mismatch_samples {path} {
+    foreach block [Blocks [Limits $path] spec] {
+        if {[regexp {name\s*=\s*"mismatch"} $block]} {
+            if {![regexp -line {^samples\s*=\s*(\S+)\s*$} $block -> value] || ![string is entier -strict $value] || $value < 1} {
+                error "the row mismatch in $path has no readable samples"
+            }
+            return $value
+        }
     }
-    set area [expr {[dict get $device fingers] * [dict get $device w] * [dict get $device l] * [dict get $device series]}]
-    return [expr {$coefficient / sqrt($area)}]
+    error "$path holds no mismatch row"
+}
+
+# Return k from the tile's count of draws, with the count and its parts
+# Each margined device is drawn once a bit in every sample of the tile's
+# mismatch row, and k keeps every draw within k sigma on its off side with
+# the model's odds.
+proc ::drainshift::sizer::margin {{limits ""}} {
+    variable margined
+    variable tile_bits
+    variable tile_limits
+    if {$limits eq ""} {
+        set limits [file join $::drainshift::cli::root signoff $tile_limits]
+    }
+    set samples [mismatch_samples $limits]
+    set draws [expr {[llength $margined] * $tile_bits * $samples}]
+    return [dict create k [::drainshift::model::sigma_multiple $draws] draws $draws samples $samples \
+        bits $tile_bits devices $margined odds $::drainshift::model::odds]
+}
+
+# Return each margined device's kind, coefficient, gate area, sigma and margin
+proc ::drainshift::sizer::margins {record fits k} {
+    variable margined
+    set rows {}
+    foreach name $margined {
+        set kind [dict get $record devices $name kind]
+        set sigma [sigma $record $fits $name]
+        lappend rows [dict create name $name kind $kind coefficient [coefficient $fits $kind] \
+            area [gate_area $record $name] sigma $sigma k $k margin [expr {$k * $sigma}]]
+    }
+    return $rows
+}
+
+# Weigh the load stack's mismatch against conversion, which it does not margin
+# At every section, at the pull-down's sizing supplies, the limiter is taken
+# k sigma strong in the fight, and the opposite load k sigma weak, which
+# lowers the trip level. Each gives the pull-down's current, k sigma weak,
+# over the stack's, and the least of each is kept. The limiter's current
+# factor k sigma weak, with half of VDDH across it, gives its own edge.
+proc ::drainshift::sizer::stack_margin {record folder fits k bit} {
+    variable conversion_temperature
+    set count [dict get $record devices MN1 fingers]
+    set vddl [lindex [dict get $record vddl] 0]
+    set vddh [lindex [dict get $record vddh] 1]
+    set limiter [expr {$k * [sigma $record $fits MP3]}]
+    set load [expr {$k * [sigma $record $fits MP2]}]
+    set ratios {}
+    set strong {}
+    set weak {}
+    set factors {}
+    foreach section $::drainshift::characterise::sections {
+        set analysis [conversion $record $folder $fits $section $conversion_temperature $vddl $vddh $bit]
+        set level [trip $analysis $count]
+        set fight [side $analysis left $level 0]
+        dict set ratios $section [expr {[drive $analysis $count $k $level] / $fight}]
+        dict set strong $section [expr {[drive $analysis $count $k $level] / [side $analysis left $level 0 $limiter]}]
+        set lowered [trip $analysis $count right 0 $load]
+        dict set weak $section [list [expr {[drive $analysis $count $k $lowered] / [side $analysis left $lowered 0]}] \
+            [expr {$level - $lowered}]]
+        set table [dict get $analysis tables MP3]
+        dict set factors $section [expr {[::drainshift::model::table_current $table [expr {$vddh - $limiter}] [expr {$vddh / 2.0}] 0] \
+            / [::drainshift::model::table_current $table $vddh [expr {$vddh / 2.0}] 0]}]
+    }
+    lassign [::drainshift::model::extremes $strong] strongest
+    lassign [::drainshift::model::extremes [dict map {section pair} $weak {lindex $pair 0}]] weakest
+    lassign [::drainshift::model::extremes $factors] slowest
+    lassign [dict get $weak $weakest] weak_ratio drop
+    return [dict create vddl $vddl vddh $vddh temperature $conversion_temperature \
+        limiter [dict create sigma [sigma $record $fits MP3] shift $limiter section $strongest \
+            ratio [dict get $ratios $strongest] strong [dict get $strong $strongest] \
+            factor [dict get $factors $slowest] factor_section $slowest] \
+        load [dict create sigma [sigma $record $fits MP2] shift $load section $weakest \
+            ratio [dict get $ratios $weakest] weak $weak_ratio drop $drop]]
 }
 
 # Return abar's distance from its rail, as a share of VDDL, in one held state
@@ -711,10 +1000,9 @@ proc ::drainshift::sizer::input_level {record context fits state k body} {
 }
 
 # Return the worst input level in one state over the sections at 85 C and both ends of VDDL
-proc ::drainshift::sizer::input_worst {record folder fits state} {
+proc ::drainshift::sizer::input_worst {record folder fits state k} {
     variable hot_body
     variable hot_temperature
-    set k $::drainshift::model::k
     set body [expr {$state eq "high" ? $hot_body : [dict get $record vbb]}]
     set vddh [lindex [dict get $record vddh] 0]
     set levels {}
@@ -731,12 +1019,12 @@ proc ::drainshift::sizer::input_worst {record folder fits state} {
 # Give MI2 the fewest fingers that hold abar within its bound of VSS with
 # the input high, then check that MI1 holds abar within its bound of VDDL
 # with the input low (design review, DR15)
-proc ::drainshift::sizer::input_stage {record folder fits bounds} {
+proc ::drainshift::sizer::input_stage {record folder fits bounds k} {
     variable input_limit
     set chosen ""
     for {set count 1} {$count <= $input_limit} {incr count} {
         set record [set_fingers $record MI2 $count]
-        lassign [input_worst $record $folder $fits high] level where
+        lassign [input_worst $record $folder $fits high $k] level where
         if {$level <= [dict get $bounds input_low]} {
             set chosen $count
             break
@@ -746,7 +1034,7 @@ proc ::drainshift::sizer::input_stage {record folder fits bounds} {
         error [format "no MI2 of up to %d fingers holds abar within %.0f %% of VSS; the worst is %.1f %% at %s" \
             $input_limit [expr {[dict get $bounds input_low] * 100}] [expr {$level * 100}] [join $where]]
     }
-    lassign [input_worst $record $folder $fits low] level where
+    lassign [input_worst $record $folder $fits low $k] level where
     if {$level > [dict get $bounds input_high]} {
         error [format "MI1 holds abar only %.1f %% below VDDL at %s with the input low, past the %.0f %% bound" \
             [expr {$level * 100}] [join $where] [expr {[dict get $bounds input_high] * 100}]]
@@ -758,8 +1046,10 @@ proc ::drainshift::sizer::input_stage {record folder fits bounds} {
 # The input PMOS and each output device take the fewest fingers whose edge
 # stays within its share of the delay limit at every delay point, the PMOS
 # lifting abar onto MN2's gates and the output pair driving the load. The
-# input NMOS takes the fewest that hold abar's low level.
-proc ::drainshift::sizer::output {record folder limit vddl fits bounds} {
+# input PMOS then takes more fingers while the conversion with abar's edges
+# fails, and the input NMOS the fewest that hold abar's low level and let a
+# rising input convert.
+proc ::drainshift::sizer::output {record folder limit vddl fits bounds k bit} {
     variable input_passes
     variable input_share
     variable output_share
@@ -769,7 +1059,9 @@ proc ::drainshift::sizer::output {record folder limit vddl fits bounds} {
     for {set pass 0} {$pass < $input_passes} {incr pass} {
         set before [list [dict get $record devices MI1 fingers] [dict get $record devices MI2 fingers]]
         set record [edges $record $folder $limit $vddl [list MI1 abar_edge $input_share]]
-        set record [input_stage $record $folder $fits $bounds]
+        set record [input_conversion $record $folder $fits $k $bit MI1]
+        set record [input_stage $record $folder $fits $bounds $k]
+        set record [input_conversion $record $folder $fits $k $bit MI2]
         if {[list [dict get $record devices MI1 fingers] [dict get $record devices MI2 fingers]] eq $before} {
             set settled 1
             break
@@ -779,6 +1071,64 @@ proc ::drainshift::sizer::output {record folder limit vddl fits bounds} {
         error "the input stage did not settle in $input_passes passes of MI1 and MI2"
     }
     return [edges $record $folder $limit $vddl [list MO1 y_rise $output_share MO2 y_own $output_share]]
+}
+
+# Return the conversion points: every section at the conversion temperature,
+# the lowest VDDL and both ends of VDDH
+proc ::drainshift::sizer::conversion_points {record} {
+    variable conversion_temperature
+    set points {}
+    foreach section $::drainshift::characterise::sections {
+        foreach vddh [dict get $record vddh] {
+            lappend points [list $section $conversion_temperature [lindex [dict get $record vddl] 0] $vddh]
+        }
+    }
+    return $points
+}
+
+# Judge conversion with abar's edges at every conversion point
+# Returns, for each point, the conversion analysis and its judgement.
+proc ::drainshift::sizer::conversions {record folder fits k bit} {
+    set result {}
+    set count [dict get $record devices MN1 fingers]
+    foreach point [conversion_points $record] {
+        set analysis [conversion $record $folder $fits {*}$point $bit]
+        dict set result $point [dict create analysis $analysis judgement [convert $analysis $count $k]]
+    }
+    return $result
+}
+
+# Give an input device more fingers while its edge of abar loses conversion
+# MI1 answers for the falling input and MI2 for the rising one. Only a
+# point at which the pull-down converts with abar at its rail at once asks
+# for more fingers, since no input device mends a pull-down that is too weak
+# by itself. That pull-down's own criterion judges it.
+proc ::drainshift::sizer::input_conversion {record folder fits k bit name} {
+    variable output_limit
+    variable input_limit
+    set edge [dict get {MI1 falling MI2 rising} $name]
+    set limit [dict get [list MI1 $output_limit MI2 $input_limit] $name]
+    set count [dict get $record devices MN1 fingers]
+    set analyses [lmap point [conversion_points $record] {conversion $record $folder $fits {*}$point $bit}]
+    while 1 {
+        set failing {}
+        foreach point [conversion_points $record] analysis $analyses {
+            set judgement [$edge $analysis $count $k]
+            if {[dict get $judgement ideal] && ![dict get $judgement pass]} {
+                lappend failing [join $point]
+            }
+        }
+        if {![llength $failing]} {
+            return $record
+        }
+        set fingers [dict get $record devices $name fingers]
+        if {$fingers >= $limit} {
+            error [format "no %s of up to %d fingers lets a %s input convert with abar's edge at %s" \
+                $name $limit $edge [join $failing {, }]]
+        }
+        set record [set_fingers $record $name [incr fingers]]
+        set analyses [lmap analysis $analyses {dict set analysis fingers $name $fingers}]
+    }
 }
 
 # Give each named device the fewest fingers whose edge keeps its share of the delay limit
@@ -926,9 +1276,12 @@ proc ::drainshift::sizer::energy {context window body_current} {
 # taken. When none does, the weakest stays and the shortfall is reported.
 proc ::drainshift::sizer::size {record folder fits limits config bench} {
     variable limiter_limit
+    variable tile_limits
     set bit [bit $bench]
     lassign [delay_row $limits] limit delay_vddl
     set bounds [input_bound $config]
+    set margin [margin [file join [file dirname $limits] $tile_limits]]
+    set k [dict get $margin k]
 
     set options {}
     set chosen ""
@@ -936,7 +1289,7 @@ proc ::drainshift::sizer::size {record folder fits limits config bench} {
         set trial [set_fingers $record {MP3 MP4} $count]
 
         # Stop at the first limiter that no pull-down of the search can fight
-        if {[catch {pulldown $trial $folder $fits $limit $bit} sizing]} {
+        if {[catch {pulldown $trial $folder $fits $limit $bit $k} sizing]} {
             if {$count == 1} {
                 error $sizing
             }
@@ -944,7 +1297,7 @@ proc ::drainshift::sizer::size {record folder fits limits config bench} {
             break
         }
         set trial [set_fingers $trial {MN1 MN2} [dict get $sizing fingers]]
-        set trial [output $trial $folder $limit $delay_vddl $fits $bounds]
+        set trial [output $trial $folder $limit $delay_vddl $fits $bounds $k $bit]
         set worst [worst_delays $trial $folder $delay_vddl]
         set slowest [expr {max([dict get $worst tplh], [dict get $worst tphl])}]
         dict set options $count [dict create sizing $sizing record $trial worst $worst slowest $slowest]
@@ -959,12 +1312,31 @@ proc ::drainshift::sizer::size {record folder fits limits config bench} {
     }
     set option [dict get $options $chosen]
 
-    # Keep the input stage's worst levels for the report
+    # Keep the input stage's worst levels for the report, and fail on one
+    # past its bound, since MI1 may have grown after MI2 was sized
     set record [dict get $option record]
     set input [dict create bounds $bounds \
-        low [input_worst $record $folder $fits high] high [input_worst $record $folder $fits low]]
+        low [input_worst $record $folder $fits high $k] high [input_worst $record $folder $fits low $k]]
+    foreach {state name} {low input_low high input_high} {
+        lassign [dict get $input $state] level where
+        if {$level > [dict get $bounds $name]} {
+            error [format "abar lies %.1f %% of VDDL from its rail at %s with the sized input stage, past the %.0f %% bound" \
+                [expr {$level * 100}] [join $where] [expr {[dict get $bounds $name] * 100}]]
+        }
+    }
+
+    # Keep the conversion with abar's edges, the margined devices and the
+    # load stack's figures for the report
+    set conversions [conversions $record $folder $fits $k $bit]
+    set needs {}
+    foreach name {MI1 MI2} {
+        set alone [input_conversion [set_fingers $record $name 1] $folder $fits $k $bit $name]
+        dict set needs $name [dict get $alone devices $name fingers]
+    }
     return [dict create record $record options $options chosen $chosen met $met \
-        limit $limit delay_vddl $delay_vddl bit $bit rbb {} input $input]
+        limit $limit delay_vddl $delay_vddl bit $bit rbb {} input $input margin $margin \
+        margins [margins $record $fits $k] conversions $conversions needs $needs \
+        stack [stack_margin $record $folder $fits $k $bit]]
 }
 
 # Set RBB in a sizing from the p-well levels at tt 85 C

@@ -57,10 +57,12 @@ drainshift refuses a record with an unknown word or option, a value outside thes
 `drainshift size` works from the device tables and the Pelgrom fit of `drainshift characterise` and `drainshift pelgrom`, in this order. It reads a limiter stack of N stages from the table of one finger N times as long.
 
 1. It checks that the pull-down's drive per micron beats what its own drain capacitance needs for the delay limit at every section, 0 C, VDDL low and VDDH high.
-2. It sizes the pull-down for conversion at every section at the same point. The pull-down's current, k sigma down, must beat the load stack's current with the pulled-down node at the trip level. The trip level is the highest level at which the opposite load flips its node within half a bit. The widest need sets the pull-down, and k is 3.6, set for the eight-bit tile.
-3. It gives the input inverter's PMOS the fewest fingers that keep its edge within 15 % of the delay limit, and the input NMOS the fewest that hold abar within the bound of the sign-off's `input_low` row at every section at 85 C, each device k sigma the wrong way. The two are sized in turn until neither changes. The output inverter takes the fewest fingers that keep its edges within a tenth of the delay limit.
+2. It sizes the pull-down for conversion at every section at the same point. The pull-down's current, k sigma down, must beat the load stack's current with the pulled-down node at the trip level. The trip level is the highest level at which the opposite load flips its node within half a bit. The widest need sets the pull-down.
+3. It gives the input inverter's PMOS the fewest fingers that keep its edge within 15 % of the delay limit and let a falling input convert with abar's rise, and the input NMOS the fewest that hold abar within the bound of the sign-off's `input_low` row at every section at 85 C and let a rising input convert with abar's fall, each device k sigma the wrong way. The two are sized in turn until neither changes. The output inverter takes the fewest fingers that keep its edges within a tenth of the delay limit.
 4. It predicts both edges at every delay point from the node equation td = VDDH x C / (2 x ID). Each limited node carries its source node, which holds half of the adjacent limiter stage's inverted channel. The falling edge waits for abar to reach the level at which MN2 overcomes its stack. left then shares the source node's charge while right finishes its fall, and the output falls only as fast as the limiter lifts left past the output inverter's switching level, so Y's discharge is summed over steps of left. It puts more limiter fingers in parallel until the delays meet the limit. When no option does, it keeps the weakest and reports the shortfall.
 5. It sizes RBB at tt 85 C from an ngspice run of the p-well.
+
+k is the same for every device that it margins: the input inverter's MI1 and MI2 and the pull-downs MN1 and MN2, whose current sets an edge at VDDL 0.45 V. Each takes its own kind's fitted Pelgrom coefficient over the root of its gate area. k follows from the eight-bit tile's mismatch row, which draws each of these devices once a bit in each of its samples, and it keeps every draw within k sigma on its off side with 90 % odds. `doc/sizing.md` gives k, the count of draws, each device's sigma and margin, and why the load stack and the output inverter are left out.
 
 `drainshift check` then simulates the sized netlist in the delay and energy benches and prints each ratio of simulated to predicted delay. The bands that it holds are in `doc/delay_check.md`. At fs, 0 C and VDDH 1.62 V it also splits the falling edge node by node and sets each node's simulated share beside the predicted one, and it adds the limiters' recharge of the source nodes to the energy prediction. It also runs the tap-ring rule on the drawn cell. `make` fails when a ratio leaves its band or the rule fails.
 

@@ -40,6 +40,8 @@ As a second method, extrapolation at maximum gm at VDS 0.1 V gives a shift of -8
 
 `drainshift pelgrom` places 500 pairs of identical devices of one size in one deck, at the kit's section tt_mm and 27 C. Each size has its own fixed seed, counted up from 17, so the sizes draw independent samples. An ideal loop holds each device at the threshold current and VDS 0.1 V, so one operating point gives every threshold. Each device's coefficient is A = sigma(dVth) x sqrt(WL) / sqrt(2), with sigma(dVth) the standard deviation of the pair differences. This is the sigma(Vth) = A/sqrt(WL) of the 0.5 V analog circuits paper, Eq. (1). The fit minimises the squared relative error over the sizes, and the residual is the RMS relative error.
 
+Each kind's sizes start at its shortest length in the kit, which is 0.35 um for `pfet_01v8_lvt`, the input inverter's PMOS.
+
 | device | W (um) | L (um) | pairs | sigma(dVth) (mV) | A from this size (mV um) |
 | --- | --- | --- | --- | --- | --- |
 | `nfet_01v8_lvt` | 1 | 0.15 | 500 | 18.92 | 5.181 |
@@ -48,16 +50,21 @@ As a second method, extrapolation at maximum gm at VDS 0.1 V gives a shift of -8
 | `pfet_01v8` | 1 | 0.15 | 500 | 19.88 | 5.444 |
 | `pfet_01v8` | 1 | 0.5 | 500 | 11.58 | 5.790 |
 | `pfet_01v8` | 2 | 1 | 500 | 5.85 | 5.849 |
+| `pfet_01v8_lvt` | 1 | 0.35 | 500 | 23.48 | 9.824 |
+| `pfet_01v8_lvt` | 1 | 0.5 | 500 | 20.23 | 10.117 |
+| `pfet_01v8_lvt` | 2 | 1 | 500 | 10.03 | 10.029 |
 
 | device | fitted A (mV um) | residual | kit's A (mV um) | difference |
 | --- | --- | --- | --- | --- |
 | `nfet_01v8_lvt` | 5.257 | 1.0 % | 5.456 | -3.6 % |
 | `pfet_01v8` | 5.683 | 3.2 % | 5.856 | -3.0 % |
+| `pfet_01v8_lvt` | 9.987 | 1.2 % | 10.890 | -8.3 % |
 
 The kit's coefficient comes by hand from its models. Each instance adds to its threshold a term sw_mm_vth0 x AGAUSS(0, 1, 1) / sqrt(l x w x mult), with l and w in um. The standard deviation of one device's threshold is therefore sw_mm_vth0 / sqrt(WL), and A equals sw_mm_vth0 times 1 um:
 
 - `nfet_01v8_lvt`: sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 V, so A = 5.456 mV um.
 - `pfet_01v8`: sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 V, so A = 5.856 mV um.
+- `pfet_01v8_lvt`: sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 V, so A = 10.890 mV um.
 
 The tool fails when a fitted A lies more than 15 % from the kit's. A pair's sigma taken as A would be sqrt(2), or 41 %, too large, and fails that comparison (design review, DR7).
 
@@ -78,9 +85,9 @@ The drive fit holds ID = K (VGS - VT)^alpha on the table of one `nfet_01v8_lvt` 
 | fixed threshold, by constant current at VDS 0.1 V | 460.3 mV |
 | Veff with that fixed threshold | -10.3 mV |
 | sigma(Vth) of the pull-down, 4 um x 0.5 um | 3.72 mV |
-| current factor at k = 3.6, ((Veff - k sigma)/Veff)^alpha | 0.7400 |
-| current factor of the table at VGS - k sigma | 0.7366 (fit +0.5 %) |
+| current factor at k = 3.77, ((Veff - k sigma)/Veff)^alpha | 0.7296 |
+| current factor of the table at VGS - k sigma | 0.7260 (fit +0.5 %) |
 
 In weak inversion the free fit puts VT far below the physical threshold and makes alpha large, so that alpha/Veff follows the table's exponential slope.
 
-With the fixed threshold, Veff is negative at this point, so gm/ID = alpha/Veff and the k sigma factor would have no meaning (design review, DR3). The free fit keeps Veff positive. The tool fails when its gm/ID is more than 10 % from the table's slope or its current factor more than 5 % from the table's. sigma(Vth) is the fitted A of `nfet_01v8_lvt` over sqrt(WL) of the whole pull-down, and k = 3.6 is set for the eight-bit tile (design review, DR8).
+With the fixed threshold, Veff is negative at this point, so gm/ID = alpha/Veff and the k sigma factor would have no meaning (design review, DR3). The free fit keeps Veff positive. The tool fails when its gm/ID is more than 10 % from the table's slope or its current factor more than 5 % from the table's. sigma(Vth) is the fitted A of `nfet_01v8_lvt` over sqrt(WL) of the whole pull-down. k = 3.77 keeps all 1280 draws that the eight-bit tile's mismatch row makes of the margined devices within k sigma with 90 % odds (design review, DR8 and DR17). The sizing report lists those devices.
