@@ -68,7 +68,7 @@ doc/characterisation.md: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.don
 # the drawn cell's tap rings
 sizing: doc/sizing.md doc/delay_check.md
 
-$(RECORD): $(BIT_TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml signoff/shifter.toml $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
+$(RECORD): $(BIT_TARGET) $(PACKAGE) benches/convert.sp signoff/shifter.limits.toml signoff/shifter.toml signoff/shifter8.limits.toml $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done
 	$(TCLSH) bin/drainshift size $(BIT_TARGET) -out $(RECORD) -report doc/sizing.md -jobs $(JOBS)
 
 doc/sizing.md: $(RECORD)
