@@ -81,10 +81,14 @@ The tile's rows hold the one-bit cell's ranges, so its bit is the one-bit cell a
 ```
 tclsh bin/drainshift size targets/shifter8.tcl -out build/shifter8/record.tcl -report doc/tile_sizing.md
 tclsh bin/drainshift netlist build/shifter8/record.tcl
-tclsh bin/drainshift layout build/shifter8/record.tcl
+tclsh bin/drainshift layout build/shifter8/record.tcl -bit build/shifter/shifter.mag
 ```
 
-The sized record is the bit's with `bits 8`, the tile's cell name and the tile's RBB. The netlist holds the bit as the subcircuit `shifter8_bit` (ports `A Y VDDL VDDH VSS pwell`), with the one-bit netlist's fingers and without RBB, and the tile `shifter8` as eight instances of it on one p-well net behind one `XRBB_1`. The tile's ports are `A0` to `A7`, `Y0` to `Y7`, `VDDL`, `VDDH`, `VBB` and `VSS`. `drainshift layout` draws a record of more than one bit with `layout/bits.tcl` instead of `layout/tile.tcl`. The tile has no views or libraries yet.
+The sized record is the bit's with `bits 8`, the tile's cell name and the tile's RBB. The netlist holds the bit as the subcircuit `shifter8_bit` (ports `A Y VDDL VDDH VSS pwell`), with the one-bit netlist's fingers and without RBB, and the tile `shifter8` as eight instances of it on one p-well net behind one `XRBB_1`. The tile's ports are `A0` to `A7`, `Y0` to `Y7`, `VDDL`, `VDDH`, `VBB` and `VSS`.
+
+`drainshift layout` draws a record of more than one bit with `layout/bits.tcl` instead of `layout/tile.tcl`. The slices stand side by side in one deep n-well, over one pocket of p-well that one p-tap ring closes, and share the VSS rail, the VDDL rail of the input inverters and the n-tap ring on VDDH. The layout guide, `layout/README.md`, describes the floorplan. The tiler prints the tile's area and its area per bit, and with `-bit` it sets the area per bit against the one-bit layout that you name. For the sized record that is 286.6 um2 per bit against 626.5 um2, 0.46 of the one-bit cell, as Magic reads the drawn layers.
+
+`signoff/shifter8.toml` signs the tile off with the density rules on, as a finished tile. DRC, LVS and the parasitic extraction pass, and LVS catches both of the tile's planted faults, `body_tap_open` and `deep_nwell_deleted`. Its area stretch row reads 2343.6 um2 against 4,000 um2, from the bounding box of the GDS that Magic writes. The tap-ring rule judges 152 forward-biased NMOS in the tile, eight times the one-bit cell's 19. The tile's benches are not written yet, so its binding rows stay in `signoff/pending`. The tile has no views or libraries yet.
 
 ## Tap-ring rule
 
@@ -142,12 +146,22 @@ The Verilog model drives Y to A while VDDH, VDDL and VBB are 1 and VSS is 0, and
 
 The datasheet gives the ports, the operating range, the review's operating limits with the usable VBB window, every row of the specification with its limit, worst figure, corner and margin, and the area. It reads the sizing record, the libraries, and the sign-off's `build/signoff/shifter/spec/values.csv` with the static bench's log beside it. Every figure names the run that made it.
 
+## Continuous integration
+
+`.ci/run` installs what it uses, builds everything from a clean tree with `make all`, checks that the committed reports match their fresh runs, runs `make test`, signs off `signoff/shifter.toml`, `signoff/shifter8.toml` and `signoff/shifter_lib.toml`, writes the datasheet again and prints the open items. It prints how long each of these steps took. It must end within 60 minutes on a machine of 2 cores.
+
+The budget below gives each step its share of those 120 CPU-minutes. The last column is the step's time on 2 cores, held there with `taskset -c 0,1`, in the run on a clean clone that the table names, doubled into CPU-minutes.
+
+BUDGET_TABLE
+
+`make budget` times one extracted convert transient of each cell on one core, at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V (design review, DR18). The decks are `benches/timing/shifter.sp` and `benches/timing/shifter8.sp`, the convert bench's pattern on every input at once, and the netlists come from `signoff extract`. In the run of this commit the one-bit transient took 0.31 s and the tile's 2.57 s, beside 3.5 s of model loading in each deck. The sign-off's own decks load the models in about 0.3 s. The tile's benches, which the next step of the work writes, have about 400 transients of the tile on a longer pattern (DR18), about 400 x (2 x 2.57 s + 0.3 s), or 36 CPU-minutes, so they fit the tile's line only with the short patterns and the vmin search from the bit's figure that DR18 asks for.
+
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `drainshift netlist RECORD [-out FOLDER]` | writes `CELL.spice` and `operating_point.spice` (the body bias that the benches include) |
-| `drainshift layout RECORD [-out FOLDER]` | runs the Magic tiler, `layout/tile.tcl` for one bit and `layout/bits.tcl` for a tile, and writes `CELL.mag` |
+| `drainshift layout RECORD [-out FOLDER] [-bit LAYOUT]` | runs the Magic tiler, `layout/tile.tcl` for one bit and `layout/bits.tcl` for a tile, and writes `CELL.mag`. For a tile it prints the area per bit, set against the one-bit layout that `-bit` names |
 | `drainshift record RECORD` | reads and checks a record, and prints it |
 | `drainshift characterise RECORD [-out FOLDER] [-jobs N]` | sweeps the ID tables of every unit finger of the record at every corner (default `build/characterise`) |
 | `drainshift vth RECORD [-tables FOLDER]` | prints the threshold shift under forward body bias at every corner |
@@ -177,8 +191,8 @@ Run the command as `tclsh bin/drainshift`. `drainshift help` prints the usage of
 | `lib/drainshift/` | the Tcl package: record reader, netlist writer, characterisation, sizing model, Liberty characteriser and command line |
 | `targets/` | sizing records, with the load study's records in `targets/attempts/` |
 | `layout/leaf/` | hand-drawn leaf cells |
-| `layout/` | the Magic Tcl tiler, the tap-ring rule and the symbol and LEF writers |
-| `benches/` | the ngspice benches that the sign-off runs |
+| `layout/` | the Magic Tcl tilers of the one-bit cell and of a tile, their drawing primitives, the tap-ring rule and the symbol and LEF writers |
+| `benches/` | the ngspice benches that the sign-off runs, and in `benches/timing/` the decks that `make budget` times |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
 | `doc/` | the datasheet, the design-review table, the characterisation, sizing, tile sizing, delay-check and node capacitance reports, the sizing attempts, the limiter grid and the crossing runs |

@@ -136,3 +136,7 @@ signoff sim signoff/shifter.toml convert delay static energy vmin ramp --schemat
 ## Crossing corners
 
 `benches/crossings.toml` is the sign-off configuration with two more corners, ss transistors with low passives and ff transistors with high passives. It serves the one-off runs that `doc/crossings.md` records, and CI does not run it.
+
+## Timing decks
+
+`benches/timing/shifter.sp` and `benches/timing/shifter8.sp` are not sign-off benches. Each runs the convert bench's input pattern once on an extracted netlist at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V, the tile's with every input on the same pattern, and prints ngspice's own times. `make budget` extracts both cells with `signoff extract` into `build/timing/extracted`, runs the decks there on one core each and prints the model loading and transient times that the CI budget in the top README rests on.
