@@ -21,7 +21,9 @@ namespace eval ::primitives {
 
     namespace export unit rect clear place mcon via via2 wire2 track label_on drawn check_size \
         find_leaf row columns band strip_centre strap via_column gate_contact strap_out \
-        limiter_rows limiters Unpath
+        limiter_rows limiters read_cell start_cell dnwell_size pocket_wells dnwell_ring ptap_ring \
+        pocket_straps pocket_inputs main \
+        input_pmos save_cell Unpath
 }
 
 # Convert um to internal units (5 nm)
@@ -421,6 +423,209 @@ proc ::primitives::limiters {rows leaf_array w_array l_array s_array x_limiter x
     return [dict create top_mp3 [tcl::mathfunc::max {*}[dict get $drains MP3]] \
         top_mp4 [tcl::mathfunc::max {*}[dict get $drains MP4]] strips $strips x_gate_line $x_gate_line \
         y_gate [expr {[lindex $strips end] + 0.085}]]
+}
+
+# Read a floorplan's record and find each device's leaf
+#
+# The record must have the load structure that the floorplan draws, the
+# first contact columns that its routing expects and one finger of each
+# device that it draws as one. Fill the caller's arrays leaf_name, n, s, w,
+# l, span and first_of, one entry per device, and return the record.
+proc ::primitives::read_cell {root record_path structure expected_first single} {
+    upvar 1 leaf_name leaf_name n n s s w w l l span span first_of first_of
+    if {![file exists $record_path]} {
+        error "record $record_path does not exist"
+    }
+    foreach part {record netlist} {
+        set reader [file join $root lib drainshift $part.tcl]
+        if {![file readable $reader]} {
+            error "package file $reader is missing"
+        }
+        uplevel #0 [list source $reader]
+    }
+    set record [::drainshift::record::read $record_path]
+    if {[dict get $record loads] ne $structure} {
+        error "record $record_path has [dict get $record loads] loads, but the tiler draws only $structure loads"
+    }
+    ::drainshift::netlist::match $record
+
+    # Take each row's first column from the netlist writer's table
+    foreach {name kind terminals first} [::drainshift::netlist::devices $record] {
+        set first_of($name) $first
+        if {[dict exists $expected_first $name] && [dict get $expected_first $name] ne $first} {
+            error "the netlist table starts $name's row with a $first column, but the floorplan is routed for a [dict get $expected_first $name] column"
+        }
+    }
+
+    # Find every device's leaf
+    dict for {name device} [dict get $record devices] {
+        set leaf_name($name) [find_leaf "device $name" [dict get $device kind] \
+            [dict get $device w] [dict get $device l]]
+        set n($name) [dict get $device fingers]
+        set s($name) [dict get $device series]
+        set w($name) [dict get $device w]
+        set l($name) [dict get $device l]
+        set span($name) [expr {$n($name) * ($l($name) + 0.28) + 0.28}]
+    }
+
+    # Check what the floorplan can draw
+    foreach name $single {
+        if {$n($name) != 1} {
+            error "device $name has $n($name) fingers, but the tiler draws it as one finger"
+        }
+    }
+    if {$w(MP3) != $w(MP4) || $l(MP3) != $l(MP4)} {
+        error "MP3 and MP4 differ in size, but the tiler draws both limiters from one leaf"
+    }
+    if {$l(MP3) < 0.7 && ($s(MP3) > 1 || $s(MP4) > 1)} {
+        error "a stacked limiter needs l of 0.7 um at least, so that the links between its stages pass its gate contacts, but MP3 and MP4 have l = $l(MP3) um"
+    }
+    return $record
+}
+
+# Start an empty top cell that finds the leaves by name
+proc ::primitives::start_cell {cell} {
+    variable leaves
+    addpath $leaves
+    load $cell -silent
+    select top cell
+    erase *
+    box values 0 0 0 0
+}
+
+# Return the columns and rows of tap units of a deep n-well that holds
+# everything up to right_edge and, with 0.3 um to spare, up to top
+proc ::primitives::dnwell_size {right_edge top} {
+    variable pitch
+    return [list [expr {int(ceil(($right_edge + $pitch) / $pitch - 1e-9))}] \
+        [expr {int(ceil(($top + 0.30 + $pitch) / $pitch - 1e-9))}]]
+}
+
+# Cover a deep n-well of width by height with n-well, but for an isolated p-well pocket
+proc ::primitives::pocket_wells {width height left bottom right top} {
+    rect nwell -0.4 -0.4 [expr {$width + 0.4}] [expr {$height + 0.4}]
+    clear nwell $left $bottom $right $top
+    rect pwell $left $bottom $right $top
+}
+
+# Ring a deep n-well of columns by rows tap units with n-taps on its edge
+proc ::primitives::dnwell_ring {columns rows} {
+    variable pitch
+    set width [expr {$columns * $pitch}]
+    set height [expr {$rows * $pitch}]
+    place dnwell_ring_corner 0 0 0
+    place dnwell_ring_corner h $width 0
+    place dnwell_ring_corner v 0 $height
+    place dnwell_ring_corner 180 $width $height
+    for {set i 1} {$i < $columns - 1} {incr i} {
+        place dnwell_ring_side 0 [expr {$i * $pitch}] 0
+        place dnwell_ring_side v [expr {$i * $pitch}] $height
+    }
+    for {set j 1} {$j < $rows - 1} {incr j} {
+        place dnwell_ring_side 90v 0 [expr {$j * $pitch}]
+        place dnwell_ring_side 270 $width [expr {$j * $pitch}]
+    }
+}
+
+# Ring a pocket with columns by rows p-taps, from the unit at (x0, y0)
+proc ::primitives::ptap_ring {x0 y0 columns rows} {
+    variable pitch
+    set x1 [expr {$x0 + $columns * $pitch}]
+    set y1 [expr {$y0 + $rows * $pitch}]
+    for {set i 0} {$i < $columns} {incr i} {
+        place ptap_strip 0 [expr {$x0 + $i * $pitch}] $y0
+        place ptap_strip 0 [expr {$x0 + $i * $pitch}] [expr {$y1 - $pitch}]
+    }
+    for {set j 1} {$j < $rows - 1} {incr j} {
+        place ptap_strip 0 $x0 [expr {$y0 + $j * $pitch}]
+        place ptap_strip 0 [expr {$x1 - $pitch}] [expr {$y0 + $j * $pitch}]
+    }
+}
+
+# Strap the pocket's sources to a drop at x_ground, and each pull-down's drains
+#
+# MN1 and MN2 stand in one row and MI2 below them. Each drain strap starts
+# at the row's first source column, where a via clears its mcons. Return
+# the x of those columns, MN1's and MN2's.
+proc ::primitives::pocket_straps {mn1 mi2 mn2 x_ground} {
+    rect metal1 [expr {$x_ground - 0.16}] [band $mn1 S bottom] \
+        [expr {[lindex [columns $mn2 S] end] + 0.115}] [band $mn1 S top]
+    strap $mi2 S [expr {$x_ground - 0.16}]
+    via $x_ground [band $mn1 S] x
+    via $x_ground [band $mi2 S] x
+    set x_left [via_column $mn1 D left]
+    strap $mn1 D [expr {$x_left - 0.16}]
+    set x_right [via_column $mn2 D left]
+    strap $mn2 D [expr {$x_right - 0.16}]
+    return [list $x_left $x_right]
+}
+
+# Join MN1's gates to MI2's on A at x_a, and MI2's drains to MN2's gates on abar at x_abar
+#
+# A's contact stands distance past MN1's right end, abar's 0.4 um past
+# MN2's left end. Return where A and abar leave the pocket's lower row.
+proc ::primitives::pocket_inputs {mn1 mi2 mn2 x_a distance x_abar} {
+    set y_a_gate [lindex [gate_contact $mn1 right $distance] 1]
+    set strip_mi2 [strip_centre $mi2]
+    rect locali [expr {min($x_a - 0.145, [lindex [dict get $mi2 gates] 0] - 0.215)}] [lindex [dict get $mi2 strip] 0] \
+        [expr {max($x_a + 0.145, [lindex [dict get $mi2 gates] end] + 0.215)}] [lindex [dict get $mi2 strip] 1]
+    mcon $x_a $strip_mi2
+    via $x_a $strip_mi2 x
+    wire2 $x_a $y_a_gate $x_a $strip_mi2
+
+    set y_abar_gate [lindex [gate_contact $mn2 left 0.40] 1]
+    strap $mi2 D [expr {$x_abar - 0.16}] [expr {$x_abar + 0.16}]
+    set y_abar_via [band $mi2 D]
+    via $x_abar $y_abar_via x
+    wire2 $x_abar $y_abar_gate $x_abar $y_abar_via
+    return [list $strip_mi2 $y_abar_via]
+}
+
+# Place the VDDL inverter's PMOS and tie it to A and abar
+#
+# A drops at x_a from y_a_via to MI1's first gate. abar turns at y_jog as
+# soon as it leaves the pocket, so that it runs down apart from A, which
+# it would otherwise couple to over its whole drop, and reaches MI1's
+# drains past the row's right end. Return the row's geometry.
+proc ::primitives::input_pmos {leaf count w l first x y x_a y_a_via x_abar y_abar_via y_jog} {
+    set mi1 [row $leaf $count $w $l $x $y $first]
+    set strip [strip_centre $mi1]
+    set gate [lindex [dict get $mi1 gates] 0]
+    mcon $gate $strip
+    rect metal1 [expr {$x_a - 0.16}] [expr {$strip - 0.13}] $gate [expr {$strip + 0.13}]
+    via $x_a $strip x
+    wire2 $x_a $y_a_via $x_a $strip
+
+    set x_drain [expr {[dict get $mi1 x1] + 0.16}]
+    strap $mi1 D "" [expr {$x_drain + 0.16}]
+    set y_drain [band $mi1 D]
+    via $x_drain $y_drain x
+    wire2 $x_abar $y_abar_via $x_abar $y_jog $x_drain $y_jog $x_drain $y_drain
+    return $mi1
+}
+
+# Save the top cell with its leaves named without a path, and return its path
+proc ::primitives::save_cell {out cell} {
+    select top cell
+    file mkdir $out
+    set path [file join $out $cell]
+    save $path
+    Unpath $path.mag
+    return $path
+}
+
+# Run a floorplan's build on the record and folder that the environment
+# names, and leave Magic with status 1 and a line tagged with the floorplan
+# on any error
+proc ::primitives::main {tag build record_default out_default} {
+    snap internal
+    set record_path [expr {[info exists ::env(DRAINSHIFT_RECORD)] ? $::env(DRAINSHIFT_RECORD) : $record_default}]
+    set out [expr {[info exists ::env(DRAINSHIFT_OUT)] ? $::env(DRAINSHIFT_OUT) : $out_default}]
+    if {[catch {$build $record_path $out} message]} {
+        puts stderr "$tag: $message"
+        exit 1
+    }
+    quit -noprompt
 }
 
 

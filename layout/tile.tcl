@@ -39,70 +39,13 @@ proc ::tile::build {record_path out} {
     variable expected_first
     set P $::primitives::pitch
 
-    # Read the record
-    if {![file exists $record_path]} {
-        error "record $record_path does not exist"
-    }
-    foreach part {record netlist} {
-        set reader [file join $root lib drainshift $part.tcl]
-        if {![file readable $reader]} {
-            error "package file $reader is missing"
-        }
-        source $reader
-    }
-    set record [::drainshift::record::read $record_path]
-    if {[dict get $record loads] ne $structure} {
-        error "record $record_path has [dict get $record loads] loads, but the tiler draws only $structure loads"
-    }
-    ::drainshift::netlist::match $record
+    # Read the record and find the leaves
+    set record [read_cell $root $record_path $structure $expected_first $single]
     set cell [dict get $record cell]
-
-    # Take each row's first column from the netlist writer's table
-    foreach {name kind terminals first} [::drainshift::netlist::devices $record] {
-        set first_of($name) $first
-        if {[dict exists $expected_first $name] && [dict get $expected_first $name] ne $first} {
-            error "the netlist table starts $name's row with a $first column, but the floorplan is routed for a [dict get $expected_first $name] column"
-        }
-    }
-
-    # Find every device's leaf
-    set devices [dict get $record devices]
-    dict for {name device} $devices {
-        set leaf_name($name) [find_leaf "device $name" [dict get $device kind] \
-            [dict get $device w] [dict get $device l]]
-        set n($name) [dict get $device fingers]
-        set s($name) [dict get $device series]
-        set w($name) [dict get $device w]
-        set l($name) [dict get $device l]
-    }
     set resistor [dict get $record resistors RBB]
     set segment [check_size "resistor RBB" rbb_segment "" [dict get $resistor l]]
     set segments [dict get $resistor segments]
-
-    # Check what the floorplan can draw
-    foreach name $single {
-        if {$n($name) != 1} {
-            error "device $name has $n($name) fingers, but the tiler draws it as one finger"
-        }
-    }
-    if {$w(MP3) != $w(MP4) || $l(MP3) != $l(MP4)} {
-        error "MP3 and MP4 differ in size, but the tiler draws both limiters from one leaf"
-    }
-    if {$l(MP3) < 0.7 && ($s(MP3) > 1 || $s(MP4) > 1)} {
-        error "a stacked limiter needs l of 0.7 um at least, so that the links between its stages pass its gate contacts, but MP3 and MP4 have l = $l(MP3) um"
-    }
-
-    # Start the top cell
-    addpath $::primitives::leaves
-    load $cell -silent
-    select top cell
-    erase *
-    box values 0 0 0 0
-
-    # Width of a row of fingers
-    foreach name [array names n] {
-        set span($name) [expr {$n($name) * ($l($name) + 0.28) + 0.28}]
-    }
+    start_cell $cell
 
     # Place the devices in the pocket band, MO1, MP1 and MP2 left of the pocket
     #
@@ -189,31 +132,17 @@ proc ::tile::build {record_path out} {
 
     # Size the deep n-well
     set right_edge [expr {max($x_tap_column + $P, $pocket_right + 0.55)}]
-    set columns_dnw [expr {int(ceil(($right_edge + $P) / $P - 1e-9))}]
-    set rows_dnw [expr {int(ceil(($limiter_top + 0.30 + $P) / $P - 1e-9))}]
+    lassign [dnwell_size $right_edge $limiter_top] columns_dnw rows_dnw
     set width_dnw [expr {$columns_dnw * $P}]
     set height_dnw [expr {$rows_dnw * $P}]
     set ring_inner_right [expr {$width_dnw - $P}]
 
     # Draw the deep n-well, its n-well and the isolated p-well
     rect dnwell 0 0 $width_dnw $height_dnw
-    rect nwell -0.4 -0.4 [expr {$width_dnw + 0.4}] [expr {$height_dnw + 0.4}]
-    clear nwell $pocket_left $pocket_bottom $pocket_right $pocket_top
-    rect pwell $pocket_left $pocket_bottom $pocket_right $pocket_top
+    pocket_wells $width_dnw $height_dnw $pocket_left $pocket_bottom $pocket_right $pocket_top
 
     # Ring the deep n-well edge with n-taps on VDDH
-    place dnwell_ring_corner 0 0 0
-    place dnwell_ring_corner h $width_dnw 0
-    place dnwell_ring_corner v 0 $height_dnw
-    place dnwell_ring_corner 180 $width_dnw $height_dnw
-    for {set i 1} {$i < $columns_dnw - 1} {incr i} {
-        place dnwell_ring_side 0 [expr {$i * $P}] 0
-        place dnwell_ring_side v [expr {$i * $P}] $height_dnw
-    }
-    for {set j 1} {$j < $rows_dnw - 1} {incr j} {
-        place dnwell_ring_side 90v 0 [expr {$j * $P}]
-        place dnwell_ring_side 270 $width_dnw [expr {$j * $P}]
-    }
+    dnwell_ring $columns_dnw $rows_dnw
 
     # Run the n-tap column from the top ring down to just above the MP4 bus's jog
     set y_tap [expr {$height_dnw - 2 * $P}]
@@ -223,14 +152,7 @@ proc ::tile::build {record_path out} {
     }
 
     # Ring the pocket with p-taps on pwell
-    for {set i 0} {$i < $ring_columns} {incr i} {
-        place ptap_strip 0 [expr {$ring_x0 + $i * $P}] $ring_y0
-        place ptap_strip 0 [expr {$ring_x0 + $i * $P}] [expr {$ring_y1 - $P}]
-    }
-    for {set j 1} {$j < $ring_rows - 1} {incr j} {
-        place ptap_strip 0 $ring_x0 [expr {$ring_y0 + $j * $P}]
-        place ptap_strip 0 [expr {$ring_x1 - $P}] [expr {$ring_y0 + $j * $P}]
-    }
+    ptap_ring $ring_x0 $ring_y0 $ring_columns $ring_rows
 
     # Place the rows of the pocket band
     set mo1 [row $leaf_name(MO1) $n(MO1) $w(MO1) $l(MO1) $x_mo1 $y_row $first_of(MO1)]
@@ -241,32 +163,10 @@ proc ::tile::build {record_path out} {
     set mp2 [row $leaf_name(MP2) $n(MP2) $w(MP2) $l(MP2) $x_mp2 $y_row $first_of(MP2)]
 
     # Strap the pull-down row and MI2's sources, and drop both at x_ground
-    rect metal1 [expr {$x_ground - 0.16}] [band $mn1 S bottom] \
-        [expr {[lindex [columns $mn2 S] end] + 0.115}] [band $mn1 S top]
-    strap $mi2 S [expr {$x_ground - 0.16}]
-    via $x_ground [band $mn1 S] x
-    via $x_ground [band $mi2 S] x
-    set x_left [via_column $mn1 D left]
-    strap $mn1 D [expr {$x_left - 0.16}]
-    set x_right [via_column $mn2 D left]
-    strap $mn2 D [expr {$x_right - 0.16}]
+    lassign [pocket_straps $mn1 $mi2 $mn2 $x_ground] x_left x_right
 
-    # Join MN1's gates to MI2's on A, between the pull-downs
-    set y_a_gate [lindex [gate_contact $mn1 right $standoff] 1]
-    set strip_mi2 [strip_centre $mi2]
-    rect locali [expr {min($x_a - 0.145, [lindex [dict get $mi2 gates] 0] - 0.215)}] [lindex [dict get $mi2 strip] 0] \
-        [expr {max($x_a + 0.145, [lindex [dict get $mi2 gates] end] + 0.215)}] [lindex [dict get $mi2 strip] 1]
-    mcon $x_a $strip_mi2
-    via $x_a $strip_mi2 x
-    set y_a_via $strip_mi2
-    wire2 $x_a $y_a_gate $x_a $y_a_via
-
-    # Tie abar from MI2's drains to MN2's gates
-    set y_abar_gate [lindex [gate_contact $mn2 left $standoff] 1]
-    strap $mi2 D [expr {$x_abar - 0.16}] [expr {$x_abar + 0.16}]
-    set y_abar_via [band $mi2 D]
-    via $x_abar $y_abar_via x
-    wire2 $x_abar $y_abar_gate $x_abar $y_abar_via
+    # Join the inputs between the pull-downs, A to MN1 and MI2, abar to MN2
+    lassign [pocket_inputs $mn1 $mi2 $mn2 $x_a $standoff $x_abar] y_a_via y_abar_via
 
     # Tie the left drains to MP1
     set y_bridge [band $mn1 D]
@@ -379,24 +279,10 @@ proc ::tile::build {record_path out} {
     set y_mi1 [expr {$top_mi1 - $w(MI1)}]
     set gate_offset [expr {0.28 + $l(MI1) / 2.0}]
     set x_mi1 [expr {$x_a + 0.345 - $gate_offset}]
-    set mi1 [row $leaf_name(MI1) $n(MI1) $w(MI1) $l(MI1) $x_mi1 $y_mi1 $first_of(MI1)]
-    set end_mi1 [dict get $mi1 x1]
-    set strip_mi1 [strip_centre $mi1]
-    set gate_mi1 [lindex [dict get $mi1 gates] 0]
-    mcon $gate_mi1 $strip_mi1
-    rect metal1 [expr {$x_a - 0.16}] [expr {$strip_mi1 - 0.13}] $gate_mi1 [expr {$strip_mi1 + 0.13}]
-    via $x_a $strip_mi1 x
-    wire2 $x_a $y_a_via $x_a $strip_mi1
-
-    # Tie MI1's drain to abar
-    set x_mi1_drain [expr {$end_mi1 + 0.16}]
-    strap $mi1 D "" [expr {$x_mi1_drain + 0.16}]
-    set y_mi1_drain [band $mi1 D]
-    via $x_mi1_drain $y_mi1_drain x
-    # abar turns as soon as it leaves the pocket, so that it runs down
-    # apart from A, which it would otherwise couple to over its whole drop.
     set y_abar_jog [expr {($pocket_bottom + $P) / 2.0}]
-    wire2 $x_abar $y_abar_via $x_abar $y_abar_jog $x_mi1_drain $y_abar_jog $x_mi1_drain $y_mi1_drain
+    set mi1 [input_pmos $leaf_name(MI1) $n(MI1) $w(MI1) $l(MI1) $first_of(MI1) $x_mi1 $y_mi1 \
+        $x_a $y_a_via $x_abar $y_abar_via $y_abar_jog]
+    set end_mi1 [dict get $mi1 x1]
 
     # Tie MI1's source and well to VDDL taps
     set tap_count 2
@@ -466,12 +352,7 @@ proc ::tile::build {record_path out} {
     label_on pwell metal2 [expr {$x_pwell - 0.13}] $y_label [expr {$x_pwell + 0.13}] [expr {$y_label + 0.26}]
 
     # Save, with the leaves named without a path
-    select top cell
-    file mkdir $out
-    set path [file join $out $cell]
-    save $path
-    Unpath $path.mag
-
+    set path [save_cell $out $cell]
     lassign [select bbox] x0 y0 x1 y1
     set width [expr {($x1 - $x0) / 200.0}]
     set height [expr {($y1 - $y0) / 200.0}]
@@ -479,11 +360,4 @@ proc ::tile::build {record_path out} {
 }
 
 # Run, and exit non-zero on any error
-snap internal
-set record_path [expr {[info exists env(DRAINSHIFT_RECORD)] ? $env(DRAINSHIFT_RECORD) : "targets/shifter.tcl"}]
-set out [expr {[info exists env(DRAINSHIFT_OUT)] ? $env(DRAINSHIFT_OUT) : "build/shifter"}]
-if {[catch {::tile::build $record_path $out} message]} {
-    puts stderr "tile: $message"
-    exit 1
-}
-quit -noprompt
+::primitives::main tile ::tile::build targets/shifter.tcl build/shifter
