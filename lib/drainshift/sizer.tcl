@@ -475,47 +475,33 @@ proc ::drainshift::sizer::judge {analysis count k} {
     return [list [expr {$current >= $fight}] $level $current $fight]
 }
 
-# Return the time for MI1, k sigma weak, to lift abar from VSS to a level
-# MI1's current falls as abar nears VDDL, so the time is summed over steps.
-proc ::drainshift::sizer::abar_rise {analysis k level} {
+# Return the time for an input device, k sigma weak, to move abar between two levels
+# MI1 lifts abar and MI2 pulls it down. The device's current changes as
+# abar moves, so the time is summed over steps of VDDL / abar_steps. MI2
+# pulls abar only through half of VDDL, where MN2 carries a few hundredths
+# of its current at VDDL, so right is free to rise.
+proc ::drainshift::sizer::abar_time {analysis k device from to} {
     variable abar_steps
     dict with analysis {}
-    set shift [expr {$k * [device_sigma $analysis MI1]}]
+    set shift [expr {$k * [device_sigma $analysis $device]}]
     set load [node $analysis abar]
     set width [expr {$vddl / $abar_steps}]
+    set direction [expr {$to > $from ? 1 : -1}]
     set time 0.0
-    for {set index 0} {$index < $abar_steps} {incr index} {
-        set bottom [expr {$index * $width}]
-        if {$bottom >= $level} {
-            break
+    set level $from
+    for {set index 0} {$index < $abar_steps && $direction * ($to - $level) > 1e-12} {incr index} {
+        set next [expr {$direction > 0 ? min(($index + 1) * $width + $from, $to) : max($from - ($index + 1) * $width, $to)}]
+        set middle [expr {($level + $next) / 2.0}]
+        if {$device eq "MI1"} {
+            set current [through $analysis MI1 [expr {$vddl - $shift}] [expr {$vddl - $middle}]]
+        } else {
+            set current [through $analysis MI2 [expr {$vddl - $shift}] $middle $vbb]
         }
-        set top [expr {min(($index + 1) * $width, $level)}]
-        set current [through $analysis MI1 [expr {$vddl - $shift}] [expr {$vddl - ($bottom + $top) / 2.0}]]
         if {$current <= 0} {
             return Inf
         }
-        set time [expr {$time + $load * ($top - $bottom) / $current}]
-    }
-    return $time
-}
-
-# Return the time for MI2, k sigma weak, to pull abar from VDDL through half of VDDL
-# At half of VDDL on its gate MN2 carries a few hundredths of its current
-# at VDDL, so right is free to rise.
-proc ::drainshift::sizer::abar_fall {analysis k} {
-    variable abar_steps
-    dict with analysis {}
-    set shift [expr {$k * [device_sigma $analysis MI2]}]
-    set load [node $analysis abar]
-    set width [expr {$vddl / $abar_steps}]
-    set time 0.0
-    for {set index 0} {$index < $abar_steps / 2} {incr index} {
-        set level [expr {$vddl - ($index + 0.5) * $width}]
-        set current [through $analysis MI2 [expr {$vddl - $shift}] $level $vbb]
-        if {$current <= 0} {
-            return Inf
-        }
-        set time [expr {$time + $load * $width / $current}]
+        set time [expr {$time + $load * abs($next - $level) / $current}]
+        set level $next
     }
     return $time
 }
@@ -559,7 +545,7 @@ proc ::drainshift::sizer::rising {analysis count k} {
     foreach name {MN1 MN2} {
         dict set analysis fingers $name $count
     }
-    set fall [abar_fall $analysis $k]
+    set fall [abar_time $analysis $k MI2 [dict get $analysis vddl] [expr {[dict get $analysis vddl] / 2.0}]]
     set ideal [lindex [judge $analysis $count $k] 0]
     set level [trip $analysis $count right $fall]
     set pass 0
@@ -593,7 +579,7 @@ proc ::drainshift::sizer::falling {analysis count k} {
     set spent 0.0
     set rise Inf
     for {set step 0} {$step < $settle_passes && $gate ne ""} {incr step} {
-        set rise [abar_rise $analysis $k $gate]
+        set rise [abar_time $analysis $k MI1 0.0 $gate]
         if {$rise eq "Inf" || abs($rise - $spent) < $settle_tolerance} {
             break
         }
@@ -608,7 +594,7 @@ proc ::drainshift::sizer::falling {analysis count k} {
     # Judge the last level with abar's time to its last takeover level
     set pass 0
     if {$gate ne "" && $level ne ""} {
-        set rise [abar_rise $analysis $k $gate]
+        set rise [abar_time $analysis $k MI1 0.0 $gate]
         set pass [expr {$rise ne "Inf" && $rise + [flip $analysis $count $level left] <= $half + $settle_tolerance}]
     }
     return [dict create abar $rise takeover $gate level $level ideal $ideal pass $pass]
