@@ -31,6 +31,9 @@ namespace eval ::bits {
 
     # Most bits that the floorplan is drawn and checked for
     variable most_bits 8
+
+    # Shortest RBB drawn, in um, as the tile's sizing tries it
+    variable shortest 0.5
 }
 
 # Plan one slice's columns from its MP3 bus at x_bus
@@ -107,6 +110,7 @@ proc ::bits::build {record_path out} {
     variable single
     variable expected_first
     variable most_bits
+    variable shortest
     set P $::primitives::pitch
 
     # Read the record and find the leaves
@@ -121,8 +125,8 @@ proc ::bits::build {record_path out} {
         error "the tile's RBB has [dict get $resistor segments] segments, but the tiler draws it as one"
     }
     set body [expr {[dict get $resistor l] - 0.16}]
-    if {$body < 0.35} {
-        error "the tile's RBB has l = [dict get $resistor l] um, shorter than the 0.51 um that its heads leave a body for"
+    if {[dict get $resistor l] < $shortest - 1e-9} {
+        error "the tile's RBB has l = [dict get $resistor l] um, shorter than the $shortest um that the tile's sizing tries at least"
     }
     start_cell $cell
 

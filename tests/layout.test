@@ -91,4 +91,38 @@ test layout-bit-on-one-bit "-bit on a one-bit record is refused" -body {
     list $code [regexp {has one bit} $output] [glob -nocomplain -directory $folder *.mag]
 } -result {1 1 {}}
 
+# Write the tile's sized record with another RBB into a folder
+proc tile_record {folder rbb} {
+    global root
+    set channel [open [file join $root build shifter8 record.tcl] r]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line {^resistor RBB .*$} $text "resistor RBB $rbb" text]} {
+        error "the tile's record gives no RBB"
+    }
+    set path [file join $folder record.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test layout-tile-rbb-segments "a tile's RBB of two segments is refused and nothing is written" -body {
+    set folder [scratch layout-tile-segments]
+    lassign [tile [tile_record $folder "res_xhigh_po_0p35 -l 2.21 -segments 2"] $folder] code output
+    list $code [regexp {RBB has 2 segments, but the tiler draws it as one} $output] [glob -nocomplain -directory $folder *.mag]
+} -result {1 1 {}}
+
+test layout-tile-rbb-short "a tile's RBB just shorter than the sizing's least is refused" -body {
+    set folder [scratch layout-tile-short]
+    lassign [tile [tile_record $folder "res_xhigh_po_0p35 -l 0.49 -segments 1"] $folder] code output
+    list $code [regexp {RBB has l = 0.49 um, shorter than the 0.5 um} $output] [glob -nocomplain -directory $folder *.mag]
+} -result {1 1 {}}
+
+test layout-tile-rbb-least "a tile's RBB at the sizing's least is drawn" -body {
+    set folder [scratch layout-tile-least]
+    lassign [tile [tile_record $folder "res_xhigh_po_0p35 -l 0.5 -segments 1"] $folder] code output
+    list $code [file exists [file join $folder shifter8.mag]]
+} -result {0 1}
+
 cleanupTests
