@@ -152,9 +152,19 @@ The datasheet gives the ports, the operating range, the review's operating limit
 
 The budget below gives each step its share of those 120 CPU-minutes. The last column is the step's time on 2 cores, held there with `taskset -c 0,1`, in the run on a clean clone that the table names, doubled into CPU-minutes.
 
-BUDGET_TABLE
+| step | budget (CPU-minutes) | run on 2 cores (CPU-minutes) |
+| --- | --- | --- |
+| `make all`, both cells | 30 | 22.5 |
+| `make test` | 15 | 11.6 |
+| `signoff run signoff/shifter.toml` | 20 | 11.0 |
+| `signoff run signoff/shifter8.toml` | 40 | 0.4, before the tile's benches |
+| `signoff run signoff/shifter_lib.toml` | 2 | 0.3 |
+| tool checks, report diffs and the datasheet | 3 | under 0.1 |
+| whole `.ci/run` | 110 of 120 | 45.8 |
 
-`make budget` times one extracted convert transient of each cell on one core, at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V (design review, DR18). The decks are `benches/timing/shifter.sp` and `benches/timing/shifter8.sp`, the convert bench's pattern on every input at once, and the netlists come from `signoff extract`. In the run of this commit the one-bit transient took 0.31 s and the tile's 2.57 s, beside 3.5 s of model loading in each deck. The sign-off's own decks load the models in about 0.3 s. The tile's benches, which the next step of the work writes, have about 400 transients of the tile on a longer pattern (DR18), about 400 x (2 x 2.57 s + 0.3 s), or 36 CPU-minutes, so they fit the tile's line only with the short patterns and the vmin search from the bit's figure that DR18 asks for.
+The run is `.ci/run` on a clean clone of commit 97cc03d with `taskset -c 0,1`, which ended green in 1374 s. The tile's share of it was about 50 s: 26 s to size, list and draw it in `make all`, about 12 s of its tests and 11 s of its sign-off.
+
+`make budget` times one extracted convert transient of each cell on one core, at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V (design review, DR18). The decks are `benches/timing/shifter.sp` and `benches/timing/shifter8.sp`, the convert bench's pattern on every input at once, and the netlists come from `signoff extract`. In the `make budget` run on the sized cell and tile of this section, the one-bit transient took 0.31 s and the tile's 2.57 s, beside 3.5 s of model loading in each deck. The sign-off's own decks load the models in about 0.3 s. The tile's benches, which the next step of the work writes, have about 400 transients of the tile on a longer pattern (DR18), about 400 x (2 x 2.57 s + 0.3 s), or 36 CPU-minutes. That fits the tile's line of 40 CPU-minutes as long as the patterns stay short and the vmin search starts from the bit's figure, as DR18 asks.
 
 ## Commands
 
