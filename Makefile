@@ -143,8 +143,10 @@ test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD
 # VDDL 0.45 V, VDDH 1.98 V, for the CI budget (design review, DR18)
 TIMING = build/timing
 
-budget: $(BUILD)/$(CELL).mag $(TILE_BUILD)/$(TILE).mag
-	signoff extract --to $(TIMING)/extracted --out $(TIMING)/signoff signoff/$(CELL).toml $(CELL)
+# The one-bit netlist is the timing views' extraction of the same cell.
+budget: $(EXTRACTED) $(TILE_BUILD)/$(TILE).mag
+	mkdir -p $(TIMING)/extracted
+	cp $(EXTRACTED) $(TIMING)/extracted/$(CELL).spice
 	signoff extract --to $(TIMING)/extracted --out $(TIMING)/signoff signoff/$(TILE).toml $(TILE)
 	for cell in $(CELL) $(TILE); do \
 	    (cd $(TIMING) && ngspice -b ../../benches/timing/$$cell.sp > $$cell.log 2>&1) || exit 1; \

@@ -321,6 +321,26 @@ test sizer-body-levels-short "a p-well run that lacks a segment count fails" -bo
     ::drainshift::sizer::body_levels $folder
 } -returnCodes error -match glob -result {* gives no p-well level for 2 segments}
 
+test sizer-body-levels-nan "a p-well run that prints nan for a level fails" -body {
+    set folder [scratch sizer-body-nan]
+    set channel [open [file join $folder run.log] w]
+    for {set count 1} {$count <= $::drainshift::sizer::segment_limit} {incr count} {
+        puts $channel "body $count [lindex {0.39 nan} [expr {$count == 2}]] -1e-9"
+    }
+    close $channel
+    ::drainshift::sizer::body_levels $folder
+} -returnCodes error -match glob -result {*: 'body 2 nan -1e-9' does not hold two finite numbers}
+
+test sizer-body-levels-finite "a p-well run with every level finite is read" -body {
+    set folder [scratch sizer-body-finite]
+    set channel [open [file join $folder run.log] w]
+    for {set count 1} {$count <= $::drainshift::sizer::segment_limit} {incr count} {
+        puts $channel "body $count 0.39 -1e-9"
+    }
+    close $channel
+    dict get [::drainshift::sizer::body_levels $folder] 2
+} -result {0.39 -1e-9}
+
 # Second simulation of the p-well current
 # The static bench reads the body-bias pin's current of the sized cell at
 # tt 27 C with the input held low; the p-well run gives the same state.

@@ -65,6 +65,12 @@ proc ::drainshift::runs::parallel {folders jobs {label run}} {
     }
 }
 
+# Tell whether a printed value is a finite number
+# ngspice prints nan and inf, which Tcl reads as doubles.
+proc ::drainshift::runs::finite {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # Read a run's log and fail on any error that ngspice reported
 proc ::drainshift::runs::log {folder} {
     set path [file join $folder run.log]

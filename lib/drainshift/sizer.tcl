@@ -1197,8 +1197,8 @@ proc ::drainshift::sizer::body_levels {folder} {
     set levels {}
     foreach line [split $text \n] {
         if {[regexp {^body (\d+) (\S+) (\S+)$} $line -> count level current]} {
-            if {![string is double -strict $level] || ![string is double -strict $current]} {
-                error "[file join $folder run.log]: '$line' does not hold two numbers"
+            if {![::drainshift::runs::finite $level] || ![::drainshift::runs::finite $current]} {
+                error "[file join $folder run.log]: '$line' does not hold two finite numbers"
             }
             dict set levels $count [list $level $current]
         }

@@ -144,16 +144,10 @@ proc ::drainshift::tile::pwell {folder} {
         error "$path gives [llength $found] p-well lines, not one"
     }
     set line [string trim [lindex $found 0]]
-    if {![regexp {^pwell (\S+) (\S+)$} $line -> level current] || ![Finite $level] || ![Finite $current]} {
+    if {![regexp {^pwell (\S+) (\S+)$} $line -> level current] || ![::drainshift::runs::finite $level] || ![::drainshift::runs::finite $current]} {
         error "$path: '$line' does not hold two numbers"
     }
     return [list [expr {double($level)}] [expr {double($current)}]]
-}
-
-# Tell whether a printed value is a finite number
-# ngspice prints nan and inf, which Tcl reads as doubles.
-proc ::drainshift::tile::Finite {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
 # Return the deck that measures RBB at each length with the drop across it
@@ -181,7 +175,7 @@ proc ::drainshift::tile::resistances {folder indices drop} {
     set currents {}
     foreach line [split [::drainshift::runs::log $folder] \n] {
         if {[regexp {^resistor (\d+) (\S+)\s*$} $line -> index current]} {
-            if {![Finite $current]} {
+            if {![::drainshift::runs::finite $current]} {
                 error "$path: '$line' does not hold a number"
             }
             dict set currents $index $current
@@ -255,7 +249,7 @@ proc ::drainshift::tile::nearest {resistances target} {
 proc ::drainshift::tile::nominal {path} {
     set values {}
     foreach block [::drainshift::sizer::Blocks [::drainshift::sizer::Limits $path] corner] {
-        if {![regexp {params\s*=\s*\{[^\}]*\mvddl\s*=\s*([^,\s\}]+)} $block -> value] || ![Finite $value]} {
+        if {![regexp {params\s*=\s*\{[^\}]*\mvddl\s*=\s*([^,\s\}]+)} $block -> value] || ![::drainshift::runs::finite $value]} {
             error "a corner of $path sets no readable vddl in its params"
         }
         lappend values [expr {double($value)}]

@@ -139,4 +139,4 @@ signoff sim signoff/shifter.toml convert delay static energy vmin ramp --schemat
 
 ## Timing decks
 
-`benches/timing/shifter.sp` and `benches/timing/shifter8.sp` are not sign-off benches. Each runs the convert bench's input pattern once on an extracted netlist at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V, the tile's with every input on the same pattern, and prints ngspice's own times. `make budget` extracts both cells with `signoff extract` into `build/timing/extracted`, runs the decks there on one core each and prints the model loading and transient times that the CI budget in the top README rests on.
+`benches/timing/shifter.sp` and `benches/timing/shifter8.sp` are not sign-off benches. Each runs the convert bench's input pattern once on an extracted netlist at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V, the tile's with every input on the same pattern, and prints ngspice's own times. `make budget` takes the one-bit cell's netlist from the timing views' extraction and extracts the tile with `signoff extract`, both into `build/timing/extracted`, runs the decks there on one core each and prints the model loading and transient times that the CI budget in the top README rests on.
