@@ -134,9 +134,9 @@ $(LIBDIR)/%/$(CELL).lib: $(EXTRACTED) $(RECORD) $(PACKAGE) layout/area.py signof
 
 # The model and sizer tests read the tables, the samples and the record,
 # the junction and tap-ring tests the drawn cell, the Liberty and view
-# tests the libraries and the views, and the tile tests the tile's record
-# and netlist
-test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL) $(TILE_RECORD) $(TILE_BUILD)/$(TILE).spice
+# tests the libraries and the views, and the tile tests the tile's record,
+# netlist and layout
+test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL) $(TILE_RECORD) $(TILE_BUILD)/$(TILE).spice $(TILE_BUILD)/$(TILE).mag
 	$(TCLSH) tests/all.tcl
 
 # Time one extracted convert transient of each cell on one core at ss, 0 C,
@@ -156,12 +156,13 @@ budget: $(EXTRACTED) $(TILE_BUILD)/$(TILE).mag
 
 signoff: all
 	signoff run signoff/$(CELL).toml
+	signoff run signoff/$(TILE).toml
 	signoff run signoff/$(CELL)_lib.toml
 
-# Write the datasheet from the record, the libraries and the last sign-off
-# run of the cell, which make does not track
-datasheet: $(RECORD) $(LIBERTY)
-	$(TCLSH) bin/drainshift datasheet $(RECORD)
+# Write the datasheet from the records, the libraries and the last sign-off
+# runs of the cell and the tile, which make does not track
+datasheet: $(RECORD) $(LIBERTY) $(TILE_RECORD)
+	$(TCLSH) bin/drainshift datasheet $(RECORD) -tile-record $(TILE_RECORD)
 
 clean:
 	rm -rf build

@@ -1,107 +1,7 @@
 # Bench measurement tests on ideal stand-in cells
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-# Stand-in parameters, changed per case
-# The late delays and the switch time let the second edge of a kind differ
-# from the first. Every bench has its first edges before 700 ns.
-set defaults {
-    vdd 1.8 vddl 0.5 cload 20f
-    rise_delay 10n fall_delay 10n late_rise_delay 10n late_fall_delay 10n
-    delay_switch 700n offset 0 offset_start 0 offset_width 1n
-    vddl_threshold 0 abort_time 1
-    supply_high_resistance 1e9 supply_low_resistance 1e9
-    body_high_resistance 1e9 body_low_resistance 1e9
-    charge_capacitance 100f supply_resistance 1e15 core_resistance 1e15
-    body_resistance 1e15 abar_low_share 0 abar_high_share 0
-    settle_resistance 1e15 settle_capacitance 1f
-}
-
-# Write the operating point once, as the netlist writer makes it
-set benchroot [scratch bench_root]
-file mkdir [file join $benchroot build shifter]
-lassign [drainshift netlist [file join $root targets shifter.tcl] -out [file join $benchroot build shifter]] code output
-if {$code != 0} {
-    puts "bench tests: the netlist writer failed: $output"
-}
-
-# Run one bench on one stand-in and return its output
-# The copy keeps the deck's title line first, adds the parameters and the
-# stand-in, and resolves $ROOT to a folder that holds the operating point.
-proc bench {case deck standin args} {
-    global root cases defaults benchroot
-    set parameters [dict merge $defaults $args]
-    set folder [scratch bench_$case]
-
-    set channel [open [file join $root benches $deck.sp] r]
-    set text [read $channel]
-    close $channel
-    set text [string map [list {$ROOT} $benchroot] $text]
-    set title [lindex [split $text \n] 0]
-    set body [join [lrange [split $text \n] 1 end] \n]
-
-    set header {}
-    dict for {name value} $parameters {
-        lappend header ".param $name = $value"
-    }
-    lappend header ".include [file join $cases standin_follower.sp]"
-    lappend header ".include [file join $cases standin_$standin.sp]"
-
-    set channel [open [file join $folder run.sp] w]
-    puts $channel $title
-    puts $channel [join $header \n]
-    puts $channel $body
-    close $channel
-
-    puts "  $case: ngspice on benches/$deck.sp with standin_$standin.sp"
-    set output [spice $folder]
-
-    # Report what the deck printed
-    foreach line [split $output \n] {
-        if {[regexp {^\s*[a-z_]+ = \S+\s*$} $line] || [regexp {^(delay|convert|static|energy|vmin|ramp): } $line]} {
-            puts "    [string trim $line]"
-        }
-    }
-    return $output
-}
-
-# Read the figures that a bench printed
-# A line that looks like a figure but does not hold a number is an error.
-proc figures {output} {
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([a-z_]+) = (\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "unreadable figure: $line"
-            }
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
-# Compare a figure with its expected value
-proc near {found name expected tolerance} {
-    if {![dict exists $found $name]} {
-        return "$name missing"
-    }
-    set value [dict get $found $name]
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        return "$name = $value, expected $expected"
-    }
-    return ok
-}
-
-# Report which of the names a bench printed
-proc printed {found names} {
-    set present {}
-    foreach name $names {
-        if {[dict exists $found $name]} {
-            lappend present $name
-        }
-    }
-    return $present
-}
+source [file join [file dirname [file normalize [info script]]] stand_in.tcl]
 
 # delay
 test bench-delay-set "the delay bench returns the stand-in's rise and fall delays within 1 %" -body {

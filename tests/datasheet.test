@@ -4,33 +4,44 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set record [file join $root build shifter record.tcl]
 set config [file join signoff shifter.toml]
+set tile_record [file join $root build shifter8 record.tcl]
+set tile_config [file join signoff shifter8.toml]
 set case [file join $cases datasheet]
 
-# Copy the case's figures and static log into a folder, with lines changed
-proc case_copy {name changes} {
+# Copy one of the case's figure files into a folder, with lines changed
+proc rewrite {name folder changes} {
+    global case
+    set text [::drainshift::sizer::Text [file join $case $name] figures]
+    foreach {pattern replacement} $changes {
+        if {![regsub -line $pattern $text $replacement text]} {
+            error "the case's $name holds no line that matches $pattern"
+        }
+    }
+    set channel [open [file join $folder $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Copy the case's figures, the tile's figures and the static log into a
+# folder, with lines changed
+proc case_copy {name changes {tile_changes {}}} {
     global case
     set folder [scratch datasheet-$name]
     file mkdir [file join $folder static tt]
     file copy [file join $case static tt run.log] [file join $folder static tt run.log]
-    set text [::drainshift::sizer::Text [file join $case values.csv] figures]
-    foreach {pattern replacement} $changes {
-        if {![regsub -line $pattern $text $replacement text]} {
-            error "the case's figures hold no line that matches $pattern"
-        }
-    }
-    set channel [open [file join $folder values.csv] w]
-    puts -nonewline $channel $text
-    close $channel
+    rewrite values.csv $folder $changes
+    rewrite tile_values.csv $folder $tile_changes
     return $folder
 }
 
 # Write a datasheet from a folder's figures, from the repository's root
 proc sheet {folder args} {
-    global root record config
+    global root record config tile_record tile_config
     set here [pwd]
     cd $root
     try {
         return [drainshift datasheet $record -values [file join $folder values.csv] -config $config \
+            -tile-record $tile_record -tile-values [file join $folder tile_values.csv] -tile-config $tile_config \
             -out [file join $folder datasheet.md] {*}$args]
     } finally {
         cd $here
@@ -45,6 +56,19 @@ proc spec_row {folder name} {
         }
     }
     error "the datasheet has no row $name"
+}
+
+# Return the tile's specification table's row of one name, split into its cells
+proc tile_row {folder name} {
+    set inside 0
+    foreach line [split [::drainshift::sizer::Text [file join $folder datasheet.md] datasheet] \n] {
+        if {[string match "### Specification of the tile" $line]} {
+            set inside 1
+        } elseif {$inside && [string match "| $name | *" $line]} {
+            return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        }
+    }
+    error "the datasheet's tile table has no row $name"
 }
 
 # Return the datasheet's table rows that give a figure but no run of the Runs table
@@ -206,6 +230,101 @@ foreach {name changes pattern} {
         list $code [regexp $pattern $output] [file exists [file join $folder datasheet.md]]
     } -result {1 1 0}
 }
+
+test datasheet-tile-case "the tile's figures give a table with every row of the tile's specification" -body {
+    set folder [case_copy tile-case {}]
+    lassign [sheet $folder] code output
+    set rows [::drainshift::datasheet::rows [file join $root $tile_config]]
+    set found [lmap row $rows {expr {[catch {tile_row $folder [dict get $row name]}] ? [dict get $row name] : [continue]}}]
+    list $code [llength $rows] $found
+} -result {0 13 {}}
+
+test datasheet-tile-worst-last "the tile's greatest delay is the worst when it comes last" -body {
+    set folder [case_copy tile-worst-last {}]
+    sheet $folder
+    lrange [tile_row $folder delay_rise] 3 5
+} -result {33 ns {fs temp=0 vdd=1.98 vddl=0.5}}
+
+test datasheet-tile-worst-first "the tile's greatest delay is the worst when it comes first" -body {
+    set folder [case_copy tile-worst-first {} {
+        {^delay_rise,tt temp=27 vdd=1.8 vddl=0.5,12.0,} {delay_rise,tt temp=27 vdd=1.8 vddl=0.5,34.0,}
+    }]
+    sheet $folder
+    lrange [tile_row $folder delay_rise] 3 5
+} -result {34 ns {tt temp=27 vdd=1.8 vddl=0.5}}
+
+test datasheet-tile-beside "each tile row sits beside the one-bit cell's worst of that row, and a row of the tile alone beside nothing" -body {
+    set folder [case_copy tile-beside {}]
+    sheet $folder
+    list [lrange [tile_row $folder delay_rise] 8 10] [lrange [tile_row $folder pwell_swing] 8 10]
+} -result {{{tile sign-off, layout} 30 {sign-off, layout}} {{tile sign-off, layout} {} {}}}
+
+test datasheet-tile-area "the tile's area is given per bit beside the one-bit cell's" -body {
+    set folder [case_copy tile-area {}]
+    sheet $folder
+    regexp -inline {covers \S+ um2 \(tile sign-off, the row area\), or \S+ um2 per bit\. That is \S+ of the \S+ um2} \
+        [::drainshift::sizer::Text [file join $folder datasheet.md] datasheet]
+} -result {{covers 2344 um2 (tile sign-off, the row area), or 292.9 um2 per bit. That is 0.45 of the 647.2 um2}}
+
+test datasheet-tile-just-past "a tile figure just past its limit is printed as missed" -body {
+    set folder [case_copy tile-past {} {{^pwell_swing,(ss .*),120.0,mV,} {pwell_swing,\1,200.001,mV,}}]
+    lassign [sheet $folder] code output
+    set row [tile_row $folder pwell_swing]
+    list $code [lindex $row 3] [lindex $row 7] [regexp -line {^shifter8 pwell_swing .* missed$} $output]
+} -result {0 200 missed 1}
+
+test datasheet-tile-just-within "a tile figure just within its limit is printed as met" -body {
+    set folder [case_copy tile-within {} {{^pwell_swing,(ss .*),120.0,mV,} {pwell_swing,\1,199.999,mV,}}]
+    sheet $folder
+    lindex [tile_row $folder pwell_swing] 7
+} -result met
+
+# Each garbled tile figure file fails and writes no datasheet
+foreach {name changes pattern} {
+    no-header {{^row,where,value,unit,netlist$} {row,where,value}}
+        {tile_values.csv starts with 'row,where,value', not 'row,where,value,unit,netlist'}
+    short-line {{^energy,tt temp=0,230.0,fJ,layout$} {energy,tt temp=0,230.0,fJ}}
+        {line 12 of .*tile_values.csv has 4 fields, not 5}
+    not-number {{^pwell_swing,ss (.*),120.0,} {pwell_swing,ss \1,nan,}}
+        {line 20 of .*tile_values.csv gives 'nan', which is not a number}
+    missing-row {{^pwell_swing,.*\npwell_swing,.*\n} {}}
+        {tile_values.csv against signoff/shifter8.toml: .*hold no value of the row pwell_swing}
+    unknown-row {{^area,} {footprint,}}
+        {tile_values.csv against .*hold the row footprint, which the specification does not have}
+    wrong-unit {{^pwell_swing,ss (.*),mV,} {pwell_swing,ss \1,V,}}
+        {the row pwell_swing has a figure in 'V', where the specification gives 'mV'}
+} {
+    test datasheet-refuses-tile-$name "tile figures with $name fail and write nothing" -body {
+        set folder [case_copy tile-$name {} $changes]
+        lassign [sheet $folder] code output
+        list $code [regexp $pattern $output] [file exists [file join $folder datasheet.md]]
+    } -result {1 1 0}
+}
+
+test datasheet-refuses-tile-missing "a missing tile values.csv fails and writes nothing" -body {
+    set folder [case_copy tile-missing {}]
+    file delete [file join $folder tile_values.csv]
+    lassign [sheet $folder] code output
+    list $code [regexp {the sign-off figures .*tile_values.csv does not exist} $output] [file exists [file join $folder datasheet.md]]
+} -result {1 1 0}
+
+test datasheet-refuses-tile-config "a missing tile configuration fails and writes nothing" -body {
+    set folder [case_copy tile-config {}]
+    lassign [sheet $folder -tile-config [file join $folder none.toml]] code output
+    list $code [regexp {the sign-off configuration \S+/none.toml does not exist} $output] [file exists [file join $folder datasheet.md]]
+} -result {1 1 0}
+
+test datasheet-refuses-tile-record "a missing tile record fails and writes nothing" -body {
+    set folder [case_copy tile-record {}]
+    lassign [sheet $folder -tile-record [file join $folder none.tcl]] code output
+    list $code [regexp {record \S+/none.tcl does not exist} $output] [file exists [file join $folder datasheet.md]]
+} -result {1 1 0}
+
+test datasheet-refuses-one-bit-tile "a one-bit record given as the tile's fails and writes nothing" -body {
+    set folder [case_copy one-bit-tile {}]
+    lassign [sheet $folder -tile-record $record] code output
+    list $code [regexp {the tile's record \S+/shifter/record.tcl has one bit} $output] [file exists [file join $folder datasheet.md]]
+} -result {1 1 0}
 
 test datasheet-refuses-missing "a missing values.csv fails and writes nothing" -body {
     set folder [case_copy missing {}]

@@ -26,9 +26,10 @@ proc ::drainshift::check::body {record folder jobs} {
 }
 
 # Return a bench deck for one corner, reading the netlist from a folder
-# The bench names its operating point under $ROOT/build/shifter, so the
-# folder holds the netlist at that path.
-proc ::drainshift::check::bench {name folder section temperature parameters} {
+# The bench names its operating point under $ROOT/build/CELL, so the
+# folder holds the cell's netlist at that path. name is the bench's path
+# under benches/ without .sp, such as shifter8/energy for the tile's.
+proc ::drainshift::check::bench {name folder section temperature parameters {cell shifter}} {
     variable ::drainshift::cli::root
     set path [file join $root benches $name.sp]
     if {![file exists $path]} {
@@ -40,7 +41,7 @@ proc ::drainshift::check::bench {name folder section temperature parameters} {
     set values [join [lmap {key value} $parameters {string cat "$key = $value"}]]
     return [join [list [lindex $lines 0] \
         ".lib [::drainshift::characterise::library] $section" ".temp $temperature" \
-        ".param $values" ".include [file join $folder build shifter shifter.spice]" \
+        ".param $values" ".include [file join $folder build $cell $cell.spice]" \
         {*}[lrange $lines 1 end]] \n]
 }
 
@@ -133,12 +134,13 @@ proc ::drainshift::check::output_fingers {record path} {
 # The folder takes the record's schematic and operating point, and an
 # extracted netlist, when one is given, in the schematic's place.
 proc ::drainshift::check::cell {record folder {extracted ""}} {
-    ::drainshift::netlist::write $record [file join $folder build shifter]
+    set cell [dict get $record cell]
+    ::drainshift::netlist::write $record [file join $folder build $cell]
     if {$extracted ne ""} {
         if {![file exists $extracted]} {
             error "no extracted netlist $extracted"
         }
-        file copy -force $extracted [file join $folder build shifter shifter.spice]
+        file copy -force $extracted [file join $folder build $cell $cell.spice]
     }
 }
 

@@ -53,9 +53,13 @@ Commands:
                                  write the behavioural Verilog model, with delays from the timing
                                  views' libraries (defaults build/lib and build/CELL/CELL.v)
   datasheet RECORD [-values FILE] [-config FILE] [-liberty FOLDER] [-out FILE]
+            [-tile-record RECORD] [-tile-values FILE] [-tile-config FILE]
                                  write the datasheet from the record and a sign-off run's figures
                                  (defaults build/signoff/CELL/spec/values.csv, signoff/CELL.toml,
-                                 build/lib and doc/datasheet.md)
+                                 build/lib and doc/datasheet.md), with the tile's table from its
+                                 record and its sign-off run's figures (defaults
+                                 build/shifter8/record.tcl, build/signoff/TILE/spec/values.csv
+                                 and signoff/TILE.toml)
   help                           print this text}
 }
 
@@ -482,13 +486,21 @@ proc ::drainshift::cli::main {arguments} {
             puts "wrote [::drainshift::characterise::Publish $path [::drainshift::views::verilog $record $delays]]"
         }
         datasheet {
-            lassign [Options $arguments {-values -config -liberty -out}] positional options
+            lassign [Options $arguments {-values -config -liberty -out -tile-record -tile-values -tile-config}] positional options
             set record [Record $positional]
             set cell [dict get $record cell]
+
+            # Read the tile's record and name its sign-off run
+            set tile [Record [list [Option $options -tile-record [file join build shifter8 record.tcl]]]]
+            set name [dict get $tile cell]
+            set tile [dict create record $tile \
+                values [Option $options -tile-values [file join build signoff $name spec values.csv]] \
+                config [Option $options -tile-config [file join signoff $name.toml]]]
+
             set sheet [::drainshift::datasheet::read $record \
                 [Option $options -values [file join build signoff $cell spec values.csv]] \
                 [Option $options -config [file join signoff $cell.toml]] \
-                [Option $options -liberty [file join build lib]] [Corners $cell]]
+                [Option $options -liberty [file join build lib]] [Corners $cell] $tile]
             foreach line [::drainshift::datasheet::summary $sheet] {
                 puts $line
             }

@@ -32,7 +32,7 @@ make test     # unit tests, ending in "N passed, N failed"
 
 `make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, lists and draws the cell from that record, and characterises the drawn cell into one Liberty library per corner. It then writes the cell's symbol, LEF abstract and Verilog model, and sizes, lists and draws the eight-bit tile (see below). It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md`, `doc/node_capacitance.md` and `doc/tile_sizing.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
 
-`make signoff` then runs `signoff run signoff/shifter.toml` on the built cell and `signoff run signoff/shifter_lib.toml` on its libraries. `make datasheet` writes `doc/datasheet.md` from that sign-off's figures. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
+`make signoff` then runs `signoff run signoff/shifter.toml` on the built cell, `signoff run signoff/shifter8.toml` on the tile and `signoff run signoff/shifter_lib.toml` on the cell's libraries. `make datasheet` writes `doc/datasheet.md` from the figures of the first two. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
 
 ## Sizing records
 
@@ -88,7 +88,25 @@ The sized record is the bit's with `bits 8`, the tile's cell name and the tile's
 
 `drainshift layout` draws a record of more than one bit with `layout/bits.tcl` instead of `layout/tile.tcl`. The slices stand side by side in one deep n-well, over one pocket of p-well that one p-tap ring closes, and share the VSS rail, the VDDL rail of the input inverters and the n-tap ring on VDDH. The layout guide, `layout/README.md`, describes the floorplan. The tiler prints the tile's area and its area per bit, and with `-bit` it sets the area per bit against the one-bit layout that you name. For the sized record that is 286.6 um2 per bit against 626.5 um2, 0.46 of the one-bit cell, as Magic reads the drawn layers.
 
-`signoff/shifter8.toml` signs the tile off with the density rules on, as a finished tile. DRC, LVS and the parasitic extraction pass, and LVS catches both of the tile's planted faults, `body_tap_open` and `deep_nwell_deleted`. Its area stretch row reads 2343.6 um2 against 4,000 um2, from the bounding box of the GDS that Magic writes. The tap-ring rule judges 152 forward-biased NMOS in the tile, eight times the one-bit cell's 19. The tile's benches are not written yet, so its binding rows stay in `signoff/pending`. The tile has no views or libraries yet.
+`signoff/shifter8.toml` signs the tile off with the density rules on, as a finished tile. DRC, LVS and the parasitic extraction pass, and LVS catches both of the tile's planted faults, `body_tap_open` and `deep_nwell_deleted`. Its area stretch row reads 2343.6 um2 against 4,000 um2, from the bounding box of the GDS that Magic writes. The tap-ring rule judges 152 forward-biased NMOS in the tile, eight times the one-bit cell's 19. The tile has no views or libraries yet.
+
+### Tile benches
+
+The tile's five benches in `benches/shifter8/` give the figures that the tile's rows read, with the one-bit benches' names, and `benches/README.md` describes them. Their pattern holds each half of the bits still while the other half switches both ways, switches the halves against each other, and switches all eight together, and every bit is judged in every word. The delay is the slowest bit's for each edge, and the static and energy figures are divided by eight. The convert bench also prints the swing of the shared p-well while all eight bits switch, which the project's row `pwell_swing` holds to 200 mV.
+
+In the sign-off run `signoff run signoff/shifter8.toml` on the extracted tile, every binding row is met, and the tile's worst figures sit beside the one-bit cell's as below. The tile's rows hold the static current, the body current and the energy at the tile's nominal VDDL of 0.6 V, and the bit's at 0.5 V.
+
+| row | tile | corner of the tile's worst | one-bit cell | limit |
+| --- | --- | --- | --- | --- |
+| delay_rise | 12.25 ns | fs, 0 C, VDDH 1.98 V | 10.61 ns | 40 ns |
+| delay_fall | 30.44 ns | sf, 0 C, VDDH 1.62 V | 27.86 ns | 40 ns |
+| static_vddh_low, static_vddh_high | 0.446 nA, 0.432 nA | tt, 27 C | 0.446 nA, 0.432 nA | 5 nA |
+| body_current_low, body_current_high | 2.005 nA, 2.692 nA | tt, 27 C | 2.006 nA, 2.692 nA | 20 nA |
+| energy | 301.3 fJ | tt, 85 C | 263.9 fJ | 400 fJ |
+| conversion, mismatch | 0 errors | every point, and 160 samples at ss | 0 errors | 0 |
+| pwell_swing | 151.5 mV | ss, 0 C, VDDH 1.98 V, VDDL 0.6 V | | 200 mV |
+
+The slowest bit is slower than the bit alone because its neighbours switch the other way in the same word. The stretch row `vddl_min` reads 0.434 V at fs, 0 C, VDDH 1.98 V, the same as the one-bit cell's, and stays missed for the same cause (design review, DR11). `doc/crossings.md` records the tile's runs at the crossing corners.
 
 ## Tap-ring rule
 
@@ -144,7 +162,7 @@ The LEF abstract has one pin per port on the metal of its label, and all other g
 
 The Verilog model drives Y to A while VDDH, VDDL and VBB are 1 and VSS is 0, and to X otherwise. In a chip's gate-level simulation, drive VDDL and VBB as 1 only while the core supply and the body bias lie within the datasheet's operating limits. With VDDL off the latch keeps its last state only for microseconds (design review, SR2 and RV1). The model's delays are the least, typical and greatest over the timing views' corners, read at an input transition of 0.6 ns and the record's load. Compile it with `iverilog -gspecify` to use them. The sign-off's logic check reads the 0.5 V of VDDL as 0, so its Verilog items stay open with a reason that starts with 'tool:', and the bench `tests/cases/verilog_bench.v` stands in for them.
 
-The datasheet gives the ports, the operating range, the review's operating limits with the usable VBB window, every row of the specification with its limit, worst figure, corner and margin, and the area. It reads the sizing record, the libraries, and the sign-off's `build/signoff/shifter/spec/values.csv` with the static bench's log beside it. Every figure names the run that made it.
+The datasheet gives the ports, the operating range, the review's operating limits with the usable VBB window, every row of the specification with its limit, worst figure, corner and margin, and the area. A section on the eight-bit tile follows. It gives the tile's ports, its RBB beside the one-bit cell's, every row of the tile's specification in the same way beside the one-bit cell's worst figure of that row, and the tile's area per bit. The datasheet reads both sizing records, the libraries, the sign-off's `build/signoff/shifter/spec/values.csv` with the static bench's log beside it, and the tile's sign-off's `build/signoff/shifter8/spec/values.csv`. Every figure names the run that made it.
 
 ## Continuous integration
 
@@ -189,7 +207,7 @@ The run is `.ci/run` on a clean clone of commit 97cc03d with `taskset -c 0,1`, w
 | `drainshift symbol RECORD [-layout FILE] [-netlist FILE] [-out FILE]` | writes the xschem symbol from the layout's port labels (default `build/CELL/CELL.sym`), and fails when its pins differ from the netlist's port order |
 | `drainshift lef RECORD [-layout FILE] [-netlist FILE] [-out FILE]` | writes the LEF abstract in Magic (default `build/CELL/CELL.lef`), with the same check of its pins |
 | `drainshift verilog RECORD [-liberty FOLDER] [-out FILE]` | writes the behavioural Verilog model with the libraries' delays (default `build/CELL/CELL.v`) |
-| `drainshift datasheet RECORD [-values FILE] [-config FILE] [-liberty FOLDER] [-out FILE]` | writes the datasheet from the record, the libraries and a sign-off run's figures (default `doc/datasheet.md`), and fails on a missing or garbled input |
+| `drainshift datasheet RECORD [-values FILE] [-config FILE] [-liberty FOLDER] [-out FILE] [-tile-record RECORD] [-tile-values FILE] [-tile-config FILE]` | writes the datasheet from the record, the libraries and a sign-off run's figures (default `doc/datasheet.md`), with the tile's table from the tile's record (default `build/shifter8/record.tcl`) and its sign-off run's figures (defaults `build/signoff/TILE/spec/values.csv` and `signoff/TILE.toml`), and fails on a missing or garbled input |
 
 Run the command as `tclsh bin/drainshift`. `drainshift help` prints the usage of every command, and `-h` or `--help` anywhere among a command's words prints that command's usage alone and exits 0 without running it. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
 
@@ -202,7 +220,7 @@ Run the command as `tclsh bin/drainshift`. `drainshift help` prints the usage of
 | `targets/` | sizing records, with the load study's records in `targets/attempts/` |
 | `layout/leaf/` | hand-drawn leaf cells |
 | `layout/` | the Magic Tcl tilers of the one-bit cell and of a tile, their drawing primitives, the tap-ring rule and the symbol and LEF writers |
-| `benches/` | the ngspice benches that the sign-off runs, and in `benches/timing/` the decks that `make budget` times |
+| `benches/` | the ngspice benches that the sign-off runs, the tile's in `benches/shifter8/`, and in `benches/timing/` the decks that `make budget` times |
 | `signoff/` | configurations, the specification's limits files and the open items |
 | `tests/` | tcltest files, with `cases/` for inputs written here and `fixtures/` for files from elsewhere |
 | `doc/` | the datasheet, the design-review table, the characterisation, sizing, tile sizing, delay-check and node capacitance reports, the sizing attempts, the limiter grid and the crossing runs |

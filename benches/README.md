@@ -140,3 +140,60 @@ signoff sim signoff/shifter.toml convert delay static energy vmin ramp --schemat
 ## Timing decks
 
 `benches/timing/shifter.sp` and `benches/timing/shifter8.sp` are not sign-off benches. Each runs the convert bench's input pattern once on an extracted netlist at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V, the tile's with every input on the same pattern, and prints ngspice's own times. `make budget` takes the one-bit cell's netlist from the timing views' extraction and extracts the tile with `signoff extract`, both into `build/timing/extracted`, runs the decks there on one core each and prints the model loading and transient times that the CI budget in the top README rests on.
+
+# Benches of the eight-bit tile
+
+The five decks in `benches/shifter8/` measure the tile `shifter8` for `signoff/shifter8.toml`, with the one-bit benches' figure names, so the locked rows of the tile's specification read them as they read the bit's. Each deck instantiates the tile as `Xdut` with a `{cload}` load on each of Y0 to Y7 and includes `$ROOT/build/shifter8/operating_point.spice`. The even bits share the input `aeven` and the odd bits `aodd`, so that each group can hold still, switch with the other or switch against it. The supplies, the start-up, the integration method, the step ceilings and the reading of crossings and levels are the one-bit decks', and every bit of every word is judged as the one-bit decks judge their one bit.
+
+## Patterns
+
+| bench | words after the start-up | what each bit sees |
+| --- | --- | --- |
+| convert, vmin | 0xFF 0x55 0xAA 0xFF 0x00 0xAA 0x55 0x00 0x55 0xFF 0xAA 0x00 | each of the twelve steps between 0x00, 0x55, 0xAA and 0xFF once, so all eight switch together both ways, the groups switch against each other both ways, and each group holds high and holds low while the other rises and falls |
+| delay | 0xFF 0x00 0x55 0xAA 0x55 | a rise and a fall with the neighbours switching the same way, and a rise and a fall with them switching the other way |
+| static | 0xFF held 2 us, then 0x00 held 2 us | all inputs high, then all low |
+| energy | 0x00, 0xFF, 0x00 in each 200 ns period | one rise and one fall of all eight inputs |
+
+0x55 sets the even bits. The convert pattern is twelve words of 200 ns after a start-up of 200 ns, 2.6 us in all, against the bit's 1.8 us. It is the shortest that takes every neighbour case once (design review, DR18).
+
+## Figures
+
+| bench | figure | unit | what it measures |
+| --- | --- | --- | --- |
+| convert | `errors` | count | wrong output levels and restless outputs, over all eight bits and twelve words |
+| convert | `extra_crossings` | count | the restless outputs alone |
+| convert | `pwell_swing_mv` | mV | the greatest excursion of the shared p-well from its level at the start of the two words in which all eight bits switch |
+| convert | `slowest_edge_ns` | ns | the longest time from an input edge to the last output crossing in its word, over all bits |
+| delay | `tplh_ns`, `tphl_ns` | ns | the slowest bit's rise and fall, input 50 % of VDDL to output 50 % of VDDH |
+| static | `iddh_low_na`, `iddh_high_na`, `ibb_low_na`, `ibb_high_na`, `iddl_low_na`, `iddl_high_na` | nA | the tile's VDDH, VBB and VDDL currents with all inputs held, divided by eight |
+| static | `settle_pct` | % | the largest change of the VDDH and VBB currents between the last two 200 ns windows of a state |
+| energy | `pair_fj` | fJ | energy from VDDH, VDDL and VBB over one rise and fall of all eight inputs, divided by eight |
+| vmin | `vddl_min_v` | V | the lowest VDDL at which every bit passes the convert pattern, by the one-bit deck's search |
+
+A wrong level on one bit of eight counts one error, and a restless output one more, as on the bit. The static deck holds each bit's share of the current to the one-bit settle bound of 5 % plus 10 pA. Every deck prints nothing from a run that stops early, from an input that is not as written, or from an output off its rail where the one-bit deck would refuse it.
+
+## Shared p-well
+
+When all eight inputs switch in 1 ns, the edges couple into the shared p-well through the lvt gates and drains that sit on it. The rising word lifts the p-well and the falling word pulls it down. At ss, 0 C, VDDH 1.98 V and VDDL 0.45 V, it rose by 123 mV at the rise and fell by 150 mV at the fall, and RBB brought it back within 30 mV of its level 5 to 7 ns after each edge. The eight latches' flips that follow moved it again, by up to 27 mV.
+
+`signoff/shifter8.toml` holds `pwell_swing_mv` to 200 mV in its project row `pwell_swing`, at every corner and point of the conversion row. The p-well then keeps at least 0.2 V of forward bias through a dip and stays below 0.6 V at a peak. The figures below are from the command that follows, on the extracted tile that `make` builds.
+
+```
+signoff sim signoff/shifter8.toml convert --samples 0 -j 4 --out build/probe/convert_all
+```
+
+| corner | greatest swing (mV) | at |
+| --- | --- | --- |
+| ss | 151.5 | 0 C, VDDH 1.98 V, VDDL 0.6 V |
+| sf | 146.4 | 0 C, VDDH 1.98 V, VDDL 0.6 V |
+| fs | 122.1 | 0 C, VDDH 1.62 V, VDDL 0.45 V |
+| tt | 134.2 | 0 C, VDDH 1.98 V, VDDL 0.45 V |
+| ff | 112.6 | 0 C, VDDH 1.98 V, VDDL 0.6 V |
+
+At tt, 85 C the greatest swing is 96.2 mV, at VDDH 1.62 V and VDDL 0.6 V. The swing does not grow with the bit count. Each bit couples the same charge into its own share of the p-well's capacitance, and RBB is an eighth of the bit's, so the RC is the bit's too. The one-bit cell's p-well, read the same way at its first rise and fall, swung 142.9 to 144.6 mV at ss, 0 C, VDDH 1.98 V, against the tile's 149.5 to 151.5 mV at the same points. When only one group switches, or the groups switch against each other, the tile's swing is smaller.
+
+## Tests of the decks
+
+`tests/tile_convert.test` and `tests/tile_benches.test` run each deck on the stand-in tile `tests/cases/standin_tile.sp`. It holds eight of the one-bit stand-in cells, with one bit that may be made slow on either edge, one bit whose output may be pulled off its rail for a set time, and a p-well node behind a resistor into which each input couples through a capacitor. The cases check that the slowest bit is found with the slow bit first (bit 0) and last (bit 7) for each edge, that a wrong level on one bit of eight counts one error just past 10 % of VDDH and none just inside, on an even and an odd bit, that the static and energy figures of eight stand-in cells, divided by eight, come back within 2 % of one cell's resistors and capacitor, that the p-well swing comes back within 2 % of its hand calculation and shrinks when the p-well's capacitance grows, that the VDDL search finds a set threshold and one slow bit's threshold within one step, and that a transient that stops early prints nothing.
+
+`tests/tile_energy.test` runs the energy deck on the extracted tile at tt, 27 C, VDDH 1.8 V and VDDL 0.6 V, and sets its figure beside a hand calculation. That charges each bit's left, right and Y from VDDH and abar from VDDL, and lets the limiters recharge the two source nodes from half of VDDH, each node holding the sizer's device estimate plus the extracted wiring of that bit's net. The hand calculation leaves out the pull-downs' fight, the output inverter's crowbar and the leakage, so the bench's figure must lie between 1.0 and 1.6 times it, a band that refuses a figure off by a factor of 2 or 8.
