@@ -18,6 +18,7 @@ set defaults {
     slow_bit -1 slow_rise_delay 1p slow_fall_delay 1p
     offset_bit -1 bit_offset 0 bit_offset_start 0 bit_offset_width 1n
     well_resistance 1k well_capacitance 1p kick_capacitance 1a
+    kick_rise_extra 0 kick_fall_extra 0
 }
 
 # Write the operating points once, as the netlist writer makes them

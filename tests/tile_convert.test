@@ -102,6 +102,16 @@ test tile-pwell-larger-well "a larger p-well capacitance gives the smaller swing
         [expr {[dict get $large pwell_swing_mv] < [dict get $small pwell_swing_mv]}]
 } -result {ok 1}
 
+# Extra coupling on one edge alone makes that word's kick the larger, so a
+# swing taken from one word only would miss it in one of the two orders.
+test tile-pwell-larger-word "the swing follows the larger kick whether the rise or the fall gives it" -body {
+    set even [figures [bench tile_pwell_even shifter8/convert {delay tile} kick_capacitance 50f well_capacitance 1p well_resistance 5k]]
+    set rise [figures [bench tile_pwell_rise shifter8/convert {delay tile} kick_capacitance 50f well_capacitance 1p well_resistance 5k kick_rise_extra 25f]]
+    set fall [figures [bench tile_pwell_fall shifter8/convert {delay tile} kick_capacitance 50f well_capacitance 1p well_resistance 5k kick_fall_extra 25f]]
+    set base [dict get $even pwell_swing_mv]
+    list [expr {[dict get $rise pwell_swing_mv] > 1.2 * $base}] [expr {[dict get $fall pwell_swing_mv] > 1.2 * $base}]
+} -result {1 1}
+
 # vmin
 # Seven halvings of 0.2 to 0.6 V leave a step of 3.125 mV.
 test tile-vmin-threshold "a stand-in tile that converts above a set VDDL returns it within one search step" -body {
@@ -118,6 +128,13 @@ test tile-vmin-slow-bit "one slow bit whose delay grows as VDDL falls sets the f
     set found [figures [bench tile_vmin_slow_bit shifter8/vmin {delay tile} slow_bit 5 slow_rise_delay {{max(1p, 2u*(0.5 - vddl))}}]]
     set value [dict get $found vddl_min_v]
     expr {$value >= 0.40595 && $value - 0.40595 <= 0.003125 ? "ok" : "vddl_min_v = $value"}
+} -result ok
+
+# Every halving lies below a threshold of 0.599 V, so only the last pass,
+# which tries the top, passes.
+test tile-vmin-top-only "a stand-in tile that converts only at the top of the range returns 0.6 V" -body {
+    set found [figures [bench tile_vmin_top_only shifter8/vmin {delay tile} vddl_threshold 0.599]]
+    near $found vddl_min_v 0.6 0.001
 } -result ok
 
 test tile-vmin-top-fails "a stand-in tile that fails at 0.6 V prints nothing" -body {

@@ -6,7 +6,9 @@
 * offset_bit has bit_offset, as a fraction of VDDH, taken off its output for
 * a set time. A bit number of -1 picks no bit. The p-well node pwell is fed
 * from VBB through well_resistance, holds well_capacitance to VSS, and each
-* input couples into it through kick_capacitance. These are test fixtures
+* input couples into it through kick_capacitance. kick_rise_extra and
+* kick_fall_extra add a charge of that capacitance times the input's swing,
+* on rising and on falling inputs alone. These are test fixtures
 * and never enter a signed-off netlist. A bit number is compared within 0.5,
 * because ngspice reads a parameter back a rounding error off.
 
@@ -30,6 +32,8 @@ Binput0 input0 VSS V = abs(0 - {slow_bit}) < 0.5 ? V(slow0) : V(in0)
 Xbit0 input0 inner0 VDDL VDDH VBB VSS shifter
 By0 Y0 VSS V = V(inner0) - (abs(0 - {offset_bit}) < 0.5 ? V(bit_offset)*V(VDDH, VSS) : 0)
 Ckick0 A0 pwell {kick_capacitance}
+Bkick_rise0 VSS pwell I = {kick_rise_extra}*max(ddt(V(A0)), 0)
+Bkick_fall0 VSS pwell I = {kick_fall_extra}*min(ddt(V(A0)), 0)
 
 * Bit 1
 Ebuffer1 in1 VSS A1 VSS 1
@@ -42,6 +46,8 @@ Binput1 input1 VSS V = abs(1 - {slow_bit}) < 0.5 ? V(slow1) : V(in1)
 Xbit1 input1 inner1 VDDL VDDH VBB VSS shifter
 By1 Y1 VSS V = V(inner1) - (abs(1 - {offset_bit}) < 0.5 ? V(bit_offset)*V(VDDH, VSS) : 0)
 Ckick1 A1 pwell {kick_capacitance}
+Bkick_rise1 VSS pwell I = {kick_rise_extra}*max(ddt(V(A1)), 0)
+Bkick_fall1 VSS pwell I = {kick_fall_extra}*min(ddt(V(A1)), 0)
 
 * Bit 2
 Ebuffer2 in2 VSS A2 VSS 1
@@ -54,6 +60,8 @@ Binput2 input2 VSS V = abs(2 - {slow_bit}) < 0.5 ? V(slow2) : V(in2)
 Xbit2 input2 inner2 VDDL VDDH VBB VSS shifter
 By2 Y2 VSS V = V(inner2) - (abs(2 - {offset_bit}) < 0.5 ? V(bit_offset)*V(VDDH, VSS) : 0)
 Ckick2 A2 pwell {kick_capacitance}
+Bkick_rise2 VSS pwell I = {kick_rise_extra}*max(ddt(V(A2)), 0)
+Bkick_fall2 VSS pwell I = {kick_fall_extra}*min(ddt(V(A2)), 0)
 
 * Bit 3
 Ebuffer3 in3 VSS A3 VSS 1
@@ -66,6 +74,8 @@ Binput3 input3 VSS V = abs(3 - {slow_bit}) < 0.5 ? V(slow3) : V(in3)
 Xbit3 input3 inner3 VDDL VDDH VBB VSS shifter
 By3 Y3 VSS V = V(inner3) - (abs(3 - {offset_bit}) < 0.5 ? V(bit_offset)*V(VDDH, VSS) : 0)
 Ckick3 A3 pwell {kick_capacitance}
+Bkick_rise3 VSS pwell I = {kick_rise_extra}*max(ddt(V(A3)), 0)
+Bkick_fall3 VSS pwell I = {kick_fall_extra}*min(ddt(V(A3)), 0)
 
 * Bit 4
 Ebuffer4 in4 VSS A4 VSS 1
@@ -78,6 +88,8 @@ Binput4 input4 VSS V = abs(4 - {slow_bit}) < 0.5 ? V(slow4) : V(in4)
 Xbit4 input4 inner4 VDDL VDDH VBB VSS shifter
 By4 Y4 VSS V = V(inner4) - (abs(4 - {offset_bit}) < 0.5 ? V(bit_offset)*V(VDDH, VSS) : 0)
 Ckick4 A4 pwell {kick_capacitance}
+Bkick_rise4 VSS pwell I = {kick_rise_extra}*max(ddt(V(A4)), 0)
+Bkick_fall4 VSS pwell I = {kick_fall_extra}*min(ddt(V(A4)), 0)
 
 * Bit 5
 Ebuffer5 in5 VSS A5 VSS 1
@@ -90,6 +102,8 @@ Binput5 input5 VSS V = abs(5 - {slow_bit}) < 0.5 ? V(slow5) : V(in5)
 Xbit5 input5 inner5 VDDL VDDH VBB VSS shifter
 By5 Y5 VSS V = V(inner5) - (abs(5 - {offset_bit}) < 0.5 ? V(bit_offset)*V(VDDH, VSS) : 0)
 Ckick5 A5 pwell {kick_capacitance}
+Bkick_rise5 VSS pwell I = {kick_rise_extra}*max(ddt(V(A5)), 0)
+Bkick_fall5 VSS pwell I = {kick_fall_extra}*min(ddt(V(A5)), 0)
 
 * Bit 6
 Ebuffer6 in6 VSS A6 VSS 1
@@ -102,6 +116,8 @@ Binput6 input6 VSS V = abs(6 - {slow_bit}) < 0.5 ? V(slow6) : V(in6)
 Xbit6 input6 inner6 VDDL VDDH VBB VSS shifter
 By6 Y6 VSS V = V(inner6) - (abs(6 - {offset_bit}) < 0.5 ? V(bit_offset)*V(VDDH, VSS) : 0)
 Ckick6 A6 pwell {kick_capacitance}
+Bkick_rise6 VSS pwell I = {kick_rise_extra}*max(ddt(V(A6)), 0)
+Bkick_fall6 VSS pwell I = {kick_fall_extra}*min(ddt(V(A6)), 0)
 
 * Bit 7
 Ebuffer7 in7 VSS A7 VSS 1
@@ -114,4 +130,6 @@ Binput7 input7 VSS V = abs(7 - {slow_bit}) < 0.5 ? V(slow7) : V(in7)
 Xbit7 input7 inner7 VDDL VDDH VBB VSS shifter
 By7 Y7 VSS V = V(inner7) - (abs(7 - {offset_bit}) < 0.5 ? V(bit_offset)*V(VDDH, VSS) : 0)
 Ckick7 A7 pwell {kick_capacitance}
+Bkick_rise7 VSS pwell I = {kick_rise_extra}*max(ddt(V(A7)), 0)
+Bkick_fall7 VSS pwell I = {kick_fall_extra}*min(ddt(V(A7)), 0)
 .ends

@@ -168,9 +168,9 @@ The five decks in `benches/shifter8/` measure the tile `shifter8` for `signoff/s
 | static | `iddh_low_na`, `iddh_high_na`, `ibb_low_na`, `ibb_high_na`, `iddl_low_na`, `iddl_high_na` | nA | the tile's VDDH, VBB and VDDL currents with all inputs held, divided by eight |
 | static | `settle_pct` | % | the largest change of the VDDH and VBB currents between the last two 200 ns windows of a state |
 | energy | `pair_fj` | fJ | energy from VDDH, VDDL and VBB over one rise and fall of all eight inputs, divided by eight |
-| vmin | `vddl_min_v` | V | the lowest VDDL at which every bit passes the convert pattern, by the one-bit deck's search |
+| vmin | `vddl_min_v` | V | the lowest VDDL at which every bit passes the convert pattern |
 
-A wrong level on one bit of eight counts one error, and a restless output one more, as on the bit. The static deck holds each bit's share of the current to the one-bit settle bound of 5 % plus 10 pA. Every deck prints nothing from a run that stops early, from an input that is not as written, or from an output off its rail where the one-bit deck would refuse it.
+A wrong level on one bit of eight counts one error, and a restless output one more, as on the bit. The vmin deck halves the interval from 0.2 V to 0.6 V seven times, as the one-bit deck does, but tries the top of the range, 0.6 V, only when no halving has passed. That spares one of its eight transients of the tile in every run that finds a figure. The static deck holds each bit's share of the current to the one-bit settle bound of 5 % plus 10 pA. Every deck prints nothing from a run that stops early, from an input that is not as written, or from an output off its rail where the one-bit deck would refuse it.
 
 ## Shared p-well
 
@@ -194,6 +194,6 @@ At tt, 85 C the greatest swing is 96.2 mV, at VDDH 1.62 V and VDDL 0.6 V. The sw
 
 ## Tests of the decks
 
-`tests/tile_convert.test` and `tests/tile_benches.test` run each deck on the stand-in tile `tests/cases/standin_tile.sp`. It holds eight of the one-bit stand-in cells, with one bit that may be made slow on either edge, one bit whose output may be pulled off its rail for a set time, and a p-well node behind a resistor into which each input couples through a capacitor. The cases check that the slowest bit is found with the slow bit first (bit 0) and last (bit 7) for each edge, that a wrong level on one bit of eight counts one error just past 10 % of VDDH and none just inside, on an even and an odd bit, that the static and energy figures of eight stand-in cells, divided by eight, come back within 2 % of one cell's resistors and capacitor, that the p-well swing comes back within 2 % of its hand calculation and shrinks when the p-well's capacitance grows, that the VDDL search finds a set threshold and one slow bit's threshold within one step, and that a transient that stops early prints nothing.
+`tests/tile_convert.test` and `tests/tile_benches.test` run each deck on the stand-in tile `tests/cases/standin_tile.sp`. It holds eight of the one-bit stand-in cells, with one bit that may be made slow on either edge, one bit whose output may be pulled off its rail for a set time, and a p-well node behind a resistor into which each input couples through a capacitor. The cases check that the slowest bit is found with the slow bit first (bit 0) and last (bit 7) for each edge, that a wrong level on one bit of eight counts one error just past 10 % of VDDH and none just inside, on an even and an odd bit, that the static and energy figures of eight stand-in cells, divided by eight, come back within 2 % of one cell's resistors and capacitor, that the p-well swing comes back within 2 % of its hand calculation, shrinks when the p-well's capacitance grows and follows the larger kick whether the rise or the fall gives it, that the VDDL search finds a set threshold and one slow bit's threshold within one step and returns 0.6 V when only the top of the range passes, and that a transient that stops early prints nothing.
 
 `tests/tile_energy.test` runs the energy deck on the extracted tile at tt, 27 C, VDDH 1.8 V and VDDL 0.6 V, and sets its figure beside a hand calculation. That charges each bit's left, right and Y from VDDH and abar from VDDL, and lets the limiters recharge the two source nodes from half of VDDH, each node holding the sizer's device estimate plus the extracted wiring of that bit's net. The hand calculation leaves out the pull-downs' fight, the output inverter's crowbar and the leakage, so the bench's figure must lie between 1.0 and 1.6 times it, a band that refuses a figure off by a factor of 2 or 8.
