@@ -172,17 +172,19 @@ The budget below gives each step its share of those 120 CPU-minutes. The last co
 
 | step | budget (CPU-minutes) | run on 2 cores (CPU-minutes) |
 | --- | --- | --- |
-| `make all`, both cells | 30 | 22.5 |
-| `make test` | 15 | 11.6 |
-| `signoff run signoff/shifter.toml` | 20 | 11.0 |
-| `signoff run signoff/shifter8.toml` | 40 | 0.4, before the tile's benches |
-| `signoff run signoff/shifter_lib.toml` | 2 | 0.3 |
+| `make all`, both cells | 30 | 23.8 |
+| `make test` | 15 | 13.9 |
+| `signoff run signoff/shifter.toml` | 20 | 10.8 |
+| `signoff run signoff/shifter8.toml` | 40 | 37.8 |
+| `signoff run signoff/shifter_lib.toml` | 2 | 0.5 |
 | tool checks, report diffs and the datasheet | 3 | under 0.1 |
-| whole `.ci/run` | 110 of 120 | 45.8 |
+| whole `.ci/run` | 110 of 120 | 86.8 |
 
-The run is `.ci/run` on a clean clone of commit 97cc03d with `taskset -c 0,1`, which ended green in 1374 s. The tile's share of it was about 50 s: 26 s to size, list and draw it in `make all`, about 12 s of its tests and 11 s of its sign-off.
+The run is `.ci/run` on a clean clone of commit 2b032ad with `taskset -c 0,1`, an empty HOME and CI=true, which ended green in 2605 s. The commits after it add two stand-in cases of the tile's benches to `make test` and otherwise change documents, and were not timed on 2 cores again.
 
-`make budget` times one extracted convert transient of each cell on one core, at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V (design review, DR18). The decks are `benches/timing/shifter.sp` and `benches/timing/shifter8.sp`, the convert bench's pattern on every input at once, and the netlists come from `signoff extract`. In the `make budget` run on the sized cell and tile of this section, the one-bit transient took 0.31 s and the tile's 2.57 s, beside 3.5 s of model loading in each deck. The sign-off's own decks load the models in about 0.3 s. The tile's benches, which the next step of the work writes, have about 400 transients of the tile on a longer pattern (DR18), about 400 x (2 x 2.57 s + 0.3 s), or 36 CPU-minutes. That fits the tile's line of 40 CPU-minutes as long as the patterns stay short and the vmin search starts from the bit's figure, as DR18 asks.
+The tile's sign-off runs about 450 transients of the extracted tile. The conversion, mismatch and skewed mismatch rows take 280 runs of the convert bench, the stretch row `vddl_min` takes 20 runs of the vmin bench of seven or eight transients each, and the delay, static and energy rows take 24 runs. The tile's decks keep its line by three means that keep every row, sample and point (design review, DR18). The convert pattern is the shortest that takes each neighbour case once, the vmin search tries the top of the VDDL range only when it has to, and the decks solve with ngspice's KLU solver, which ran them 5 to 17 % faster with figures within 0.01 % of the default solver's. The vmin search still starts from 0.2 to 0.6 V and not from the bit's figure, because a deck does not know which corner it runs at.
+
+`make budget` times one extracted convert transient of each cell on one core, at ss, 0 C, VDDL 0.45 V and VDDH 1.98 V (DR18). The decks are `benches/timing/shifter.sp` and `benches/timing/shifter8.sp`, the one-bit convert bench's pattern on every input at once, and the netlists come from `signoff extract`. In the `make budget` run on the sized cell and tile of the layout's commit 97cc03d, the one-bit transient took 0.31 s and the tile's 2.57 s, beside 3.5 s of model loading in each deck. The sign-off's own decks load the models in about 0.3 s.
 
 ## Commands
 
