@@ -99,17 +99,17 @@ First review
      - The k sigma margin covered only the pull-downs, but the input inverter's ``pfet_01v8_lvt`` sets the edge on ``abar`` at VDDL 0.45 V, with twice the lvt NMOS's mismatch parameter. At the tile's draw one input PMOS finger would take about 245 ns to lift ``abar``.
      - high
      - ``drainshift pelgrom`` fits ``pfet_01v8_lvt`` as well. ``drainshift size`` takes MI1, MI2, MN1 and MN2 k sigma toward off, each with its own kind's coefficient and gate area, and sets k from the tile's 4 x 8 x 40 = 1280 draws, which gives 3.77. Conversion is also judged with abar's edges, and a falling input fails when MI1 lifts ``abar`` too late, so a weaker MI1 would take more fingers. The sized cell's four fingers already meet it, and no count changed. ``doc/sizing.md`` says why the load stack and the output inverter are left out.
-     - ``model-pelgrom-input-pmos`` and ``model-dr7-pair-value``: the fit gives 9.99 mV um for ``pfet_01v8_lvt``, 8.3 % below the kit's 10.89, and the pair value fails. ``margin-weak-input-pmos``: one finger of MI1 takes 226 ns to lift ``abar`` to MN2's takeover level at sf, 0 C, and fails. The fixed runs of ``tests/margin.test`` shift every finger of MI1, MI2 and MN2 by k sigma toward off on the schematic at ss, 0 C, VDDL 0.45 V, VDDH 1.62 and 1.98 V, and each converts. MI1 shifted 5k sigma fails, and 3k sigma still converts, a listed miss. The tile's mismatch row is not built yet.
+     - ``model-pelgrom-input-pmos`` and ``model-dr7-pair-value``: the fit gives 9.99 mV um for ``pfet_01v8_lvt``, 8.3 % below the kit's 10.89, and the pair value fails. ``margin-weak-input-pmos``: one finger of MI1 takes 226 ns to lift ``abar`` to MN2's takeover level at sf, 0 C, and fails. The fixed runs of ``tests/margin.test`` shift every finger of MI1, MI2 and MN2 by k sigma toward off on the schematic at ss, 0 C, VDDL 0.45 V, VDDH 1.62 and 1.98 V, and each converts. MI1 shifted 5k sigma fails, and 3k sigma still converts, a listed miss. The tile's mismatch row converts in all 160 of its samples at ss on the extracted tile.
    * - DR18
      - The CI budget counted model loading but no transient time. The tile's sign-off runs about 400 transients of an eight-bit extracted netlist, 25 to 37 minutes on 2 cores by the review's timing.
      - high
      - A budget line for each configuration in CPU-minutes, from timed runs. The tile reuses the bit's sizing, and only its RBB is sized, from three ngspice runs of the p-well.
-     - ``make budget`` times one extracted convert transient of each cell on one core at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V: 0.31 s for the one-bit cell and 2.57 s for the tile, each beside 3.5 s of model loading in its deck. The README's section on continuous integration gives each configuration's budget line and its time in a whole ``.ci/run`` on a clean clone held to 2 cores with ``taskset``. ``.ci/run`` prints the time of every step. The tile's benches, and their own timing against the budget, come with the next step of the work.
+     - ``make budget`` times one extracted convert transient of each cell on one core at ss, 0 C, VDDL 0.45 V, VDDH 1.98 V: 0.31 s for the one-bit cell and 2.57 s for the tile, each beside 3.5 s of model loading in its deck. The README's section on continuous integration gives each configuration's budget line and its time in a whole ``.ci/run`` on a clean clone held to 2 cores with ``taskset``. ``.ci/run`` prints the time of every step. In the 2-core run of the tile's benches, the tile's sign-off took 37.8 of its 40 CPU-minutes, with the shortest pattern that takes each neighbour case once, a vmin search that tries the top of the range only when it has to, and ngspice's KLU solver. The vmin search does not start from the bit's figure, because a deck does not know its corner.
    * - DR19
      - The plan let the project mark a row out of reach with ``out_of_reach``, a key of the locked row that the project's own file cannot repeat.
      - medium
      - A row out of reach stays in ``signoff/pending`` with its best figure, and its reason names the three records. ``out_of_reach`` is added to the locked limits at review once the records show it.
-     - ``signoff/pending`` and the lock comparison that every ``signoff run`` makes. No row is out of reach so far. The tile's binding rows are pending because their benches are not written yet, which their reason says, and no ``out_of_reach`` key is written in the project's files.
+     - ``signoff/pending`` and the lock comparison that every ``signoff run`` makes. No row is out of reach so far. Every binding row of the tile is met after extraction, and no ``out_of_reach`` key is written in the project's files.
 
 Second reading
 --------------
