@@ -42,9 +42,9 @@ proc hand_energy {estimate wiring bits vddh vddl} {
     return [expr {$total / $bits}]
 }
 
-# Extract the tile and run its energy bench once
+# Extract the tile, run its energy bench and calculate its energy by hand, once
 proc tile_energy {} {
-    global root tile_record energy_cache vddh vddl
+    global root tile_record bit_record tables energy_cache vddh vddl
     if {[info exists energy_cache]} {
         return $energy_cache
     }
@@ -56,14 +56,15 @@ proc tile_energy {} {
         [::drainshift::check::bench shifter8/energy $folder tt 27 [list vdd $vddh vddl $vddl cload 20e-15] shifter8]]
     puts "  energy bench of the tile at tt, 27 C, VDDH $vddh V, VDDL $vddl V"
     ::drainshift::runs::parallel [list $run] 1 "  energy"
-    set energy_cache [list $extracted [dict get [::drainshift::check::figures $run pair_fj] pair_fj]]
+    set simulated [dict get [::drainshift::check::figures $run pair_fj] pair_fj]
+    set hand [expr {[hand_energy [::drainshift::capacitance::estimate $bit_record $tables] \
+        [::drainshift::capacitance::wiring $extracted] 8 $vddh $vddl] * 1e15}]
+    set energy_cache [list $simulated $hand]
     return $energy_cache
 }
 
 test tile-energy-hand "the tile's energy per bit lies within 1.0 to 1.6 of the hand calculation from its extracted nodes" -body {
-    lassign [tile_energy] extracted simulated
-    set hand [expr {[hand_energy [::drainshift::capacitance::estimate $bit_record $tables] \
-        [::drainshift::capacitance::wiring $extracted] 8 $vddh $vddl] * 1e15}]
+    lassign [tile_energy] simulated hand
     set ratio [expr {$simulated / $hand}]
     puts [format "    bench %.1f fJ per bit, hand calculation %.1f fJ, ratio %.3f" $simulated $hand $ratio]
     lassign $band low high
@@ -73,9 +74,7 @@ test tile-energy-hand "the tile's energy per bit lies within 1.0 to 1.6 of the h
 # A bench that divided by four or sixteen instead of eight would read twice
 # or half the figure, and the band must refuse both.
 test tile-energy-factor-two "twice and half the bench's figure both leave the band" -body {
-    lassign [tile_energy] extracted simulated
-    set hand [expr {[hand_energy [::drainshift::capacitance::estimate $bit_record $tables] \
-        [::drainshift::capacitance::wiring $extracted] 8 $vddh $vddl] * 1e15}]
+    lassign [tile_energy] simulated hand
     lassign $band low high
     lmap factor {2.0 0.5 8.0 0.125} {
         set ratio [expr {$simulated * $factor / $hand}]
