@@ -132,11 +132,30 @@ $(EXTRACTED): $(BUILD)/$(CELL).mag $(BUILD)/$(CELL).spice signoff/$(CELL)_lib.to
 $(LIBDIR)/%/$(CELL).lib: $(EXTRACTED) $(RECORD) $(PACKAGE) layout/area.py signoff/$(CELL)_lib.toml signoff/$(CELL)_lib.limits.toml
 	$(TCLSH) bin/drainshift liberty $(RECORD) -corner $* -extracted $(EXTRACTED) -jobs $(JOBS)
 
+# The tile's symbol and LEF abstract come from its drawn layout. The tile
+# has no libraries of its own, so its Verilog model takes the delays of its
+# bit, which it holds unchanged.
+TILE_SYMBOL = $(TILE_BUILD)/$(TILE).sym
+TILE_ABSTRACT = $(TILE_BUILD)/$(TILE).lef
+TILE_MODEL = $(TILE_BUILD)/$(TILE).v
+
+tile: $(TILE_SYMBOL) $(TILE_ABSTRACT) $(TILE_MODEL)
+
+$(TILE_SYMBOL): $(TILE_BUILD)/$(TILE).mag $(TILE_BUILD)/$(TILE).spice $(TILE_RECORD) $(PACKAGE) layout/symbol.tcl
+	$(TCLSH) bin/drainshift symbol $(TILE_RECORD)
+
+$(TILE_ABSTRACT): $(TILE_BUILD)/$(TILE).mag $(TILE_BUILD)/$(TILE).spice $(TILE_RECORD) $(PACKAGE) layout/lef.tcl layout/area.py
+	$(TCLSH) bin/drainshift lef $(TILE_RECORD)
+
+$(TILE_MODEL): $(LIBERTY) $(TILE_RECORD) $(RECORD) $(PACKAGE)
+	$(TCLSH) bin/drainshift verilog $(TILE_RECORD) -bit $(RECORD)
+
 # The model and sizer tests read the tables, the samples and the record,
 # the junction and tap-ring tests the drawn cell, the Liberty and view
-# tests the libraries and the views, and the tile tests the tile's record,
-# netlist and layout
-test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL) $(TILE_RECORD) $(TILE_BUILD)/$(TILE).spice $(TILE_BUILD)/$(TILE).mag
+# tests the libraries and the views of the cell and the tile, the pin
+# tests both LEF abstracts, and the tile tests the tile's record, netlist
+# and layout
+test: $(CHARACTERISE)/tables.done $(CHARACTERISE)/pelgrom.done $(RECORD) $(BUILD)/$(CELL).spice $(BUILD)/$(CELL).mag $(LIBERTY) $(SYMBOL) $(ABSTRACT) $(MODEL) $(TILE_RECORD) $(TILE_BUILD)/$(TILE).spice $(TILE_BUILD)/$(TILE).mag $(TILE_SYMBOL) $(TILE_ABSTRACT) $(TILE_MODEL)
 	$(TCLSH) tests/all.tcl
 
 # Time one extracted convert transient of each cell on one core at ss, 0 C,

@@ -44,7 +44,7 @@ First review
      - A Verilog supply check on VDDL or VBB reads as X in the sign-off's logic check, and an input driven to VDDH would not match Liberty characterised at VDDL swing.
      - medium
      - Planned as a model that checks VDDH and VSS only. The second reading below shows that this hides a stuck output, so the Verilog view will check VDDL too.
-     - ``drainshift verilog`` writes the view, which checks VDDL and VBB as well as VDDH and VSS (case SR2). ``signoff/shifter_lib.toml`` sets ``levels`` for A and ``bias`` for VDDL and VBB, and the Liberty function passes the logic check at tt, ss and ff. The logic check's Verilog items stay in ``signoff/pending`` with a reason that starts with 'tool:', and the ``views-verilog`` tests in ``tests/views.test`` stand in for them.
+     - ``drainshift verilog`` writes the view, which checks VDDL and VBB as well as VDDH and VSS (case SR2). ``signoff/shifter_lib.toml`` sets ``levels`` for A and ``bias`` for VDDL and VBB, and the Liberty function passes the logic check at tt, ss and ff. The view puts its supply and bias ports under ``USE_POWER_PINS``. The logic check compiles it without that macro, where Y follows A, and its Verilog items pass at tt, ss and ff. The ``views-verilog`` tests in ``tests/views.test`` run the powered variant, which the logic check does not see.
    * - DR7
      - Fitting a pair's sigma(dVth) as the device coefficient makes A sqrt(2) too large and widens the pull-down by 27 %.
      - medium
@@ -84,7 +84,7 @@ First review
      - After extraction the falling delay at ss, 0 C, VDDH 1.62 V grows from 41.2 ns to 60.3 ns, because the floorplan runs about 12 um of metal2 from the latch to the output inverter.
      - high
      - The output inverter and the loads next to the pull-downs, and the tiler's report of each node's extracted capacitance beside the sizer's estimate.
-     - The compact floorplan puts both loads and the output inverter beside the pull-downs, and the extracted falling delay is 27.86 ns at sf, 0 C, VDDH 1.62 V. ``doc/node_capacitance.md``, which ``make layout`` writes, sets each node's extracted wiring beside the sizer's estimate, and ``capacitance-default`` holds every node within its band. The delay rows after extraction are printed by every CI run.
+     - The compact floorplan puts both loads and the output inverter beside the pull-downs, and the extracted falling delay is 28.30 ns at sf, 0 C, VDDH 1.62 V with the supply straps and pins drawn. ``doc/node_capacitance.md``, which ``make layout`` writes, sets each node's extracted wiring beside the sizer's estimate, and ``capacitance-default`` holds every node within its band. The delay rows after extraction are printed by every CI run.
    * - DR15
      - At fs, 85 C, VDDL 0.45 V the input inverter leaves ``abar`` at 0.37 to 0.44 V with A high, because the off ``pfet_01v8_lvt`` leaks about as much as the input NMOS conducts. A bypassed probe chattered there.
      - high
@@ -127,7 +127,7 @@ These cases came from a second reading of the plan and the specification. Each w
    * - SR2
      - The planned Verilog model ignores VDDL. With VDDH on and the core switched off, the cross-coupled pair holds its last state while the model reports Y = 0, so a chip's power-down simulation passes while the I/O signal stays high.
      - Holds for microseconds. The deck ``tests/cases/core_power_down.sp`` raises A, then takes VDDL and A to 0 V at tt 27 C on the schematic. Y reads 1.80 V before and 1.80 V 1.9 us after the core goes off. ``make test`` runs the deck in ``tests/power_down.test`` and fails when Y drops below 90 % of VDDH. Over 200 us the node that the latch held low floats instead, as RV1 below shows.
-     - The Verilog view drives Y to X when VDDL is off, and the project's own test checks it with VDDL on and off. The sign-off's logic check reads a bias port as high only above VDDH/2, so that check carries a pending row whose reason starts with 'tool:'. ``drainshift verilog`` writes the view, and the tests ``views-verilog-vddl-off``, ``views-verilog-power-up`` and ``views-verilog-vddh-first`` run it in iverilog.
+     - The Verilog view drives Y to X when VDDL is off, and the project's own test checks it with VDDL on and off. The supply and bias ports sit under ``USE_POWER_PINS``, and the sign-off's logic check, which reads a bias port as high only above VDDH/2, compiles the view without them. ``drainshift verilog`` writes the view, and the tests ``views-verilog-vddl-off``, ``views-verilog-power-up`` and ``views-verilog-vddh-first`` run it in iverilog.
    * - SR3
      - An output that switches, falls back and switches again passes a convert bench that looks only at the end of each bit and a delay bench that takes the first crossing.
      - Holds for the plan's bench table as written.

@@ -214,6 +214,7 @@ proc ::bits::build {record_path out} {
     set vddl_taps {}
     set limiter_gates {}
     set ports {}
+    set left_spans {}
     foreach slice $slices {
         dict with slice {}
 
@@ -295,6 +296,9 @@ proc ::bits::build {record_path out} {
 
         # Run the left net on a metal3 track, and down on metal3 to MO2
         track $y_track [list $x_left $y_bridge {*}$gate_mo1 $x_mp2_gate $strip_pmos]
+        set track_xs [list $x_left [lindex $gate_mo1 0] $x_mp2_gate]
+        lappend left_spans [list [expr {[tcl::mathfunc::min {*}$track_xs] - 0.17}] \
+            [expr {[tcl::mathfunc::max {*}$track_xs] + 0.17}]]
 
         # Place the output NMOS under the slice, with its gate contact under x_left
         set mo2 [row $leaf_name(MO2) $n(MO2) $w(MO2) $l(MO2) $x_mo2 $y_mo2 $first_of(MO2)]
@@ -351,9 +355,8 @@ proc ::bits::build {record_path out} {
         lappend vddl_taps [list $x_vddl [expr {$x_mi1_drain + 0.16}]]
 
         # Keep the port positions
-        dict set ports A$index [list metal2 [expr {$x_a - 0.13}] $y_label [expr {$x_a + 0.13}] [expr {$y_label + 0.26}]]
-        dict set ports Y$index [list metal2 [expr {$x_mo2_drain - 0.13}] [expr {$y_output - 0.13}] \
-            [expr {$x_mo2_drain + 0.13}] [expr {$y_output + 0.13}]]
+        dict set ports A$index [list $x_a [expr {$y_label + 0.13}]]
+        dict set ports Y$index [list $x_mo2_drain $y_output]
         incr index
     }
 
@@ -393,20 +396,66 @@ proc ::bits::build {record_path out} {
     set x_vbb [expr {$x_end + 2.16 - 0.30}]
     rect mcon [expr {$x_vbb - 0.085}] [expr {$y_head - 0.085}] [expr {$x_vbb + 0.085}] [expr {$y_head + 0.085}]
 
-    # Label the ports in order and the p-well
+    # Raise every A and Y to a metal3 pin
     set index 1
+    set keepouts {}
     foreach prefix {A Y} {
         for {set bit 0} {$bit < $bits} {incr bit} {
-            label_on $prefix$bit {*}[dict get $ports $prefix$bit] $index \
-                [expr {$prefix eq "A" ? "input" : "output"}] signal
+            lassign [dict get $ports $prefix$bit] x y
+            pin_pad $prefix$bit $x $y $index [expr {$prefix eq "A" ? "input" : "output"}]
+            lappend keepouts [keepout $x]
             incr index
         }
     }
-    label_on VDDL metal1 $first_vddl $y_mi1 [expr {$first_vddl + $P}] [expr {$y_mi1 + $P}] $index inout power
-    label_on VDDH metal1 0 0 $P $P [incr index] inout power
-    label_on VBB metal1 [expr {$x_vbb - 0.30}] [expr {$y_head - 0.13}] \
-        [expr {$x_vbb + 0.30}] [expr {$y_head + 0.13}] [incr index] inout signal
-    label_on VSS metal1 $x_rail0 $rail_bottom [expr {$x_rail0 + $P}] [expr {$rail_bottom + $P}] [incr index] inout ground
+
+    # Run the straps from the tile's drawn bottom to the ring's top
+    #
+    # The n-well above the ring would take them to the abstract's edge, where
+    # a tile placed above could touch them.
+    select top cell
+    lassign [select bbox] - bottom
+    set y0 [expr {$bottom / 200.0}]
+    set y1 $height_dnw
+
+    # Run VBB's strap from the resistor's free end
+    #
+    # The first slice's pins lie over the resistor, so the contact is
+    # carried right on metal1 to the first place that clears them. The
+    # stack stands 0.1 um above the contact, so that its metal3 pad stays
+    # inside the drawn tile.
+    set y_stack [expr {$y_head + 0.10}]
+    set candidates {}
+    foreach x [span_steps $x_vbb [expr {$x_vbb + 8.00}]] {
+        if {$x > $x_vbb && ![vacant metal1,via1 [expr {$x_vbb + 0.44}] [expr {$y_head - 0.27}] \
+            [expr {$x + 0.30}] [expr {$y_stack + 0.27}]]} {
+            break
+        }
+        lappend candidates $x
+    }
+    set x_vbb_strap [preferred_site VBB $candidates $y_stack $keepouts $left_spans]
+    rect metal1 [expr {$x_vbb - 0.30}] [expr {$y_head - 0.13}] [expr {max($x_vbb + 0.30, $x_vbb_strap + 0.16)}] \
+        [expr {$y_stack + 0.13}]
+    set vbb [supply_strap VBB $x_vbb_strap $y_stack $y0 $y1 [expr {$index + 2}] power]
+
+    # Run VSS's, VDDH's and VDDL's straps from the VSS rail, the top of the
+    # n-tap ring and the VDDL rail
+    #
+    # Each strap keeps off the slices' left-net tracks on metal3 where it
+    # can, since their coupling to metal4 adds to the falling edge's node.
+    set rail_end [expr {$x_rail0 + $rail_units * $P}]
+    lappend keepouts $vbb
+    set x_vss_strap [preferred_site VSS [span_steps [expr {$x_rail0 + 0.80}] [expr {$rail_end - 0.80}]] \
+        $y_rail $keepouts $left_spans]
+    lappend keepouts [supply_strap VSS $x_vss_strap $y_rail $y0 $y1 [expr {$index + 3}] ground]
+    set y_ring [expr {$height_dnw - $P / 2.0}]
+    set x_vddh [preferred_site VDDH [span_steps $P [expr {$width_dnw - $P}]] $y_ring $keepouts $left_spans]
+    lappend keepouts [supply_strap VDDH $x_vddh $y_ring $y0 $y1 [expr {$index + 1}] power]
+    set y_vddl [expr {$y_mi1 + 0.19}]
+    set x_vddl_strap [preferred_site VDDL [span_steps [expr {$first_vddl + 0.80}] [expr {$last_vddl - 0.80}]] \
+        $y_vddl $keepouts $left_spans]
+    supply_strap VDDL $x_vddl_strap $y_vddl $y0 $y1 $index power
+
+    # Label the p-well for the benches
     label_on pwell metal2 [expr {$x_pwell - 0.13}] $y_label [expr {$x_pwell + 0.13}] [expr {$y_label + 0.26}]
 
     # Save, with the leaves named without a path

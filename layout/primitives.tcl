@@ -19,11 +19,15 @@ namespace eval ::primitives {
     # Tap and ring pitch
     variable pitch 0.48
 
+    # Width of a supply strap on metal4, which holds one via4 of a grid's
+    # metal5 stripe with its enclosure
+    variable strap_width 1.6
+
     namespace export unit rect clear place mcon via via2 wire2 track label_on drawn check_size \
         find_leaf row columns band strip_centre strap via_column gate_contact strap_out \
         limiter_rows limiters read_cell start_cell dnwell_size pocket_wells dnwell_ring ptap_ring \
         pocket_straps pocket_inputs main \
-        input_pmos save_cell Unpath
+        input_pmos save_cell Unpath vacant via_stack pin_pad keepout stack_site preferred_site supply_strap span_steps
 }
 
 # Convert um to internal units (5 nm)
@@ -602,6 +606,114 @@ proc ::primitives::input_pmos {leaf count w l first x y x_a y_a_via x_abar y_aba
     via $x_drain $y_drain x
     wire2 $x_abar $y_abar_via $x_abar $y_jog $x_drain $y_jog $x_drain $y_drain
     return $mi1
+}
+
+# Tell whether a rectangle holds none of the listed layers in the top cell
+#
+# Magic's area selection sees only the edit cell's paint. The tilers paint
+# every wire above metal1 in the top cell, so this finds them all.
+proc ::primitives::vacant {types x0 y0 x1 y1} {
+    box values [unit $x0] [unit $y0] [unit $x1] [unit $y1]
+    select clear
+    select area $types
+    set found [lindex [what -list] 0]
+    select clear
+    return [expr {[llength $found] == 0}]
+}
+
+# Drop a stack of via1, via2 and via3 from metal1 to metal4
+#
+# The metal3 pad is 0.5 um square, so that it meets met3.6's least area
+# on its own.
+proc ::primitives::via_stack {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.185}] [expr {$x + 0.16}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Raise a signal from its metal2 wire to a metal3 pin and label it
+#
+# The pin is 0.8 um square, so that a router's via3 lands inside it clear
+# of the abstract's metal3 obstruction, and nothing on metal4 covers it.
+proc ::primitives::pin_pad {name x y index class} {
+    if {![vacant metal3,via2,via3 [expr {$x - 0.70}] [expr {$y - 0.70}] [expr {$x + 0.70}] [expr {$y + 0.70}]]} {
+        error "the metal3 pin of $name at ([format %.2f $x], [format %.2f $y]) would touch other metal3"
+    }
+    via2 $x $y
+    label_on $name metal3 [expr {$x - 0.40}] [expr {$y - 0.40}] [expr {$x + 0.40}] [expr {$y + 0.40}] \
+        $index $class signal
+}
+
+# Return the span of x that a strap must keep out of around a metal3 pin
+#
+# A router's via3 may land anywhere on the pin, and its metal4 pad must
+# clear a strap by met4.2's 0.3 um.
+proc ::primitives::keepout {x} {
+    return [list [expr {$x - 0.80}] [expr {$x + 0.80}]]
+}
+
+# Return the first candidate x for a via stack at y and its strap
+#
+# The strap of the given left and right reach must miss every keep-out
+# span, and the stack's metal2 and metal3 pads must clear other wiring by
+# the spacing rules, met2.2 and met3.2.
+proc ::primitives::stack_site {name candidates y keepouts {left ""} {right ""}} {
+    variable strap_width
+    if {$left eq ""} { set left [expr {$strap_width / 2.0}] }
+    if {$right eq ""} { set right [expr {$strap_width / 2.0}] }
+    foreach x $candidates {
+        set clear 1
+        foreach span $keepouts {
+            lassign $span a b
+            if {$x + $right > $a && $x - $left < $b} {
+                set clear 0
+                break
+            }
+        }
+        if {!$clear} continue
+        if {![vacant metal2,via1,via2 [expr {$x - 0.30}] [expr {$y - 0.325}] [expr {$x + 0.30}] [expr {$y + 0.325}]]} continue
+        if {![vacant metal3,via2,via3 [expr {$x - 0.55}] [expr {$y - 0.55}] [expr {$x + 0.55}] [expr {$y + 0.55}]]} continue
+        return $x
+    }
+    error "no place for the $name strap's via stack at y [format %.2f $y]"
+}
+
+# Return the first candidate x whose strap also misses the spans to avoid,
+# or failing that the first that misses only the keep-outs
+#
+# A strap over a switching node's metal3 adds to that node's capacitance,
+# so the tilers name those wires' spans here.
+proc ::primitives::preferred_site {name candidates y keepouts avoid {left ""} {right ""}} {
+    if {![catch {stack_site $name $candidates $y [concat $keepouts $avoid] $left $right} x]} {
+        return $x
+    }
+    return [stack_site $name $candidates $y $keepouts $left $right]
+}
+
+# Draw a supply strap on metal4 from y0 to y1 over its via stack, and label it
+#
+# Return the span that the next strap keeps out of.
+proc ::primitives::supply_strap {name x y y0 y1 index use {left ""} {right ""}} {
+    variable strap_width
+    if {$left eq ""} { set left [expr {$strap_width / 2.0}] }
+    if {$right eq ""} { set right [expr {$strap_width / 2.0}] }
+    via_stack $x $y
+    label_on $name metal4 [expr {$x - $left}] $y0 [expr {$x + $right}] $y1 $index inout $use
+    return [list [expr {$x - $left - 0.30}] [expr {$x + $right + 0.30}]]
+}
+
+# Return x from a to b on a 0.05 um grid, in order
+proc ::primitives::span_steps {a b} {
+    set count [expr {int(floor(abs($b - $a) / 0.05 + 1e-9))}]
+    set step [expr {$b >= $a ? 0.05 : -0.05}]
+    set xs {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend xs [expr {round(($a + $i * $step) * 200.0) / 200.0}]
+    }
+    return $xs
 }
 
 # Save the top cell with its leaves named without a path, and return its path

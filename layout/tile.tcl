@@ -205,6 +205,8 @@ proc ::tile::build {record_path out} {
     # to MO2, so that Y can pass under it on metal2.
     set y_left [expr {3.68 + $lift}]
     track $y_left [list $x_left $y_bridge $x_mp1_drain $y_bridge $x_mp2_gate $strip_pmos {*}$gate_mo1 {*}$gate_mo2]
+    set track_xs [list $x_left $x_mp1_drain $x_mp2_gate [lindex $gate_mo1 0] [lindex $gate_mo2 0]]
+    set left_span [list [expr {[tcl::mathfunc::min {*}$track_xs] - 0.17}] [expr {[tcl::mathfunc::max {*}$track_xs] + 0.17}]]
 
     # Run the right net left on metal1 above the pocket, to MP2's drain and MP1's gate
     set y_cross [expr {4.34 + $lift}]
@@ -339,16 +341,94 @@ proc ::tile::build {record_path out} {
     }
     rect mcon [expr {$x_vbb - 0.085}] [expr {$y_vbb - 0.085}] [expr {$x_vbb + 0.085}] [expr {$y_vbb + 0.085}]
 
-    # Label the ports in order and the p-well
+    # Raise A and Y to metal3 pins
     set y_label [expr {$rail_bottom - 1.00}]
-    label_on A metal2 [expr {$x_a - 0.13}] $y_label [expr {$x_a + 0.13}] [expr {$y_label + 0.26}] 1 input signal
-    label_on Y metal2 [expr {$x_mo2_drain - 0.13}] [expr {$y_output - 0.13}] \
-        [expr {$x_mo2_drain + 0.13}] [expr {$y_output + 0.13}] 2 output signal
-    label_on VDDL metal1 $x_tap $y_mi1 [expr {$x_tap + $P}] [expr {$y_mi1 + $P}] 3 inout power
-    label_on VDDH metal1 0 0 $P $P 4 inout power
-    label_on VBB metal1 [expr {$x_vbb - 0.30}] [expr {$y_vbb - 0.13}] \
-        [expr {$x_vbb + 0.30}] [expr {$y_vbb + 0.13}] 5 inout signal
-    label_on VSS metal1 $x_rail0 $rail_bottom [expr {$x_rail0 + $P}] [expr {$rail_bottom + $P}] 6 inout ground
+    pin_pad A $x_a [expr {$y_label + 0.13}] 1 input
+    pin_pad Y $x_mo2_drain $y_output 2 output
+    set keepouts [list [keepout $x_a] [keepout $x_mo2_drain]]
+
+    # Run the straps from the cell's drawn bottom to the ring's top
+    #
+    # The n-well above the ring would take them to the abstract's edge, where
+    # a cell placed above could touch them.
+    select top cell
+    lassign [select bbox] - bottom
+    set y0 [expr {$bottom / 200.0}]
+    set y1 $height_dnw
+
+    # Run VBB's strap over the resistor's free end
+    #
+    # At the right end the strap stops at the contact's outer edge, so that
+    # it stays inside the drawn cell, and its stack stands above the contact.
+    # A wide MN1 brings A's pin over that end, so the stack may move left on
+    # metal1 at its own height, as far as the metal1 there is free. At the
+    # left end the stack stands left of the contact.
+    if {$segments % 2 == 1} {
+        rect metal1 [expr {$x_vbb - 0.30}] [expr {$y_vbb - 0.13}] [expr {$x_vbb + 0.30}] [expr {$y_vbb + 0.13}]
+        rect metal1 [expr {$x_vbb - 0.16}] [expr {$y_vbb - 0.13}] [expr {$x_vbb + 0.16}] [expr {$y_vbb + 0.55}]
+        set y_stack [expr {$y_vbb + 0.42}]
+        set candidates {}
+        foreach x [span_steps $x_vbb [expr {$x_vbb - 4.00}]] {
+            if {$x < $x_vbb && ![vacant metal1,via1 [expr {$x - 0.30}] [expr {$y_stack - 0.27}] \
+                [expr {$x_vbb - 0.44}] [expr {$y_stack + 0.27}]]} {
+                break
+            }
+            lappend candidates $x
+        }
+        set reach [list 1.30 0.30]
+    } else {
+        rect metal1 [expr {$x_vbb - 0.66}] [expr {$y_vbb - 0.13}] [expr {$x_vbb + 0.30}] [expr {$y_vbb + 0.13}]
+        set candidates [list [expr {$x_vbb - 0.50}]]
+        set y_stack $y_vbb
+        set reach [list 0.80 0.80]
+    }
+    set x_stack [preferred_site VBB $candidates $y_stack $keepouts [list $left_span] {*}$reach]
+    if {$x_stack < $x_vbb} {
+        rect metal1 [expr {$x_stack - 0.16}] [expr {$y_stack - 0.13}] [expr {$x_vbb + 0.16}] [expr {$y_stack + 0.13}]
+    }
+    set vbb_span [supply_strap VBB $x_stack $y_stack $y0 $y1 5 power {*}$reach]
+
+    # Run VSS's strap from the rail
+    #
+    # Each strap keeps off the left net's metal3 track where it can, since
+    # the track's coupling to metal4 adds to the falling edge's node.
+    set rail_end [expr {$x_rail0 + $rail_units * $P}]
+    set x_vss_strap [preferred_site VSS [span_steps [expr {$x_rail0 + 0.80}] [expr {$rail_end - 0.80}]] \
+        $y_rail [concat $keepouts [list $vbb_span]] [list $left_span]]
+    lappend keepouts [supply_strap VSS $x_vss_strap $y_rail $y0 $y1 6 ground]
+
+    # Run VDDH's strap from the top of the n-tap ring
+    set y_ring [expr {$height_dnw - $P / 2.0}]
+    set x_vddh [preferred_site VDDH [span_steps $P [expr {$width_dnw - $P}]] \
+        $y_ring [concat $keepouts [list $vbb_span]] [list $left_span]]
+    lappend keepouts [supply_strap VDDH $x_vddh $y_ring $y0 $y1 4 power]
+
+    # Run VDDL's strap from MI1's source strap
+    #
+    # Where no place on the strap clears the others, the strap is carried
+    # on in metal1 past either end, the shorter way first, over metal1 that
+    # is free.
+    set y_source [band $mi1 S]
+    set source_left [expr {$x_tap + 0.16}]
+    set source_right [expr {[lindex [columns $mi1 S] end] + 0.115 - 0.16}]
+    set candidates [span_steps $source_left $source_right]
+    set band_bottom [expr {[band $mi1 S bottom] - 0.14}]
+    set band_top [expr {[band $mi1 S top] + 0.14}]
+    foreach x_right [span_steps [expr {$source_right + 0.05}] [expr {$source_right + 4.00}]] \
+        x_left [span_steps [expr {$source_left - 0.05}] [expr {$source_left - 4.00}]] {
+        if {[vacant metal1,via1 [expr {$source_right + 0.30}] $band_bottom [expr {$x_right + 0.30}] $band_top]} {
+            lappend candidates $x_right
+        }
+        if {[vacant metal1,via1 [expr {$x_left - 0.30}] $band_bottom [expr {$x_tap - 0.14}] $band_top]} {
+            lappend candidates $x_left
+        }
+    }
+    set x_vddl [preferred_site VDDL $candidates $y_source [concat $keepouts [list $vbb_span]] [list $left_span]]
+    rect metal1 [expr {min($x_vddl - 0.16, $x_tap)}] [band $mi1 S bottom] \
+        [expr {max($x_vddl + 0.16, $source_right)}] [band $mi1 S top]
+    supply_strap VDDL $x_vddl $y_source $y0 $y1 3 power
+
+    # Label the p-well for the benches
     label_on pwell metal2 [expr {$x_pwell - 0.13}] $y_label [expr {$x_pwell + 0.13}] [expr {$y_label + 0.26}]
 
     # Save, with the leaves named without a path

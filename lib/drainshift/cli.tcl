@@ -49,9 +49,15 @@ Commands:
   lef RECORD [-layout FILE] [-netlist FILE] [-out FILE]
                                  write the LEF abstract of the layout in Magic, with its pins checked
                                  the same way (default build/CELL/CELL.lef)
-  verilog RECORD [-liberty FOLDER] [-out FILE]
+  pins RECORD [-lef FILE] [-netlist FILE] [-out FOLDER]
+                                 place the LEF abstract in a small OpenROAD floorplan, feed its supply
+                                 pins from a metal4 and metal5 grid and run pin access on its signal
+                                 pins (defaults build/CELL/CELL.lef and build/pins/CELL)
+  verilog RECORD [-liberty FOLDER] [-out FILE] [-bit RECORD]
                                  write the behavioural Verilog model, with delays from the timing
-                                 views' libraries (defaults build/lib and build/CELL/CELL.v)
+                                 views' libraries (defaults build/lib and build/CELL/CELL.v); a tile's
+                                 model takes the delays of its bit, whose sized record -bit names
+                                 (default build/shifter/record.tcl)
   datasheet RECORD [-values FILE] [-config FILE] [-liberty FOLDER] [-out FILE]
             [-tile-record RECORD] [-tile-values FILE] [-tile-config FILE]
                                  write the datasheet from the record and a sign-off run's figures
@@ -473,17 +479,51 @@ proc ::drainshift::cli::main {arguments} {
             puts "$command: pins [join $pins] in the port order of $netlist"
             puts "wrote $path"
         }
-        verilog {
-            lassign [Options $arguments {-liberty -out}] positional options
+        pins {
+            lassign [Options $arguments {-lef -netlist -out}] positional options
             set record [Record $positional]
             set cell [dict get $record cell]
-            set delays [::drainshift::views::delays $record [Option $options -liberty [file join build lib]] [Corners $cell]]
+            set folder [file join build $cell]
+            set lef [Option $options -lef [file join $folder $cell.lef]]
+            set netlist [Option $options -netlist [file join $folder $cell.spice]]
+            set ports [::drainshift::netlist::order [::drainshift::sizer::Text $netlist netlist] $cell]
+            set out [Option $options -out [file join build pins $cell]]
+            puts "pins: testing $lef in OpenROAD, ports [join $ports]"
+            lassign [::drainshift::pins::run $lef $cell $ports $out] lines errors
+            foreach line $lines {
+                puts $line
+            }
+            foreach line $errors {
+                puts "pins: OpenROAD said $line"
+            }
+            set result [::drainshift::pins::judge $lines $ports]
+            if {![dict get $result passed]} {
+                error "the pin test failed on $lef: [join [dict get $result failures] {; }]"
+            }
+        }
+        verilog {
+            lassign [Options $arguments {-liberty -out -bit}] positional options
+            set record [Record $positional]
+            set cell [dict get $record cell]
+
+            # Time a tile by its bit, whose libraries hold the tile's delays
+            set timed $record
+            set bit {}
+            if {[::drainshift::tile::bits $record] > 1} {
+                set bit [::drainshift::views::bit $record [Option $options -bit [file join build shifter record.tcl]]]
+                set timed $bit
+                puts "verilog: delays of the bit [dict get $bit cell] from [dict get $bit source]"
+            } elseif {[dict exists $options -bit]} {
+                error "[lindex $positional 0] has one bit, so it takes no -bit"
+            }
+            set delays [::drainshift::views::delays $timed [Option $options -liberty [file join build lib]] \
+                [Corners [dict get $timed cell]]]
             dict for {quantity values} $delays {
                 puts [format "%s: %s ns least, typical and greatest" $quantity [join [lmap value $values {format %.3f $value}] {, }]]
             }
             set path [Option $options -out [file join build $cell $cell.v]]
             file mkdir [file dirname $path]
-            puts "wrote [::drainshift::characterise::Publish $path [::drainshift::views::verilog $record $delays]]"
+            puts "wrote [::drainshift::characterise::Publish $path [::drainshift::views::verilog $record $delays $bit]]"
         }
         datasheet {
             lassign [Options $arguments {-values -config -liberty -out -tile-record -tile-values -tile-config}] positional options

@@ -321,6 +321,8 @@ proc ::drainshift::datasheet::Ports {sheet} {
     }
 
     lappend lines "" \
+        "In the LEF abstract A and Y are metal3 pins of 0.8 um with no metal4 above them, so a router reaches them with a via3 from metal4. VDDL, VDDH, VBB and VSS are vertical metal4 straps of 1.6 um over the whole cell, which any metal5 stripe of your power grid that crosses the cell reaches with a via4. VBB is a power pin there, so that the grid generator feeds it like the supplies. The tile's pins are drawn in the same way." \
+        "" \
         "A drives the gates of the input inverter and of one pull-down, [Figure [gate_area $record A]] um2 of gate in all (sizing), which is a heavy load for a core gate. Size A's driver for the capacitance that the timing views give at each corner." \
         "" "| corner | A's capacitance (fF) | A's largest transition (ns) | Y's largest load (fF) | run |" "| --- | --- | --- | --- | --- |"
     dict for {corner figures} [dict get $sheet libraries] {
@@ -379,6 +381,20 @@ proc ::drainshift::datasheet::Limits {sheet} {
         lappend lines "| $where | | $value | review, RV6 |"
     }
     return $lines
+}
+
+# Return the section on the Verilog models' two variants
+proc ::drainshift::datasheet::Model {sheet} {
+    set cell [dict get $sheet record cell]
+    set tile [dict get $sheet tile record cell]
+    return [list "" "## Verilog model" "" \
+        "`drainshift verilog` writes a behavioural model of `$cell` and one of `$tile`, whose bits each follow their own input in the same way. Each model comes in two variants, which the macro `USE_POWER_PINS` selects, as it does in the kit's SRAM macros." \
+        "" \
+        "Without `USE_POWER_PINS` the model has no supply or bias ports, and Y follows A. Use this variant for the gate-level simulation of a netlist from place and route that leaves the supply pins out." \
+        "" \
+        "With `USE_POWER_PINS` defined the model also takes VDDL, VDDH, VBB and VSS, and Y follows A only while VDDH, VDDL and VBB are 1 and VSS is 0. Otherwise Y is X. Use this variant for power-aware simulation and to check the order in which your chip powers up. Drive VDDL and VBB as 1 only while they lie within the operating limits above." \
+        "" \
+        "In both variants an input that is neither 0 nor 1 gives X on its output. The delays are the least, typical and greatest over the timing views' corners, and you need `iverilog -gspecify`, or your simulator's equivalent, to use them."]
 }
 
 # Return a judged row's first cells of the specification table
@@ -513,7 +529,7 @@ proc ::drainshift::datasheet::Runs {sheet} {
 # Return the datasheet's Markdown lines
 proc ::drainshift::datasheet::lines {sheet} {
     set lines {}
-    foreach section {Design Ports Range Limits Specification Tile Runs} {
+    foreach section {Design Ports Range Limits Model Specification Tile Runs} {
         lappend lines {*}[$section $sheet]
     }
     return $lines

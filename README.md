@@ -19,7 +19,7 @@ The load study in `doc/sizing_attempts.md` chose this structure. An `nfet_01v8_l
 
 ## What you need
 
-You need a Linux machine with `tclsh` 8.6 and tcllib, `make`, Magic 8.3, ngspice, netgen, KLayout, xschem and Icarus Verilog on the path, and the SKY130 kit as `$PDK_ROOT/sky130A`. The sign-off is the `signoff` command, which the project needs but does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
+You need a Linux machine with `tclsh` 8.6 and tcllib, `make`, Magic 8.3, ngspice, netgen, KLayout, xschem, Icarus Verilog and OpenROAD on the path, and the SKY130 kit as `$PDK_ROOT/sky130A`. The sign-off is the `signoff` command, which the project needs but does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
 
 ## Quick start
 
@@ -30,7 +30,7 @@ make          # device tables, sizing, netlist, layout and Liberty under build/s
 make test     # unit tests, ending in "N passed, N failed"
 ```
 
-`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, lists and draws the cell from that record, and characterises the drawn cell into one Liberty library per corner. It then writes the cell's symbol, LEF abstract and Verilog model, and sizes, lists and draws the eight-bit tile (see below). It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md`, `doc/node_capacitance.md` and `doc/tile_sizing.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
+`make` sweeps the device tables, sizes the cell from its target into `build/shifter/record.tcl`, lists and draws the cell from that record, and characterises the drawn cell into one Liberty library per corner. It then writes the cell's symbol, LEF abstract and Verilog model, sizes, lists and draws the eight-bit tile (see below), and writes the tile's symbol, LEF abstract and Verilog model. It also writes `doc/characterisation.md`, `doc/sizing.md`, `doc/delay_check.md`, `doc/node_capacitance.md` and `doc/tile_sizing.md` again. It runs ngspice on as many jobs as `nproc` gives, or on `JOBS=N`.
 
 `make signoff` then runs `signoff run signoff/shifter.toml` on the built cell, `signoff run signoff/shifter8.toml` on the tile and `signoff run signoff/shifter_lib.toml` on the cell's libraries. `make datasheet` writes `doc/datasheet.md` from the figures of the first two. `.ci/run` does all of this from a clean tree, installs what it uses, prints the lowest-VDDL stretch row with its cause, and prints the open items.
 
@@ -88,7 +88,7 @@ The sized record is the bit's with `bits 8`, the tile's cell name and the tile's
 
 `drainshift layout` draws a record of more than one bit with `layout/bits.tcl` instead of `layout/tile.tcl`. The slices stand side by side in one deep n-well, over one pocket of p-well that one p-tap ring closes, and share the VSS rail, the VDDL rail of the input inverters and the n-tap ring on VDDH. The layout guide, `layout/README.md`, describes the floorplan. The tiler prints the tile's area and its area per bit, and with `-bit` it sets the area per bit against the one-bit layout that you name. For the sized record that is 286.6 um2 per bit against 626.5 um2, 0.46 of the one-bit cell, as Magic reads the drawn layers.
 
-`signoff/shifter8.toml` signs the tile off with the density rules on, as a finished tile. DRC, LVS and the parasitic extraction pass, and LVS catches both of the tile's planted faults, `body_tap_open` and `deep_nwell_deleted`. Its area stretch row reads 2343.6 um2 against 4,000 um2, from the bounding box of the GDS that Magic writes. The tap-ring rule judges 152 forward-biased NMOS in the tile, eight times the one-bit cell's 19. The tile has no views or libraries yet.
+`signoff/shifter8.toml` signs the tile off with the density rules on, as a finished tile. DRC, LVS and the parasitic extraction pass, and LVS catches both of the tile's planted faults, `body_tap_open` and `deep_nwell_deleted`. Its area stretch row reads 2343.6 um2 against 4,000 um2, from the bounding box of the GDS that Magic writes. The tap-ring rule judges 152 forward-biased NMOS in the tile, eight times the one-bit cell's 19. The tile has no libraries of its own. Its symbol, LEF abstract and Verilog model are described under Integration views.
 
 ### Tile benches
 
@@ -98,13 +98,13 @@ In the sign-off run `signoff run signoff/shifter8.toml` on the extracted tile, e
 
 | row | tile | corner of the tile's worst | one-bit cell | limit |
 | --- | --- | --- | --- | --- |
-| delay_rise | 12.25 ns | fs, 0 C, VDDH 1.98 V | 10.61 ns | 40 ns |
-| delay_fall | 30.44 ns | sf, 0 C, VDDH 1.62 V | 27.86 ns | 40 ns |
+| delay_rise | 12.41 ns | fs, 0 C, VDDH 1.98 V | 10.66 ns | 40 ns |
+| delay_fall | 31.07 ns | sf, 0 C, VDDH 1.62 V | 28.30 ns | 40 ns |
 | static_vddh_low, static_vddh_high | 0.446 nA, 0.432 nA | tt, 27 C | 0.446 nA, 0.432 nA | 5 nA |
 | body_current_low, body_current_high | 2.005 nA, 2.692 nA | tt, 27 C | 2.006 nA, 2.692 nA | 20 nA |
-| energy | 301.3 fJ | tt, 85 C | 263.9 fJ | 400 fJ |
+| energy | 304.3 fJ | tt, 85 C | 267.6 fJ | 400 fJ |
 | conversion, mismatch | 0 errors | every point, and 160 samples at ss | 0 errors | 0 |
-| pwell_swing | 151.5 mV | ss, 0 C, VDDH 1.98 V, VDDL 0.6 V | | 200 mV |
+| pwell_swing | 151.1 mV | ss, 0 C, VDDH 1.98 V, VDDL 0.6 V | | 200 mV |
 
 The slowest bit is slower than the bit alone because its neighbours switch the other way in the same word. The stretch row `vddl_min` reads 0.434 V at fs, 0 C, VDDH 1.98 V, the same as the one-bit cell's, and stays missed for the same cause (design review, DR11). `doc/crossings.md` records the tile's runs at the crossing corners.
 
@@ -147,20 +147,39 @@ The internal energy includes what the supplies give after Y has switched, while 
 
 ## Integration views
 
-`make` also writes three views of the drawn cell beside its layout, so that you can place it, draw it into a schematic and simulate it at gate level. After a sign-off, `make datasheet` writes `doc/datasheet.md`.
+`make` also writes three views of the drawn cell beside its layout, and the same three of the tile beside its own, so that you can place them, draw them into a schematic and simulate them at gate level. After a sign-off, `make datasheet` writes `doc/datasheet.md`.
 
 | view | file | written by | read by |
 | --- | --- | --- | --- |
 | symbol | `build/shifter/shifter.sym` | `drainshift symbol`, through `layout/symbol.tcl` in Magic | xschem, in `tests/views.test` |
-| LEF abstract | `build/shifter/shifter.lef` | `drainshift lef`, through `layout/lef.tcl` in Magic | the sign-off's lef check on `signoff/shifter.toml`, and its liberty check on `signoff/shifter_lib.toml` |
-| Verilog model | `build/shifter/shifter.v` | `drainshift verilog` | iverilog, in `tests/views.test`, and the sign-off's liberty check |
+| LEF abstract | `build/shifter/shifter.lef` | `drainshift lef`, through `layout/lef.tcl` in Magic | the sign-off's lef check on `signoff/shifter.toml`, its liberty check on `signoff/shifter_lib.toml`, and OpenROAD in `tests/pins.test` |
+| Verilog model | `build/shifter/shifter.v` | `drainshift verilog` | iverilog, in `tests/views.test`, and the sign-off's liberty and logic checks |
+| tile's symbol | `build/shifter8/shifter8.sym` | `drainshift symbol` on the tile's record | xschem, in `tests/views.test` |
+| tile's LEF abstract | `build/shifter8/shifter8.lef` | `drainshift lef` on the tile's record | the sign-off's lef check on `signoff/shifter8.toml`, and OpenROAD in `tests/pins.test` |
+| tile's Verilog model | `build/shifter8/shifter8.v` | `drainshift verilog` on the tile's record | iverilog, in `tests/views.test` |
 | datasheet | `doc/datasheet.md` | `drainshift datasheet` | `tests/datasheet.test`, and `.ci/run`, which compares it with a fresh one |
 
-The symbol's pins come from the layout's port labels in their port order. Inputs sit on the left, outputs on the right, power on top, and ground and VBB at the bottom. Both the symbol and the LEF command fail, and leave no file, when the pins differ from the `.subckt` line of the netlist, so a layout that lost a port label gives no view.
+The symbol's pins come from the layout's port labels in their port order. Inputs sit on the left, outputs on the right, the supplies and VBB on top, and ground at the bottom. Both the symbol and the LEF command fail, and leave no file, when the pins differ from the `.subckt` line of the netlist, so a layout that lost a port label gives no view.
 
 The LEF abstract has one pin per port on the metal of its label, and all other geometry is obstruction. Its size is the bounding box of the GDS that Magic writes, which holds the implants that grow around the body-bias resistor, so a neighbouring cell clears them.
 
-The Verilog model drives Y to A while VDDH, VDDL and VBB are 1 and VSS is 0, and to X otherwise. In a chip's gate-level simulation, drive VDDL and VBB as 1 only while the core supply and the body bias lie within the datasheet's operating limits. With VDDL off the latch keeps its last state only for microseconds (design review, SR2 and RV1). The model's delays are the least, typical and greatest over the timing views' corners, read at an input transition of 0.6 ns and the record's load. Compile it with `iverilog -gspecify` to use them. The sign-off's logic check reads the 0.5 V of VDDL as 0, so its Verilog items stay open with a reason that starts with 'tool:', and the bench `tests/cases/verilog_bench.v` stands in for them.
+Each signal pin is a 0.8 um square of metal3 with nothing on metal4 above it, so a router reaches it with a via3 from metal4. Each supply and bias pin is a vertical metal4 strap, 1.6 um wide, that runs from the cell's bottom to the top of its n-tap ring, with a stack of vias down to its net on metal1. VBB's pin is a power pin in the LEF, so that a power-grid generator feeds it. Any metal5 stripe that crosses the cell lands on every strap. The layout guide, `layout/README.md`, gives where each pin lies.
+
+`drainshift pins` tests an abstract as a chip's flow would use it. It places one instance in a small OpenROAD floorplan on the kit's `unithd` site, takes every signal pin to a pin of the top level, builds a grid of metal4 and metal5 stripes for every supply and bias net with OpenROAD's power-grid generator, and runs the detailed router's pin access. It fails when a signal pin has no access point, when the generator stops, or when no via of the grid lands on a supply pin. OpenROAD's `check_power_grid` also runs on each net, but it judges only the grid and the terminals of standard cells, and says nothing of a macro's pin that no via reaches, so the test reads the vias from OpenROAD's database. `tests/pins.test` runs it on both abstracts in `make test`, and on the cell's abstract from before this layout, `tests/cases/pins_buried.lef`, whose Y has no access point and whose supply pins lie under metal2, which must fail.
+
+| result line | meaning |
+| --- | --- |
+| `pins: access u0/PIN: N access points on met3 ...` | pin access found N access points on the signal pin |
+| `pins: grid u0/PIN: its pin on met4 takes N vias ...` | N of the grid's vias land on the supply or bias pin |
+| `pins: no access u0/PIN: ...` | the signal pin has no access point, and the test fails |
+| `pins: unconnected u0/PIN: ...` | no via of the grid lands on the pin, or `check_power_grid` failed on its net, and the test fails |
+| `pins: pass` or `pins: fail` | the verdict, always the last line |
+
+The Verilog model puts its supply and bias ports under `USE_POWER_PINS`, as the kit's SRAM macros do. Without that macro the model has only A and Y, and Y follows A. This is the variant for the gate-level simulation of a netlist from place and route that leaves the supply pins out. With `USE_POWER_PINS` defined the model also has VDDL, VDDH, VBB and VSS, as inputs, and drives Y to A while VDDH, VDDL and VBB are 1 and VSS is 0, and to X otherwise. This is the variant for power-aware simulation and checks of the power-up order. Drive VDDL and VBB as 1 there only while the core supply and the body bias lie within the datasheet's operating limits. With VDDL off the latch keeps its last state only for microseconds (design review, SR2 and RV1). In both variants an X or Z on A gives X on Y. The model's delays are the least, typical and greatest over the timing views' corners, read at an input transition of 0.6 ns and the record's load. Compile it with `iverilog -gspecify` to use them.
+
+The tile's model has eight independent bits, and each Yi follows Ai as Y follows A, with the same supply condition under `USE_POWER_PINS`. The tile has no libraries of its own, and its bit is the one-bit cell unchanged, so the model takes the one-bit cell's delays from `build/lib`. `drainshift verilog` reads the bit's sized record, `build/shifter/record.tcl` unless you give `-bit RECORD`, and refuses it when its devices or its shared words differ from the tile's. The tile's symbol comes from the tile's port labels in the same way as the cell's, with its 20 pins in the tile's port order.
+
+The sign-off's logic check compiles the model without `USE_POWER_PINS` and instantiates it with A and Y only. In the run of `signoff run signoff/shifter_lib.toml` on this model, its Verilog items passed at tt, ss and ff. The check does not see the powered variant, which the benches `tests/cases/verilog_bench.v` and `tests/cases/verilog_bench_tile.v` test in `tests/views.test`.
 
 The datasheet gives the ports, the operating range, the review's operating limits with the usable VBB window, every row of the specification with its limit, worst figure, corner and margin, and the area. A section on the eight-bit tile follows. It gives the tile's ports, its RBB beside the one-bit cell's, every row of the tile's specification in the same way beside the one-bit cell's worst figure of that row, and the tile's area per bit. The datasheet reads both sizing records, the libraries, the sign-off's `build/signoff/shifter/spec/values.csv` with the static bench's log beside it, and the tile's sign-off's `build/signoff/shifter8/spec/values.csv`. Every figure names the run that made it.
 
@@ -208,7 +227,8 @@ The tile's sign-off runs about 450 transients of the extracted tile. The convers
 | `drainshift tap-ring LAYOUT [-out FOLDER]` | runs the tap-ring rule on a `.mag` layout, with its scratch files in `build/tap_ring` |
 | `drainshift symbol RECORD [-layout FILE] [-netlist FILE] [-out FILE]` | writes the xschem symbol from the layout's port labels (default `build/CELL/CELL.sym`), and fails when its pins differ from the netlist's port order |
 | `drainshift lef RECORD [-layout FILE] [-netlist FILE] [-out FILE]` | writes the LEF abstract in Magic (default `build/CELL/CELL.lef`), with the same check of its pins |
-| `drainshift verilog RECORD [-liberty FOLDER] [-out FILE]` | writes the behavioural Verilog model with the libraries' delays (default `build/CELL/CELL.v`) |
+| `drainshift pins RECORD [-lef FILE] [-netlist FILE] [-out FOLDER]` | tests the LEF abstract's pin access and its supply pins' grid in OpenROAD (defaults `build/CELL/CELL.lef` and `build/pins/CELL`), and fails when a pin cannot be reached or the abstract's pins differ from the netlist's ports |
+| `drainshift verilog RECORD [-liberty FOLDER] [-out FILE] [-bit RECORD]` | writes the behavioural Verilog model with the libraries' delays (default `build/CELL/CELL.v`), for a tile with its bit's delays, whose sized record `-bit` names (default `build/shifter/record.tcl`) |
 | `drainshift datasheet RECORD [-values FILE] [-config FILE] [-liberty FOLDER] [-out FILE] [-tile-record RECORD] [-tile-values FILE] [-tile-config FILE]` | writes the datasheet from the record, the libraries and a sign-off run's figures (default `doc/datasheet.md`), with the tile's table from the tile's record (default `build/shifter8/record.tcl`) and its sign-off run's figures (defaults `build/signoff/TILE/spec/values.csv` and `signoff/TILE.toml`), and fails on a missing or garbled input |
 
 Run the command as `tclsh bin/drainshift`. `drainshift help` prints the usage of every command, and `-h` or `--help` anywhere among a command's words prints that command's usage alone and exits 0 without running it. The default output folder is `build/CELL`. `drainshift size` exits non-zero and writes no record when the pull-down's drive per micron falls short of what its own drain capacitance needs for the delay limit, or when no width up to 64 fingers converts. The message names the bias and the corner. The characterisation commands fail, and exit non-zero, when a table or sample is missing or unreadable, or when a figure leaves the band that `doc/characterisation.md` states for it.
