@@ -84,7 +84,7 @@ First review
      - After extraction the falling delay at ss, 0 C, VDDH 1.62 V grows from 41.2 ns to 60.3 ns, because the floorplan runs about 12 um of metal2 from the latch to the output inverter.
      - high
      - The output inverter and the loads next to the pull-downs, and the tiler's report of each node's extracted capacitance beside the sizer's estimate.
-     - The compact floorplan puts both loads and the output inverter beside the pull-downs, and the extracted falling delay is 28.30 ns at sf, 0 C, VDDH 1.62 V with the supply straps and pins drawn. ``doc/node_capacitance.md``, which ``make layout`` writes, sets each node's extracted wiring beside the sizer's estimate, and ``capacitance-default`` holds every node within its band. The delay rows after extraction are printed by every CI run.
+     - The compact floorplan puts both loads and the output inverter beside the pull-downs, and the extracted falling delay is 28.37 ns at sf, 0 C, VDDH 1.62 V with the supply straps and pins drawn. ``doc/node_capacitance.md``, which ``make layout`` writes, sets each node's extracted wiring beside the sizer's estimate, and ``capacitance-default`` holds every node within its band. The delay rows after extraction are printed by every CI run.
    * - DR15
      - At fs, 85 C, VDDL 0.45 V the input inverter leaves ``abar`` at 0.37 to 0.44 V with A high, because the off ``pfet_01v8_lvt`` leaks about as much as the input NMOS conducts. A bypassed probe chattered there.
      - high

@@ -396,26 +396,35 @@ proc ::bits::build {record_path out} {
     set x_vbb [expr {$x_end + 2.16 - 0.30}]
     rect mcon [expr {$x_vbb - 0.085}] [expr {$y_head - 0.085}] [expr {$x_vbb + 0.085}] [expr {$y_head + 0.085}]
 
-    # Raise every A and Y to a metal3 pin
+    # Find the edges that the pins and straps reach
+    #
+    # They run from the tile's drawn bottom to the top of the n-tap ring. The
+    # n-well above the ring would take them to the abstract's edge, where a
+    # tile placed above could touch them.
+    select top cell
+    lassign [select bbox] - bottom
+    set y0 [expr {$bottom / 200.0}]
+    set y1 $height_dnw
+
+    # Raise every A and Y to a metal4 pin
+    #
+    # The pins run down to the bottom edge, as in the one-bit cell, and a Y
+    # whose A stands too close for two pins side by side runs up to the top.
     set index 1
     set keepouts {}
     foreach prefix {A Y} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             lassign [dict get $ports $prefix$bit] x y
-            pin_pad $prefix$bit $x $y $index [expr {$prefix eq "A" ? "input" : "output"}]
+            if {$prefix eq "A"} {
+                pin_pad A$bit $x $y $y0 $index input
+            } else {
+                set x_input [lindex [dict get $ports A$bit] 0]
+                pin_pad Y$bit $x $y [output_edge $x_input $x $y0 $y1] $index output
+            }
             lappend keepouts [keepout $x]
             incr index
         }
     }
-
-    # Run the straps from the tile's drawn bottom to the ring's top
-    #
-    # The n-well above the ring would take them to the abstract's edge, where
-    # a tile placed above could touch them.
-    select top cell
-    lassign [select bbox] - bottom
-    set y0 [expr {$bottom / 200.0}]
-    set y1 $height_dnw
 
     # Run VBB's strap from the resistor's free end
     #

@@ -7,16 +7,21 @@
 # folder. The script places one instance of the macro in a small floorplan
 # on the kit's standard-cell site, takes every signal pin to a pin of the
 # top level, feeds every supply and bias pin from a metal4 and metal5 grid,
-# and runs the detailed router's pin access. It prints one tagged line per
-# pin and ends in "pins: pass" or "pins: fail", or in "pins: error ...".
+# runs the detailed router's pin access and routes the signals globally.
+# It prints one tagged line per pin and one for the routing, and ends in
+# "pins: pass" or "pins: fail", or in "pins: error ...".
 
 set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
 
 # Grid of the test floorplan
 #
 # The metal5 stripes carry the four nets in one set of 11.2 um every 14 um,
-# so that each net's stripe crosses any strap of 14 um or more.
+# so that each net's stripe crosses any strap of 14 um or more. The metal4
+# stripes repeat every 28 um and leave most of metal4 to the signals. A
+# ring round the core, 16 um in from the die's edge, joins every stripe
+# that the macro cuts to the rest of its net.
 set margin 25.0
+set inset 16.0
 set stripe_width 1.6
 set stripe_spacing 1.6
 set stripe_pitch 14.0
@@ -28,8 +33,9 @@ proc say {text} {
 
 # Return an odb box in um, as x0 y0 x1 y1 moved by an origin in database units
 proc box_um {box units dx dy} {
-    return [list [expr {([$box xMin] + $dx) / $units}] [expr {([$box yMin] + $dy) / $units}] \
-        [expr {([$box xMax] + $dx) / $units}] [expr {([$box yMax] + $dy) / $units}]]
+    set scale [expr {1.0 / $units}]
+    return [list [expr {([$box xMin] + $dx) * $scale}] [expr {([$box yMin] + $dy) * $scale}] \
+        [expr {([$box xMax] + $dx) * $scale}] [expr {([$box yMax] + $dy) * $scale}]]
 }
 
 # Tell whether two boxes in um overlap with some area
@@ -107,7 +113,7 @@ set failed [catch {
     set die_x [expr {$width + 2 * $margin}]
     set die_y [expr {$height + 2 * $margin}]
     initialize_floorplan -die_area [list 0 0 $die_x $die_y] \
-        -core_area [list 5 5 [expr {$die_x - 5}] [expr {$die_y - 5}]] -site unithd
+        -core_area [list $inset $inset [expr {$die_x - $inset}] [expr {$die_y - $inset}]] -site unithd
     make_tracks
     place_inst -name u0 -location [list $margin $margin] -status FIRM
     place_pins -hor_layers met3 -ver_layers met2
@@ -173,10 +179,12 @@ set failed [catch {
         -secondary_power [lrange $powers 1 end]
     set nets [concat $powers $grounds]
     define_pdn_grid -name chip -voltage_domains CORE -pins met5
-    add_pdn_stripe -grid chip -layer met4 -width $stripe_width -pitch [expr {2 * $stripe_pitch}] \
-        -offset 2 -nets $nets
+    add_pdn_ring -grid chip -layers {met4 met5} -widths $stripe_width -spacings $stripe_spacing \
+        -core_offsets 1 -nets $nets
+    add_pdn_stripe -grid chip -layer met4 -width $stripe_width -spacing $stripe_spacing \
+        -pitch [expr {2 * $stripe_pitch}] -offset 2 -nets $nets -extend_to_core_ring
     add_pdn_stripe -grid chip -layer met5 -width $stripe_width -spacing $stripe_spacing \
-        -pitch $stripe_pitch -offset 2 -nets $nets
+        -pitch $stripe_pitch -offset 2 -nets $nets -extend_to_core_ring
     add_pdn_connect -grid chip -layers {met4 met5}
     define_pdn_grid -name macro -voltage_domains CORE -macro -instances u0 -halo {2 2 2 2} \
         -grid_over_boundary
@@ -233,6 +241,19 @@ set failed [catch {
         }
     }
 
+    # Route every signal globally from its top-level pin to the macro
+    #
+    # The signals stay below metal5, which the grid's stripes fill, as on a
+    # chip whose power grid takes metal5. Global routing models the
+    # abstract's obstructions by layer, so a pin that only a via reaches
+    # from above can overflow here after pin access has passed.
+    set_routing_layers -signal met1-met4
+    if {[catch {global_route} message]} {
+        say "no route: global routing stopped, $message"
+        incr missing
+    } else {
+        say "routed: global routing took every signal pin to its top-level pin without overflow"
+    }
     write_db [file join $out pins.odb]
 
     say [expr {$missing || $unconnected ? "fail" : "pass"}]

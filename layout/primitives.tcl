@@ -27,7 +27,7 @@ namespace eval ::primitives {
         find_leaf row columns band strip_centre strap via_column gate_contact strap_out \
         limiter_rows limiters read_cell start_cell dnwell_size pocket_wells dnwell_ring ptap_ring \
         pocket_straps pocket_inputs main \
-        input_pmos save_cell Unpath vacant via_stack pin_pad keepout stack_site preferred_site supply_strap span_steps
+        input_pmos save_cell Unpath vacant via_stack pin_pad keepout output_edge stack_site preferred_site supply_strap span_steps
 }
 
 # Convert um to internal units (5 nm)
@@ -634,23 +634,49 @@ proc ::primitives::via_stack {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Raise a signal from its metal2 wire to a metal3 pin and label it
+# Raise a signal from its metal2 wire to a metal4 pin at the cell's edge
 #
-# The pin is 0.8 um square, so that a router's via3 lands inside it clear
-# of the abstract's metal3 obstruction, and nothing on metal4 covers it.
-proc ::primitives::pin_pad {name x y index class} {
+# Pads of 0.8 um on metal3 and metal4 take the signal up from its wire,
+# and a wire of 0.4 um runs on metal4 from the pad to y_edge, the cell's
+# drawn bottom or top. The pin is the last 1 um at the edge, 0.8 um wide.
+# Global routing treats a macro's inside as blocked and picks a point of
+# the pin to reach, so a pin that ran inside the cell could be reached
+# from within. Magic writes the whole of a metal4 piece under a label as
+# the pin, so the wire is narrower than the pin to end it there.
+proc ::primitives::pin_pad {name x y y_edge index class} {
+    set y0 [expr {min($y - 0.40, $y_edge)}]
+    set y1 [expr {max($y + 0.40, $y_edge)}]
     if {![vacant metal3,via2,via3 [expr {$x - 0.70}] [expr {$y - 0.70}] [expr {$x + 0.70}] [expr {$y + 0.70}]]} {
-        error "the metal3 pin of $name at ([format %.2f $x], [format %.2f $y]) would touch other metal3"
+        error "the pin of $name at ([format %.2f $x], [format %.2f $y]) would touch other metal3"
+    }
+    if {![vacant metal4,via3 [expr {$x - 0.70}] [expr {$y0 - 0.30}] [expr {$x + 0.70}] [expr {$y1 + 0.30}]]} {
+        error "the pin of $name at ([format %.2f $x], [format %.2f $y]) would touch another pin on metal4"
     }
     via2 $x $y
-    label_on $name metal3 [expr {$x - 0.40}] [expr {$y - 0.40}] [expr {$x + 0.40}] [expr {$y + 0.40}] \
-        $index $class signal
+    rect metal3 [expr {$x - 0.40}] [expr {$y - 0.40}] [expr {$x + 0.40}] [expr {$y + 0.40}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.40}] [expr {$y - 0.40}] [expr {$x + 0.40}] [expr {$y + 0.40}]
+    rect metal4 [expr {$x - 0.20}] $y0 [expr {$x + 0.20}] $y1
+    if {$y_edge < $y} {
+        set y1 [expr {min($y0 + 1.00, $y1)}]
+    } else {
+        set y0 [expr {max($y1 - 1.00, $y0)}]
+    }
+    label_on $name metal4 [expr {$x - 0.40}] $y0 [expr {$x + 0.40}] $y1 $index $class signal
 }
 
-# Return the span of x that a strap must keep out of around a metal3 pin
+# Return the edge that an output's pin runs to, beside its input's pin
 #
-# A router's via3 may land anywhere on the pin, and its metal4 pad must
-# clear a strap by met4.2's 0.3 um.
+# Two pins of 0.8 um need 1.1 um between their centres for met4.2's
+# 0.3 um, so an output closer than that to its input runs up to y_top.
+proc ::primitives::output_edge {x_input x_output y_bottom y_top} {
+    return [expr {abs($x_output - $x_input) >= 1.10 ? $y_bottom : $y_top}]
+}
+
+# Return the span of x that a strap must keep out of around a signal pin
+#
+# The strap keeps met4.2's 0.3 um from the pin's column with 0.1 um to
+# spare.
 proc ::primitives::keepout {x} {
     return [list [expr {$x - 0.80}] [expr {$x + 0.80}]]
 }

@@ -341,20 +341,25 @@ proc ::tile::build {record_path out} {
     }
     rect mcon [expr {$x_vbb - 0.085}] [expr {$y_vbb - 0.085}] [expr {$x_vbb + 0.085}] [expr {$y_vbb + 0.085}]
 
-    # Raise A and Y to metal3 pins
-    set y_label [expr {$rail_bottom - 1.00}]
-    pin_pad A $x_a [expr {$y_label + 0.13}] 1 input
-    pin_pad Y $x_mo2_drain $y_output 2 output
-    set keepouts [list [keepout $x_a] [keepout $x_mo2_drain]]
-
-    # Run the straps from the cell's drawn bottom to the ring's top
+    # Find the edges that the pins and straps reach
     #
-    # The n-well above the ring would take them to the abstract's edge, where
-    # a cell placed above could touch them.
+    # They run from the cell's drawn bottom to the top of the n-tap ring. The
+    # n-well above the ring would take them to the abstract's edge, where a
+    # cell placed above could touch them.
     select top cell
     lassign [select bbox] - bottom
     set y0 [expr {$bottom / 200.0}]
     set y1 $height_dnw
+
+    # Raise A and Y to metal4 pins
+    #
+    # Both pins run down to the bottom edge, where Y's wire passes no
+    # switching node. Where A and Y stand too close for two pins side by
+    # side, Y's runs up to the top instead.
+    set y_label [expr {$rail_bottom - 1.00}]
+    pin_pad A $x_a [expr {$y_label + 0.13}] $y0 1 input
+    pin_pad Y $x_mo2_drain $y_output [output_edge $x_a $x_mo2_drain $y0 $y1] 2 output
+    set keepouts [list [keepout $x_a] [keepout $x_mo2_drain]]
 
     # Run VBB's strap over the resistor's free end
     #

@@ -321,7 +321,7 @@ proc ::drainshift::datasheet::Ports {sheet} {
     }
 
     lappend lines "" \
-        "In the LEF abstract A and Y are metal3 pins of 0.8 um with no metal4 above them, so a router reaches them with a via3 from metal4. VDDL, VDDH, VBB and VSS are vertical metal4 straps of 1.6 um over the whole cell, which any metal5 stripe of your power grid that crosses the cell reaches with a via4. VBB is a power pin there, so that the grid generator feeds it like the supplies. The tile's pins are drawn in the same way." \
+        "In the LEF abstract A and Y are metal4 pins of 0.8 by 1 um at the cell's bottom edge, where a router reaches them on metal4 from outside the cell. VDDL, VDDH, VBB and VSS are vertical metal4 straps of 1.6 um over the whole cell, which any metal5 stripe of your power grid that crosses the cell reaches with a via4. VBB is a power pin there, so that the grid generator feeds it like the supplies. The tile's pins are drawn in the same way." \
         "" \
         "A drives the gates of the input inverter and of one pull-down, [Figure [gate_area $record A]] um2 of gate in all (sizing), which is a heavy load for a core gate. Size A's driver for the capacitance that the timing views give at each corner." \
         "" "| corner | A's capacitance (fF) | A's largest transition (ns) | Y's largest load (fF) | run |" "| --- | --- | --- | --- | --- |"

@@ -40,12 +40,13 @@ proc ::drainshift::pins::run {lef cell ports folder} {
 
 # Judge a run's tagged lines against the cell's ports
 #
-# Every port needs a line that names it and the run a last line of pass
-# or fail. Return a dict of passed, the lines of each port and the
+# Every port needs a line that names it, a passing run a line that says
+# the signals were routed, and the run a last line of pass or fail. Return a dict of passed, the lines of each port and the
 # failures. A line that the run does not write, an error line, a port
 # without a line or a missing verdict is an error.
 proc ::drainshift::pins::judge {lines ports} {
     set verdict ""
+    set routed 0
     set failures {}
     set found {}
     foreach line $lines {
@@ -68,8 +69,12 @@ proc ::drainshift::pins::judge {lines ports} {
             }
             continue
         }
-        if {[regexp {^pins: (no access|unconnected): (.+)$} $line -> kind text]} {
+        if {[regexp {^pins: (no access|unconnected|no route): (.+)$} $line -> kind text]} {
             lappend failures $text
+            continue
+        }
+        if {[regexp {^pins: routed: .+$} $line]} {
+            set routed 1
             continue
         }
         error "the run printed a line that cannot be read: '$line'"
@@ -83,6 +88,9 @@ proc ::drainshift::pins::judge {lines ports} {
         }
     }
     set passed [expr {$verdict eq "pass"}]
+    if {$passed && !$routed} {
+        error "the run says pass, but does not say that the signals were routed"
+    }
     if {$passed && [llength $failures]} {
         error "the run says pass, but reports [join $failures {; }]"
     }

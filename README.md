@@ -98,11 +98,11 @@ In the sign-off run `signoff run signoff/shifter8.toml` on the extracted tile, e
 
 | row | tile | corner of the tile's worst | one-bit cell | limit |
 | --- | --- | --- | --- | --- |
-| delay_rise | 12.41 ns | fs, 0 C, VDDH 1.98 V | 10.66 ns | 40 ns |
-| delay_fall | 31.07 ns | sf, 0 C, VDDH 1.62 V | 28.30 ns | 40 ns |
+| delay_rise | 12.43 ns | fs, 0 C, VDDH 1.98 V | 10.69 ns | 40 ns |
+| delay_fall | 31.13 ns | sf, 0 C, VDDH 1.62 V | 28.37 ns | 40 ns |
 | static_vddh_low, static_vddh_high | 0.446 nA, 0.432 nA | tt, 27 C | 0.446 nA, 0.432 nA | 5 nA |
 | body_current_low, body_current_high | 2.005 nA, 2.692 nA | tt, 27 C | 2.006 nA, 2.692 nA | 20 nA |
-| energy | 304.3 fJ | tt, 85 C | 267.6 fJ | 400 fJ |
+| energy | 306.4 fJ | tt, 85 C | 270.8 fJ | 400 fJ |
 | conversion, mismatch | 0 errors | every point, and 160 samples at ss | 0 errors | 0 |
 | pwell_swing | 151.1 mV | ss, 0 C, VDDH 1.98 V, VDDL 0.6 V | | 200 mV |
 
@@ -163,16 +163,17 @@ The symbol's pins come from the layout's port labels in their port order. Inputs
 
 The LEF abstract has one pin per port on the metal of its label, and all other geometry is obstruction. Its size is the bounding box of the GDS that Magic writes, which holds the implants that grow around the body-bias resistor, so a neighbouring cell clears them.
 
-Each signal pin is a 0.8 um square of metal3 with nothing on metal4 above it, so a router reaches it with a via3 from metal4. Each supply and bias pin is a vertical metal4 strap, 1.6 um wide, that runs from the cell's bottom to the top of its n-tap ring, with a stack of vias down to its net on metal1. VBB's pin is a power pin in the LEF, so that a power-grid generator feeds it. Any metal5 stripe that crosses the cell lands on every strap. The layout guide, `layout/README.md`, gives where each pin lies.
+Each signal pin is 1 um of metal4, 0.8 um wide, at the cell's bottom edge. A narrower wire on metal4 joins it to a pad over the signal's wire, and a router reaches it on metal4 from outside the cell, between the straps. Each supply and bias pin is a vertical metal4 strap, 1.6 um wide, that runs from the cell's bottom to the top of its n-tap ring, with a stack of vias down to its net on metal1. VBB's pin is a power pin in the LEF, so that a power-grid generator feeds it. Any metal5 stripe that crosses the cell lands on every strap. The layout guide, `layout/README.md`, gives where each pin lies.
 
-`drainshift pins` tests an abstract as a chip's flow would use it. It places one instance in a small OpenROAD floorplan on the kit's `unithd` site, takes every signal pin to a pin of the top level, builds a grid of metal4 and metal5 stripes for every supply and bias net with OpenROAD's power-grid generator, and runs the detailed router's pin access. It fails when a signal pin has no access point, when the generator stops, or when no via of the grid lands on a supply pin. OpenROAD's `check_power_grid` also runs on each net, but it judges only the grid and the terminals of standard cells, and says nothing of a macro's pin that no via reaches, so the test reads the vias from OpenROAD's database. `tests/pins.test` runs it on both abstracts in `make test`, and on the cell's abstract from before this layout, `tests/cases/pins_buried.lef`, whose Y has no access point and whose supply pins lie under metal2, which must fail.
+`drainshift pins` tests an abstract as a chip's flow would use it. It places one instance in a small OpenROAD floorplan on the kit's `unithd` site, takes every signal pin to a pin of the top level, builds a grid of metal4 and metal5 stripes and a ring round the core for every supply and bias net with OpenROAD's power-grid generator, runs the detailed router's pin access, and routes the signals globally on metal1 to metal4, below the grid's metal5. It fails when a signal pin has no access point, when the generator stops, when no via of the grid lands on a supply pin, or when global routing overflows. OpenROAD's `check_power_grid` also runs on each net, but it judges only the grid and the terminals of standard cells, and says nothing of a macro's pin that no via reaches, so the test reads the vias from OpenROAD's database. `tests/pins.test` runs it on both abstracts in `make test`, and on two earlier abstracts of the cell, which must fail. In `tests/cases/pins_buried.lef`, the abstract from before the pins were drawn, Y has no access point and the supply pins lie under metal2. In `tests/cases/pins_metal3.lef` the signal pins are metal3 squares inside the cell under open metal4. Pin access finds their points from above, but global routing overflows, because it treats a macro's inside as blocked and reaches its pins only at the macro's edge.
 
 | result line | meaning |
 | --- | --- |
-| `pins: access u0/PIN: N access points on met3 ...` | pin access found N access points on the signal pin |
+| `pins: access u0/PIN: N access points on met4 ...` | pin access found N access points on the signal pin |
 | `pins: grid u0/PIN: its pin on met4 takes N vias ...` | N of the grid's vias land on the supply or bias pin |
 | `pins: no access u0/PIN: ...` | the signal pin has no access point, and the test fails |
 | `pins: unconnected u0/PIN: ...` | no via of the grid lands on the pin, or `check_power_grid` failed on its net, and the test fails |
+| `pins: routed: ...` or `pins: no route: ...` | global routing on metal1 to metal4 took every signal to the macro without overflow, or it did not and the test fails |
 | `pins: pass` or `pins: fail` | the verdict, always the last line |
 
 The Verilog model puts its supply and bias ports under `USE_POWER_PINS`, as the kit's SRAM macros do. Without that macro the model has only A and Y, and Y follows A. This is the variant for the gate-level simulation of a netlist from place and route that leaves the supply pins out. With `USE_POWER_PINS` defined the model also has VDDL, VDDH, VBB and VSS, as inputs, and drives Y to A while VDDH, VDDL and VBB are 1 and VSS is 0, and to X otherwise. This is the variant for power-aware simulation and checks of the power-up order. Drive VDDL and VBB as 1 there only while the core supply and the body bias lie within the datasheet's operating limits. With VDDL off the latch keeps its last state only for microseconds (design review, SR2 and RV1). In both variants an X or Z on A gives X on Y. The model's delays are the least, typical and greatest over the timing views' corners, read at an input transition of 0.6 ns and the record's load. Compile it with `iverilog -gspecify` to use them.
@@ -199,7 +200,7 @@ The budget below gives each step its share of those 120 CPU-minutes. The last co
 | tool checks, report diffs and the datasheet | 3 | under 0.1 |
 | whole `.ci/run` | 110 of 120 | 86.8 |
 
-The run is `.ci/run` on a clean clone of commit 2b032ad with `taskset -c 0,1`, an empty HOME and CI=true, which ended green in 2605 s. The commits after it add two stand-in cases of the tile's benches to `make test` and otherwise change documents, and were not timed on 2 cores again.
+The run is `.ci/run` on a clean clone of commit 2b032ad with `taskset -c 0,1`, an empty HOME and CI=true, which ended green in 2605 s. The commits after it add two stand-in cases of the tile's benches and the pin tests in OpenROAD to `make test`, and redraw both cells with their pins and straps. They were not timed on 2 cores again. On 8 cores `tests/pins.test` takes 9.5 s of wall time and 8.7 s of CPU time.
 
 The tile's sign-off runs about 450 transients of the extracted tile. The conversion, mismatch and skewed mismatch rows take 280 runs of the convert bench, the stretch row `vddl_min` takes 20 runs of the vmin bench of seven or eight transients each, and the delay, static and energy rows take 24 runs. The tile's decks keep its line by three means that keep every row, sample and point (design review, DR18). The convert pattern is the shortest that takes each neighbour case once, the vmin search tries the top of the VDDL range only when it has to, and the decks solve with ngspice's KLU solver, which ran them 5 to 17 % faster with figures within 0.01 % of the default solver's. The vmin search still starts from 0.2 to 0.6 V and not from the bit's figure, because a deck does not know which corner it runs at.
 

@@ -176,7 +176,7 @@ A wrong level on one bit of eight counts one error, and a restless output one mo
 
 When all eight inputs switch in 1 ns, the edges couple into the shared p-well through the lvt gates and drains that sit on it. The rising word lifts the p-well and the falling word pulls it down. At ss, 0 C, VDDH 1.98 V and VDDL 0.45 V, it rose by 123 mV at the rise and fell by 150 mV at the fall, and RBB brought it back within 30 mV of its level 5 to 7 ns after each edge. The eight latches' flips that follow moved it again, by up to 27 mV.
 
-`signoff/shifter8.toml` holds `pwell_swing_mv` to 200 mV in its project row `pwell_swing`, at every corner and point of the conversion row. The p-well then keeps at least 0.2 V of forward bias through a dip and stays below 0.6 V at a peak. The figures below are from the command that follows, on the extracted tile that `make` builds.
+`signoff/shifter8.toml` holds `pwell_swing_mv` to 200 mV in its project row `pwell_swing`, at every corner and point of the conversion row. The p-well then keeps at least 0.2 V of forward bias through a dip and stays below 0.6 V at a peak. The figures below are from the command that follows, on the extracted tile that `make` built before its supply straps and metal4 pins were drawn. With them, the sign-off's run of the row reads a worst of 151.1 mV at ss, 0 C, VDDH 1.98 V and VDDL 0.6 V.
 
 ```
 signoff sim signoff/shifter8.toml convert --samples 0 -j 4 --out build/probe/convert_all

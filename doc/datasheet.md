@@ -33,15 +33,15 @@ The ports are listed in the order of the netlist, the symbol and the LEF pins.
 | VBB | bias |  | forward bias of the isolated p-well, fed through RBB |
 | VSS | ground |  | ground and substrate |
 
-In the LEF abstract A and Y are metal3 pins of 0.8 um with no metal4 above them, so a router reaches them with a via3 from metal4. VDDL, VDDH, VBB and VSS are vertical metal4 straps of 1.6 um over the whole cell, which any metal5 stripe of your power grid that crosses the cell reaches with a via4. VBB is a power pin there, so that the grid generator feeds it like the supplies. The tile's pins are drawn in the same way.
+In the LEF abstract A and Y are metal4 pins of 0.8 by 1 um at the cell's bottom edge, where a router reaches them on metal4 from outside the cell. VDDL, VDDH, VBB and VSS are vertical metal4 straps of 1.6 um over the whole cell, which any metal5 stripe of your power grid that crosses the cell reaches with a via4. VBB is a power pin there, so that the grid generator feeds it like the supplies. The tile's pins are drawn in the same way.
 
 A drives the gates of the input inverter and of one pull-down, 8.4 um2 of gate in all (sizing), which is a heavy load for a core gate. Size A's driver for the capacitance that the timing views give at each corner.
 
 | corner | A's capacitance (fF) | A's largest transition (ns) | Y's largest load (fF) | run |
 | --- | --- | --- | --- | --- |
-| tt | 57.53 | 20 | 80 | timing views, tt |
-| ss | 52.47 | 20 | 80 | timing views, ss |
-| ff | 65.88 | 20 | 80 | timing views, ff |
+| tt | 58.5 | 20 | 80 | timing views, tt |
+| ss | 53.23 | 20 | 80 | timing views, ss |
+| ff | 66.72 | 20 | 80 | timing views, ff |
 
 ## Operating range
 
@@ -94,13 +94,13 @@ Each row of the specification is given with its worst figure over the corners, s
 | row | figure | limit | worst | unit | where | margin | status | run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | conversion | output levels wrong at the end of any half-period of the input pattern | at most 0 | 0 |  | tt temp=0 vdd=1.62 vddl=0.45 | 0 | met | sign-off, layout |
-| delay_rise | input rising to output rising, 50 % to 50 % | at most 40 | 10.66 | ns | fs temp=0 vdd=1.98 vddl=0.5 | 29.34 (73 %) | met | sign-off, layout |
-| delay_fall | input falling to output falling, 50 % to 50 % | at most 40 | 28.3 | ns | sf temp=0 vdd=1.62 vddl=0.5 | 11.7 (29 %) | met | sign-off, layout |
+| delay_rise | input rising to output rising, 50 % to 50 % | at most 40 | 10.69 | ns | fs temp=0 vdd=1.98 vddl=0.5 | 29.31 (73 %) | met | sign-off, layout |
+| delay_fall | input falling to output falling, 50 % to 50 % | at most 40 | 28.37 | ns | sf temp=0 vdd=1.62 vddl=0.5 | 11.63 (29 %) | met | sign-off, layout |
 | static_vddh_low | VDDH current per bit with the input held low | at most 5 | 0.4462 | nA | tt | 4.554 (91 %) | met | sign-off, layout |
 | static_vddh_high | VDDH current per bit with the input held high | at most 5 | 0.4317 | nA | tt | 4.568 (91 %) | met | sign-off, layout |
 | body_current_low | magnitude of the body-bias pin current per bit, input held low | at most 20 | 2.006 | nA | tt | 17.99 (90 %) | met | sign-off, layout |
 | body_current_high | magnitude of the body-bias pin current per bit, input held high | at most 20 | 2.692 | nA | tt | 17.31 (87 %) | met | sign-off, layout |
-| energy | energy from every supply over one input rise and fall, per bit | at most 400 | 267.6 | fJ | tt temp=85 | 132.4 (33 %) | met | sign-off, layout |
+| energy | energy from every supply over one input rise and fall, per bit | at most 400 | 270.8 | fJ | tt temp=85 | 129.2 (32 %) | met | sign-off, layout |
 | mismatch | conversion over 40 fixed-seed mismatch samples | at most 0 | 0 |  | ss temp=0 vdd=1.62 vddl=0.45 sample 1 | 0 | met | sign-off, layout |
 | vddl_min | lowest VDDL at which the conversion pattern passes | at most 0.40 | 0.4344 | V | fs temp=0 vdd=1.98 | -0.03437 (-9 %) | missed (stretch) | sign-off, layout |
 | mismatch_skewed | conversion over 40 fixed-seed mismatch samples at the skewed corners | at most 0 | 0 |  | sf temp=0 vdd=1.98 vddl=0.45 sample 1 | 0 | met (stretch) | sign-off, layout |
@@ -143,18 +143,18 @@ Each row of the tile's specification is given as the one-bit cell's rows are abo
 | row | figure | limit | worst | unit | where | margin | status | run | worst of `shifter` | run of `shifter` |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | conversion | output levels wrong on any bit at the end of any half-period of the input pattern | at most 0 | 0 |  | tt temp=0 vdd=1.62 vddl=0.45 | 0 | met | tile sign-off, layout | 0 | sign-off, layout |
-| delay_rise | input rising to output rising, 50 % to 50 %, slowest bit | at most 40 | 12.41 | ns | fs temp=0 vdd=1.98 vddl=0.5 | 27.59 (69 %) | met | tile sign-off, layout | 10.66 | sign-off, layout |
-| delay_fall | input falling to output falling, 50 % to 50 %, slowest bit | at most 40 | 31.07 | ns | sf temp=0 vdd=1.62 vddl=0.5 | 8.93 (22 %) | met | tile sign-off, layout | 28.3 | sign-off, layout |
+| delay_rise | input rising to output rising, 50 % to 50 %, slowest bit | at most 40 | 12.43 | ns | fs temp=0 vdd=1.98 vddl=0.5 | 27.57 (69 %) | met | tile sign-off, layout | 10.69 | sign-off, layout |
+| delay_fall | input falling to output falling, 50 % to 50 %, slowest bit | at most 40 | 31.13 | ns | sf temp=0 vdd=1.62 vddl=0.5 | 8.867 (22 %) | met | tile sign-off, layout | 28.37 | sign-off, layout |
 | static_vddh_low | VDDH current per bit with the input held low | at most 5 | 0.4462 | nA | tt | 4.554 (91 %) | met | tile sign-off, layout | 0.4462 | sign-off, layout |
 | static_vddh_high | VDDH current per bit with the input held high | at most 5 | 0.4317 | nA | tt | 4.568 (91 %) | met | tile sign-off, layout | 0.4317 | sign-off, layout |
 | body_current_low | magnitude of the body-bias pin current per bit, input held low | at most 20 | 2.005 | nA | tt | 18 (90 %) | met | tile sign-off, layout | 2.006 | sign-off, layout |
 | body_current_high | magnitude of the body-bias pin current per bit, input held high | at most 20 | 2.692 | nA | tt | 17.31 (87 %) | met | tile sign-off, layout | 2.692 | sign-off, layout |
-| energy | energy from every supply over one rise and fall of all eight inputs, divided by eight | at most 400 | 304.3 | fJ | tt temp=85 | 95.67 (24 %) | met | tile sign-off, layout | 267.6 | sign-off, layout |
+| energy | energy from every supply over one rise and fall of all eight inputs, divided by eight | at most 400 | 306.4 | fJ | tt temp=85 | 93.57 (23 %) | met | tile sign-off, layout | 270.8 | sign-off, layout |
 | mismatch | conversion over 40 fixed-seed mismatch samples | at most 0 | 0 |  | ss temp=0 vdd=1.62 vddl=0.45 sample 1 | 0 | met | tile sign-off, layout | 0 | sign-off, layout |
 | vddl_min | lowest VDDL at which the conversion pattern passes | at most 0.40 | 0.4344 | V | fs temp=0 vdd=1.98 | -0.03437 (-9 %) | missed (stretch) | tile sign-off, layout | 0.4344 | sign-off, layout |
 | mismatch_skewed | conversion over 40 fixed-seed mismatch samples at the skewed corners | at most 0 | 0 |  | sf temp=0 vdd=1.98 vddl=0.45 sample 1 | 0 | met (stretch) | tile sign-off, layout | 0 | sign-off, layout |
 | area | eight-bit tile area | at most 4000 | 2344 | um2 | the bounding box of shifter8 | 1656 (41 %) | met (stretch) | tile sign-off, layout | 647.2 | sign-off, layout |
-| pwell_swing | greatest excursion of the shared p-well from its level while all eight bits switch together | at most 200 | 151.1 | mV | ss temp=0 vdd=1.98 vddl=0.6 | 48.93 (24 %) | met | tile sign-off, layout | | |
+| pwell_swing | greatest excursion of the shared p-well from its level while all eight bits switch together | at most 200 | 151.1 | mV | ss temp=0 vdd=1.98 vddl=0.6 | 48.9 (24 %) | met | tile sign-off, layout | | |
 
 ### Area of the tile
 

@@ -6,9 +6,9 @@ The estimate adds the drains and gates on each node from the device tables at tt
 
 | node | estimate (fF) | wiring (fF) | estimate + wiring (fF) | ratio | in band |
 | --- | --- | --- | --- | --- | --- |
-| left | 4.05 | 4.94 | 9.00 | 2.22 | yes |
+| left | 4.05 | 4.95 | 9.00 | 2.22 | yes |
 | right | 3.51 | 4.97 | 8.48 | 2.42 | yes |
 | abar | 15.92 | 7.20 | 23.12 | 1.45 | yes |
-| Y | 20.37 | 1.08 | 21.44 | 1.05 | yes |
+| Y | 20.37 | 2.12 | 22.48 | 1.10 | yes |
 | left_source | 12.75 | 0.79 | 13.54 | 1.06 | yes |
 | right_source | 12.75 | 2.77 | 15.52 | 1.22 | yes |

@@ -6,16 +6,16 @@ This record follows the load and input-stage study of the one-bit cell. The stud
 
 The chosen cell keeps the plain limiter and changes three sizes. The pull-downs and the input NMOS are `nfet_01v8_lvt` of L = 0.5 um instead of 0.15 um. In this kit such a finger carries 210 nA at fs, 0 C, VGS 0.45 V and VBS 0.4 V against 46 nA at L = 0.15 um, for the same drain capacitance, so five fingers beat a limiter strong enough to lift the limited node in nanoseconds. Each limiter is a stack of two 0.42 x 8 um stages, and the output inverter is drawn at its minimum width. The bypasses keyed by the output phase, which the plan proposed, chattered on slow input edges and were dropped.
 
-On the schematic the chosen cell meets every binding row and the study's own rows at every point. The extracted figures come from `signoff run signoff/shifter.toml` on the compact floorplan that the last section describes, with the metal4 supply straps and metal3 pins of the layout guide, as CI runs it. Against the extracted row of attempt 6 below, which was run before the straps and pins were drawn, they add 0.44 ns to the falling delay, 0.05 ns to the rising delay and 3.7 fJ to the energy.
+On the schematic the chosen cell meets every binding row and the study's own rows at every point. The extracted figures come from `signoff run signoff/shifter.toml` on the compact floorplan that the last section describes, with the metal4 supply straps and metal3 pins of the layout guide, as CI runs it. Against the extracted row of attempt 6 below, which was run before the straps and pins were drawn, they add 0.51 ns to the falling delay, 0.08 ns to the rising delay and 6.9 fJ to the energy.
 
 | row | schematic | at | extracted | at |
 | --- | --- | --- | --- | --- |
 | conversion | 0 errors in 40 runs | every point | 0 errors in 40 runs | every point |
-| delay_rise | 8.14 ns | fs, 0 C, 1.98 V | 10.66 ns | fs, 0 C, 1.98 V |
-| delay_fall | 16.27 ns | sf, 0 C, 1.62 V | 28.30 ns | sf, 0 C, 1.62 V |
+| delay_rise | 8.14 ns | fs, 0 C, 1.98 V | 10.69 ns | fs, 0 C, 1.98 V |
+| delay_fall | 16.27 ns | sf, 0 C, 1.62 V | 28.37 ns | sf, 0 C, 1.62 V |
 | static_vddh_low, static_vddh_high | 0.446 nA, 0.432 nA | tt, 27 C | 0.446 nA, 0.432 nA | tt, 27 C |
 | body_current_low, body_current_high | 2.01 nA, 2.69 nA | tt, 27 C | 2.01 nA, 2.69 nA | tt, 27 C |
-| energy | 174.8 fJ | tt, 85 C | 267.6 fJ | tt, 85 C |
+| energy | 174.8 fJ | tt, 85 C | 270.8 fJ | tt, 85 C |
 | mismatch | 0 errors in 160 runs | ss, 0.45 V | 0 errors in 160 runs | ss, 0.45 V |
 | no_oscillation | 0 in 24 runs | tt, sf, fs | 0 in 24 runs | tt, sf, fs |
 | input_low | 3.20 % | fs, 85 C, 0.45 V | 3.20 % | fs, 85 C, 0.45 V |

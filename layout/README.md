@@ -67,7 +67,7 @@ To run it in Magic directly, start it from the repository's root.
 
 `DRAINSHIFT_RECORD` names the sizing record and defaults to `targets/shifter.tcl`. `DRAINSHIFT_OUT` names the output folder and defaults to `build/shifter`. The tiler writes `shifter.mag` there and prints the width, height and area of its drawn layers. It reads the record with `lib/drainshift/record.tcl` and each row's first contact column from the device table in `lib/drainshift/netlist.tcl`.
 
-The tiler places any finger count of MN1, MN2, MI1, MI2, MO1 and MO2, any number of fingers and of stages for the limiters, and any number of resistor segments. The present floorplan, with its supply straps and metal3 pins, was checked clean in DRC, LVS and the LEF abstract's check (`signoff run --only drc,lvs,lef` on a configuration per record), in the tap-ring rule and in the pin test of `drainshift pins` on five records at the ends of these ranges. One has every count at its least, one every count at its greatest, and the other three mix them, a wide MN1 against one MN2 finger, the reverse, and wide input devices beside narrow pull-downs. Three of them give RBB one segment and two give it 20, so VBB's strap was drawn at both ends of the resistor. The first run stopped on the wide MN1 of 24 fingers with one segment, because A's pin came over the resistor's right end and VBB's strap had no other place. VBB's stack now moves left on metal1 there, and the record passed.
+The tiler places any finger count of MN1, MN2, MI1, MI2, MO1 and MO2, any number of fingers and of stages for the limiters, and any number of resistor segments. The present floorplan, with its supply straps and metal4 pins, was checked clean in DRC, LVS and the LEF abstract's check (`signoff run --only drc,lvs,lef` on a configuration per record), in the tap-ring rule and in the pin test of `drainshift pins` on five records at the ends of these ranges. One has every count at its least, one every count at its greatest, and the other three mix them, a wide MN1 against one MN2 finger, the reverse, and wide input devices beside narrow pull-downs. Three of them give RBB one segment and two give it 20, so VBB's strap was drawn at both ends of the resistor. The first run stopped on the wide MN1 of 24 fingers with one segment, because A's pin came over the resistor's right end and VBB's strap had no other place. VBB's stack now moves left on metal1 there, and the record passed.
 
 | device | fingers checked |
 | --- | --- |
@@ -109,7 +109,7 @@ The floorplan, with its straps and pins, was checked clean in DRC with the densi
 
 Besides what the one-bit tiler refuses, the tile's tiler stops when the record has fewer than 2 or more than 8 bits, when RBB has more than one segment or is too short for a body between its heads, when MN1 leaves no room for Y between the left net and A, and when MO1 leaves no room for the right net's riser.
 
-The tile's ports are labelled in the order of its subcircuit, as the one-bit cell's are. A0 to A7 are metal3 pins on each slice's A wire, just below the VSS rail, and Y0 to Y7 metal3 pins on each MO2's drain via. VDDL, VDDH, VBB and VSS are metal4 straps found in the same way, with their stacks on the VDDL rail, the top of the n-tap ring, the rail of p-taps and RBB's free end. The first slice's pins lie over RBB, so VBB's contact is carried right on metal1 to the first place that clears them. The tile has one strap per net. For the sized record VSS's and VDDH's straps stand left of the first slice's track, VBB's between the first slice and the second, and VDDL's between the second and the third, so that none crosses a left-net track. The net `pwell` is labelled on metal2 on its wire, level with the A labels.
+The tile's ports are labelled in the order of its subcircuit, as the one-bit cell's are. A0 to A7 are metal4 pins at the tile's bottom edge, wired from pads over each slice's A wire just below the VSS rail, and Y0 to Y7 metal4 pins beside them, wired from pads over each MO2's drain via. VDDL, VDDH, VBB and VSS are metal4 straps found in the same way, with their stacks on the VDDL rail, the top of the n-tap ring, the rail of p-taps and RBB's free end. The first slice's pins lie over RBB, so VBB's contact is carried right on metal1 to the first place that clears them. The tile has one strap per net. For the sized record VSS's and VDDH's straps stand left of the first slice's track, VBB's between the first slice and the second, and VDDL's between the second and the third, so that none crosses a left-net track. The net `pwell` is labelled on metal2 on its wire, level with the A labels.
 
     tclsh bin/drainshift netlist build/shifter8/record.tcl
     tclsh bin/drainshift layout build/shifter8/record.tcl
@@ -120,12 +120,12 @@ The tile's planted faults, `tests/faults/tile_body_tap_open.patch` and `tests/fa
 
 ## Ports and labels
 
-The ports are Magic port labels in the top cell, numbered in the order of the subcircuit. The signal ports are labelled on metal3 pins and the supply and bias ports on metal4 straps, which the LEF abstract keeps as its pins.
+The ports are Magic port labels in the top cell, numbered in the order of the subcircuit. The signal ports are labelled on metal4 pins and the supply and bias ports on metal4 straps, which the LEF abstract keeps as its pins.
 
 | index | port | layer | where |
 | --- | --- | --- | --- |
-| 1 | A | metal3 | a 0.8 um pin on a via2 from the A wire, 1 um below the VSS rail |
-| 2 | Y | metal3 | a 0.8 um pin on a via2 from MO2's drain via |
+| 1 | A | metal4 | at the cell's bottom edge, wired from a pad over the A wire 1 um below the VSS rail |
+| 2 | Y | metal4 | at the cell's bottom edge, wired from a pad over MO2's drain via |
 | 3 | VDDL | metal4 | a strap over its via stack on MI1's source strap |
 | 4 | VDDH | metal4 | a strap over its via stack on the top of the n-tap ring |
 | 5 | VBB | metal4 | a strap over its via stack at the free end of the last resistor segment |
@@ -135,11 +135,11 @@ The net `pwell` is labelled on metal2 on the wire from the p-tap ring down to th
 
 ## Pins and supply straps
 
-A router reaches a pin of the cell from above, so the tiler keeps metal4 free over each signal pin and puts every supply on metal4. Each signal pin is a 0.8 um square of metal3 on a via2 from its metal2 wire. Each supply and bias strap is 1.6 um of metal4, wide enough for one via4 from a grid's metal5 stripe with its enclosure. The straps run from the cell's drawn bottom to the top of the n-tap ring, not to the n-well's edge above it, so that a cell placed above cannot touch them. Under each strap one stack of via1, via2 and via3 joins it to its net on metal1. The stack's metal3 pad is 0.5 um square, the least area that met3.6 allows for a pad alone.
+The LEF abstract turns every wire of the cell below metal4 into obstruction, so a router reaches the cell's pins on metal4 and metal5 only. Each signal pin is 1 um of metal4, 0.8 um wide, at the edge of the cell, where a router brings a metal4 wire to it from outside. Both pins stand at the cell's drawn bottom, where Y's wire passes no switching node. Where A and Y stand closer than 1.1 um, too close for two pins side by side with met4.2's 0.3 um between them, Y's pin stands at the top of the n-tap ring instead. A wire of 0.4 um on metal4 joins the pin to a pad of 0.8 um over the signal's metal2 wire, which a via2, a metal3 pad and a via3 take up. Magic writes the whole of a metal4 piece under a label as the pin, so the wire is narrower than the pin to end the pin at the edge. OpenROAD's global router treats a macro's inside as blocked, and picks a point of each pin to reach. Pads alone, on metal3 under open metal4 or on metal4, passed pin access, but global routing overflowed wherever the point lay more than about one routing cell of 6.9 um inside the edge, as it did on the larger range records below and on the tile while Y's pin ran the whole way from its pad to the edge. A floorplan with every Y at the top of the ring met every row after extraction, but Y's wire then crossed the left net's track, and the tile's energy at tt 85 C rose to 323.3 fJ against 306.4 fJ with both pins at the bottom. Each supply and bias strap is 1.6 um of metal4, wide enough for one via4 from a grid's metal5 stripe with its enclosure. The straps run from the cell's drawn bottom to the top of the n-tap ring, not to the n-well's edge above it, so that a cell placed above cannot touch them. Under each strap one stack of via1, via2 and via3 joins it to its net on metal1. The stack's metal3 pad is 0.5 um square, the least area that met3.6 allows for a pad alone.
 
-The tiler places the pins first, then searches for each strap's place along the metal1 of its net on a 0.05 um grid. VBB's stack stands at the resistor's free end, above the contact at the right end and left of it at the left end. Where A's pin lies over the right end, the stack moves left on metal1 at its own height. VSS's stack stands on the rail, VDDH's on the top of the n-tap ring, and VDDL's on MI1's source strap, carried on in metal1 past the strap's ends when no place on it fits. A place fits when the strap keeps 0.8 um from the centre of every signal pin and 0.3 um (met4.2) from the straps already drawn, and when the stack's metal2 and metal3 pads keep their spacing from other wiring, which the tiler reads from the paint in the top cell. The tiler takes the first place that also keeps the strap off the left net's metal3 track, whose coupling to a strap above adds to the node of the falling edge, and any place that fits when none does. On six of the thirteen records of the range checks below, one strap found no place off a track and crosses it. When no place fits, the tiler stops with a message that names the strap.
+The tiler places the pins first, then searches for each strap's place along the metal1 of its net on a 0.05 um grid. VBB's stack stands at the resistor's free end, above the contact at the right end and left of it at the left end. Where A's pin lies over the right end, the stack moves left on metal1 at its own height. VSS's stack stands on the rail, VDDH's on the top of the n-tap ring, and VDDL's on MI1's source strap, carried on in metal1 past the strap's ends when no place on it fits. A place fits when the strap keeps 0.8 um from the centre of every signal pin, which leaves 0.4 um beside the pin, and 0.3 um (met4.2) from the straps already drawn, and when the stack's metal2 and metal3 pads keep their spacing from other wiring, which the tiler reads from the paint in the top cell. The tiler takes the first place that also keeps the strap off the left net's metal3 track, whose coupling to a strap above adds to the node of the falling edge, and any place that fits when none does. On six of the thirteen records of the range checks below, one strap found no place off a track and crosses it. When no place fits, the tiler stops with a message that names the strap.
 
-For the sized record the pins and straps stand in the order Y, VSS, A, VDDH, VDDL and VBB from the left, and only VBB's strap lies over the resistor. The LEF abstract then has one metal3 obstruction over most of the cell with a hole round each signal pin, and no metal4 but the straps.
+For the sized record the pins and straps stand in the order Y, VSS, A, VDDH, VDDL and VBB from the left, and only VBB's strap lies over the resistor. The LEF abstract then has one obstruction over most of the cell on each layer up to metal3, and on metal4 obstructions over the wires from the pads to the pins, between the straps.
 
 ## Checking the cell
 
