@@ -66,23 +66,17 @@ set failed [catch {
     }
 
     # Sort the macro's pins into signals and supplies
+    #
+    # drainshift pins has already held the LEF's pins to the cell's ports.
     set signals {}
     set powers {}
     set grounds {}
     foreach mterm [$master getMTerms] {
         set name [$mterm getName]
-        if {$name ni $ports} {
-            error "the LEF has a pin $name, which is not a port of $cell ([join $ports])"
-        }
         switch -- [$mterm getSigType] {
             POWER { lappend powers $name }
             GROUND { lappend grounds $name }
             default { lappend signals $name [string tolower [$mterm getIoType]] }
-        }
-    }
-    foreach port $ports {
-        if {[$master findMTerm $port] eq "NULL"} {
-            error "the LEF has no pin for the port $port of $cell"
         }
     }
     if {![llength $powers] || [llength $grounds] != 1} {

@@ -158,15 +158,15 @@ test pins-unknown-pin "an abstract with a pin that the cell does not have fails"
     set copy [abstract_copy $folder [list {^  OBS$} \
         "  PIN Q\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER met3 ;\n        RECT 20.000 -2.330 20.800 -1.530 ;\n    END\n  END Q\n  OBS"]]
     lassign [pins $record -lef $copy -out $folder] code output
-    list $code [regexp {the LEF has a pin Q, which is not a port of shifter} $output]
-} -result {1 1}
+    list $code [regexp {no port for Q} $output] [regexp -line {^pins: testing} $output]
+} -result {1 1 0}
 
 test pins-missing-pin "an abstract without one of the cell's pins fails" -body {
     set folder [scratch pins-missing-pin]
     set copy [abstract_copy $folder {{^  PIN VBB\n(.*\n)*?  END VBB\n} {}}]
     lassign [pins $record -lef $copy -out $folder] code output
-    list $code [regexp {the LEF has no pin for the port VBB of shifter} $output]
-} -result {1 1}
+    list $code [regexp {no pin for VBB} $output] [regexp -line {^pins: testing} $output]
+} -result {1 1 0}
 
 test pins-missing-lef "a missing abstract fails" -body {
     lassign [pins $record -lef [file join [scratch pins-missing] none.lef] -out [scratch pins-missing]] code output

@@ -486,7 +486,10 @@ proc ::drainshift::cli::main {arguments} {
             set folder [file join build $cell]
             set lef [Option $options -lef [file join $folder $cell.lef]]
             set netlist [Option $options -netlist [file join $folder $cell.spice]]
-            set ports [::drainshift::netlist::order [::drainshift::sizer::Text $netlist netlist] $cell]
+            if {![file readable $lef]} {
+                error "there is no LEF $lef"
+            }
+            set ports [::drainshift::views::check_lef $lef $netlist $cell]
             set out [Option $options -out [file join build pins $cell]]
             puts "pins: testing $lef in OpenROAD, ports [join $ports]"
             lassign [::drainshift::pins::run $lef $cell $ports $out] lines errors

@@ -17,9 +17,6 @@ proc ::drainshift::pins::run {lef cell ports folder} {
     if {[auto_execok openroad] eq ""} {
         error "openroad is not on the path"
     }
-    if {![file readable $lef]} {
-        error "there is no LEF $lef"
-    }
     file mkdir $folder
     set log [file join $folder pins.log]
     set ::env(DRAINSHIFT_LEF) [file normalize $lef]

@@ -86,20 +86,23 @@ proc ::drainshift::views::lef_pins {path} {
     return [list [lindex $macros 1] $pins]
 }
 
+# Fail unless a LEF file describes the cell with the netlist's ports in order
+proc ::drainshift::views::check_lef {path netlist cell} {
+    lassign [lef_pins $path] macro pins
+    if {$macro ne $cell} {
+        error "$path describes $macro, not $cell"
+    }
+    return [Match LEF $pins $netlist $cell]
+}
+
 # Write the LEF abstract of a layout and return its pins
 proc ::drainshift::views::lef {layout netlist cell path} {
     Draw lef $layout $path DRAINSHIFT_LEF
-    if {[catch {
-        lassign [lef_pins $path] macro pins
-        if {$macro ne $cell} {
-            error "$path describes $macro, not $cell"
-        }
-        Match LEF $pins $netlist $cell
-    } message]} {
+    if {[catch {check_lef $path $netlist $cell} message]} {
         file delete $path
         error $message
     }
-    return $pins
+    return $message
 }
 
 # Return the least, typical and greatest delay of each output edge
