@@ -328,6 +328,10 @@ proc ::drainshift::datasheet::Ports {sheet} {
     dict for {corner figures} [dict get $sheet libraries] {
         lappend lines "| $corner | [Figure [dict get $figures capacitance]] | [Figure [dict get $figures max_transition]] | [Figure [dict get $figures max_capacitance]] | timing views, $corner |"
     }
+
+    # Say what the tables assume of A's edge
+    lappend lines "" \
+        "The tables assume a straight ramp on A. A gate's edge on A slows as it nears VDDL under the cell's input load, and the rising delay is then longer than the table at the same transition, so leave margin on the rising arc in static timing (edge runs)."
     return $lines
 }
 
@@ -350,6 +354,10 @@ proc ::drainshift::datasheet::Range {sheet} {
         lappend lines [format "| temperature | %s C | %s C | sign-off |" \
             [tcl::mathfunc::min {*}$temperatures] [tcl::mathfunc::max {*}$temperatures]]
     }
+
+    # Give the bit time behind the conversion rows
+    lappend lines "" \
+        "The conversion and mismatch rows are met with bits of 200 ns on A, the bit time of the sign-off's benches. At VDDL 0.45 V and 0 C an edge can take more than half of that under mismatch (tile sign-off), and with a VDDL inverter on A, bits of 100 ns fail at ss, 0 C, VDDH 1.98 V (edge runs)."
     return $lines
 }
 
@@ -434,6 +442,8 @@ proc ::drainshift::datasheet::Area {judged} {
 proc ::drainshift::datasheet::Specification {sheet} {
     set lines [list "" "## Specification" "" \
         "Each row of the specification is given with its worst figure over the corners, supplies and samples at which the sign-off measured it, on the netlist that the last column names. The margin is the distance from the worst figure to the limit. A stretch row is a goal beyond the binding rows, and a row with no limit is only measured." \
+        "" \
+        "The delay rows are measured with 1 ns edges on A (0.6 ns from 20 to 80 %). A slower edge lengthens the falling delay most, and at A's largest transition of 20 ns the tile's slowest falling edge misses 40 ns at ss and sf, 0 C, VDDH 1.62 V (edge runs)." \
         "" "| row | figure | limit | worst | unit | where | margin | status | run |" "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     foreach row [dict get $sheet judged] {
         lappend lines "| [join [Cells $row] { | }] | sign-off, [dict get $row netlist] |"
@@ -523,6 +533,7 @@ proc ::drainshift::datasheet::Runs {sheet} {
         "| tile sizing | `drainshift size` | the tile's RBB sized from its bit's record into the record `[dict get $sheet tile record source]` |" \
         "| tile sign-off | `signoff run [dict get $sheet tile config]` | its spec check, whose figures are read from `[dict get $sheet tile values]` |" \
         "| timing views, CORNER | `drainshift liberty $source -corner CORNER` | the extracted cell at that corner of the timing views, read from [dict get $sheet liberty]/CORNER/[dict get $record cell].lib |" \
+        "| edge runs | ngspice on copies of the sign-off's delay and convert benches, outside `make` and the sign-off | the extracted cell and tile with only A's edges, its bit time or its driver changed, the driver being a VDDL inverter of `nfet_01v8_lvt` 8/0.5 um and `pfet_01v8_lvt` 8/0.35 um or a step through 11 kohm |" \
         "| review, RVn | the load study's review | schematic runs at the worst corners, recorded as RV1 to RV6 in the design-review table |"]
 }
 

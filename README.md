@@ -94,7 +94,7 @@ The sized record is the bit's with `bits 8`, the tile's cell name and the tile's
 
 The tile's five benches in `benches/shifter8/` give the figures that the tile's rows read, with the one-bit benches' names, and `benches/README.md` describes them. Their pattern holds each half of the bits still while the other half switches both ways, switches the halves against each other, and switches all eight together, and every bit is judged in every word. The delay is the slowest bit's for each edge, and the static and energy figures are divided by eight. The convert bench also prints the swing of the shared p-well while all eight bits switch, which the project's row `pwell_swing` holds to 200 mV.
 
-In the sign-off run `signoff run signoff/shifter8.toml` on the extracted tile, every binding row is met, and the tile's worst figures sit beside the one-bit cell's as below. The tile's rows hold the static current, the body current and the energy at the tile's nominal VDDL of 0.6 V, and the bit's at 0.5 V.
+In the sign-off run `signoff run signoff/shifter8.toml` on the extracted tile, every binding row is met, and the tile's worst figures sit beside the one-bit cell's as below. The delay rows are measured with 1 ns edges on A (0.6 ns from 20 to 80 %). A slower edge lengthens the falling delay most, and at A's largest transition of 20 ns the tile's slowest falling edge misses 40 ns at ss and sf, 0 C, VDDH 1.62 V. The conversion and mismatch rows are met with bits of 200 ns. At VDDL 0.45 V and 0 C an edge can take more than half of that under mismatch, and with a VDDL inverter on A, bits of 100 ns fail at ss, 0 C, VDDH 1.98 V. The tile's rows hold the static current, the body current and the energy at the tile's nominal VDDL of 0.6 V, and the bit's at 0.5 V.
 
 | row | tile | corner of the tile's worst | one-bit cell | limit |
 | --- | --- | --- | --- | --- |
@@ -106,7 +106,7 @@ In the sign-off run `signoff run signoff/shifter8.toml` on the extracted tile, e
 | conversion, mismatch | 0 errors | every point, and 160 samples at ss | 0 errors | 0 |
 | pwell_swing | 151.1 mV | ss, 0 C, VDDH 1.98 V, VDDL 0.6 V | | 200 mV |
 
-The slowest bit is slower than the bit alone because its neighbours switch the other way in the same word. The stretch row `vddl_min` reads 0.434 V at fs, 0 C, VDDH 1.98 V, the same as the one-bit cell's, and stays missed for the same cause (design review, DR11). `doc/crossings.md` records the tile's runs at the crossing corners.
+The slowest bit is slower than the bit alone because its neighbours switch the other way in the same word. In the same sign-off run, the convert bench's log gives its slowest edge at VDDL 0.45 V as 119.1 ns, in a skewed mismatch sample at fs, 0 C, VDDH 1.98 V. The cases of slow edges and of a VDDL inverter on A come from ngspice runs of copies of the tile's delay bench and of the one-bit convert bench on the extracted netlists, with only A's edges, its bit time or its driver changed, and neither `make` nor the sign-off repeats them. The inverter there is an `nfet_01v8_lvt` of 8/0.5 um and a `pfet_01v8_lvt` of 8/0.35 um on VDDL, fed with 1 ns edges. The stretch row `vddl_min` reads 0.434 V at fs, 0 C, VDDH 1.98 V, the same as the one-bit cell's, and stays missed for the same cause (design review, DR11). `doc/crossings.md` records the tile's runs at the crossing corners.
 
 ## Tap-ring rule
 
@@ -128,6 +128,8 @@ Each library holds the arc from A to Y, with the delay and output transition of 
 | rise_power, fall_power | the energy that VDDH, VDDL and VBB give over the edge's 300 ns, less each state's leakage over its part of that time, and for the rise less the load's C x VDDH^2 |
 | capacitance of A | the charge that each edge moves through A over the VDDL swing, at the fastest transition and the record's load |
 | leakage_power | the power of VDDH, VDDL and VBB at the DC operating point, with A low and with A high |
+
+The tables assume a straight ramp on A. A gate's edge on A slows as it nears VDDL under the cell's input load, and the rising delay is then longer than the table at the same transition, so leave margin on the rising arc in static timing. The cell loads A most near the top of its swing, where the pull-down's current at VDDL 0.5 V depends steeply on A's last tens of millivolts. A run of the delay bench at the tt view's corner, with A driven from a step through 11 kohm or from the VDDL inverter of the tile's section above, shows the longer rise. The falling delay stays close to the table there. Neither `make` nor the sign-off repeats that run.
 
 Every grid point is one ngspice run on one thread in its own folder under `runs` beside the library, and the runs share the jobs that you give. The command also simulates the middle of each step of either axis. It fails, and writes no library, when a table read there is more than 5 % or 2 ps from ngspice, and it prints the worst such point. The grid's values are in `lib/drainshift/liberty.tcl`. You can give another grid with `-transitions` and `-loads`, as long as the loads hold the record's load.
 

@@ -43,6 +43,8 @@ A drives the gates of the input inverter and of one pull-down, 8.4 um2 of gate i
 | ss | 53.23 | 20 | 80 | timing views, ss |
 | ff | 66.72 | 20 | 80 | timing views, ff |
 
+The tables assume a straight ramp on A. A gate's edge on A slows as it nears VDDL under the cell's input load, and the rising delay is then longer than the table at the same transition, so leave margin on the rising arc in static timing (edge runs).
+
 ## Operating range
 
 The specification holds the cell over these ranges, at every process corner of its rows. The sizing record gives the supplies, the load and the body bias that the cell was sized for.
@@ -54,6 +56,8 @@ The specification holds the cell over these ranges, at every process corner of i
 | VBB, sized and signed off | 0.4 V | 0.4 V | sizing |
 | Y's load | 20 fF | 20 fF | sizing |
 | temperature | 0 C | 85 C | sign-off |
+
+The conversion and mismatch rows are met with bits of 200 ns on A, the bit time of the sign-off's benches. At VDDL 0.45 V and 0 C an edge can take more than half of that under mismatch (tile sign-off), and with a VDDL inverter on A, bits of 100 ns fail at ss, 0 C, VDDH 1.98 V (edge runs).
 
 ## Operating limits
 
@@ -90,6 +94,8 @@ In both variants an input that is neither 0 nor 1 gives X on its output. The del
 ## Specification
 
 Each row of the specification is given with its worst figure over the corners, supplies and samples at which the sign-off measured it, on the netlist that the last column names. The margin is the distance from the worst figure to the limit. A stretch row is a goal beyond the binding rows, and a row with no limit is only measured.
+
+The delay rows are measured with 1 ns edges on A (0.6 ns from 20 to 80 %). A slower edge lengthens the falling delay most, and at A's largest transition of 20 ns the tile's slowest falling edge misses 40 ns at ss and sf, 0 C, VDDH 1.62 V (edge runs).
 
 | row | figure | limit | worst | unit | where | margin | status | run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -169,4 +175,5 @@ The tile's bounding box covers 2344 um2 (tile sign-off, the row area), or 292.9 
 | tile sizing | `drainshift size` | the tile's RBB sized from its bit's record into the record `build/shifter8/record.tcl` |
 | tile sign-off | `signoff run signoff/shifter8.toml` | its spec check, whose figures are read from `build/signoff/shifter8/spec/values.csv` |
 | timing views, CORNER | `drainshift liberty build/shifter/record.tcl -corner CORNER` | the extracted cell at that corner of the timing views, read from build/lib/CORNER/shifter.lib |
+| edge runs | ngspice on copies of the sign-off's delay and convert benches, outside `make` and the sign-off | the extracted cell and tile with only A's edges, its bit time or its driver changed, the driver being a VDDL inverter of `nfet_01v8_lvt` 8/0.5 um and `pfet_01v8_lvt` 8/0.35 um or a step through 11 kohm |
 | review, RVn | the load study's review | schematic runs at the worst corners, recorded as RV1 to RV6 in the design-review table |
