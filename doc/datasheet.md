@@ -57,7 +57,7 @@ The specification holds the cell over these ranges, at every process corner of i
 | Y's load | 20 fF | 20 fF | sizing |
 | temperature | 0 C | 85 C | sign-off |
 
-The conversion and mismatch rows are met with bits of 200 ns on A, the bit time of the sign-off's benches. At VDDL 0.45 V and 0 C an edge can take more than half of that under mismatch (tile sign-off), and with a VDDL inverter on A, bits of 100 ns fail at ss, 0 C, VDDH 1.98 V (edge runs).
+The conversion and mismatch rows are met with bits of 200 ns on A, the bit time of the sign-off's benches. At VDDL 0.45 V and 0 C an edge can take more than half of that under mismatch (tile sign-off, the convert bench's logs), and with a VDDL inverter on A, bits of 100 ns fail at ss, 0 C, VDDH 1.98 V (edge runs).
 
 ## Operating limits
 
